@@ -1,0 +1,41 @@
+surslice bias start-up from a supply ramp
+* Every node starts at zero (uic) and VDD ramps to its corner value in 1 us.
+* The bias drives its real loads: the peak detector, the buffer with the
+* ladder and two comparator tails, here one NB mirror each. A copy of the NB
+* diode, drained by a fixed 0.9 V, reads the reference current.
+
+* supplies and inputs
+VDD   VDD  0 pwl(0 0 1u {vdd})
+VDIN  DSRC 0 1.05
+RDIN  DSRC DIN 200
+VFL   FSRC 0 0.8
+RFL   FSRC VFL 100
+
+* bias and its loads
+XB    VDD 0 NB PB NBL surslice_bias
+XP    VDD 0 DIN VCH VCH VPK NB PB NBL surslice_peak
+XU    VDD 0 VPK VTOP VTOP NB surslice_buffer
+XL    VTOP V75 V25 VFL 0 surslice_ladder
+XMCH  VDD NB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCL  VDD NB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+CWNB  NB   0 50f
+CWPB  PB   0 20f
+CWPK  VPK  0 20f
+CWTOP VTOP 0 50f
+
+* reference current monitor
+XMON  MON NB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VMON  MONS MON 0
+VMONS MONS 0 0.9
+
+.control
+set wr_singlescale
+set wr_vecnames
+set ngbehavior=hsa
+save i(vmon) v(vdd)
+tran 2n 12u uic
+wrdata startup.txt i(vmon) v(vdd)
+.endc
+.end

@@ -1,0 +1,49 @@
+* thresholds  comparator thresholds after calibration, probed in data mode
+
+* ---------------------------------------------------------------------------
+* parameters
+* ---------------------------------------------------------------------------
+.param swing=0.25 rate=250e6
+.param tsym={1/rate} ttran=1n vfloor_in=0.8
+.param trst=500n tclk0={(tsym+ttran)/2}
+.param tstop={326*tsym}
+
+.include $ROOT/spice/surslice_core.spice
+.include $ROOT/spice/surslice.spice
+.include $ROOT/benches/probe.inc
+.include $ROOT/benches/controller.inc
+
+* ---------------------------------------------------------------------------
+* sources
+* ---------------------------------------------------------------------------
+VSUP    vdd     0   {vdd}
+RDIN    din_src din 200
+RFLOOR  vfl_src vfloor 100
+VFLOOR  vfl_src 0   {vfloor_in}
+VCLK    clk_src 0   pulse(0 {vdd} {tclk0-50p} 100p 100p {tsym/2-100p} {tsym})
+RCLK    clk_src clk 50
+VRST    rst_n   0   pwl(0 {vdd} 200p {vdd} 300p 0 {trst} 0 {trst+100p} {vdd})
+
+* bench parameters as voltages, for the post script
+VPRMSW  prm_swing 0 {swing}
+VPRMRT  prm_rate  0 {rate/1e9}
+
+* ---------------------------------------------------------------------------
+* slicer
+* ---------------------------------------------------------------------------
+XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
++ er_hi3 er_hi2 er_hi1 er_hi0 ei_hi3 ei_hi2 ei_hi1 ei_hi0
++ er_lo3 er_lo2 er_lo1 er_lo0 ei_lo3 ei_lo2 ei_lo1 ei_lo0 surslice
+CDOUT dout 0 20f
+
+.tran 20p {tstop} 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_src) v(done) v(din_src) v(q_hi) v(q_lo) v(xdut.v75) v(xdut.v25) v(prm_swing) v(prm_rate)
+run
+wrdata thresholds.txt v(clk_src) v(done) v(din_src) v(q_hi) v(q_lo) v(xdut.v75) v(xdut.v25)
++ v(prm_swing) v(prm_rate)
+.endc
+.end

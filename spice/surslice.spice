@@ -1,0 +1,50 @@
+* ---------------------------------------------------------------------------
+* surslice.spice  slicer top level without the controller
+* ---------------------------------------------------------------------------
+* The controller is logic and joins at this level's pins (CLKL, CAL, Q_HI,
+* Q_LO and the trim enables).
+.subckt surslice VDD VSS DIN VFLOOR CLK DOUT CLKL CAL Q_HI Q_LO
++ ER_HI3 ER_HI2 ER_HI1 ER_HI0 EI_HI3 EI_HI2 EI_HI1 EI_HI0
++ ER_LO3 ER_LO2 ER_LO1 ER_LO0 EI_LO3 EI_LO2 EI_LO1 EI_LO0
+
+* reference
+XBIAS VDD VSS NB PB NBL surslice_bias
+
+* peak path
+XPEAK VDD VSS DIN VCH VCH VPK NB PB NBL surslice_peak
+XBUF  VDD VSS VPK VTOP VTOP NB surslice_buffer
+
+* input switches
+XCALHI VDD VSS DIN V75 INP_HI REF_HI CAL surslice_calswitch
+XCALLO VDD VSS DIN V25 INP_LO REF_LO CAL surslice_calswitch
+
+* comparators, trims and ladder
+XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NB Q_HI Q_LO
++ ER_HI3 ER_HI2 ER_HI1 ER_HI0 EI_HI3 EI_HI2 EI_HI1 EI_HI0
++ ER_LO3 ER_LO2 ER_LO1 ER_LO0 EI_LO3 EI_LO2 EI_LO1 EI_LO0 CAL surslice_core
+
+* clock and output
+XCLK VDD VSS CLK CLKC CLKL surslice_clkbuf
+XOUT VDD VSS Q_HI Q_LO DOUT surslice_outgate
+
+* ---------------------------------------------------------------------------
+* estimated wire loads between blocks
+* ---------------------------------------------------------------------------
+CW_DIN   DIN    VSS 30f
+CW_VPK   VPK    VSS 5f
+CW_VTOP  VTOP   VSS 10f
+CW_V75   V75    VSS 10f
+CW_V25   V25    VSS 10f
+CW_NB    NB     VSS 20f
+CW_PB    PB     VSS 10f
+CW_NBL   NBL    VSS 5f
+CW_CLKC  CLKC   VSS 20f
+CW_CLKL  CLKL   VSS 10f
+CW_CAL   CAL    VSS 10f
+CW_QHI   Q_HI   VSS 5f
+CW_QLO   Q_LO   VSS 5f
+CW_INPH  INP_HI VSS 5f
+CW_INPL  INP_LO VSS 5f
+CW_REFH  REF_HI VSS 5f
+CW_REFL  REF_LO VSS 5f
+.ends surslice

@@ -1,0 +1,96 @@
+# ---------------------------------------------------------------------------
+# test_slicer_post.py  error count, calibration length, power
+# ---------------------------------------------------------------------------
+import pytest
+
+from post import slicer, wave
+
+VDD = 1.8
+SWING = 0.25
+SYMBOL = 4e-9
+STEP = 0.1e-9
+
+
+def synthetic(levels, outputs, release=10.1e-9, done_at=None):
+    """Clock, input, output, reset and DONE sampled every 0.1 ns."""
+    total = (len(levels) + 2) * SYMBOL
+    count = int(total / STEP) + 1
+    time = [index * STEP for index in range(count)]
+    clock, din, dout, reset_n, done = [], [], [], [], []
+    for t in time:
+        symbol = int(t // SYMBOL)
+        phase = t - symbol * SYMBOL
+        clock.append(VDD if 2.5e-9 <= phase < 4e-9 else 0.0)
+        level = levels[min(symbol, len(levels) - 1)]
+        din.append(0.8 + level * SWING / 2)
+        # decision of the edge at symbol*4+2.5 ns, shown from 3.0 ns to the next edge + 0.5 ns
+        shown = symbol if phase >= 3.0e-9 else symbol - 1
+        dout.append(VDD * outputs[shown] if 0 <= shown < len(outputs) else 0.0)
+        reset_n.append(VDD if t >= release else 0.0)
+        done.append(VDD if done_at is not None and t >= done_at else 0.0)
+    return time, clock, din, dout, reset_n, done
+
+
+def test_error_free_stream_counts_zero():
+    levels = [0, 1, 2, 1] * 40
+    outputs = [0 if level == 1 else 1 for level in levels]
+    time, clock, din, dout, _, _ = synthetic(levels, outputs)
+    assert slicer.count_errors(time, clock, din, dout, VDD, SWING, SYMBOL, 0.0) == 0
+
+
+def test_planted_errors_are_counted():
+    levels = [0, 1, 2, 1] * 40
+    outputs = [0 if level == 1 else 1 for level in levels]
+    for index in (3, 50, 51):
+        outputs[index] ^= 1
+    time, clock, din, dout, _, _ = synthetic(levels, outputs)
+    assert slicer.count_errors(time, clock, din, dout, VDD, SWING, SYMBOL, 0.0) == 3
+
+
+def test_inverted_output_fails_every_symbol():
+    levels = [0, 1, 2, 1] * 40
+    outputs = [1 if level == 1 else 0 for level in levels]
+    time, clock, din, dout, _, _ = synthetic(levels, outputs)
+    assert slicer.count_errors(time, clock, din, dout, VDD, SWING, SYMBOL, 0.0) == 128
+
+
+def test_wrong_swing_is_refused():
+    levels = [0, 1, 2, 1] * 40
+    outputs = [0 if level == 1 else 1 for level in levels]
+    time, clock, din, dout, _, _ = synthetic(levels, outputs)
+    with pytest.raises(wave.WaveError):
+        slicer.count_errors(time, clock, din, dout, VDD, SWING / 2, SYMBOL, 0.0)
+
+
+def test_short_record_is_refused():
+    levels = [0, 1, 2, 1] * 10
+    outputs = [0 if level == 1 else 1 for level in levels]
+    time, clock, din, dout, _, _ = synthetic(levels, outputs)
+    with pytest.raises(wave.WaveError):
+        slicer.count_errors(time, clock, din, dout, VDD, SWING, SYMBOL, 0.0)
+
+
+def test_calibration_cycles_counts_edges_to_done():
+    # edges at 2.5 + 4k ns; release at 10.1 ns, so the first counted edge is 10.5 ns
+    done_at = 10.5e-9 + 24 * SYMBOL + 0.6e-9
+    time, clock, _, _, reset_n, done = synthetic([1] * 40, [0] * 40, done_at=done_at)
+    assert slicer.calibration_cycles(time, clock, reset_n, done, VDD) == 25
+
+
+def test_calibration_without_done_fails():
+    time, clock, _, _, reset_n, done = synthetic([1] * 40, [0] * 40)
+    with pytest.raises(wave.WaveError):
+        slicer.calibration_cycles(time, clock, reset_n, done, VDD)
+
+
+def test_done_before_release_does_not_count():
+    time, clock, _, _, reset_n, done = synthetic([1] * 40, [0] * 40, release=60e-9, done_at=20e-9)
+    with pytest.raises(wave.WaveError):
+        slicer.calibration_cycles(time, clock, reset_n, done, VDD)
+
+
+@pytest.mark.parametrize("bits, value", [
+    ([0, 1, 1, 1, 1], 15), ([1, 1, 1, 1, 1], -1), ([1, 0, 0, 0, 0], -16), ([0, 0, 1, 0, 1], 5),
+])
+def test_trim_code_is_twos_complement(bits, value):
+    assert slicer.trim_code(bits) == value

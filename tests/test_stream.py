@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# test_stream.py  PRBS, precoder and the committed stream includes
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import pytest
+
+import stream
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_prbs9_repeats_after_511_and_not_before():
+    bits = stream.prbs9(1022)
+    assert bits[:511] == bits[511:]
+    assert bits[:255] != bits[255:510]
+    assert sum(bits[:511]) == 256
+
+
+def test_precoded_levels_carry_the_bits():
+    bits = stream.prbs9(300)
+    levels = stream.precode(bits)
+    assert [stream.decode(level) for level in levels] == bits
+
+
+def test_levels_never_jump_from_floor_to_top():
+    levels = stream.precode(stream.prbs9(511))
+    assert all(abs(a - b) < 2 for a, b in zip(levels, levels[1:]))
+    assert set(levels) == {0, 1, 2}
+
+
+def test_decode_refuses_a_fourth_level():
+    with pytest.raises(ValueError):
+        stream.decode(3)
+
+
+@pytest.mark.parametrize("kind", ["stream", "probe"])
+def test_committed_include_is_current(kind):
+    made = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "stream.py"), kind],
+                          check=True, capture_output=True, text=True).stdout
+    with open(os.path.join(ROOT, "benches", f"{kind}.inc")) as handle:
+        assert handle.read() == made
+
+
+def test_probe_steps_cover_both_sides_of_the_tap():
+    offsets = stream.probe_offsets()
+    assert offsets[0] == pytest.approx(-stream.PROBE_WINDOW)
+    assert offsets[-1] == pytest.approx(stream.PROBE_WINDOW)
+    assert len(offsets) == stream.PROBE_STEPS
