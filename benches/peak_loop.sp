@@ -67,8 +67,8 @@ alterparam limit_share=0.8
 reset
 op
 echo "limit $&v(din) $&v(vch)" >> points.txt
-let sink_ua = 0.8e6*i(vmon)
-print sink_ua
+let limit_sink_ua = 0.8e6*i(vmon)
+print limit_sink_ua
 ac dec 40 1e4 1e11
 let tr = real(-v(vch)/v(vfb))
 let ti = imag(-v(vch)/v(vfb))

@@ -1,35 +1,49 @@
 * ---------------------------------------------------------------------------
-* surslice_comparator.spice  StrongARM comparator with NAND SR latch
+* surslice_comparator.spice  StrongARM comparator with SR latch
 * ---------------------------------------------------------------------------
 .subckt surslice_comparator VDD VSS INP REF CLK NB Q QB DINP DREF
 
 * input pair
-XMINP DINP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ long L for matching
-XMREF DREF REF TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ long L for matching
+* lvt keeps the tail source near saturation at a 0.86 V tap at ss
+XMINP DINP INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5       ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 4/0.5 for matching
+XMREF DREF REF  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5       ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 4/0.5 for matching
 
-* tail
-XMSW  TAIL CLK  NS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 10 mV drop at 80 uA
-XMCS  NS   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ 8 units, 80 uA
+* clocked tail
+* The switch sits above the source so that the NB gate sees no clock step.
+XMSW  TAIL CLK  NS   VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 m=4  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 10 mV drop at 100 uA
+XMCS  NS   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1    m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 NB units, 100 uA
 
 * regeneration
-XMN1  OUTN OUTP DINP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast latch
-XMN2  OUTP OUTN DREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast latch
-XMP1  OUTN OUTP VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast latch
-XMP2  OUTP OUTN VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast latch
+XMN1  OUTN OUTP DINP VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt shortens integration
+XMN2  OUTP OUTN DREF VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt shortens integration
+XMP1  OUTN OUTP VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35      ad=0.16   as=0.16   pd=1.68  ps=1.68   $ lvt regenerates at ss
+XMP2  OUTP OUTN VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35      ad=0.16   as=0.16   pd=1.68  ps=1.68   $ lvt regenerates at ss
 
 * precharge
-XMPC1 OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resets in 2 ns
-XMPC2 OUTP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resets in 2 ns
-XMPC3 DINP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resets in 2 ns
-XMPC4 DREF CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resets in 2 ns
+XMPC1 OUTN CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
+XMPC2 OUTP CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
+XMPC3 DINP CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
+XMPC4 DREF CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
 
-* SR latch, set by OUTN low
-XMLP1 Q    OUTN VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a few fF
-XMLP2 Q    QB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a few fF
-XMLN1 Q    OUTN LQ   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
-XMLN2 LQ   QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
-XMLP3 QB   OUTP VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a few fF
-XMLP4 QB   Q    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a few fF
-XMLN3 QB   OUTP LQB  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
-XMLN4 LQB  Q    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
+* output isolation
+* Two inverters per side keep the latch state off the regeneration nodes,
+* which otherwise gives a few mV of hysteresis.
+XMI1  SETB OUTN VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ trips early on a fall
+XMI2  SETB OUTN VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum load
+XMI3  SETN SETB VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
+XMI4  SETN SETB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
+XMI5  RSTB OUTP VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ trips early on a fall
+XMI6  RSTB OUTP VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum load
+XMI7  RSTN RSTB VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
+XMI8  RSTN RSTB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
+
+* NAND SR latch
+XMLP1 Q    SETN VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives 10 fF
+XMLP2 Q    QB   VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives 10 fF
+XMLN1 Q    SETN LQ   VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ series pair
+XMLN2 LQ   QB   VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ series pair
+XMLP3 QB   RSTN VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ matches Q
+XMLP4 QB   Q    VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ matches Q
+XMLN3 QB   RSTN LQB  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ series pair
+XMLN4 LQB  Q    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ series pair
 .ends surslice_comparator

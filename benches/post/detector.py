@@ -32,6 +32,8 @@ def detector_error(time, top, source, symbol=peak.SYMBOL, averaged=AVERAGED):
     """Average of VTOP over the last averaged symbols minus the input peak, in volts."""
     if not time:
         raise wave.WaveError("empty record")
+    if abs(top[0] - max(source)) > peak.DC_POINT:
+        raise wave.WaveError(f"VTOP starts at {top[0]:.4f} V against a {max(source):.4f} V peak: no DC point")
     stop = time[-1]
     start = stop - averaged * symbol
     if start < time[0]:

@@ -31,6 +31,7 @@ AFTER = 35
 SWING_BEFORE = 0.25
 SWING_AFTER = 0.5
 PATTERN = 1022
+DC_POINT = 0.05
 
 
 # ===========================================================================
@@ -50,11 +51,11 @@ def fewest_tops(levels, window, first, last):
 
 def droop_levels(count):
     """A run of middle and low symbols, taken from the PRBS bits."""
-    return [bit for bit in prbs9(count, seed=0x0F5)]
+    return prbs9(count, seed=0x0F5)
 
 
 def step_stimulus():
-    """Symbols as (level, swing), the step index and its top count.
+    """Symbols as (level, swing), and the top count of the window after the step.
 
     A lead-in of top symbols fixes the DC point at the 250 mV peak, a run of
     DROOP symbols without a top measures the droop, and SETTLE pattern symbols
@@ -109,6 +110,8 @@ def peak_figures(time, vpk, source, floor):
     """
     start, stop = droop_window()
     lead_peak = max(v for t, v in zip(time, source) if t <= start)
+    if abs(vpk[0] - lead_peak) > DC_POINT:
+        raise wave.WaveError(f"VPK starts at {vpk[0]:.4f} V against a {lead_peak:.4f} V peak: no DC point")
     droop = wave.value_at(time, vpk, start) - wave.value_at(time, vpk, stop)
     droop_pct = 100 * droop / (lead_peak - floor)
 
