@@ -2,13 +2,6 @@
 # ---------------------------------------------------------------------------
 # offset.py  comparator offset, trim reach and trim search
 # ---------------------------------------------------------------------------
-"""Offset bench of the core, run by signoff once per corner and sample.
-
-Both comparators are measured in lockstep, each against its own tap, at 250
-and 500 mV swing. One ngspice process holds the circuit in pipe mode and every
-decision is a short transient of two clock cycles.
-"""
-
 import os
 import re
 import subprocess
@@ -22,12 +15,14 @@ from post.wave import report  # noqa: E402
 SWINGS = (0.25, 0.5)
 FLOOR = 0.8
 CHANNELS = ("hi", "lo")
-TAPS = {"hi": "v75", "lo": "v25"}
+TAP_RATIOS = {"hi": 0.75, "lo": 0.25}
+TAP_TOLERANCE = 0.02
 
 RESOLUTION = 0.1e-3
 FIRST_BRACKET = 0.1
 BRACKET_LIMIT = 0.4
 MAX_TRIM = 15
+UNRESOLVED_LIMIT = 0.05
 
 
 class SimulationError(Exception):
@@ -108,25 +103,21 @@ def bisect(decide, centres, half_width=FIRST_BRACKET, resolution=RESOLUTION,
                  if low[i] == start_low[i] or high[i] == start_high[i]]
         if not stuck:
             return [(l + h) / 2 for l, h in zip(low, high)]
-        checks = decide(start_low)
+        checks_low = decide(start_low)
         checks_high = decide(start_high)
         widened = False
-        for i in range(count):
-            if checks[i]:
-                low[i] = start_low[i] - 2 * (start_high[i] - start_low[i])
-                high[i] = start_low[i]
+        for i in stuck:
+            span = start_high[i] - start_low[i]
+            if checks_low[i]:
+                low[i], high[i] = start_low[i] - 2 * span, start_low[i]
                 widened = True
             elif not checks_high[i]:
-                high[i] = start_high[i] + 2 * (start_high[i] - start_low[i])
-                low[i] = start_high[i]
+                low[i], high[i] = start_high[i], start_high[i] + 2 * span
                 widened = True
-            else:
-                low[i], high[i] = start_low[i], start_high[i]
-        if not widened:
-            return [(l + h) / 2 for l, h in zip(low, high)]
-        for i in range(count):
             if abs(low[i]) > limit or abs(high[i]) > limit:
                 raise SimulationError(f"channel {i}: no trip point within {limit * 1e3:g} mV")
+        if not widened:
+            return [(l + h) / 2 for l, h in zip(low, high)]
 
 
 # ---------------------------------------------------------------------------
@@ -297,11 +288,16 @@ class Bench:
         self.taps = {}
         self.trims = {}
         self.transients = 0
+        self.unresolved = 0
 
     def set_swing(self, swing):
         self.spice.command(f"alter vtop dc={FLOOR + swing}")
         v75, v25 = self.spice.values("op\nprint v(v75) v(v25)", ["v(v75)", "v(v25)"])
         self.taps = {"hi": v75, "lo": v25}
+        for channel, tap in self.taps.items():
+            ideal = FLOOR + TAP_RATIOS[channel] * swing
+            if abs(tap - ideal) > TAP_TOLERANCE * swing:
+                raise SimulationError(f"{channel} tap at {tap:.4f} V, expected {ideal:.4f} V")
 
     def set_cal(self, switches, half):
         self.spice.command(f"alter vcals dc={self.vdd if switches else 0}\n"
@@ -331,8 +327,10 @@ class Bench:
         commands.append("destroy all")
         levels = self.spice.values("\n".join(commands), ["qhi", "qlo"])
         for level in levels:
+            if not -0.1 * self.vdd < level < 1.1 * self.vdd:
+                raise SimulationError(f"output at {level:.3f} V, outside the supply")
             if 0.2 * self.vdd < level < 0.8 * self.vdd:
-                raise SimulationError(f"output at {level:.3f} V, not a logic level")
+                self.unresolved += 1
         return [level > self.vdd / 2 for level in levels]
 
     def offsets(self, trims, centres, half_width):
@@ -402,7 +400,11 @@ def main():
         print(f"error: bench environment: {error}", file=sys.stderr)
         return 1
 
-    bench = Bench(folder, header, netlist, vdd)
+    try:
+        bench = Bench(folder, header, netlist, vdd)
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     results = {}
     try:
         for swing in SWINGS:
@@ -436,6 +438,14 @@ def main():
     report("trim_range_mv", min(ranges))
     report("trim_step_mv", max(steps))
     report("transients", bench.transients)
+
+    # A decision a few uV from the trip point may still be unresolved at the
+    # read time; many of them mean a comparator that does not regenerate.
+    report("unresolved", bench.unresolved)
+    if bench.unresolved > UNRESOLVED_LIMIT * bench.transients:
+        print(f"error: {bench.unresolved} of {bench.transients} decisions unresolved",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -14,15 +14,21 @@ XMCN  CALB CAL  VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29
 XMDN  DIN  CALB INP  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 12 um, low inputs
 XMDP  DIN  CAL  INP  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 36 um, high inputs
 
+* source resistors
+* Each tap path copies the 200 ohm DIN source so that the clock kickback,
+* common to INP and REF, reaches both inputs through the same impedance.
+XRK   TAP  TAPK VSS sky130_fd_pr__res_high_po w=5.73 l=2.25                                                $ 200 ohm, calibration path
+XRR   TAP  TAPR VSS sky130_fd_pr__res_high_po w=5.73 l=2.25                                                $ 200 ohm, reference path
+
 * calibration gate, on while CAL is high
-XMKN  TAP  CAL  INP  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same as the data gate
-XMKP  TAP  CALB INP  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same as the data gate
+XMKN  TAPK CAL  INP  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same as the data gate
+XMKP  TAPK CALB INP  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same as the data gate
 
 * reference replica, always on
-XMRN  TAP  VDD  REF  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches the INP path
-XMRP  TAP  VSS  REF  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches the INP path
+XMRN  TAPR VDD  REF  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches the INP path
+XMRP  TAPR VSS  REF  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches the INP path
 
 * reference dummy, always off, matches the idle gate on INP
-XMON  TAP  VSS  REF  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ junction load only
-XMOP  TAP  VDD  REF  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ junction load only
+XMON  TAPR VSS  REF  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ junction load only
+XMOP  TAPR VDD  REF  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ junction load only
 .ends surslice_calswitch

@@ -11,7 +11,7 @@ XMREF DREF REF  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5       ad=1.16 
 * clocked tail
 * The switch sits above the source so that the NB gate sees no clock step.
 XMSW  TAIL CLK  NS   VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 m=4  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 10 mV drop at 100 uA
-XMCS  NS   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1    m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 NB units, 100 uA
+XMCS  NS   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1    m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 NB units, Q in 1 ns at ss
 
 * regeneration
 XMN1  OUTN OUTP DINP VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt shortens integration

@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 .subckt surslice_trim VDD VSS DINP DREF ER3 ER2 ER1 ER0 EI3 EI2 EI1 EI0 HALF lunit=0.3
 
-* Binary weights are m copies of one unit. Unit L sets the step; the two
-* comparators use different values, passed from the core.
+* Binary weights are m copies of one unit. The unit length sets the step and
+* is passed from the core, because the two comparators sit at different taps.
 
 * positive codes on DREF
 XCR3 SR3  DREF SR3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lunit} m=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit of about 1 fF
@@ -35,10 +35,13 @@ XNI0 SI0  EI0  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    m=1  ad=0.1218 
 XPI0 SI0  EI0  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the off level
 
 * half unit, on while CAL is high
-XCH   SH   DINP SH   VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lunit/2} m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half the unit length
+* It is a little under half a step. In data mode REF also carries the tap's
+* own kickback dip, about 0.4 mV at tt, which calibration does not see, and
+* the shorter half unit centres the rounding on it.
+XCH   SH   DINP SH   VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lunit/2-0.005} m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ centres the rounding
 XNH   SH   HALF VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XPH   SH   HALF VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * dummy half unit, always off, balances the DINP load
-XCD   VDD  DREF VDD  VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lunit/2} m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XCH
+XCD   VDD  DREF VDD  VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lunit/2-0.005} m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XCH
 .ends surslice_trim

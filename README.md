@@ -1,0 +1,91 @@
+# surslice
+
+surslice is a self-calibrating three-level slicer for SKY130. It turns a 250 Mb/s precoded
+duobinary stream, whose low level sits on a 0.8 V floor and whose swing is 250 to 500 mV, into
+binary data, and trims the offsets of its two comparators after reset. It sits after the limiting
+amplifier on the low-rate management lane of an optical-link chip.
+
+## 1 Design
+
+The top level of the stream is held by a peak detector and buffered onto a resistor ladder, whose
+taps V75 and V25 lie at 75 % and 25 % of the span between the floor and the peak. Two StrongARM
+comparators compare the input with the taps at every rising clock edge, and the output is 1 whenever
+the input lies outside the middle band (DOUT = Q_HI or not Q_LO). After reset, a controller shorts
+each comparator's input to its own tap and trims the comparator's offset by a binary search on a
+5-bit signed capacitor trim. The scheme of peak-referenced slicing with taps at 25 % and 75 % follows
+*VLSIs for the MAC TV System, Part III: A Data and Clock Recovery Circuit* (Moon and Jeong, section
+II.2, translated from Korean).
+
+```
+                 +--------+ VPK +--------+ VTOP +------------------------------+
+ DIN --+-------->| peak   |---->| buffer |----->| ladder      V75   V25  FLOOR |<-- VFLOOR
+       |         +--------+     +--------+      +--------------+-----+--------+
+       |   +------------+ INP_HI +---------------+ REF <-------+     |
+       +-->| cal switch |------->| comparator HI |--Q_HI--+          |
+       |   +------------+        +---------------+        +--> output gate --> DOUT
+       |   +------------+ INP_LO +---------------+ REF <-------------+
+       +-->| cal switch |------->| comparator LO |--Q_LO--+
+           +------------+        +---------------+
+ CLK --> clock buffer --> both comparators, controller
+ RST_N --> controller --> CAL, trim enables, DONE     (decisions back in)
+ bias (constant gm with start-up) --> OTA tails, charge limit, comparator tails, bleed
+```
+
+The blocks are hand-written SPICE subcircuits in `spice/`, one a file. `surslice_core` holds both
+comparators with their trim arrays and the ladder, and is the block that will be drawn. The
+controller is synthesisable SystemVerilog in `rtl/` and runs in ngspice through d_cosim and
+Verilator.
+
+## 2 Results
+
+The table below gives the state of every row of the specification. Figures name the run that made
+them. All circuit figures so far come from the schematic with estimated wire loads; no layout is
+drawn, so no figure is extracted, and there is no model yet.
+
+RESULTS
+
+## 3 Ports
+
+The top level has the following ports.
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
+| DIN | input | 0.80 to 1.30 V | duobinary input, source impedance up to 200 ohm |
+| VFLOOR | input | 0.80 V | floor reference, sinks the ladder current (at most 10 uA) |
+| CLK | input | CMOS | symbol clock, the comparators decide on its rising edge |
+| RST_N | input | CMOS | asynchronous reset, calibration starts at its release |
+| DOUT | output | CMOS | sliced data, valid from 1 ns after a rising edge for one cycle |
+| DONE | output | CMOS | calibration finished |
+| TRIM_HI[4:0], TRIM_LO[4:0] | output | CMOS | trim codes in two's complement, for test |
+
+RST_N must be held low for at least 11 us after VDD is valid and for at least 500 ns after the
+stream is present at DIN. The first figure covers the bias start-up limit (10 us) and the
+settling of the peak and the taps, the second the peak acquisition from the floor. A shorter reset
+lets the search run on unsettled tail currents and taps, and the codes found then are kept.
+
+## 4 Use
+
+Two commands run and test the design:
+
+- `make typical` runs the whole slicer on transistors at the typical corner, with the controller
+  in d_cosim, at 250 and at 500 mV swing, and prints the decision errors.
+- `make test` is the test command. It runs the tests of every measurement the project writes and
+  the controller's self-checking bench.
+
+`make cal CORNER=ss` applies reset and runs the calibration with the controller in d_cosim, and
+prints both trim codes and each comparator's offset before and after trim. An unknown corner or a
+missing tool ends the make with a message and a non-zero exit.
+
+The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with
+pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff`
+judges every row of the specification over corners and mismatch. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+`.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in
+`signoff/`.
+
+## 5 Documents
+
+- `doc/design_review.rst` keeps the faults found in the plan, with the test that covers each.
+- `doc/design_notes.rst` keeps the design failures met so far, with cause and fix, and the attempts
+  at limits not yet met.
