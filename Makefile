@@ -10,6 +10,7 @@ RTL_SO  := $(BUILD)/rtl/surslice_cal_wrap.so
 RTL_SRC := rtl/surslice_cal.sv rtl/surslice_cal_wrap.v
 PYTHON  ?= python3
 JOBS    ?= 2
+SAMPLES ?= 2
 
 .PHONY: all rtl typical cal test sweep layout model check-corner check-tools
 
@@ -44,11 +45,17 @@ $(RTL_SO): $(RTL_SRC) | check-tools
 # runs
 # ---------------------------------------------------------------------------
 typical: rtl check-tools
-	signoff sim $(CONFIG) slicer --corner tt --at rate=250e6 -j $(JOBS) | tee $(BUILD)/typical.log
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) slicer --corner tt --at rate=250e6 -j $(JOBS) --out $(BUILD)/runs/typical | tee $(BUILD)/typical.log
 	@grep -E 'errors=' $(BUILD)/typical.log >/dev/null || { echo "make: the slicer printed no error count" >&2; exit 1; }
 
+# Two fixed-seed mismatch samples, so that the comparators have offsets to trim.
 cal: rtl check-tools check-corner
-	signoff sim $(CONFIG) cal --corner $(CORNER) -j $(JOBS)
+	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/runs/cal
+	@for log in $(BUILD)/runs/cal/spec/cal/$(CORNER)_sample_*/command.log; do \
+	  echo "$$(basename $$(dirname $$log)):"; \
+	  grep -E '^(trim|offset)_' $$log | sed 's/^/  /' || { echo "make: $$log has no figures" >&2; exit 1; }; \
+	done
 
 sweep layout model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1

@@ -63,6 +63,64 @@ With RST_N low from time zero, the controller in d_cosim sees no falling reset e
 CAL = 0 and a trim of minus 16 until the first rising clock edge. The benches hold RST_N high for
 0.2 ns before taking it low, so that the asynchronous reset acts at once.
 
+1.10 Bias node kicked by the comparator tails
+---------------------------------------------
+With the clock switch below the tail current source, NB dipped 0.22 V at each clock edge, which
+would reach the peak detector and buffer tails. The switch sits above the source now. The
+source's gate-drain capacitance still kicked NB by 67 mV, so 2.4 pF of lvt MOS capacitance sits
+on NB in the core, which leaves 7 mV of ripple.
+
+1.11 Model bins reached through nf
+----------------------------------
+Trim capacitors written as one device with ``nf = 8`` fell into a bin whose output-conductance
+parameter is negative, which stops the simulation, and a pfet_01v8 of w = 6 um, l = 0.15 um with
+``nf = 4`` carried a sixth of the current of four separate fingers, so CLKC rose in 0.7 ns at ss.
+Fingers are written as separate devices or ``m`` copies of one unit, never with ``nf``.
+
+1.12 Latch hysteresis
+---------------------
+Driving the SR latch straight from the regeneration nodes gave 2.5 mV of hysteresis in the offset
+bench. Two isolating inverters a side removed it.
+
+1.13 Input pair and latch at ss
+-------------------------------
+A regular-VT input pair at a 0.86 V tap gave only 36 uA at ss with its source at ground, so the
+tail source sat in triode and the trim step followed the tap voltage again. Near the trip point
+the outputs hung at 0.9 V because the regular PMOS latch stayed off. The input pair is lvt 4/0.5
+and the cross-coupled pair is lvt, and ten tail units (100 uA) bring clock-to-Q at ss to 0.95 ns
+from 1.39 ns.
+
+1.14 Switch on-resistance
+-------------------------
+The first transmission gates had 6.3 kohm at ss. They are n 12 um and p 36 um, which gives at most
+887 ohm over 0.8 to 1.3 V at ss.
+
+1.15 Kickback through the DIN source
+------------------------------------
+Kickback through the 200 ohm DIN source moved the data-mode offset of HI by 3.3 mV at 500 mV swing,
+which the calibration cannot see because the tap path had no such resistance. Each tap path of
+the switch now carries a 200 ohm res_high_po, and the data-mode offset at code zero is -0.3 to
+-0.5 mV.
+
+1.16 Half unit
+--------------
+A half unit of half the unit length gave only 0.40 to 0.43 of a step, because the trim is not
+linear in capacitance. It is 0.005 um shorter than half, about 0.42 step, which also centres the
+rounding on the 0.4 mV difference of tap dip between data and calibration modes.
+
+1.17 Offset bracket
+-------------------
+The offset bench's bisection returned the wrong midpoint after widening a bracket. A unit test in
+``tests/test_offset.py`` caught it before any figure was taken.
+
+1.18 Offsets before and after the controller's calibration
+----------------------------------------------------------
+The first ``cal`` bench ran the controller in the whole slicer and measured offsets in the offset
+bench's smaller netlist. Its residuals came out larger than the untrimmed offsets (10.5 to 12.1 mV
+against 3.4 to 8.3 mV at ss). The kit draws mismatch in netlist order, so the two netlists gave the
+comparators different offsets. The calibration now runs on the offset bench's own netlist, with
+the controller in place of the enable sources.
+
 2 Limits not met
 ================
 
