@@ -109,6 +109,7 @@ def main():
         wave.report(f"trim_{channel}", codes[channel])
         wave.report(f"offset_{channel}_before_mv", 1e3 * before[index])
         wave.report(f"offset_{channel}_after_mv", 1e3 * after[index])
+    wave.report("residual_mv", 1e3 * max(abs(value) for value in after))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 surslice bias start-up from a supply ramp
 * Every node starts at zero (uic) and VDD ramps to its corner value in 1 us.
-* The bias drives its real loads: the peak detector, the buffer with the
-* ladder and two comparator tails, here one NB mirror each. A copy of the NB
-* diode, drained by a fixed 0.9 V, reads the reference current.
+* The bias drives its real loads: the peak detector, the buffer and the core
+* with its ladder, comparator tails and NB decoupling, clock held low. A copy
+* of the NB diode, drained by a fixed 0.9 V, reads the reference current.
+
+.include $ROOT/spice/surslice_core.spice
 
 * supplies and inputs
 VDD   VDD  0 pwl(0 0 1u {vdd})
@@ -15,9 +17,8 @@ RFL   FSRC VFL 100
 XB    VDD 0 NB PB NBL surslice_bias
 XP    VDD 0 DIN VCH VCH VPK NB PB NBL surslice_peak
 XU    VDD 0 VPK VTOP VTOP NB surslice_buffer
-XL    VTOP V75 V25 VFL 0 surslice_ladder
-XMCH  VDD NB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCL  VDD NB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC    VDD 0 VTOP VFL V75 V25 V75 V75 V25 V25 0 NB QHI QLO
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 surslice_core
 
 * estimated wire loads
 CWNB  NB   0 50f

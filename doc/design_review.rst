@@ -133,4 +133,24 @@ run that could show it.
 4 Status of the second-reading cases
 ====================================
 
-This section is filled in with the runs that checked each case.
+S1 held for the plan. The offset row's bench runs the search in Python on the comparators, so it
+cannot see a slip in the controller, and the whole-circuit benches ran without mismatch. The
+``cal`` bench now runs the controller in d_cosim on the offset bench's own netlist with
+fixed-seed mismatch, then measures each comparator's offset at code zero and at the code the
+controller left. In ``make cal CORNER=ss`` (two samples, schematic) the controller took offsets of
+3.4 to 15.3 mV down to -0.19 to 0.89 mV. The stretch row ``cal_residual`` holds that residual to
+3 mV over ten samples, and ``thresholds_mismatch`` runs the controller on the whole circuit with
+mismatch. A reversed decision sense would drive the search to an end code, about 60 mV from the
+null by the measured reach; that slip was planted in the controller bench only, not in a circuit run.
+
+S2 held. With the one-sided array sized for 45 mV of reach at ss (45.2 mV measured at the lowest
+tap), the ``offset`` bench gives a largest step of 6.0 mV at tt and 7.7 mV at ff, and over ten
+samples at ff three comparators are left above 3 mV (worst 3.97 mV). The offset row itself runs at
+the typical corner, where the worst of ten samples is 2.97 mV. Switching each unit from one node
+to the other changes the architecture and needs its own review first, so the case stands in
+``signoff/pending`` as ``trim_linearity``.
+
+S3 held for the plan, which gave no reset time. The port table of the datasheet now asks for
+RST_N low for at least 11 us after VDD is valid and at least 500 ns after the stream is present.
+No bench yet ramps the supply with the stream present and releases reset at those times, so that
+run stands in ``signoff/pending`` as ``reset_after_powerup``.

@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# test_cal_bench.py  trim codes read back and the calibration deck
+# ---------------------------------------------------------------------------
+import pytest
+
+import cal
+from post import wave
+
+VDD = 1.8
+
+
+def table(hi_bits, lo_bits, done=VDD):
+    columns = {"time": [0.0, 1e-9], "v(cks)": [0.0, VDD], "v(done)": [0.0, done]}
+    for prefix, bits in (("th", hi_bits), ("tl", lo_bits)):
+        for position, bit in zip((4, 3, 2, 1, 0), bits):
+            columns[f"v({prefix}{position})"] = [0.0, bit]
+    return columns
+
+
+def test_codes_are_read_as_twos_complement_per_comparator():
+    high, low = VDD, 0.0
+    codes = cal.final_codes(table([high, high, low, high, high], [low, low, low, high, low]))
+    assert codes == {"hi": -5, "lo": 2}
+
+
+def test_code_on_a_middle_level_fails():
+    with pytest.raises(wave.WaveError):
+        cal.final_codes(table([VDD, 0.9, 0, 0, 0], [0, 0, 0, 0, 0]))
+
+
+def test_codes_without_done_fail():
+    with pytest.raises(wave.WaveError):
+        cal.final_codes(table([0] * 5, [0] * 5, done=0.0))
+
+
+def test_bottom_code_applies_fifteen_units():
+    assert cal.applied(-16) == -15
+    assert cal.applied(-3) == -3
+    assert cal.applied(15) == 15
+
+
+def test_deck_has_the_controller_in_place_of_the_enable_sources():
+    text = cal.deck_text("header.spice", "cells.spice", 1.8)
+    assert "d_cosim" in text
+    assert "VCALS CALS  CAL 0" in text
+    assert "VCAL  CAL   0 0" not in text
+    assert "VER_HI3" not in text.upper()
+    assert "$ROOT" not in text
+    assert f"VTOP  TOPS  0 {0.8 + cal.SWING}" in text
