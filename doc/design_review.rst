@@ -137,11 +137,14 @@ S1 held for the plan. The offset row's bench runs the search in Python on the co
 cannot see a slip in the controller, and the whole-circuit benches ran without mismatch. The
 ``cal`` bench now runs the controller in d_cosim on the offset bench's own netlist with
 fixed-seed mismatch, then measures each comparator's offset at code zero and at the code the
-controller left. In ``make cal CORNER=ss`` (two samples, schematic) the controller took offsets of
-3.4 to 15.3 mV down to -0.19 to 0.89 mV. The stretch row ``cal_residual`` holds that residual to
-3 mV over ten samples, and ``thresholds_mismatch`` runs the controller on the whole circuit with
-mismatch. A reversed decision sense would drive the search to an end code, about 60 mV from the
-null by the measured reach; that slip was planted in the controller bench only, not in a circuit run.
+controller left. Over ten samples at tt (``signoff sim signoff/surslice.toml cal --samples 10``,
+schematic) the controller took offsets of -12.2 to +15.9 mV down to at most 2.51 mV, and the
+stretch row ``cal_residual`` holds that figure to 3 mV. The ``thresholds`` bench also runs the
+controller on the whole circuit with mismatch. Its threshold against the tap voltage at the end of
+calibration (``controller_residual``) reached 3.92 mV in one of eight samples, which includes the
+1.25 mV probe step and the tap dip in data mode, so that stretch row is printed as missed. A reversed
+decision sense is planted in the controller (``tests/faults/decision_sense.patch``) and fails the
+controller bench. It has not been run on the whole circuit.
 
 S2 held. With the one-sided array sized for 45 mV of reach at ss (45.2 mV measured at the lowest
 tap), the ``offset`` bench gives a largest step of 6.0 mV at tt and 7.7 mV at ff, and over ten

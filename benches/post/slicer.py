@@ -72,12 +72,7 @@ def trim_code(bits):
 
 
 def main():
-    table = wave.read_table(os.path.join(wave.run_dir(), "slicer.txt"))
-    time = wave.column(table, "time")
-    clock = wave.column(table, "v(clk_src)")
-    vdd = max(clock)
-    swing = wave.column(table, "v(prm_swing)")[0]
-    symbol_time = 1e-9 / wave.column(table, "v(prm_rate)")[0]
+    table, time, clock, vdd, swing, symbol_time = wave.stream_run("slicer.txt")
     done = wave.column(table, "v(done)")
 
     cycles = calibration_cycles(time, clock, wave.column(table, "v(rst_n)"), done, vdd)

@@ -67,12 +67,7 @@ def tap_dip(time, tap, start, stop):
 
 
 def main():
-    table = wave.read_table(os.path.join(wave.run_dir(), "thresholds.txt"))
-    time = wave.column(table, "time")
-    clock = wave.column(table, "v(clk_src)")
-    vdd = max(clock)
-    swing = wave.column(table, "v(prm_swing)")[0]
-    symbol_time = 1e-9 / wave.column(table, "v(prm_rate)")[0]
+    table, time, clock, vdd, swing, symbol_time = wave.stream_run("thresholds.txt")
     din = wave.column(table, "v(din_src)")
     start = stream.PROBE_START * symbol_time
 

@@ -104,3 +104,12 @@ def average(time, values, start, stop):
         value_right = values[index - 1] + slope * (right - t0)
         area += 0.5 * (value_left + value_right) * (right - left)
     return area / (stop - start)
+
+
+def stream_run(name):
+    """Time, pad clock, supply, swing and symbol time of a whole-circuit run's table."""
+    table = read_table(os.path.join(run_dir(), name))
+    clock = column(table, "v(clk_src)")
+    swing = column(table, "v(prm_swing)")[0]
+    symbol_time = 1e-9 / column(table, "v(prm_rate)")[0]
+    return table, column(table, "time"), clock, max(clock), swing, symbol_time

@@ -38,11 +38,40 @@ Verilator.
 
 ## 2 Results
 
-The table below gives the state of every row of the specification. Figures name the run that made
-them. All circuit figures so far come from the schematic with estimated wire loads; no layout is
-drawn, so no figure is extracted, and there is no model yet.
+The table below gives the state of every row of the specification. Every figure comes from
+`signoff run signoff/surslice.toml` as CI runs it, on the schematic with estimated wire loads. No
+layout is drawn, so no figure is extracted, and there is no model yet.
 
-RESULTS
+| Row | Limit | Result | Where | View | Status |
+|---|---|---|---|---|---|
+| decision errors, 128 symbols, 250 and 500 mV | 0 | 0 | tt, ss, ff | schematic with controller | met |
+| calibration length | 40 cycles | 24 cycles | tt, ss, ff | schematic with controller | met |
+| power at 500 mV swing | 1.5 mW | 0.357 mW | tt | schematic | met |
+| offset after trim | 3 mV | 2.97 mV | tt, 10 samples | schematic (core not drawn) | met |
+| offset before trim | printed | 16.1 mV | tt, 10 samples | schematic | printed |
+| offset after the controller's own search (project row) | 3 mV | 2.51 mV | tt, 10 samples | schematic with controller | met |
+| trim reach | 45 mV | 45.2 mV | ss | schematic (core not drawn) | met |
+| trim step | near 4 mV | 4.5 to 7.7 mV | ss to ff | schematic | printed |
+| threshold error | 5 % of span | 3.25 % | ss, 250 mV | schematic (core not drawn) | met |
+| threshold error with mismatch | 5 % of span | 2.75 % | tt, 8 samples | schematic | met |
+| peak 100 ns after a step | 2 % of span | 30.2 to 42.9 % | ss worst | schematic | not met |
+| peak droop over 32 symbols | 2 % of span | 1.82 % | ff | schematic | met |
+| buffer phase margin | 45 deg | 69.7 deg | ff | schematic | met |
+| peak loop phase margin | 45 deg | 49.4 deg | ff | schematic | met |
+| bias start-up | 10 us | 0.96 us | ss | schematic | met |
+| comparator noise (estimate from .noise) | printed | 458 uV rms | ff | schematic | printed |
+| controller bench failures | 0 | 0 | logic | RTL with a comparator offset model | met |
+| controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
+| errors at 500 Mb/s (stretch) | 0 | 0 | tt | schematic, core not drawn | met |
+| model thresholds against transistors | 5 mV | none | tt | model not built | open |
+| controller flow violations and slack | 0, 0 ns | none | slow and fast | flow not run | open |
+| model errors on PRBS15 (stretch) | 0 | none | worst corner | model not built | open |
+
+The plot below shows the end of calibration and the threshold probes of the `thresholds` bench at
+tt and 250 mV swing (schematic). DONE rises 24 clock cycles after reset release, and the probe
+symbols then step across each tap.
+
+![Calibration and threshold probes](doc/thresholds_tt.png)
 
 ## 3 Ports
 
