@@ -51,8 +51,13 @@ def run(folder):
 
 
 def main():
-    output = run(os.environ.get("SIGNOFF_DIR", "."))
-    sys.stdout.write(output)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    output = run(folder)
+
+    # The bench's own lines stay in its log, because a run's printed
+    # "error:" lines are taken as a failed run rather than as failed cases.
+    with open(os.path.join(folder, "bench.log"), "w") as log:
+        log.write(output)
     passed, failed = summary(output)
     print(f"failures = {failed}")
     print(f"unknown_outputs = {unknown_outputs(output)}")

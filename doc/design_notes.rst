@@ -160,3 +160,44 @@ in % of span, schematic, ``peak`` bench).
 
 The circuit keeps the first cut (20 uA limit, lvt charger of w = 5 um, l = 2 um), which gives
 37.9 % at tt, 42.9 % at ss and 30.2 % at ff. The row stays in ``signoff/pending``.
+
+2.2 Budgets of the plan not met
+-------------------------------
+The entries below are the plan's own budgets, not rows of the specification. They are printed by
+the benches named, on the schematic, and stay open for the next pass on the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - Measured
+     - Bench
+   * - bias reference over corners
+     - within 30 %
+     - -28 % at ss, +40 % at ff
+     - ``startup`` (``reference_ua``)
+   * - peak OTA gain
+     - at least 150
+     - 110 to 135, 20 to 40 while the charger conducts
+     - scratch AC runs of the OTA, not a project bench
+   * - detector and buffer error, mismatch
+     - 2 mV (3 sigma) each
+     - -7.8 to +0.5 mV over 8 samples at tt
+     - ``detector`` with samples
+   * - peak OTA offset change over the input range
+     - below 1 mV
+     - 1.53 mV at ff
+     - ``input_range``
+   * - tap dip at the decisions
+     - 1 mV
+     - 2.3 to 4.0 mV (mean less lowest value over the probe window, which also holds the
+       detector's ripple)
+     - ``thresholds``
+   * - trim step at tt
+     - at most 5.5 mV
+     - 6.0 mV (HI at 500 mV swing)
+     - ``offset``
+
+A plain constant-gm reference on res_high_po cannot hold 30 % over these corners, because the
+resistor and the temperature alone spread its current by a factor of about 1.9 from ss to ff.
