@@ -121,6 +121,13 @@ against 3.4 to 8.3 mV at ss). The kit draws mismatch in netlist order, so the tw
 comparators different offsets. The calibration now runs on the offset bench's own netlist, with
 the controller in place of the enable sources.
 
+1.19 Controller bench output under a planted fault
+--------------------------------------------------
+With the decision sense reversed in a copy of the controller, the ``logic`` bench counted 25
+failed cases, yet the sign-off read the run as broken and not as failed, because the bench's own
+"error:" lines reached the command's output. The command bench writes the case lines to
+``bench.log`` in its run folder and prints only its two figures.
+
 2 Limits not met
 ================
 
