@@ -118,3 +118,5 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `sig
 - `doc/design_review.rst` keeps the faults found in the plan, with the test that covers each.
 - `doc/design_notes.rst` keeps the design failures met so far, with cause and fix, and the attempts
   at limits not yet met.
+- `doc/thresholds_tt.png` is drawn by `python3 doc/plots.py build/signoff/surslice/spec` from the
+  tables of a `signoff run`; it needs matplotlib, which CI does not install.
