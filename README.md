@@ -51,7 +51,7 @@ layout is drawn, so no figure is extracted, and there is no model yet.
 | offset before trim | printed | 16.1 mV | tt, 10 samples | schematic | printed |
 | offset after the controller's own search (project row) | 3 mV | 2.51 mV | tt, 10 samples | schematic with controller | met |
 | trim reach | 45 mV | 45.2 mV | ss | schematic (core not drawn) | met |
-| trim step | near 4 mV | 4.5 to 7.7 mV | ss to ff | schematic | printed |
+| trim step (largest of the steps measured around codes 0, ±1 and the final code) | near 4 mV | 4.5 to 7.7 mV | ss to ff | schematic | printed |
 | threshold error | 5 % of span | 3.25 % | ss, 250 mV | schematic (core not drawn) | met |
 | threshold error with mismatch | 5 % of span | 2.75 % | tt, 8 samples | schematic | met |
 | peak 100 ns after a step | 2 % of span | 30.2 to 42.9 % | ss worst | schematic | not met |
