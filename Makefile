@@ -12,7 +12,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SAMPLES ?= 2
 
-.PHONY: all rtl typical cal test sweep layout model check-corner check-tools
+.PHONY: all rtl typical cal crossings test sweep layout model check-corner check-tools
 
 all: rtl
 
@@ -57,8 +57,27 @@ cal: rtl check-tools check-corner
 	  grep -E '^(trim|offset)_' $$log | sed 's/^/  /' || { echo "make: $$log has no figures" >&2; exit 1; }; \
 	done
 
-sweep layout model:
+# The core is drawn into build/layout/, then judged and re-simulated from its
+# extraction by the core's own configuration.
+layout: check-tools
+	@mkdir -p $(BUILD)/layout && rm -f $(BUILD)/layout/surslice_core.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/surslice_core.tcl > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@! grep -q "^Error" $(BUILD)/layout/magic.log && test -f $(BUILD)/layout/surslice_core.gds \
+	  || { tail -20 $(BUILD)/layout/magic.log; echo "make: magic wrote no core" >&2; exit 1; }
+	signoff run signoff/core.toml
+
+sweep model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+
+# Each block's shortest bench at the crossed corners, outside CI.
+CROSSINGS        := ss_hv,ff_lv,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := startup peak peak_loop buffer_loop offset
+
+crossings: rtl check-tools
+	@mkdir -p $(BUILD)
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log
 
 # ---------------------------------------------------------------------------
 # tests

@@ -6,7 +6,7 @@
 
 The core runs through reset and calibration with the controller in d_cosim;
 the codes it leaves are then applied to the same netlist in the offset bench,
-which measures each comparator's trip point at code zero and at its code.
+which measures each comparator's trip point at zero trim and at its code.
 """
 
 import os
@@ -24,7 +24,7 @@ RELEASE = "100n"
 STOP = "260n"
 
 # The calibration deck is the offset bench's own netlist with the controller in
-# place of the enable sources. Mismatch is drawn in netlist order, so any other
+# place of the code sources. Mismatch is drawn in netlist order, so any other
 # netlist would give the comparators other offsets than the ones measured.
 CAL_LINES = """
 {controller}
@@ -41,13 +41,13 @@ wrdata cal.txt v(cks) v(done) v(th4) v(th3) v(th2) v(th1) v(th0) v(tl4) v(tl3) v
 
 
 def deck_text(header, netlist, vdd):
-    """The offset bench's deck with the controller driving the trims and CAL."""
+    """The offset bench's deck with the controller driving the codes and CAL."""
     with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
         controller = handle.read().replace("$ROOT", ROOT)
     text = offset.DECK.format(
         header=header, netlist=netlist, root=ROOT, floor=offset.FLOOR,
         clock=f"pulse(0 {vdd} 2n 100p 100p 1.9n 4n)",
-        enables=CAL_LINES.format(controller=controller, release=RELEASE,
+        codes=CAL_LINES.format(controller=controller, release=RELEASE,
                                  release_end="100.1n", stop=STOP))
     shared = "VCALS CALS  0 0\nVCAL  CAL   0 0\n"
     if shared not in text or "VTOP  TOPS  0 1.05" not in text:
@@ -75,9 +75,11 @@ def final_codes(table):
     return codes
 
 
-def applied(code):
-    """The trim that the array applies for a two's complement code."""
-    return max(code, -offset.MAX_TRIM)
+def search_code(trim):
+    """Offset-binary search code behind a two's complement TRIM value."""
+    if not -16 <= trim <= 15:
+        raise ValueError(f"trim {trim} out of range")
+    return trim + 16
 
 
 def main():
@@ -100,13 +102,20 @@ def main():
     try:
         bench.set_swing(SWING)
         bench.set_cal(False, False)
-        before = bench.offsets([0, 0], [0.0, 0.0], offset.FIRST_BRACKET)
-        after = bench.offsets([applied(codes["hi"]), applied(codes["lo"])], before, 0.02)
+        low, high = offset.ZERO_CODES
+        below = bench.offsets([low, low], [0.0, 0.0], offset.FIRST_BRACKET)
+        above = bench.offsets([high, high], [value - offset.STEP_GUESS for value in below],
+                              offset.NEAR_BRACKET)
+        before = [(a + b) / 2 for a, b in zip(below, above)]
+        finals = [search_code(codes[channel]) for channel in offset.CHANNELS]
+        guesses = [zero - (code - 15.5) * (a - b) for zero, code, a, b in zip(before, finals, below, above)]
+        after = bench.offsets(finals, guesses, offset.FINAL_BRACKET)
     finally:
         bench.close()
 
     for index, channel in enumerate(offset.CHANNELS):
         wave.report(f"trim_{channel}", codes[channel])
+        wave.report(f"code_{channel}", finals[index])
         wave.report(f"offset_{channel}_before_mv", 1e3 * before[index])
         wave.report(f"offset_{channel}_after_mv", 1e3 * after[index])
     wave.report("residual_mv", 1e3 * max(abs(value) for value in after))

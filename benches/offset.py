@@ -21,8 +21,16 @@ TAP_TOLERANCE = 0.02
 RESOLUTION = 0.1e-3
 FIRST_BRACKET = 0.1
 BRACKET_LIMIT = 0.4
-MAX_TRIM = 15
 UNRESOLVED_LIMIT = 0.05
+
+CODES = 32
+ZERO_CODES = (15, 16)
+STEP_GUESS = 4e-3
+CAL_GUESS = 0.42
+SWEEP_BRACKET = 0.8e-3
+NEAR_BRACKET = 1.5e-3
+END_BRACKET = 8e-3
+FINAL_BRACKET = 3e-3
 
 
 class SimulationError(Exception):
@@ -33,21 +41,18 @@ class SimulationError(Exception):
 # trim code
 # ---------------------------------------------------------------------------
 def applied_trim(code):
-    """Offset-binary search code 0..31 to the trim the array applies."""
-    if not 0 <= code <= 31:
+    """Offset-binary search code 0..31 to the trim it applies in data mode, in steps."""
+    if not 0 <= code < CODES:
         raise ValueError(f"code {code} out of range")
-    return max(code - 16, -MAX_TRIM)
+    return code - 15.5
 
 
-def enables(trim):
-    """Sign and magnitude: ({bit: ER level}, {bit: EI level}, as 0 or 1)."""
-    if not -MAX_TRIM <= trim <= MAX_TRIM:
-        raise ValueError(f"trim {trim} out of range")
-    magnitude = abs(trim)
-    bits = {k: (magnitude >> k) & 1 for k in range(4)}
-    positive = {k: bits[k] if trim > 0 else 0 for k in range(4)}
-    negative = {k: bits[k] if trim < 0 else 0 for k in range(4)}
-    return positive, negative
+def pin_levels(code):
+    """Levels of the array pins for a code: ({k: C_k}, {k: CN_k}), as 0 or 1."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} out of range")
+    levels = {k: (code >> k) & 1 for k in range(5)}
+    return levels, {k: 1 - level for k, level in levels.items()}
 
 
 def search(decide, count):
@@ -123,23 +128,37 @@ def bisect(decide, centres, half_width=FIRST_BRACKET, resolution=RESOLUTION,
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
-def reach(offsets):
-    """Offset change from trim 0 to +15 and to -15, both positive when right.
+def zero_trim(offsets):
+    """Offset at zero trim, midway between the two codes beside it."""
+    for code in ZERO_CODES:
+        if code not in offsets:
+            raise KeyError(f"no offset at code {code}")
+    return sum(offsets[code] for code in ZERO_CODES) / len(ZERO_CODES)
 
-    Positive trims make Q = 1 more likely, so they move the trip point down.
+
+def reach(offsets):
+    """Offset change from zero trim to code 31 and to code 0, both positive when right.
+
+    Higher codes make Q = 1 more likely, so they move the trip point down.
     """
-    for trim in (0, MAX_TRIM, -MAX_TRIM):
-        if trim not in offsets:
-            raise KeyError(f"no offset at trim {trim}")
-    return offsets[0] - offsets[MAX_TRIM], offsets[-MAX_TRIM] - offsets[0]
+    for code in (0, CODES - 1):
+        if code not in offsets:
+            raise KeyError(f"no offset at code {code}")
+    zero = zero_trim(offsets)
+    return zero - offsets[CODES - 1], offsets[0] - zero
+
+
+def steps(offsets):
+    """Trip point fall from each measured code to the next one up, {code: mV}."""
+    found = {code: offsets[code] - offsets[code + 1] for code in offsets if code + 1 in offsets}
+    if not found:
+        raise ValueError("no adjacent codes measured")
+    return found
 
 
 def largest_step(offsets):
-    """Largest offset change between adjacent trims that were both measured."""
-    steps = [abs(offsets[t + 1] - offsets[t]) for t in offsets if t + 1 in offsets]
-    if not steps:
-        raise ValueError("no adjacent trims measured")
-    return max(steps)
+    """Largest offset change between adjacent codes that were both measured."""
+    return max(abs(step) for step in steps(offsets).values())
 
 
 # ---------------------------------------------------------------------------
@@ -240,20 +259,20 @@ VDLO  DLOS  0 0.9
 RDLO  DLOS  DIN_LO 200
 
 * input switches
-* The core's CAL pin (the half units) has its own source so that the half
+* The core's CAL pin (the calibration units) has its own source so that the
 * unit can also be measured in data mode.
 VCALS CALS  0 0
 VCAL  CAL   0 0
 XSWHI VDD VSS DIN_HI V75 INP_HI REF_HI CALS surslice_calswitch
 XSWLO VDD VSS DIN_LO V25 INP_LO REF_LO CALS surslice_calswitch
 
-* trim enables
-{enables}
+* trim codes
+{codes}
 
 * core
 XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NB Q_HI Q_LO
-+ ER_HI3 ER_HI2 ER_HI1 ER_HI0 EI_HI3 EI_HI2 EI_HI1 EI_HI0
-+ ER_LO3 ER_LO2 ER_LO1 ER_LO0 EI_LO3 EI_LO2 EI_LO1 EI_LO0 CAL surslice_core
++ CODE_HI4 CODE_HI3 CODE_HI2 CODE_HI1 CODE_HI0 CODEN_HI4 CODEN_HI3 CODEN_HI2 CODEN_HI1 CODEN_HI0
++ CODE_LO4 CODE_LO3 CODE_LO2 CODE_LO1 CODE_LO0 CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0 CAL surslice_core
 
 * next stages: output gate and controller pins
 XOUT  VDD VSS Q_HI Q_LO DOUT surslice_outgate
@@ -264,13 +283,13 @@ CQLO  Q_LO  0 3f
 """
 
 
-def enable_sources():
+def code_sources():
     lines = []
     for channel in CHANNELS:
-        for side in ("R", "I"):
-            for k in (3, 2, 1, 0):
-                node = f"E{side}_{channel.upper()}{k}"
-                lines.append(f"V{node:<8} {node:<7} 0 0")
+        for sense in ("CODE", "CODEN"):
+            for k in (4, 3, 2, 1, 0):
+                node = f"{sense}_{channel.upper()}{k}"
+                lines.append(f"V{node:<10} {node:<10} 0 0")
     return "\n".join(lines)
 
 
@@ -283,10 +302,10 @@ class Bench:
         with open(deck, "w") as handle:
             handle.write(DECK.format(header=header, netlist=netlist, root=ROOT,
                                      clock=CLOCK.format(vdd=vdd), floor=FLOOR,
-                                     enables=enable_sources()))
+                                     codes=code_sources()))
         self.spice = Spice(deck, os.path.join(folder, "ngspice.log"))
         self.taps = {}
-        self.trims = {}
+        self.codes = {}
         self.transients = 0
         self.unresolved = 0
 
@@ -299,20 +318,20 @@ class Bench:
             if abs(tap - ideal) > TAP_TOLERANCE * swing:
                 raise SimulationError(f"{channel} tap at {tap:.4f} V, expected {ideal:.4f} V")
 
-    def set_cal(self, switches, half):
+    def set_cal(self, switches, unit):
         self.spice.command(f"alter vcals dc={self.vdd if switches else 0}\n"
-                           f"alter vcal dc={self.vdd if half else 0}")
+                           f"alter vcal dc={self.vdd if unit else 0}")
 
-    def set_trims(self, trims):
+    def set_codes(self, codes):
         commands = []
-        for channel, trim in zip(CHANNELS, trims):
-            if self.trims.get(channel) == trim:
+        for channel, code in zip(CHANNELS, codes):
+            if self.codes.get(channel) == code:
                 continue
-            positive, negative = enables(trim)
-            for k in range(4):
-                commands.append(f"alter ver_{channel}{k} dc={self.vdd * positive[k]}")
-                commands.append(f"alter vei_{channel}{k} dc={self.vdd * negative[k]}")
-            self.trims[channel] = trim
+            levels, complements = pin_levels(code)
+            for k in range(5):
+                commands.append(f"alter vcode_{channel}{k} dc={self.vdd * levels[k]}")
+                commands.append(f"alter vcoden_{channel}{k} dc={self.vdd * complements[k]}")
+            self.codes[channel] = code
         if commands:
             self.spice.command("\n".join(commands))
 
@@ -333,8 +352,8 @@ class Bench:
                 self.unresolved += 1
         return [level > self.vdd / 2 for level in levels]
 
-    def offsets(self, trims, centres, half_width):
-        self.set_trims(trims)
+    def offsets(self, codes, centres, half_width):
+        self.set_codes(codes)
         return bisect(self.decide, centres, half_width)
 
     def close(self):
@@ -344,50 +363,82 @@ class Bench:
 # ---------------------------------------------------------------------------
 # run
 # ---------------------------------------------------------------------------
-def measure_swing(bench, swing):
-    """Offsets in mV per channel: {channel: {trim: mV}}, untrimmed, final."""
+def measure_swing(bench, swing, sweep):
+    """Offsets in mV per channel, {channel: {code: mV}}, with the final codes and calibration units.
+
+    With sweep, every code is measured, each from the trip point of the code
+    below it less one step. Without it, only the codes beside zero trim, the
+    end codes and the final code with its neighbours are measured.
+    """
     bench.set_swing(swing)
     bench.set_cal(False, False)
     measured = {channel: {} for channel in CHANNELS}
 
-    def record(trims, values):
-        for channel, trim, value in zip(CHANNELS, trims, values):
-            measured[channel][trim] = value * 1e3
+    def record(codes, values):
+        for channel, code, value in zip(CHANNELS, codes, values):
+            measured[channel][code] = value * 1e3
 
-    untrimmed = bench.offsets([0, 0], [0.0, 0.0], FIRST_BRACKET)
-    record([0, 0], untrimmed)
+    def trip(channel, code):
+        return measured[channel][code] * 1e-3
 
-    for trim in (1, -1):
-        guess = [measured[c][0] * 1e-3 - trim * 5e-3 for c in CHANNELS]
-        record([trim, trim], bench.offsets([trim, trim], guess, 8e-3))
-    for trim in (MAX_TRIM, -MAX_TRIM):
-        guess = [measured[c][0] * 1e-3 - trim * 4e-3 for c in CHANNELS]
-        record([trim, trim], bench.offsets([trim, trim], guess, 40e-3))
+    def measure(code, guesses, half_width):
+        if all(code in measured[channel] for channel in CHANNELS):
+            return
+        record([code] * len(CHANNELS), bench.offsets([code] * len(CHANNELS), guesses, half_width))
 
-    # half unit alone, in data mode
+    # zero trim
+    low, high = ZERO_CODES
+    measure(low, [0.0] * len(CHANNELS), FIRST_BRACKET)
+    measure(high, [trip(c, low) - STEP_GUESS for c in CHANNELS], NEAR_BRACKET)
+    step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
+
+    # every code, or the ends alone
+    if sweep:
+        for code in range(high + 1, CODES):
+            measure(code, [trip(c, code - 1) - step[c] for c in CHANNELS], SWEEP_BRACKET)
+            step = {c: trip(c, code - 1) - trip(c, code) for c in CHANNELS}
+        step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
+        for code in range(low - 1, -1, -1):
+            measure(code, [trip(c, code + 1) + step[c] for c in CHANNELS], SWEEP_BRACKET)
+            step = {c: trip(c, code) - trip(c, code + 1) for c in CHANNELS}
+    else:
+        zero = {c: (trip(c, low) + trip(c, high)) / 2 for c in CHANNELS}
+        measure(CODES - 1, [zero[c] - 15.5 * step[c] for c in CHANNELS], END_BRACKET)
+        measure(0, [zero[c] + 15.5 * step[c] for c in CHANNELS], END_BRACKET)
+
+    # calibration unit alone, in data mode
+    step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
     bench.set_cal(False, True)
-    shifted = bench.offsets([0, 0], [measured[c][0] * 1e-3 + 2e-3 for c in CHANNELS], 8e-3)
-    halves = {c: value * 1e3 - measured[c][0] for c, value in zip(CHANNELS, shifted)}
+    shifted = bench.offsets([high] * len(CHANNELS),
+                            [trip(c, high) + CAL_GUESS * step[c] for c in CHANNELS], SWEEP_BRACKET)
+    units = {c: value * 1e3 - measured[c][high] for c, value in zip(CHANNELS, shifted)}
 
     # controller search with the inputs shorted to the taps
     bench.set_cal(True, True)
-    bench.set_trims([0, 0])
 
     def decide_codes(codes):
-        bench.set_trims([applied_trim(code) for code in codes])
-        return bench.decide([0.0, 0.0])
+        bench.set_codes(codes)
+        return bench.decide([0.0] * len(CHANNELS))
 
-    codes = search(decide_codes, len(CHANNELS))
-    finals = [applied_trim(code) for code in codes]
+    finals = search(decide_codes, len(CHANNELS))
 
+    # final codes and their neighbours in data mode
     bench.set_cal(False, False)
-    guess = [0.0, 0.0]
-    record(finals, bench.offsets(finals, guess, 8e-3))
+    missing = [c for c, code in zip(CHANNELS, finals) if code not in measured[c]]
+    if missing:
+        guesses = [0.0] * len(CHANNELS)
+        values = bench.offsets(finals, guesses, FINAL_BRACKET)
+        for channel, code, value in zip(CHANNELS, finals, values):
+            measured[channel].setdefault(code, value * 1e3)
     for delta in (1, -1):
-        trims = [max(-MAX_TRIM, min(MAX_TRIM, t + delta)) for t in finals]
-        guess = [measured[c][t] * 1e-3 - delta * 5e-3 for c, t in zip(CHANNELS, finals)]
-        record(trims, bench.offsets(trims, guess, 8e-3))
-    return measured, dict(zip(CHANNELS, finals)), halves
+        codes = [min(CODES - 1, max(0, code + delta)) for code in finals]
+        if all(code in measured[c] for c, code in zip(CHANNELS, codes)):
+            continue
+        guesses = [trip(c, code) - delta * step[c] for c, code in zip(CHANNELS, finals)]
+        values = bench.offsets(codes, guesses, NEAR_BRACKET)
+        for channel, code, value in zip(CHANNELS, codes, values):
+            measured[channel].setdefault(code, value * 1e3)
+    return measured, dict(zip(CHANNELS, finals)), units
 
 
 def main():
@@ -400,6 +451,10 @@ def main():
         print(f"error: bench environment: {error}", file=sys.stderr)
         return 1
 
+    # A mismatch sample carries a seed. It skips the sweep, because its rows
+    # read the residual and the offset before trim, not the steps.
+    sweep = not os.environ.get("SIGNOFF_SEED", "")
+
     try:
         bench = Bench(folder, header, netlist, vdd)
     except SimulationError as error:
@@ -408,35 +463,50 @@ def main():
     results = {}
     try:
         for swing in SWINGS:
-            results[swing] = measure_swing(bench, swing)
+            results[swing] = measure_swing(bench, swing, sweep)
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
         bench.close()
 
-    untrimmed, residual, ranges, steps = [], [], [], []
-    for swing, (measured, finals, halves) in results.items():
+    # every trip point measured, for the design notes
+    with open(os.path.join(folder, "offsets.csv"), "w") as handle:
+        handle.write("swing_mv,channel,code,offset_mv\n")
+        for swing, (measured, _, _) in results.items():
+            for channel in CHANNELS:
+                for code in sorted(measured[channel]):
+                    handle.write(f"{swing * 1e3:.0f},{channel},{code},{measured[channel][code]:.4f}\n")
+
+    untrimmed, residual, ranges, largest, smallest = [], [], [], [], []
+    for swing, (measured, finals, units) in results.items():
         tag = int(round(swing * 1e3))
         for channel in CHANNELS:
             offsets = measured[channel]
             up, down = reach(offsets)
-            step = largest_step(offsets)
-            untrimmed.append(abs(offsets[0]))
+            fall = steps(offsets)
+            zero = zero_trim(offsets)
+            mean_step = (up + down) / (CODES - 1)
+            untrimmed.append(abs(zero))
             residual.append(abs(offsets[finals[channel]]))
             ranges.append(min(up, down))
-            steps.append(step)
-            report(f"step_{channel}_{tag}_mv", step)
+            largest.append(largest_step(offsets))
+            smallest.append(min(fall.values()))
+            report(f"step_{channel}_{tag}_mv", largest[-1])
+            report(f"step_min_{channel}_{tag}_mv", smallest[-1])
             report(f"range_{channel}_{tag}_mv", min(up, down))
             report(f"code_{channel}_{tag}", finals[channel])
-            report(f"offset0_{channel}_{tag}_mv", offsets[0])
+            report(f"offset0_{channel}_{tag}_mv", zero)
             report(f"residual_{channel}_{tag}_mv", offsets[finals[channel]])
-            report(f"half_{channel}_{tag}_mv", halves[channel])
+            report(f"half_{channel}_{tag}_mv", units[channel])
+            report(f"half_{channel}_{tag}_steps", units[channel] / mean_step)
 
     report("untrimmed_mv", max(untrimmed))
     report("residual_mv", max(residual))
     report("trim_range_mv", min(ranges))
-    report("trim_step_mv", max(steps))
+    report("trim_step_mv", max(largest))
+    report("trim_step_min_mv", min(smallest))
+    report("swept", int(sweep))
     report("transients", bench.transients)
 
     # A decision a few uV from the trip point may still be unresolved at the

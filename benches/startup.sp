@@ -18,7 +18,7 @@ XB    VDD 0 NB PB NBL surslice_bias
 XP    VDD 0 DIN VCH VCH VPK NB PB NBL surslice_peak
 XU    VDD 0 VPK VTOP VTOP NB surslice_buffer
 XC    VDD 0 VTOP VFL V75 V25 V75 V75 V25 V25 0 NB QHI QLO
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 surslice_core
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 surslice_core
 
 * estimated wire loads
 CWNB  NB   0 50f

@@ -32,8 +32,8 @@ VPRMRT  prm_rate  0 {rate/1e9}
 * slicer
 * ---------------------------------------------------------------------------
 XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
-+ er_hi3 er_hi2 er_hi1 er_hi0 ei_hi3 ei_hi2 ei_hi1 ei_hi0
-+ er_lo3 er_lo2 er_lo1 er_lo0 ei_lo3 ei_lo2 ei_lo1 ei_lo0 surslice
++ code_hi4 code_hi3 code_hi2 code_hi1 code_hi0 coden_hi4 coden_hi3 coden_hi2 coden_hi1 coden_hi0
++ code_lo4 code_lo3 code_lo2 code_lo1 code_lo0 coden_lo4 coden_lo3 coden_lo2 coden_lo1 coden_lo0 surslice
 CDOUT dout 0 20f
 
 .tran 20p {tstop} 0 20p

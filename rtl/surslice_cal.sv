@@ -12,10 +12,10 @@ module surslice_cal (
     output logic       DONE,
     output logic [4:0] TRIM_HI,
     output logic [4:0] TRIM_LO,
-    output logic [3:0] ER_HI,
-    output logic [3:0] EI_HI,
-    output logic [3:0] ER_LO,
-    output logic [3:0] EI_LO
+    output logic [4:0] CODE_HI,
+    output logic [4:0] CODEN_HI,
+    output logic [4:0] CODE_LO,
+    output logic [4:0] CODEN_LO
 );
 
     typedef enum logic [1:0] {
@@ -25,7 +25,8 @@ module surslice_cal (
         FINISHED
     } state_t;
 
-    // Search codes are offset binary, so code 16 is a zero trim.
+    // Search codes are offset binary. Code 16 is half a step above zero trim
+    // in data mode, and zero trim with the calibration unit in.
     localparam logic [4:0] CODE_ZERO = 5'b10000;
 
     logic       clock_enable;
@@ -137,27 +138,15 @@ module surslice_cal (
     // -----------------------------------------------------------------------
     // Array drive
     // -----------------------------------------------------------------------
-    // Code 0 (trim -16) drives 15 units, the largest the array holds.
-    function automatic logic [3:0] units_ref(input logic [4:0] code);
-        return code[4] ? code[3:0] : 4'd0;
-    endfunction
-
-    function automatic logic [3:0] units_inp(input logic [4:0] code);
-        if (code[4])
-            return 4'd0;
-        else if (code[3:0] == 4'd0)
-            return 4'd15;
-        else
-            return 4'd0 - code[3:0];
-    endfunction
-
-    assign CAL     = cal_mode;
-    assign DONE    = done;
-    assign TRIM_HI = code_hi ^ CODE_ZERO;
-    assign TRIM_LO = code_lo ^ CODE_ZERO;
-    assign ER_HI   = units_ref(code_hi);
-    assign EI_HI   = units_inp(code_hi);
-    assign ER_LO   = units_ref(code_lo);
-    assign EI_LO   = units_inp(code_lo);
+    // Each code bit switches its group on DREF and its complement the group
+    // on DINP, so no decoder sits between the search and the array.
+    assign CAL      = cal_mode;
+    assign DONE     = done;
+    assign TRIM_HI  = code_hi ^ CODE_ZERO;
+    assign TRIM_LO  = code_lo ^ CODE_ZERO;
+    assign CODE_HI  = code_hi;
+    assign CODEN_HI = ~code_hi;
+    assign CODE_LO  = code_lo;
+    assign CODEN_LO = ~code_lo;
 
 endmodule

@@ -2,10 +2,10 @@
 * surslice.spice  slicer top level without the controller
 * ---------------------------------------------------------------------------
 * The controller is logic and joins at this level's pins (CLKL, CAL, Q_HI,
-* Q_LO and the trim enables).
+* Q_LO and the trim codes with their complements).
 .subckt surslice VDD VSS DIN VFLOOR CLK DOUT CLKL CAL Q_HI Q_LO
-+ ER_HI3 ER_HI2 ER_HI1 ER_HI0 EI_HI3 EI_HI2 EI_HI1 EI_HI0
-+ ER_LO3 ER_LO2 ER_LO1 ER_LO0 EI_LO3 EI_LO2 EI_LO1 EI_LO0
++ CODE_HI4 CODE_HI3 CODE_HI2 CODE_HI1 CODE_HI0 CODEN_HI4 CODEN_HI3 CODEN_HI2 CODEN_HI1 CODEN_HI0
++ CODE_LO4 CODE_LO3 CODE_LO2 CODE_LO1 CODE_LO0 CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0
 
 * reference
 XBIAS VDD VSS NB PB NBL surslice_bias
@@ -20,8 +20,8 @@ XCALLO VDD VSS DIN V25 INP_LO REF_LO CAL surslice_calswitch
 
 * comparators, trims and ladder
 XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NB Q_HI Q_LO
-+ ER_HI3 ER_HI2 ER_HI1 ER_HI0 EI_HI3 EI_HI2 EI_HI1 EI_HI0
-+ ER_LO3 ER_LO2 ER_LO1 ER_LO0 EI_LO3 EI_LO2 EI_LO1 EI_LO0 CAL surslice_core
++ CODE_HI4 CODE_HI3 CODE_HI2 CODE_HI1 CODE_HI0 CODEN_HI4 CODEN_HI3 CODEN_HI2 CODEN_HI1 CODEN_HI0
++ CODE_LO4 CODE_LO3 CODE_LO2 CODE_LO1 CODE_LO0 CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0 CAL surslice_core
 
 * clock and output
 XCLK VDD VSS CLK CLKC CLKL surslice_clkbuf

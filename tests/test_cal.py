@@ -15,7 +15,7 @@ RTL = ROOT / "rtl" / "surslice_cal.sv"
 WRAPPER = ROOT / "rtl" / "surslice_cal_wrap.v"
 BENCH = [ROOT / "tests" / "cal" / "comparator_model.sv", ROOT / "tests" / "cal" / "surslice_cal_tb.sv"]
 TOP = "surslice_cal_tb"
-CASES = 25
+CASES = 26
 
 
 # ===========================================================================
@@ -100,8 +100,12 @@ SLIPS = {
         "majority(votes_hi[0], votes_hi[1], Q_HI)", "Q_HI"),
     "decision sense inverted": (
         "(too_high ? (code & ~bit_mask) : code)", "(too_high ? code : (code & ~bit_mask))"),
-    "two's complement drive": (
-        "return 4'd0 - code[3:0];", "return code[3:0];"),
+    "complement not made": (
+        "assign CODEN_HI = ~code_hi;", "assign CODEN_HI = code_hi;"),
+    "code bits reversed": (
+        "assign CODE_LO  = code_lo;", "assign CODE_LO  = {code_lo[0], code_lo[1], code_lo[2], code_lo[3], code_lo[4]};"),
+    "trim port not offset": (
+        "assign TRIM_HI  = code_hi ^ CODE_ZERO;", "assign TRIM_HI  = code_hi;"),
     "comparators crossed": (
         "majority(votes_lo[0], votes_lo[1], Q_LO)", "majority(votes_hi[0], votes_hi[1], Q_HI)"),
     "clock left running": (

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_cal_bench.py  trim codes read back and the calibration deck
 # ---------------------------------------------------------------------------
+import re
+
 import pytest
 
 import cal
@@ -33,10 +35,18 @@ def test_codes_without_done_fail():
         cal.final_codes(table([0] * 5, [0] * 5, done=0.0))
 
 
-def test_bottom_code_applies_fifteen_units():
-    assert cal.applied(-16) == -15
-    assert cal.applied(-3) == -3
-    assert cal.applied(15) == 15
+def test_trim_port_maps_to_the_search_code():
+    assert cal.search_code(-16) == 0
+    assert cal.search_code(-3) == 13
+    assert cal.search_code(0) == 16
+    assert cal.search_code(15) == 31
+
+
+def test_trim_outside_five_bits_fails():
+    with pytest.raises(ValueError):
+        cal.search_code(16)
+    with pytest.raises(ValueError):
+        cal.search_code(-17)
 
 
 def test_deck_has_the_controller_in_place_of_the_enable_sources():
@@ -44,6 +54,10 @@ def test_deck_has_the_controller_in_place_of_the_enable_sources():
     assert "d_cosim" in text
     assert "VCALS CALS  CAL 0" in text
     assert "VCAL  CAL   0 0" not in text
-    assert "VER_HI3" not in text.upper()
+    assert "VCODE_HI3" not in text.upper()
+    assert "VCODEN_LO0" not in text.upper()
+    # driven by the controller's bridge and taken by the core
+    for pin in ("code_hi4", "coden_hi0", "code_lo0", "coden_lo4"):
+        assert len(re.findall(rf"\b{pin}\b", text.lower())) == 2
     assert "$ROOT" not in text
     assert f"VTOP  TOPS  0 {0.8 + cal.SWING}" in text

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_offset.py  trim search, trip bisection and offset figures
 # ---------------------------------------------------------------------------
+import math
 import os
 
 import pytest
@@ -11,83 +12,116 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 class FakeComparator:
-    """Trip point = offset - step * trim, plus half a step while CAL is high."""
+    """Trip point falls one step a code from the offset at zero trim; the calibration unit raises it."""
 
-    def __init__(self, offset_mv, step_mv, half=True):
+    def __init__(self, offset_mv, step_mv, unit=0.42):
         self.offset = offset_mv * 1e-3
         self.step = step_mv * 1e-3
-        self.half = half
+        self.unit = unit
 
-    def trip(self, trim, cal=False):
-        return self.offset - self.step * trim + (self.step / 2 if cal and self.half else 0)
+    def trip(self, code, cal=False):
+        return self.offset - self.step * offset.applied_trim(code) + (self.unit * self.step if cal else 0)
 
-    def decide(self, trim, difference, cal=False):
-        return difference > self.trip(trim, cal)
+    def decide(self, code, difference, cal=False):
+        return difference > self.trip(code, cal)
+
+
+class FakeBench:
+    """Two fake comparators behind the bench's calls, counting decisions."""
+
+    def __init__(self, comparators):
+        self.comparators = comparators
+        self.unit = False
+        self.codes = [16] * len(comparators)
+        self.decisions = 0
+
+    def set_swing(self, swing):
+        pass
+
+    def set_cal(self, switches, unit):
+        self.unit = unit
+
+    def set_codes(self, codes):
+        self.codes = list(codes)
+
+    def decide(self, differences):
+        self.decisions += 1
+        return [c.decide(code, d, self.unit) for c, code, d in zip(self.comparators, self.codes, differences)]
+
+    def offsets(self, codes, centres, half_width):
+        self.set_codes(codes)
+        return offset.bisect(self.decide, centres, half_width)
 
 
 def search_channels(comparators):
     def decide(codes):
-        return [c.decide(offset.applied_trim(code), 0.0, cal=True)
-                for c, code in zip(comparators, codes)]
-    return [offset.applied_trim(code) for code in offset.search(decide, len(comparators))]
+        return [c.decide(code, 0.0, cal=True) for c, code in zip(comparators, codes)]
+    return offset.search(decide, len(comparators))
 
 
 # ---------------------------------------------------------------------------
-# code decoding
+# code mapping
 # ---------------------------------------------------------------------------
 def test_search_code_maps_to_a_rising_trim():
-    assert offset.applied_trim(16) == 0
-    assert offset.applied_trim(17) == 1
-    assert offset.applied_trim(31) == 15
-    assert offset.applied_trim(15) == -1
-    assert offset.applied_trim(1) == -15
-    assert offset.applied_trim(0) == -15
+    assert offset.applied_trim(16) == 0.5
+    assert offset.applied_trim(15) == -0.5
+    assert offset.applied_trim(31) == 15.5
+    assert offset.applied_trim(0) == -15.5
 
 
 def test_code_outside_five_bits_fails():
-    with pytest.raises(ValueError):
-        offset.applied_trim(32)
-    with pytest.raises(ValueError):
-        offset.applied_trim(-1)
+    for code in (32, -1):
+        with pytest.raises(ValueError):
+            offset.applied_trim(code)
+        with pytest.raises(ValueError):
+            offset.pin_levels(code)
 
 
-def test_sign_selects_the_side():
-    positive, negative = offset.enables(5)
-    assert positive == {0: 1, 1: 0, 2: 1, 3: 0}
-    assert negative == {0: 0, 1: 0, 2: 0, 3: 0}
-    positive, negative = offset.enables(-12)
-    assert positive == {0: 0, 1: 0, 2: 0, 3: 0}
-    assert negative == {0: 0, 1: 0, 2: 1, 3: 1}
-    with pytest.raises(ValueError):
-        offset.enables(16)
+def test_pin_levels_follow_the_code_bits_and_their_complements():
+    levels, complements = offset.pin_levels(0b10110)
+    assert levels == {4: 1, 3: 0, 2: 1, 1: 1, 0: 0}
+    assert complements == {4: 0, 3: 1, 2: 0, 1: 0, 0: 1}
+    levels, complements = offset.pin_levels(0b01001)
+    assert levels == {4: 0, 3: 1, 2: 0, 1: 0, 0: 1}
+    assert complements == {4: 1, 3: 0, 2: 1, 1: 1, 0: 0}
+    assert offset.pin_levels(31) == ({k: 1 for k in range(5)}, {k: 0 for k in range(5)})
+    assert offset.pin_levels(0) == ({k: 0 for k in range(5)}, {k: 1 for k in range(5)})
 
 
 # ---------------------------------------------------------------------------
 # search
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("steps", [5, -5, 15, -15, 0.3, 0.5 + 1e-6, 0.9, -0.3, -0.9, 7.7, -7.7])
+# Offsets in steps, a level of the array (a half-integer) plus a fraction.
+@pytest.mark.parametrize("steps", [5.5, -5.5, 2.8, 3.0, 3.4, -9.2, -9.0, -8.6, 0.3, -0.2, 0.4, 15.5, -15.5])
 def test_search_lands_within_half_a_step(steps):
     comparator = FakeComparator(steps * 4.0, 4.0)
-    trim, = search_channels([comparator])
-    assert abs(comparator.trip(trim)) <= 2.0 + 1e-9
-    assert trim == round(steps)
+    code, = search_channels([comparator])
+    assert abs(comparator.trip(code)) <= 2.0 + 1e-9
+    assert code == min(31, max(0, math.floor(steps + 15.92 + 1e-9)))
 
 
-def test_search_without_the_half_unit_floors():
-    comparator = FakeComparator(0.9 * 4.0, 4.0, half=False)
-    trim, = search_channels([comparator])
-    assert trim == 0
+def test_search_without_the_calibration_unit_floors():
+    comparator = FakeComparator(3.4 * 4.0, 4.0, unit=0.0)
+    code, = search_channels([comparator])
+    assert code == 18
+    assert comparator.trip(code) == pytest.approx(3.6e-3)
+    comparator = FakeComparator(2.8 * 4.0, 4.0, unit=0.0)
+    code, = search_channels([comparator])
+    assert code == 18
+    assert comparator.trip(code) == pytest.approx(1.2e-3)
 
 
 def test_channels_are_searched_independently_in_either_order():
     low, high = FakeComparator(-9.0, 4.0), FakeComparator(13.0, 5.0)
-    assert search_channels([low, high]) == [-2, 3]
-    assert search_channels([high, low]) == [3, -2]
+    assert search_channels([low, high]) == [13, 18]
+    assert search_channels([high, low]) == [18, 13]
 
 
 def test_search_saturates_at_the_ends():
-    assert search_channels([FakeComparator(200.0, 4.0)]) == [15]
-    assert search_channels([FakeComparator(-200.0, 4.0)]) == [-15]
+    assert search_channels([FakeComparator(200.0, 4.0)]) == [31]
+    assert search_channels([FakeComparator(-200.0, 4.0)]) == [0]
+    assert search_channels([FakeComparator(16.5 * 4.0, 4.0)]) == [31]
+    assert search_channels([FakeComparator(-16.5 * 4.0, 4.0)]) == [0]
 
 
 def test_search_rejects_a_short_answer():
@@ -131,35 +165,72 @@ def test_decision_that_never_changes_fails():
 
 
 # ---------------------------------------------------------------------------
+# sweep
+# ---------------------------------------------------------------------------
+def test_sweep_measures_every_code_of_both_comparators():
+    comparators = [FakeComparator(7.3, 4.1), FakeComparator(-11.2, 3.3)]
+    bench = FakeBench(comparators)
+    measured, finals, units = offset.measure_swing(bench, 0.25, sweep=True)
+    for channel, comparator in zip(offset.CHANNELS, comparators):
+        assert sorted(measured[channel]) == list(range(32))
+        for code, value in measured[channel].items():
+            assert value == pytest.approx(comparator.trip(code) * 1e3, abs=0.1)
+        assert abs(measured[channel][finals[channel]]) <= comparator.step * 1e3 * 0.58 + 0.1
+        assert units[channel] == pytest.approx(0.42 * comparator.step * 1e3, abs=0.15)
+    assert finals == {"hi": 17, "lo": 12}
+
+    # each trip from the one before: a few decisions a code, not a wide search
+    assert bench.decisions < 7 * 2 * 32
+
+
+def test_without_sweep_only_the_ends_and_the_final_codes_are_measured():
+    comparators = [FakeComparator(-11.2, 3.3), FakeComparator(7.3, 4.1)]
+    bench = FakeBench(comparators)
+    measured, finals, _ = offset.measure_swing(bench, 0.25, sweep=False)
+    assert finals == {"hi": 12, "lo": 17}
+    assert set(measured["hi"]) == {0, 15, 16, 31, 11, 12, 13}
+    assert set(measured["lo"]) == {0, 15, 16, 17, 18, 31}
+    assert offset.reach(measured["hi"]) == pytest.approx((15.5 * 3.3, 15.5 * 3.3), abs=0.2)
+    assert bench.decisions < 100
+
+
+# ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
 def test_reach_is_positive_on_both_sides_for_a_right_array():
-    offsets = {0: 1.0, 15: -50.0, -15: 48.0}
-    assert offset.reach(offsets) == pytest.approx((51.0, 47.0))
+    offsets = {15: 3.0, 16: -1.0, 31: -60.0, 0: 50.0}
+    assert offset.zero_trim(offsets) == pytest.approx(1.0)
+    assert offset.reach(offsets) == pytest.approx((61.0, 49.0))
 
 
 def test_reach_of_a_swapped_array_is_negative():
-    offsets = {0: 1.0, 15: 50.0, -15: -48.0}
+    offsets = {15: -1.0, 16: 3.0, 31: 50.0, 0: -48.0}
     up, down = offset.reach(offsets)
     assert up < 0 and down < 0
 
 
-def test_reach_needs_its_three_codes():
+def test_reach_needs_its_four_codes():
     with pytest.raises(KeyError):
-        offset.reach({0: 1.0, 15: -50.0})
+        offset.reach({15: 1.0, 16: -1.0, 31: -50.0})
+    with pytest.raises(KeyError):
+        offset.reach({15: 1.0, 0: 50.0, 31: -50.0})
 
 
 def test_largest_step_takes_only_adjacent_codes_in_either_order():
-    offsets = {0: 0.5, 1: -4.0, -1: 5.5, 15: -50.0, 7: -20.0}
+    offsets = {16: 0.5, 17: -4.0, 15: 5.5, 31: -50.0, 23: -20.0}
     assert offset.largest_step(offsets) == pytest.approx(5.0)
-    offsets = {0: 0.5, -1: 5.5, 1: -4.5, 15: -50.0}
+    offsets = {16: 0.5, 15: 5.5, 17: -4.5, 31: -50.0}
     assert offset.largest_step(offsets) == pytest.approx(5.0)
-    assert offset.largest_step({0: 0.0, 1: -6.0, -1: 2.0}) == pytest.approx(6.0)
+    assert offset.largest_step({16: 0.0, 17: -6.0, 15: 2.0}) == pytest.approx(6.0)
+
+
+def test_steps_are_signed_so_a_reversal_shows():
+    assert offset.steps({3: 1.0, 4: -3.0, 5: -2.0}) == pytest.approx({3: 4.0, 4: -1.0})
 
 
 def test_largest_step_without_neighbours_fails():
     with pytest.raises(ValueError):
-        offset.largest_step({0: 0.5, 15: -50.0})
+        offset.largest_step({16: 0.5, 31: -50.0})
 
 
 # ---------------------------------------------------------------------------

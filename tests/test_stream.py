@@ -36,7 +36,7 @@ def test_decode_refuses_a_fourth_level():
         stream.decode(3)
 
 
-@pytest.mark.parametrize("kind", ["stream", "probe"])
+@pytest.mark.parametrize("kind", ["stream", "probe", "delayed"])
 def test_committed_include_is_current(kind):
     made = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "stream.py"), kind],
                           check=True, capture_output=True, text=True).stdout
@@ -49,3 +49,17 @@ def test_probe_steps_cover_both_sides_of_the_tap():
     assert offsets[0] == pytest.approx(-stream.PROBE_WINDOW)
     assert offsets[-1] == pytest.approx(stream.PROBE_WINDOW)
     assert len(offsets) == stream.PROBE_STEPS
+
+
+def test_delayed_stream_holds_the_floor_until_its_start():
+    text = stream.include_text("delayed", ["vfloor_in+0*swing/2", "vfloor_in+2*swing/2"], "tstream")
+    points = [line for line in text.splitlines() if line.startswith("+ {") or line.startswith("+ 0")]
+    assert points[0] == "+ 0 {vfloor_in+0*swing/2}"
+    assert points[1] == "+ {tstream+0*tsym} {vfloor_in+0*swing/2}"
+    assert points[-1] == "+ {tstream+2*tsym} {vfloor_in+2*swing/2}"
+
+
+def test_stream_without_start_begins_at_zero():
+    text = stream.include_text("stream", ["vfloor_in+0*swing/2", "vfloor_in+1*swing/2"])
+    assert "tstream" not in text
+    assert "+ {0*tsym} {vfloor_in+0*swing/2}" in text

@@ -6,6 +6,7 @@
 module surslice_cal_tb;
 
     localparam int  STEP_UV     = 4000;
+    localparam int  CAL_UV      = STEP_UV * 42 / 100;
     localparam real PERIOD_NS   = 4.0;
     localparam int  DONE_LIMIT  = 40;
     localparam int  HOLD_CYCLES = 20;
@@ -18,10 +19,10 @@ module surslice_cal_tb;
     logic       done;
     logic [4:0] trim_hi;
     logic [4:0] trim_lo;
-    logic [3:0] er_hi;
-    logic [3:0] ei_hi;
-    logic [3:0] er_lo;
-    logic [3:0] ei_lo;
+    logic [4:0] code_hi;
+    logic [4:0] coden_hi;
+    logic [4:0] code_lo;
+    logic [4:0] coden_lo;
 
     int   offset_hi_uv = 0;
     int   offset_lo_uv = 0;
@@ -38,38 +39,38 @@ module surslice_cal_tb;
     // Controller and comparators
     // -----------------------------------------------------------------------
     surslice_cal dut (
-        .CLK     (clk),
-        .RST_N   (rst_n),
-        .Q_HI    (q_hi),
-        .Q_LO    (q_lo),
-        .CAL     (cal),
-        .DONE    (done),
-        .TRIM_HI (trim_hi),
-        .TRIM_LO (trim_lo),
-        .ER_HI   (er_hi),
-        .EI_HI   (ei_hi),
-        .ER_LO   (er_lo),
-        .EI_LO   (ei_lo)
+        .CLK      (clk),
+        .RST_N    (rst_n),
+        .Q_HI     (q_hi),
+        .Q_LO     (q_lo),
+        .CAL      (cal),
+        .DONE     (done),
+        .TRIM_HI  (trim_hi),
+        .TRIM_LO  (trim_lo),
+        .CODE_HI  (code_hi),
+        .CODEN_HI (coden_hi),
+        .CODE_LO  (code_lo),
+        .CODEN_LO (coden_lo)
     );
 
-    comparator_model #(.STEP_UV(STEP_UV), .SEED(11)) comparator_hi (
+    comparator_model #(.STEP_UV(STEP_UV), .CAL_UV(CAL_UV), .SEED(11)) comparator_hi (
         .clk       (clk),
         .cal       (cal),
         .trim      (trim_hi),
-        .units_ref (er_hi),
-        .units_inp (ei_hi),
+        .code      (code_hi),
+        .coden     (coden_hi),
         .offset_uv (offset_hi_uv),
         .disturb   (disturb),
         .scramble  (scramble),
         .q         (q_hi)
     );
 
-    comparator_model #(.STEP_UV(STEP_UV), .SEED(23)) comparator_lo (
+    comparator_model #(.STEP_UV(STEP_UV), .CAL_UV(CAL_UV), .SEED(23)) comparator_lo (
         .clk       (clk),
         .cal       (cal),
         .trim      (trim_lo),
-        .units_ref (er_lo),
-        .units_inp (ei_lo),
+        .code      (code_lo),
+        .coden     (coden_lo),
         .offset_uv (offset_lo_uv),
         .disturb   (disturb),
         .scramble  (scramble),
@@ -83,15 +84,16 @@ module surslice_cal_tb;
         return int'($signed(trim));
     endfunction
 
-    function automatic int applied_of(input int trim);
-        return (trim < -15) ? -15 : trim;
+    // Data-mode offset at a search code, half steps from the middle of the range.
+    function automatic int residual_of(input int offset_uv, input int code);
+        return offset_uv + (2 * code - 31) * STEP_UV / 2;
     endfunction
 
-    // Largest trim whose decision is 0 with the half unit in, else the bottom code.
-    function automatic int expected_trim(input int offset_uv);
-        int result = -16;
-        for (int trim = -16; trim <= 15; trim++)
-            if (offset_uv + applied_of(trim) * STEP_UV - STEP_UV / 2 <= 0) result = trim;
+    // Largest code whose decision is 0 with the calibration unit in, else code 0.
+    function automatic int expected_code(input int offset_uv);
+        int result = 0;
+        for (int code = 0; code <= 31; code++)
+            if (residual_of(offset_uv, code) - CAL_UV <= 0) result = code;
         return result;
     endfunction
 
@@ -104,42 +106,39 @@ module surslice_cal_tb;
         $display("    error: %s", message);
     endtask
 
-    task automatic check_drive(input string side, input logic [4:0] trim, input logic [3:0] units_ref,
-                               input logic [3:0] units_inp);
-        int value = signed_trim(trim);
-        int magnitude = (value < -15) ? 15 : (value < 0 ? -value : value);
-        logic [3:0] want_ref = (value > 0) ? magnitude[3:0] : 4'd0;
-        logic [3:0] want_inp = (value < 0) ? magnitude[3:0] : 4'd0;
-        if (units_ref !== want_ref || units_inp !== want_inp)
-            error($sformatf("%s trim %0d drives ER %b EI %b, expected ER %b EI %b", side, value,
-                            units_ref, units_inp, want_ref, want_inp));
+    task automatic check_drive(input string side, input logic [4:0] trim, input logic [4:0] code,
+                               input logic [4:0] coden);
+        if (code !== (trim ^ 5'b10000) || coden !== ~code)
+            error($sformatf("%s trim %0d drives C %b CN %b, expected C %b CN %b", side, signed_trim(trim),
+                            code, coden, trim ^ 5'b10000, ~(trim ^ 5'b10000)));
     endtask
 
-    wire [27:0] outputs = {cal, done, trim_hi, trim_lo, er_hi, ei_hi, er_lo, ei_lo};
+    wire [31:0] outputs = {cal, done, trim_hi, trim_lo, code_hi, coden_hi, code_lo, coden_lo};
     wire        outputs_known = !$isunknown(outputs);
 
     task automatic check_reset_state(input string when);
         if (!outputs_known)
             error($sformatf("unknown output %s: %b", when, outputs));
         else if (cal !== 1'b1 || done !== 1'b0 || trim_hi !== 5'd0 || trim_lo !== 5'd0 ||
-                 er_hi !== 4'd0 || ei_hi !== 4'd0 || er_lo !== 4'd0 || ei_lo !== 4'd0)
-            error($sformatf("%s: CAL %b DONE %b TRIM %0d/%0d, expected CAL 1 DONE 0 TRIM 0/0", when, cal,
-                            done, signed_trim(trim_hi), signed_trim(trim_lo)));
+                 code_hi !== 5'b10000 || coden_hi !== 5'b01111 || code_lo !== 5'b10000 ||
+                 coden_lo !== 5'b01111)
+            error($sformatf("%s: CAL %b DONE %b TRIM %0d/%0d C %b/%b, expected CAL 1 DONE 0 TRIM 0/0 C 10000/10000",
+                            when, cal, done, signed_trim(trim_hi), signed_trim(trim_lo), code_hi, code_lo));
     endtask
 
     task automatic check_result(input string side, input int offset_uv, input logic [4:0] trim);
-        int value = signed_trim(trim);
-        int want = expected_trim(offset_uv);
-        int residual = offset_uv + applied_of(value) * STEP_UV;
-        bit end_code = (want == 15) || (want <= -15);
+        int code = signed_trim(trim) + 16;
+        int want = expected_code(offset_uv);
+        int residual = residual_of(offset_uv, code);
+        bit end_code = (want == 0) || (want == 31);
         if (residual > STEP_UV / 2 || residual < -STEP_UV / 2) begin
             if (!end_code)
                 error($sformatf("%s residual %s mV exceeds half a step", side, millivolts(residual)));
-            else if (applied_of(value) != applied_of(want))
-                error($sformatf("%s ends on trim %0d, expected end code %0d", side, value, want));
+            else if (code != want)
+                error($sformatf("%s ends on code %0d, expected end code %0d", side, code, want));
         end
-        if (value != want)
-            error($sformatf("%s ends on trim %0d, search reference gives %0d", side, value, want));
+        if (code != want)
+            error($sformatf("%s ends on code %0d, search reference gives %0d", side, code, want));
     endtask
 
     int controller_edges = 0;
@@ -147,18 +146,18 @@ module surslice_cal_tb;
 
     // every sample after the first reset
     bit        checking = 0;
-    bit [27:0] unknown_bits = '0;
+    bit [31:0] unknown_bits = '0;
     always @(posedge clk) begin
         #(PERIOD_NS / 4);
         if (checking) begin
-            for (int i = 0; i < 28; i++)
+            for (int i = 0; i < 32; i++)
                 if ($isunknown(outputs[i])) unknown_bits[i] = 1'b1;
             if (!outputs_known)
                 error($sformatf("unknown output %b", outputs));
             else begin
                 if (cal !== ~done) error($sformatf("CAL %b with DONE %b", cal, done));
-                check_drive("hi", trim_hi, er_hi, ei_hi);
-                check_drive("lo", trim_lo, er_lo, ei_lo);
+                check_drive("hi", trim_hi, code_hi, coden_hi);
+                check_drive("lo", trim_lo, code_lo, coden_lo);
             end
         end
     end
@@ -172,7 +171,7 @@ module surslice_cal_tb;
         int  gated_edges;
         int  stale_before;
         int  flips_before;
-        logic [27:0] held;
+        logic [31:0] held;
 
         errors = 0;
         stale_before = comparator_hi.stale_edges + comparator_lo.stale_edges;
@@ -246,12 +245,10 @@ module surslice_cal_tb;
 
         if (errors == 0) passed++;
         else failed++;
-        $display("%s %-10s hi %8s mV trim %3d residual %8s mV   lo %8s mV trim %3d residual %8s mV   done %0d cycles",
+        $display("%s %-10s hi %8s mV code %2d residual %8s mV   lo %8s mV code %2d residual %8s mV   done %0d cycles",
                  errors == 0 ? "pass" : "FAIL", name,
-                 millivolts(offset_hi_uv), signed_trim(trim_hi),
-                 millivolts(offset_hi_uv + applied_of(signed_trim(trim_hi)) * STEP_UV),
-                 millivolts(offset_lo_uv), signed_trim(trim_lo),
-                 millivolts(offset_lo_uv + applied_of(signed_trim(trim_lo)) * STEP_UV), cycles);
+                 millivolts(offset_hi_uv), code_hi, millivolts(residual_of(offset_hi_uv, code_hi)),
+                 millivolts(offset_lo_uv), code_lo, millivolts(residual_of(offset_lo_uv, code_lo)), cycles);
     endtask
 
     // -----------------------------------------------------------------------
@@ -267,27 +264,28 @@ module surslice_cal_tb;
         check_reset_state("at power-up reset");
 
         run_case("zero",        0.0,    0.0,     0);
+        run_case("level5",      5.5,   -5.5,     0);
         run_case("plus5",       5.0,   -5.0,     0);
         run_case("minus5",     -5.0,    5.0,     0);
-        run_case("plus15",     15.0,  -15.0,     0);
-        run_case("minus15",   -15.0,   15.0,     0);
-        run_case("edge15.4",   15.4,  -15.4,     0);
-        run_case("edge15.6",   15.6,  -15.6,     0);
+        run_case("full",       15.5,  -15.5,     0);
+        run_case("fullb",     -15.5,   15.5,     0);
+        run_case("edge15.9",   15.9,  -15.9,     0);
+        run_case("edge16.1",   16.1,  -16.1,     0);
         run_case("over17",     17.0,  -17.0,     0);
         run_case("over40",    -40.0,   40.0,     0);
-        run_case("frac0.3",     2.3,   -6.7,     0);
-        run_case("frac0.5",     2.5,   -6.5,     0);
-        run_case("frac0.9",     2.9,   -6.1,     0);
-        run_case("frac0.3b",   -9.7,   11.3,     0);
-        run_case("frac0.5b",   -9.5,   11.5,     0);
-        run_case("frac0.9b",   -9.1,   11.9,     0);
-        run_case("small0.3",    0.3,   -0.3,     0);
-        run_case("small0.5",    0.5,   -0.5,     0);
-        run_case("small0.9",    0.9,   -0.9,     0);
-        run_case("noisy5",      5.0,   -5.0,     1);
-        run_case("noisy0.5",    2.5,   -6.5,     1);
-        run_case("noisy0.9",  -13.1,    0.9,     1);
-        run_case("noisy15",    15.0,  -15.0,     1);
+        run_case("frac0.3",     2.8,   -6.2,     0);
+        run_case("frac0.5",     3.0,   -6.0,     0);
+        run_case("frac0.9",     3.4,   -5.6,     0);
+        run_case("frac0.3b",   -9.2,   11.8,     0);
+        run_case("frac0.5b",   -9.0,   12.0,     0);
+        run_case("frac0.9b",   -8.6,   12.4,     0);
+        run_case("small0.3",   -0.2,    0.8,     0);
+        run_case("small0.5",    0.0,    1.0,     0);
+        run_case("small0.9",    0.4,    1.4,     0);
+        run_case("noisy5",      5.5,   -5.0,     1);
+        run_case("noisy0.5",    3.0,   -6.0,     1);
+        run_case("noisy0.9",  -12.6,    1.4,     1);
+        run_case("noisy15",    15.5,  -15.5,     1);
         run_case("late",        7.7,   -3.3,     0,   3.9);
         run_case("early",      -7.7,    3.3,     0,   0.1);
         run_case("restart",    12.3,  -12.7,     0,   1.3,  11);
