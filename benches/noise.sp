@@ -6,8 +6,10 @@
 * integration phase: CLK high, the integrating nodes held near 1.2 V by
 * noiseless loads, inputs at the lowest tap (V25 at 250 mV swing). The
 * density is integrated up to 1/(2 T), the equivalent noise bandwidth of an
-* integration window T of 0.4 ns, which is 1.25 GHz.
-.include $ROOT/spice/surslice_core.spice
+* integration window T of 0.4 ns, which is 1.25 GHz. The comparator and its
+* trim are the schematic's, because the drawn core is extracted as one block.
+.include $ROOT/spice/surslice_comparator.spice
+.include $ROOT/spice/surslice_trim.spice
 .options sparse
 
 * supplies and bias

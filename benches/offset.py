@@ -224,16 +224,16 @@ class Spice:
 # bench deck
 # ---------------------------------------------------------------------------
 # Each decision starts from the precharged operating point, a full clock
-# cycle or more after the code and inputs changed, and is read 1.9 ns after
-# the rising edge, late enough for a near-balanced latch to resolve.
+# cycle or more after the code and inputs changed. The clock is high for
+# 1.9 ns, as at 250 Mb/s, and Q is read 0.65 ns after the falling edge, from
+# the SR latch that holds what the comparator decided in the high phase.
 CLOCK = "pwl(0 0 0.25n 0 0.35n {vdd} 2.25n {vdd} 2.35n 0)"
-READ_AT = "2.2n"
-STOP = "2.22n"
+READ_AT = "3.0n"
+STOP = "3.02n"
 
 DECK = """* surslice offset bench
 .include {header}
 .include {netlist}
-.include {root}/spice/surslice_core.spice
 
 * supplies and bias
 VDD   VDD   0 {{vdd}}
@@ -296,13 +296,15 @@ def code_sources():
 class Bench:
     """The core with its switches, bias and clock, driven from Python."""
 
+    DECK = DECK
+
     def __init__(self, folder, header, netlist, vdd):
         self.vdd = vdd
         deck = os.path.join(folder, "offset.sp")
         with open(deck, "w") as handle:
-            handle.write(DECK.format(header=header, netlist=netlist, root=ROOT,
-                                     clock=CLOCK.format(vdd=vdd), floor=FLOOR,
-                                     codes=code_sources()))
+            handle.write(self.DECK.format(header=header, netlist=netlist, root=ROOT,
+                                          clock=CLOCK.format(vdd=vdd), floor=FLOOR,
+                                          codes=code_sources()))
         self.spice = Spice(deck, os.path.join(folder, "ngspice.log"))
         self.taps = {}
         self.codes = {}

@@ -188,6 +188,33 @@ proc row_height {side devices} {
     return $height
 }
 
+# Width of a row as draw_row places it.
+proc row_width {side devices} {
+    if {$side eq "cell"} {
+        return [lindex $devices 3]
+    }
+    set x 0.0
+    set first 1
+    foreach d $devices {
+        lassign $d type w l
+        set info [measure $type $w $l $side]
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        set ring [dict get $info ring]
+        set height_here [expr {$by2 - $by1}]
+        if {$first} {
+            set cx $ring
+        } elseif {abs($height_here - $height_before) < 0.001} {
+            set cx [expr {$x + $ring - 0.17}]
+        } else {
+            set cx [expr {$x + 0.3 + $ring}]
+        }
+        set height_before $height_here
+        set first 0
+        set x [expr {$cx + $ring}]
+    }
+    return $x
+}
+
 # Returns the terminals as {net x y direction tap}.
 proc draw_row {x0 ybottom side devices} {
     if {$side eq "cell"} {
@@ -324,11 +351,19 @@ proc stack {cell rows ports} {
     set top $y
 
     # rows and drops
+    # Rows are aligned on the right, next to the spines, so that short rows
+    # get short tracks.
+    set widest 0
+    foreach r $rows {
+        lassign $r side devices
+        set widest [expr {max($widest, [row_width $side $devices])}]
+    }
     set xmax 0
     array set vias {}
     for {set k 0} {$k < $count} {incr k} {
         lassign [lindex $rows $k] side devices
-        lassign [draw_row 0 [lindex $ybottoms $k] $side $devices] terminals xend
+        set x0 [expr {$widest - [row_width $side $devices]}]
+        lassign [draw_row $x0 [lindex $ybottoms $k] $side $devices] terminals xend
         set xmax [expr {max($xmax, $xend)}]
         foreach t $terminals {
             lassign $t net x ytip direction tap
@@ -367,13 +402,32 @@ proc stack {cell rows ports} {
         }
     }
     set spinenets [concat $spinenets $ports]
-    set sx [expr {$xmax + 1.0}]
-    array set spine {}
+
+    # Each spine stands over the middle of its own terminals, so that no
+    # track runs further than its net needs; spines too close are pushed
+    # right, and DINP and DREF keep a wider gap.
+    set wanted {}
     foreach net $spinenets {
+        set xs {}
+        foreach id [array names vias] {
+            if {[lindex [split $id ,] 2] eq $net} {
+                set xs [concat $xs $vias($id)]
+            }
+        }
+        set xs [lsort -real $xs]
+        lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
+    }
+    array set spine {}
+    set last -1e9
+    set last_wide 0
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net x
         set wide [expr {[lsearch {DINP DREF} $net] >= 0}]
-        set sx [expr {$sx + $wide * $spine_pitch}]
-        set spine($net) $sx
-        set sx [expr {$sx + (1 + $wide) * $spine_pitch}]
+        set gap [expr {(1 + 2 * max($wide, $last_wide)) * $spine_pitch}]
+        set x [expr {max($x, $last + $gap)}]
+        set spine($net) $x
+        set last $x
+        set last_wide $wide
     }
 
     # tracks
@@ -398,14 +452,21 @@ proc stack {cell rows ports} {
         set x1 [expr {[lindex $span($id) 0] - 0.2}]
         set x2 [expr {[lindex $span($id) 1] + 0.2}]
         if {[info exists spine($net)]} {
+            set x1 [expr {min($x1, $spine($net) - 0.25)}]
             set x2 [expr {max($x2, $spine($net) + 0.25)}]
             via2 $spine($net) $ty
             lappend spine_y($net) $ty
         }
         rect m2 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
     }
+    # DINP and DREF spines start at the lower of the two, so that both
+    # integrating nodes carry the same riser.
     foreach net $spinenets {
         set ys [lsort -real $spine_y($net)]
+        set partner [string map {DINP DREF DREF DINP} $net]
+        if {$partner ne $net && [info exists spine_y($partner)]} {
+            set ys [lsort -real [concat $ys $spine_y($partner)]]
+        }
         set y1 [expr {[lindex $ys 0] - 0.25}]
         set y2 [expr {[lindex $ys end] + 0.25}]
         if {[lsearch $ports $net] >= 0} {

@@ -16,10 +16,12 @@ file delete -force $tmp
 file mkdir $out $tmp
 addpath $tmp
 
-# trim array: unit width, then units and drivers in each half of groups 0 to 4
+# trim array: unit width, units and drivers in each half of groups 0 to 4,
+# and the most units drawn as one device
 set trim_wunit   0.42
 set trim_groups  {1 2 4 8 16}
 set trim_drivers {1 2 4 8 16}
+set trim_merge   4
 
 # ladder halves and tap capacitors
 set ladder_l     42.36
@@ -49,48 +51,52 @@ set plvt  sky130_fd_pr__pfet_01v8_lvt
 # ===========================================================================
 # Rows are listed as {type w l left gate right}, bottom row first.
 
-# tail: switches between two halves of the current source
+# tail: switches between two halves of the current source, each device two
+# of the schematic's units
 set tail [concat \
-    [lrepeat 5 [list $nmos 2 1    VSS NB  NS]] \
-    [lrepeat 4 [list $nmos 2 0.15 NS  CLK TAIL]] \
-    [lrepeat 5 [list $nmos 2 1    VSS NB  NS]]]
+    [lrepeat 5 [list $nmos 4 1    VSS NB  NS]] \
+    [lrepeat 4 [list $nmos 4 0.15 NS  CLK TAIL]] \
+    [lrepeat 5 [list $nmos 4 1    VSS NB  NS]]]
 
 # input pair ABBA between dummies
 set pair [list \
-    [list $nlvt 2 0.5 VSS  VSS VSS] \
-    [list $nlvt 2 0.5 DINP INP TAIL] \
-    [list $nlvt 2 0.5 DREF REF TAIL] \
-    [list $nlvt 2 0.5 TAIL REF DREF] \
-    [list $nlvt 2 0.5 TAIL INP DINP] \
-    [list $nlvt 2 0.5 VSS  VSS VSS]]
+    [list $nlvt 4 0.5 VSS  VSS VSS] \
+    [list $nlvt 4 0.5 DINP INP TAIL] \
+    [list $nlvt 4 0.5 DREF REF TAIL] \
+    [list $nlvt 4 0.5 TAIL REF DREF] \
+    [list $nlvt 4 0.5 TAIL INP DINP] \
+    [list $nlvt 4 0.5 VSS  VSS VSS]]
 
+# The regeneration devices and the precharge sit at the right end, next to
+# the spines, with the SR latch to their left, so that DINP, DREF, OUTN and
+# OUTP keep short tracks.
 set nlatch [list \
-    [list $nmos 0.42 0.15 SETB OUTN VSS] \
-    [list $nmos 0.84 0.15 SETN SETB VSS] \
     [list $nmos 1    0.15 Q    SETN LQ] \
     [list $nmos 1    0.15 LQ   QB   VSS] \
-    [list $nlvt 1    0.15 OUTN OUTP DINP] \
-    [list $nlvt 1    0.15 DREF OUTN OUTP] \
     [list $nmos 1    0.15 VSS  Q    LQB] \
     [list $nmos 1    0.15 LQB  RSTN QB] \
-    [list $nmos 0.84 0.15 VSS  RSTB RSTN] \
+    [list $nmos 1.68 0.15 SETN SETB VSS] \
+    [list $nmos 1.68 0.15 VSS  RSTB RSTN] \
+    [list $nmos 0.42 0.15 SETB OUTN VSS] \
+    [list $nlvt 2    0.15 OUTN OUTP DINP] \
+    [list $nlvt 2    0.15 DREF OUTN OUTP] \
     [list $nmos 0.42 0.15 VSS  OUTP RSTB]]
 
 set platch [list \
-    [list $plvt 0.84 0.35 SETB OUTN VDD] \
-    [list $pmos 0.84 0.15 SETN SETB VDD] \
     [list $pmos 1    0.15 Q    SETN VDD] \
     [list $pmos 1    0.15 VDD  QB   Q] \
-    [list $pmos 0.84 0.15 DINP CLK  VDD] \
-    [list $pmos 0.84 0.15 OUTN CLK  VDD] \
-    [list $plvt 0.55 0.35 OUTN OUTP VDD] \
-    [list $plvt 0.55 0.35 VDD  OUTN OUTP] \
-    [list $pmos 0.84 0.15 VDD  CLK  OUTP] \
-    [list $pmos 0.84 0.15 VDD  CLK  DREF] \
     [list $pmos 1    0.15 QB   Q    VDD] \
     [list $pmos 1    0.15 VDD  RSTN QB] \
-    [list $pmos 0.84 0.15 VDD  RSTB RSTN] \
-    [list $plvt 0.84 0.35 VDD  OUTP RSTB]]
+    [list $pmos 1.68 0.15 SETN SETB VDD] \
+    [list $pmos 1.68 0.15 VDD  RSTB RSTN] \
+    [list $plvt 1.26 0.35 SETB OUTN VDD] \
+    [list $pmos 0.84 0.15 DINP CLK  VDD] \
+    [list $pmos 0.84 0.15 OUTN CLK  VDD] \
+    [list $plvt 1.1  0.35 OUTN OUTP VDD] \
+    [list $plvt 1.1  0.35 VDD  OUTN OUTP] \
+    [list $pmos 0.84 0.15 VDD  CLK  OUTP] \
+    [list $pmos 0.84 0.15 VDD  CLK  DREF] \
+    [list $plvt 1.26 0.35 VDD  OUTP RSTB]]
 
 set comparator [stack surslice_comparator [list \
     [list down $tail] \
@@ -102,10 +108,11 @@ set comparator [stack surslice_comparator [list \
 # ===========================================================================
 # Trim array
 # ===========================================================================
-# Two sections, the largest group and the rest, each as a row of drivers, a
-# row of switches and a row of capacitors, with the two capacitor rows facing
-# one channel that carries DINP and DREF. In every row the DINP halves run to
-# the left of the centre and the DREF halves mirror them to the right.
+# The DINP halves take the three lower rows (capacitors, switches, pull-ups)
+# and the DREF halves mirror them in the three upper rows, so that the two
+# integrating nodes each have a channel of their own at the bottom and the
+# top edge, and never run side by side. Groups run from 16 units at the left
+# to the calibration unit and its dummy at the right.
 
 # unit and calibration lengths of each comparator, as the core netlist sets them
 proc trim_lengths {side} {
@@ -120,51 +127,47 @@ proc trim_lengths {side} {
 }
 
 proc trim_cell {name lunit lcal} {
-    global nmos pmos trim_wunit trim_groups trim_drivers
-    set last [expr {[llength $trim_groups] - 1}]
-    set unit   [list $nmos $trim_wunit $lunit]
+    global nmos pmos trim_wunit trim_groups trim_drivers trim_merge
     set switch [list $nmos 0.42 0.15]
     set driver [list $pmos 0.42 0.15]
-    set drivers  {{} {}}
-    set switches {{} {}}
-    set caps     {{} {}}
+    set rows {{} {} {} {} {} {}}
 
-    # DINP halves
-    for {set k $last} {$k >= 0} {incr k -1} {
+    # Up to trim_merge copies of a unit are drawn as one device of their
+    # whole width, which LVS merges with the schematic's copies, so that the
+    # array stays as low as a comparator and DINP and DREF stay short.
+    for {set k [expr {[llength $trim_groups] - 1}]} {$k >= 0} {incr k -1} {
         set count [lindex $trim_groups $k]
-        set r [expr {$k == $last ? 0 : 1}]
-        lset drivers  $r [concat [lindex $drivers $r]  [lrepeat [lindex $trim_drivers $k] [concat $driver SI$k CN$k VDD]]]
-        lset switches $r [concat [lindex $switches $r] [lrepeat $count [concat $switch SI$k CN$k VSS]]]
-        lset caps     $r [concat [lindex $caps $r]     [lrepeat $count [concat $unit SI$k DINP SI$k]]]
+        set pullups [lindex $trim_drivers $k]
+        set pieces [expr {max(1, $count / $trim_merge)}]
+        set cap  [list $nmos [expr {$trim_wunit * $count / $pieces}] $lunit]
+        set down [list $nmos [expr {0.42 * $count / $pieces}] 0.15]
+        set up   [list $pmos [expr {0.42 * $pullups / $pieces}] 0.15]
+        lset rows 0 [concat [lindex $rows 0] [lrepeat $pieces [concat $cap  SI$k DINP SI$k]]]
+        lset rows 1 [concat [lindex $rows 1] [lrepeat $pieces [concat $down SI$k CN$k VSS]]]
+        lset rows 2 [concat [lindex $rows 2] [lrepeat $pieces [concat $up   SI$k CN$k VDD]]]
+        lset rows 3 [concat [lindex $rows 3] [lrepeat $pieces [concat $up   VDD C$k SR$k]]]
+        lset rows 4 [concat [lindex $rows 4] [lrepeat $pieces [concat $down VSS C$k SR$k]]]
+        lset rows 5 [concat [lindex $rows 5] [lrepeat $pieces [concat $cap  SR$k DREF SR$k]]]
     }
 
     # calibration unit and its dummy
-    lset drivers  1 [concat [lindex $drivers 1]  [list [concat $driver SH HALF VDD]]]
-    lset switches 1 [concat [lindex $switches 1] [list [concat $switch SH HALF VSS]]]
-    lset caps 1 [concat [lindex $caps 1] \
-        [list [list $nmos $trim_wunit $lcal SH DINP SH] [list $nmos $trim_wunit $lcal VDD DREF VDD]]]
-
-    # DREF halves
-    for {set k 0} {$k <= $last} {incr k} {
-        set count [lindex $trim_groups $k]
-        set r [expr {$k == $last ? 0 : 1}]
-        lset drivers  $r [concat [lindex $drivers $r]  [lrepeat [lindex $trim_drivers $k] [concat $driver VDD C$k SR$k]]]
-        lset switches $r [concat [lindex $switches $r] [lrepeat $count [concat $switch VSS C$k SR$k]]]
-        lset caps     $r [concat [lindex $caps $r]     [lrepeat $count [concat $unit SR$k DREF SR$k]]]
-    }
+    lset rows 0 [concat [lindex $rows 0] [list [list $nmos $trim_wunit $lcal SH DINP SH]]]
+    lset rows 1 [concat [lindex $rows 1] [list [concat $switch SH HALF VSS]]]
+    lset rows 2 [concat [lindex $rows 2] [list [concat $driver SH HALF VDD]]]
+    lset rows 5 [concat [lindex $rows 5] [list [list $nmos $trim_wunit $lcal VDD DREF VDD]]]
 
     set ports {HALF}
-    for {set k 0} {$k <= $last} {incr k} {
+    for {set k 0} {$k < [llength $trim_groups]} {incr k} {
         lappend ports C$k CN$k
     }
     lappend ports VSS DINP DREF VDD
     return [stack $name [list \
-        [list up   [lindex $drivers 0]] \
-        [list down [lindex $switches 0]] \
-        [list up   [lindex $caps 0]] \
-        [list down [lindex $caps 1]] \
-        [list up   [lindex $switches 1]] \
-        [list down [lindex $drivers 1]]] $ports]
+        [list down [lindex $rows 0]] \
+        [list up   [lindex $rows 1]] \
+        [list down [lindex $rows 2]] \
+        [list up   [lindex $rows 3]] \
+        [list down [lindex $rows 4]] \
+        [list up   [lindex $rows 5]]] $ports]
 }
 
 set trim_hi [trim_cell surslice_trim_hi {*}[trim_lengths HI]]

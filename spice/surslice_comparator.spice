@@ -5,19 +5,19 @@
 
 * input pair
 * lvt keeps the tail source near saturation at a 0.86 V tap at ss
-XMINP DINP INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5       ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 4/0.5 for matching
-XMREF DREF REF  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5       ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 4/0.5 for matching
+XMINP DINP INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.5       ad=2.32   as=2.32   pd=16.58 ps=16.58  $ carries the tail at a 0.86 V tap at ss
+XMREF DREF REF  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.5       ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matches XMINP
 
 * clocked tail
 * The switch sits above the source so that the NB gate sees no clock step.
-XMSW  TAIL CLK  NS   VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 m=4  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 10 mV drop at 100 uA
-XMCS  NS   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1    m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 NB units, Q in 1 ns at ss
+XMSW  TAIL CLK  NS   VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 m=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 10 mV drop at 200 uA
+XMCS  NS   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1    m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 NB units for the drawn node loads
 
 * regeneration
-XMN1  OUTN OUTP DINP VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt shortens integration
-XMN2  OUTP OUTN DREF VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt shortens integration
-XMP1  OUTN OUTP VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35      ad=0.16   as=0.16   pd=1.68  ps=1.68   $ lvt regenerates at ss
-XMP2  OUTP OUTN VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35      ad=0.16   as=0.16   pd=1.68  ps=1.68   $ lvt regenerates at ss
+XMN1  OUTN OUTP DINP VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58   $ lvt, wide for the drawn OUTN load
+XMN2  OUTP OUTN DREF VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58   $ lvt, wide for the drawn OUTP load
+XMP1  OUTN OUTP VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1.1  l=0.35      ad=0.32   as=0.32   pd=2.78  ps=2.78   $ lvt regenerates at ss
+XMP2  OUTP OUTN VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1.1  l=0.35      ad=0.32   as=0.32   pd=2.78  ps=2.78   $ lvt regenerates at ss
 
 * precharge
 XMPC1 OUTN CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
@@ -28,14 +28,14 @@ XMPC4 DREF CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.243
 * output isolation
 * Two inverters per side keep the latch state off the regeneration nodes,
 * which otherwise gives a few mV of hysteresis.
-XMI1  SETB OUTN VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ trips early on a fall
+XMI1  SETB OUTN VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35      ad=0.3654 as=0.3654 pd=3.1   ps=3.1    $ trips early on a fall
 XMI2  SETB OUTN VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum load
-XMI3  SETN SETB VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
-XMI4  SETN SETB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
-XMI5  RSTB OUTP VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ trips early on a fall
+XMI3  SETN SETB VDD  VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ drives the drawn latch load
+XMI4  SETN SETB VSS  VSS sky130_fd_pr__nfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ drives the drawn latch load
+XMI5  RSTB OUTP VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35      ad=0.3654 as=0.3654 pd=3.1   ps=3.1    $ trips early on a fall
 XMI6  RSTB OUTP VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum load
-XMI7  RSTN RSTB VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
-XMI8  RSTN RSTB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the latch
+XMI7  RSTN RSTB VDD  VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ drives the drawn latch load
+XMI8  RSTN RSTB VSS  VSS sky130_fd_pr__nfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ drives the drawn latch load
 
 * NAND SR latch
 XMLP1 Q    SETN VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives 10 fF
