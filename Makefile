@@ -8,11 +8,12 @@ CORNERS := tt ss ff
 BUILD   := build
 RTL_SO  := $(BUILD)/rtl/surslice_cal_wrap.so
 RTL_SRC := rtl/surslice_cal.sv rtl/surslice_cal_wrap.v
+GDS     := $(BUILD)/layout/surslice_core.gds
 PYTHON  ?= python3
 JOBS    ?= 2
 SAMPLES ?= 2
 
-.PHONY: all rtl typical cal crossings test sweep layout model check-corner check-tools
+.PHONY: all rtl gds typical cal crossings test sweep layout model check-corner check-tools
 
 all: rtl
 
@@ -57,15 +58,27 @@ cal: rtl check-tools check-corner
 	  grep -E '^(trim|offset)_' $$log | sed 's/^/  /' || { echo "make: $$log has no figures" >&2; exit 1; }; \
 	done
 
-# The core is drawn into build/layout/, then judged and re-simulated from its
-# extraction by the core's own configuration.
-layout: check-tools
-	@mkdir -p $(BUILD)/layout && rm -f $(BUILD)/layout/surslice_core.gds
+# ---------------------------------------------------------------------------
+# drawn core
+# ---------------------------------------------------------------------------
+# gds draws the core into build/layout/, which both sign-off configurations
+# read. layout also judges it (DRC, LVS, the core-alone offset row) and runs
+# the offset bench on its extraction at tt.
+gds: check-tools
+	@mkdir -p $(BUILD)/layout && rm -f $(GDS)
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/surslice_core.tcl > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
-	@! grep -q "^Error" $(BUILD)/layout/magic.log && test -f $(BUILD)/layout/surslice_core.gds \
+	@! grep -q "^Error" $(BUILD)/layout/magic.log && test -f $(GDS) \
 	  || { tail -20 $(BUILD)/layout/magic.log; echo "make: magic wrote no core" >&2; exit 1; }
-	signoff run signoff/core.toml
+
+layout: gds
+	set -o pipefail; signoff run signoff/core.toml | tee $(BUILD)/layout/core.log
+	set -o pipefail; signoff sim $(CONFIG) offset --corner tt --samples 0 -j $(JOBS) \
+	  --out $(BUILD)/runs/layout_offset | tee $(BUILD)/layout/offset.log
+	@echo "layout: $$(grep -E '^[A-Z]+ +drc ' $(BUILD)/layout/core.log)"
+	@echo "layout: $$(grep -E '^[A-Z]+ +lvs ' $(BUILD)/layout/core.log)"
+	@grep -hE '^(residual_mv|trim_range_mv|trim_step_mv) ' $(BUILD)/runs/layout_offset/spec/offset/tt/command.log \
+	  | sed 's/^/layout: extracted core at tt, /' | grep . || { echo "make: the offset bench printed no residual" >&2; exit 1; }
 
 sweep model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1

@@ -3,6 +3,9 @@ surslice peak buffer loop gain in unity gain with the ladder
 * point, and driven through a 1 kF capacitor, so T = -v(vtop)/v(vfb). Both
 * ends of the input range are run.
 
+* The ladder sits inside the drawn core, so its schematic is included.
+.include $ROOT/spice/surslice_ladder.spice
+
 .param vin=1.05
 
 * supplies and inputs

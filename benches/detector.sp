@@ -4,6 +4,9 @@ surslice detector error, peak detector and buffer against the input peak
 * the last 32 symbols less the input peak; run it with mismatch samples. The
 * source below is written by "python3 benches/post/detector.py pwl".
 
+* The ladder sits inside the drawn core, so its schematic is included.
+.include $ROOT/spice/surslice_ladder.spice
+
 * supplies and references
 VDD   VDD  0 {vdd}
 VFL   FSRC 0 0.8

@@ -4,6 +4,9 @@ surslice input range of the peak OTA and the buffer
 * V_DS - V_DSAT of the two input devices over the sweep; the offset shift is
 * the spread of (fed-back node - input) over the sweep.
 
+* The ladder sits inside the drawn core, so its schematic is included.
+.include $ROOT/spice/surslice_ladder.spice
+
 * supplies and inputs
 VDD   VDD  0 {vdd}
 VDIN  DIN  0 1.05

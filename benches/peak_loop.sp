@@ -1,12 +1,15 @@
-surslice peak detector loop gain with the charger conducting
+surslice peak detector loop gain with the charge device conducting
 * The loop is opened at VFB/VCH by a 1 kH choke, which keeps the DC point, and
 * driven through a 1 kF capacitor, so T = -v(vch)/v(vfb). The choke takes the
-* OTA gate off VCH, a few tens of fF against the 1 pF hold capacitor.
-* A bench sink at VPK sets the charger current: none (bleed only), 30 % and
-* 80 % of a copy of the charge limiter. 80 % is the most that the loop holds
-* at every corner, because the charger itself tops out near the limit at ss.
+* OTA input gate off VCH, a few tens of fF against the 1 pF hold capacitor.
+* A bench sink at VPK sets the charge current: none (bleed only), then 5 %
+* and 10 % of the steered current I_Q read at the bleed point. Above about
+* a tenth of I_Q at ff the OTA needs more than 0.1 V of input to hold the
+* charge device on, because XM4's short channel leaves the OTA a gain near
+* 5 there, and the post rejects such a point as out of regulation.
 
-.param limit_share=0
+* The ladder sits inside the drawn core, so its schematic is included.
+.include $ROOT/spice/surslice_ladder.spice
 
 * supplies and inputs
 VDD   VDD   0 {vdd}
@@ -32,11 +35,8 @@ LBRK  VCH VFB 1e3
 CBRK  VFB VAC 1e3
 VAC   VAC 0 dc 0 ac 1
 
-* copy of the charge limiter and the bench sink
-XMREP MON PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VMON  MON MONS 0
-VMONS MONS 0 {vdd-0.3}
-BSINK VPK 0 I = {limit_share}*i(vmon)
+* bench sink
+ISINK VPK 0 dc 0
 
 .control
 set wr_singlescale
@@ -47,14 +47,21 @@ echo "case input output" > points.txt
 * bleed only
 op
 echo "bleed $&v(din) $&v(vch)" >> points.txt
+let iq = @m.xp.xmq.msky130_fd_pr__pfet_01v8_lvt[id]
+let sink_mid = 0.05*iq
+let sink_limit = 0.1*iq
+let iq_ua = 1e6*iq
+let limit_sink_ua = 1e6*sink_limit
+print iq_ua limit_sink_ua
+set sink_mid = "$&sink_mid"
+set sink_limit = "$&sink_limit"
 ac dec 40 1e4 1e11
 let tr = real(-v(vch)/v(vfb))
 let ti = imag(-v(vch)/v(vfb))
 wrdata loop_bleed.txt tr ti
 
-* 30 % of the limit
-alterparam limit_share=0.3
-reset
+* 5 % of I_Q
+alter ISINK dc = $sink_mid
 op
 echo "mid $&v(din) $&v(vch)" >> points.txt
 ac dec 40 1e4 1e11
@@ -62,13 +69,10 @@ let tr = real(-v(vch)/v(vfb))
 let ti = imag(-v(vch)/v(vfb))
 wrdata loop_mid.txt tr ti
 
-* 80 % of the limit
-alterparam limit_share=0.8
-reset
+* 10 % of I_Q
+alter ISINK dc = $sink_limit
 op
 echo "limit $&v(din) $&v(vch)" >> points.txt
-let limit_sink_ua = 0.8e6*i(vmon)
-print limit_sink_ua
 ac dec 40 1e4 1e11
 let tr = real(-v(vch)/v(vfb))
 let ti = imag(-v(vch)/v(vfb))

@@ -1,24 +1,41 @@
 * ---------------------------------------------------------------------------
-* surslice_peak.spice  peak detector with hold capacitor
+* surslice_peak.spice  peak detector with steered charge current
 * ---------------------------------------------------------------------------
 .subckt surslice_peak VDD VSS DIN VFB VCH VPK NB PB NBL
 
 * OTA
-XMT   TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=1   m=4 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ four bias units, 40 uA
-XM1   OUT  DIN  TAIL VSS sky130_fd_pr__nfet_01v8     w=20  l=1       ad=5.8  as=5.8  pd=40.58 ps=40.58  $ weak inversion for gm
-XM2   MD   VFB  TAIL VSS sky130_fd_pr__nfet_01v8     w=20  l=1       ad=5.8  as=5.8  pd=40.58 ps=40.58  $ matches XM1
-XM3   MD   MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=64  l=0.5     ad=18.6 as=18.6 pd=128.6 ps=128.6  $ weak inversion, short for the loop pole
-XM4   OUT  MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=72  l=0.5     ad=20.9 as=20.9 pd=144.6 ps=144.6  $ 9/8 of XM3
+XMT   TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   m=17 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 17 bias units, 170 uA for the output slew
+XM1   OUT  DIN  TAIL VSS sky130_fd_pr__nfet_01v8     w=14   l=1        ad=4.06  as=4.06  pd=28.58  ps=28.58  $ gm against the DIN kick on the droop
+XM2   MD   VFB  TAIL VSS sky130_fd_pr__nfet_01v8     w=14   l=1        ad=4.06  as=4.06  pd=28.58  ps=28.58  $ matches XM1
+XM3   MD   MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=70   l=0.35     ad=20.3  as=20.3  pd=140.58 ps=140.58 $ VSG tracks the charge device's turn-on
+XM4   OUT  MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.35     ad=21.9  as=21.9  pd=151.78 ps=151.78 $ 1.08 of XM3
 
-* At the bleed current the charger gate sits a few hundred mV below VDD,
-* where XM4 is close to triode. The 9:8 mirror lets the OTA hold its output
-* there with almost no input; with 1:1, VPK settles about 7 mV high at tt.
-* The mirror is single wide devices because m copies share one mismatch draw.
+* At rest the charge device carries only the bleed, so OUT sits 0.2 to 0.55 V
+* below VDD and XM4 works close to triode. The short lvt mirror puts MD near
+* that level at every corner, and the 8 % extra width of XM4 takes out part
+* of the remaining offset.
 
-* charger
-XMLIM VX   PB   VDD  VDD sky130_fd_pr__pfet_01v8     w=4   l=1   m=2 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ two PB units, 20 uA limit
-XMCH  VCH  OUT  VX   VX  sky130_fd_pr__pfet_01v8_lvt w=5   l=2       ad=1.45 as=1.45 pd=10.58 ps=10.58  $ L=2 holds ff leakage to a few nA
-XRZ   VCH  VPK  VSS      sky130_fd_pr__res_high_po   w=1   l=7                                          $ 2.6 kohm loop zero
-XCH   VPK  VSS           sky130_fd_pr__cap_mim_m3_1  w=22  l=22                                         $ 1 pF hold
-XMBL  VPK  NBL  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=14      ad=0.15 as=0.15 pd=1.6   ps=1.6    $ 1/112 of the NBL diode, 16 nA
+* steered charge current
+XMQN  PQ   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1        ad=0.58  as=0.58  pd=4.58   ps=4.58   $ one bias unit
+XMQD  PQ   PQ   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=1        ad=5.8   as=5.8   pd=40.58  ps=40.58  $ wide for a small VDSAT
+XMQ   VX   PQ   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=1   m=26 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ I_Q, 26 units, 150 uA at ss
+XMCH  VCH  OUT  VX   VX  sky130_fd_pr__pfet_01v8_lvt w=60   l=0.5      ad=17.4  as=17.4  pd=120.58 ps=120.58 $ hold leakage about 1 nA at ff
+XMDP  VSS  VG   VX   VX  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 m=20 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ dump device, 20 replica units
+
+* VX replica
+* The replica carries 1/26 of the dump device's current at 1/20 of its width,
+* so VX sits about 20 mV above VA, which is VDD less the drop on XRR. The drop
+* scales with the bias current, like the VDSAT of XMQ. At high supply the
+* clamp XMK1, XMK2 holds VA near 1.6 V, so that OUT rests far enough below
+* VDD for XM4 to stay saturated.
+XRR   VDD  VA   VSS      sky130_fd_pr__res_high_po   w=1    l=45                                               $ VDD - VX, 0.14 V at ss
+XMDR  VG   VG   VA   VA  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5      ad=0.58  as=0.58  pd=4.58   ps=4.58   $ one dump unit
+XMRN  VG   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1        ad=0.58  as=0.58  pd=4.58   ps=4.58   $ one bias unit
+XMK1  VK   VK   VSS  VSS sky130_fd_pr__nfet_01v8     w=8    l=1        ad=2.32  as=2.32  pd=16.58  ps=16.58  $ clamp, off at ss
+XMK2  VK   VK   VA   VA  sky130_fd_pr__pfet_01v8     w=16   l=1        ad=4.64  as=4.64  pd=32.58  ps=32.58  $ clamp, off at ss
+
+* hold
+XRZ   VCH  VPK  VSS      sky130_fd_pr__res_high_po   w=1.8  l=2                                                $ loop zero, about 0.85 kohm
+XCH   VPK  VSS           sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                               $ 1 pF hold
+XMBL  VPK  NBL  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=14       ad=0.15  as=0.15  pd=1.6    ps=1.6    $ 1/112 of the NBL diode, 16 nA
 .ends surslice_peak

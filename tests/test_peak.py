@@ -31,6 +31,34 @@ def test_fewest_tops_rejects_a_range_past_the_pattern():
         peak.fewest_tops([0, 1, 2], 2, 0, 2)
 
 
+def test_median_tops_finds_the_middle_count():
+    # counts over starts 0..5 with window 2: 1, 2, 1, 0, 0, 1 -> median 1 first at 0
+    levels = [2, 0, 2, 2, 0, 0, 0, 2, 1]
+    counts = [sum(1 for level in levels[k:k + 3] if level == 2) for k in range(7)]
+    assert counts == [2, 2, 2, 1, 0, 1, 1]
+    assert peak.median_tops(levels, 3, 0, 6) == (3, 1)
+    assert peak.median_tops(levels[::-1], 3, 0, 6) == (0, 1)
+
+
+def test_median_tops_differs_from_fewest_tops():
+    levels = [2, 2, 2, 0, 0, 0, 2, 2, 2]
+    assert peak.fewest_tops(levels, 3, 0, 6) == (3, 0)
+    assert peak.median_tops(levels, 3, 0, 6) == (1, 2)
+
+
+def test_median_tops_rejects_a_range_past_the_pattern():
+    with pytest.raises(ValueError):
+        peak.median_tops([0, 1, 2], 2, 0, 2)
+
+
+def test_median_stimulus_holds_six_tops_after_the_step():
+    symbols, tops = peak.step_stimulus(peak.median_tops)
+    step = peak.LEAD + peak.DROOP + peak.SETTLE
+    window = [level for level, _ in symbols[step:step + peak.WINDOW]]
+    assert window.count(peak.TOP) == tops == 6
+    assert peak.step_stimulus()[1] == 1
+
+
 def test_step_stimulus_layout():
     symbols, tops = peak.step_stimulus()
     lead = symbols[:peak.LEAD]
@@ -133,6 +161,48 @@ def test_missing_step_fails():
         peak.peak_figures(time, vpk, [1.05] * len(time), 0.8)
 
 
+def test_rest_figures_read_the_end_of_the_lead():
+    time, vpk, source = synthetic()
+    start = peak.droop_window()[0]
+    vpk = [v + (0.004 if t <= start else 0.0) for t, v in zip(time, vpk)]
+    vx = [1.45 - (0.2 if peak.step_time() + 10e-9 <= t <= peak.step_time() + 12e-9 else 0.0) for t in time]
+    rest_error, vx_rest, vx_low = peak.rest_figures(time, vpk, vx, source)
+    assert rest_error == pytest.approx(0.004, abs=1e-9)
+    assert vx_rest == pytest.approx(1.45)
+    assert vx_low == pytest.approx(1.25)
+
+
+def test_rest_error_has_the_sign_of_vpk_less_the_peak():
+    time, vpk, source = synthetic()
+    low = [v - 0.003 for v in vpk]
+    assert peak.rest_figures(time, low, [1.45] * len(time), source)[0] == pytest.approx(-0.003, abs=1e-9)
+
+
+def test_hold_currents_skip_the_first_half_of_the_droop():
+    start, stop = peak.droop_window()
+    middle = 0.5 * (start + stop)
+    time = [k * 0.5e-9 for k in range(int(stop / 0.5e-9) + 3)]
+    charge = [-50e-9 if t < middle else -3e-9 for t in time]
+    bleed = [40e-9 if t < middle else 15e-9 for t in time]
+    leakage, sink = peak.hold_currents(time, charge, bleed)
+    assert leakage == pytest.approx(3e-9, rel=0.02)
+    assert sink == pytest.approx(15e-9, rel=0.02)
+
+
+def test_hold_leakage_keeps_its_sign():
+    start, stop = peak.droop_window()
+    time = [k * 0.5e-9 for k in range(int(stop / 0.5e-9) + 3)]
+    leakage, _ = peak.hold_currents(time, [1e-9] * len(time), [15e-9] * len(time))
+    assert leakage == pytest.approx(-1e-9, rel=1e-6)
+
+
+def test_missing_bleed_fails():
+    start, stop = peak.droop_window()
+    time = [k * 0.5e-9 for k in range(int(stop / 0.5e-9) + 3)]
+    with pytest.raises(wave.WaveError):
+        peak.hold_currents(time, [-1e-9] * len(time), [0.0] * len(time))
+
+
 def test_script_fails_without_a_table(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True)
@@ -140,14 +210,40 @@ def test_script_fails_without_a_table(tmp_path):
     assert "error_pct" not in result.stdout
 
 
-def test_script_reads_a_table(tmp_path):
+def write_run(folder, columns=None):
     time, vpk, source = synthetic(droop_mv=2.0, settled=1.305)
-    lines = [" time v(vpk) v(dsrc) v(fsrc)"]
-    lines += [f" {t:.6e} {v:.9f} {s:.4f} 0.8" for t, v, s in zip(time, vpk, source)]
-    (tmp_path / "peak.txt").write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                            capture_output=True, text=True)
+    _, vpk_median, _ = synthetic(droop_mv=2.0, settled=1.29)
+    names = columns or ["v(vpk)", "v(dsrc)", "v(fsrc)", "v(xp.vx)", "v(vpkm)", "v(dsrcm)", peak.CHARGE_ID, peak.BLEED_ID]
+    lines = [" time " + " ".join(names)]
+    for t, v, s, m in zip(time, vpk, source, vpk_median):
+        row = {"v(vpk)": v, "v(dsrc)": s, "v(fsrc)": 0.8, "v(xp.vx)": 1.45, "v(vpkm)": m, "v(dsrcm)": s,
+               peak.CHARGE_ID: -2e-9, peak.BLEED_ID: 16e-9}
+        lines.append(f" {t:.6e} " + " ".join(f"{row[name]:.9f}" for name in names))
+    (folder / "peak.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+
+
+def test_script_reads_a_table(tmp_path):
+    write_run(tmp_path)
+    result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(values["droop_pct"]) == pytest.approx(0.8, rel=1e-3)
     assert float(values["error_pct"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(values["error_median_pct"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(values["top_symbols_median"]) == 6
+    assert float(values["vx_v"]) == pytest.approx(1.45)
+    assert float(values["rest_error_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(values["hold_leakage_na"]) == pytest.approx(2.0, rel=1e-6)
+    assert float(values["bleed_na"]) == pytest.approx(16.0, rel=1e-6)
+
+
+def test_script_fails_without_the_median_copy(tmp_path):
+    write_run(tmp_path, columns=["v(vpk)", "v(dsrc)", "v(fsrc)", "v(xp.vx)"])
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "error_pct" not in result.stdout
