@@ -41,10 +41,10 @@ XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
 CDOUT dout 0 20f
 
 * The circuit is quiet until the stream starts, so the step is left to the
-* truncation error with the clock edges as breakpoints. reltol is 1e-3
-* here: in a trial at tt the codes came out the same as with 1e-4, in less
-* than half the time.
-.options reltol=1e-3
+* truncation error with the clock edges as breakpoints. reltol is 1e-3 with
+* the KLU solver: in a trial at tt the codes came out the same as with 1e-4,
+* in less than half the time.
+.options reltol=1e-3 klu
 .tran 1n {tstop} 0 1n uic
 
 .control

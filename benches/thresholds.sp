@@ -36,9 +36,10 @@ XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
 + code_lo4 code_lo3 code_lo2 code_lo1 code_lo0 coden_lo4 coden_lo3 coden_lo2 coden_lo1 coden_lo0 surslice
 CDOUT dout 0 20f
 
-* reltol is 1e-3 for this long run: in a trial at tt the thresholds moved by
-* less than 0.03 mV against 1e-4, in under half the time.
-.options reltol=1e-3
+* reltol is 1e-3 with the KLU solver for this long run: in trials at tt the
+* thresholds moved by less than 0.03 mV against 1e-4, and the run took a
+* quarter less time or better.
+.options reltol=1e-3 klu
 .tran 20p {tstop} 0 20p
 
 .control

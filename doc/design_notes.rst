@@ -128,8 +128,8 @@ failed cases, yet the sign-off read the run as broken and not as failed, because
 "error:" lines reached the command's output. The command bench writes the case lines to
 ``bench.log`` in its run folder and prints only its two figures.
 
-2 Limits not met
-================
+2 Limits not met in the first cut
+=================================
 
 2.1 Peak after a step (``peak_step``)
 -------------------------------------
@@ -165,8 +165,9 @@ in % of span, schematic, ``peak`` bench).
      - limit 100 uA, two stacked lvt chargers of w = 40 um, l = 1 um
      - tt 31.7 %, ss 43.6 %; at ff VPK still rests 120 mV high
 
-The circuit keeps the first cut (20 uA limit, lvt charger of w = 5 um, l = 2 um), which gives
-37.9 % at tt, 42.9 % at ss and 30.2 % at ff. The row stays in ``signoff/pending``.
+These attempts kept the first cut (20 uA limit, lvt charger of w = 5 um, l = 2 um), which gave
+37.9 % at tt, 42.9 % at ss and 30.2 % at ff. The detector was then rebuilt with a steered charge
+current (section 3.1), which meets the row. The attempts on it are listed in section 3.1 below.
 
 2.2 Budgets of the plan not met
 -------------------------------
@@ -208,3 +209,184 @@ the benches named, on the schematic, and stay open for the next pass on the bloc
 
 A plain constant-gm reference on res_high_po cannot hold 30 % over these corners, because the
 resistor and the temperature alone spread its current by a factor of about 1.9 from ss to ff.
+
+3 Revision 2
+============
+
+Figures in this section come from ``signoff sim signoff/surslice.toml BENCH --corner C`` (or
+``signoff/core.toml``) on the schematic, or on the extracted core where it says so.
+
+3.1 Peak detector
+-----------------
+One bias-fed current I_Q (26 lvt units of w = 20 um, l = 1 um, 147 to 363 uA from ss to ff) is
+steered between the charge device (lvt, w = 60 um, l = 0.5 um) and a dump device (20 lvt units
+of w = 2 um, l = 0.5 um). A replica of the dump device on a res_high_po drop sets VX, and a diode
+stack clamps the replica at high supply. The OTA keeps its NMOS pair (w = 14 um, l = 1 um) with
+a short lvt mirror (70/0.35 and 75.6/0.35), and a 170 uA tail. The attempts on the revised
+detector are listed below (``peak.error_pct`` at tt, ss and ff, % of span). Attempts 2 to 4 were
+scratch runs of the peak deck with the subcircuit swapped in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figure
+   * - 1
+     - first sizing
+     - I_Q 20 units, charge device 40/0.5, tail 100 uA, mirror 50/0.35, R_Z 2/2
+     - 2.42 / 7.98 / 1.50
+   * - 2
+     - VX low at ss, rest error high at ff
+     - replica resistor 50 um, charge device 60/0.5, R_Z 3/2, clamp added
+     - 12.6 / 0.75 / 12.4, overshoot of 63 to 65 mV at tt and ff
+   * - 3
+     - slow return of the OTA output
+     - tail raised by a sense device on the charge current
+     - 2.04 / 11.5 / 8.0, the sense device took I_Q at ss; dropped
+   * - 4
+     - OTA output slew
+     - tail 200 uA, mirror 100/0.35
+     - 3.52 / 2.31 / 2.40
+   * - 5
+     - gain and OTA offset
+     - input pair 14/1, mirror ratio 1.08, I_Q 24 units
+     - 0.39 / 3.18 / 4.40, ff margin 45.3 degrees
+   * - 6
+     - final
+     - tail 170 uA, mirror 70/0.35, I_Q 26 units, R_Z 1.8/2, replica resistor 45 um
+     - 1.52 / 1.92 / 1.89
+
+The plot below shows the OTA output and VPK of the ss run around the single top symbol of the
+step window (``python3 doc/peak_plot.py build/peak/final/peak_ss ss``, schematic). The OTA
+output slews at about 0.7 V/ns, not the planned 2 V/ns, and acquisition still ends within the
+symbol.
+
+.. image:: peak_ss.png
+
+The revised detector leaves these points open:
+
+- VX follows VDD less a fixed drop (1.48 V at ss, 1.61 V at tt, 1.67 V at ff at rest) instead of
+  sitting at 1.45 V at every corner. The clamp holds it below VDD at high supply.
+- At the ff crossing with 1.62 V, VPK rests about 0.1 V above the input peak, so the peak bench
+  finds no DC point there.
+- The mirror's short length costs gain while the output swings, so the loop bench measures the
+  margin at the bleed, 5 % and 10 % of I_Q rather than at 30 % and the full I_Q.
+- The charge-device node carries 94 to 96 fF (an AC run with the OTA output held), so C_H is
+  about 10 times the rest of the node, not 15 times. The margins above still hold.
+- The detector and OTA take about 0.77 mW at tt against a plan of 0.63 mW.
+- The hold leakage of the charge device at ff, 85 C and 1.62 V is 2.62 nA against a 17.9 nA
+  bleed (a DC run of the device alone).
+
+3.2 Design failures of revision 2
+---------------------------------
+
+3.2.1 I_Q source in triode
+  Units of w = 2 um, l = 0.5 um needed 0.3 V of V_DS against the 0.23 V left at ss, and lost
+  30 % to the diode's lower V_SD. The units are w = 20 um, l = 1 um.
+
+3.2.2 VPK high at rest at ff
+  At rest the charge device carries only the bleed, so the OTA output sits within 0.1 to 0.2 V
+  of VDD and the mirror's output device enters triode, which left VPK 57 to 78 mV high. A short
+  lvt mirror, the clamp on the replica and a 1.08 mirror ratio bring it to 18 mV.
+
+3.2.3 VPK creeping after acquisition
+  VPK rose 10 to 30 mV after the step as the buffer's 24/4 input pair took its charge. It is
+  counted in the step figure and not removed.
+
+3.2.4 Over-wide OTA mirror
+  A 150 um mirror put about 0.9 pF on its diode node and held the output device on after the
+  step, so VPK undershot by 25 mV at ff. The mirror is 70 um.
+
+3.2.5 Uneven trim steps
+  With one pull-up per group, the off channels of group 4 followed DREF during integration, and
+  the step from code 15 to 16 was 1.4 times the others (6.4 mV at ff). Every unit has its own
+  pull-up.
+
+3.2.6 Trim reach with half-length units
+  Units at half the first cut's length (0.17 and 0.19 um) reached only 34.7 mV at ss. The unit
+  lengths are 0.21 um (HI) and 0.23 um (LO).
+
+3.2.7 Gate lengths off the grid
+  A unit length of 0.225 um was drawn as 0.23 um, because the generator centres the gate on the
+  5 nm grid, and LVS refused it. Every length is a multiple of 0.01 um.
+
+3.2.8 Magic device generators
+  The generators draw at the origin whatever the box, so each device is drawn once in its own
+  cell and placed with ``getcell``. ``save`` with a path renamed the cell, so the script saves
+  from the output folder. Device cells left by an earlier run were reloaded and shorted DINP to
+  DREF, so the script clears its device folder first. Magic checks the local-interconnect area
+  rule inside one cell, so every well-tap contact gets a pad along its ring, and guard rings of
+  unequal height stand 0.3 um apart. res_high_po of w = 1 um and MIM capacitors over 30 um a side
+  cannot be drawn, so the ladder uses res_high_po_1p41 of l = 42.36 um and each tap four MIMs of
+  24 x 24 um.
+
+3.2.9 Wire load on the drawn integrating nodes
+  The first drawing put 69 fF of wiring on each integrating node, against the 3 fF estimated,
+  30 fF of it between DINP and DREF. Both nodes ran side by side the whole width of the trim
+  rows and of the comparator's channels to spines at the right edge, and the comparator then
+  failed to decide at ss within the clock's high phase. The trim array now gives DINP and DREF a
+  row and a channel each, draws up to four unit copies as one device, each spine stands over its
+  own terminals, and rows are aligned next to the spines. That leaves about 34 fF on each node
+  (``signoff extract signoff/core.toml surslice_core``).
+
+3.2.10 Comparator speed on the drawn core
+  With 34 fF of wiring on each integrating node and 13 to 14 fF on OUTN and OUTP, the 100 uA
+  comparator still left Q unresolved 1.9 ns after the edge at ss. The tail is 200 uA, the input
+  pair 8/0.5 um, the regeneration pair w = 2 um (NMOS) and 1.1 um (PMOS), and the isolation
+  inverters are wider; the clock buffer is twice as strong. The offset bench reads Q from the SR
+  latch 0.65 ns after the clock falls, as the slicer does.
+
+3.2.11 Low tap at ss
+  With a 4/0.5 um input pair at a 150 uA tail and trim units of twice the length, the LO
+  comparator at the 0.86 V tap found no trip point within 400 mV at ss: its tail sat at 0.06 to
+  0.1 V, in triode, and integration took over 1.6 ns. The 8/0.5 um pair is kept.
+
+4 Limits not met in revision 2
+==============================
+
+4.1 Trim reach on the drawn core (``trim_range``)
+-------------------------------------------------
+The swap array reaches 46.9 mV at ss on the schematic (``offset --corner ss --samples 0``), but
+only 20.2 mV on the extracted core, because the drawn integrating nodes carry about 34 fF of
+wiring on top of the devices' own capacitance, and the wider input pair that the low tap needs at
+ss lowers the step further. The attempts are listed below (extracted core, ``offset`` bench,
+trim_range_mv at tt, ss and ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figure
+   * - 1
+     - first drawing
+     - as drawn first, 69 fF of wiring on each integrating node, 100 uA tail
+     - no trip point within 400 mV at tt and ss: Q unresolved at the read time
+   * - 2
+     - wiring and comparator speed
+     - wiring cut to 34 fF, tail 200 uA, input pair 8/0.5 um, regeneration pair doubled
+     - 27.7 / 20.2 / 33.1 mV; largest step 2.1 / 1.5 / 2.7 mV; residual 1.1 / 1.4 / 0.5 mV
+   * - 3
+     - step size
+     - input pair 4/0.5 um, tail 150 uA, unit lengths 0.40 and 0.44 um
+     - LO comparator finds no trip point at ss (section 3.2.11)
+
+The circuit keeps attempt 2. Reaching 45 mV at ss needs about 2.3 times the step. By a hand
+estimate from the measured steps, units large enough for that would add several tens of fF to
+each node, which the comparator of attempt 3 already could not integrate within the high phase at
+ss. Closing the row needs a layout with much less wiring on the integrating
+nodes or a different trim element, and the row stays in ``signoff/pending``.
+
+4.2 Largest trim step at ff
+---------------------------
+On the schematic the largest step at ff is 6.02 mV against the plan's 5.2 mV (stretch rows
+``trim_step_*``). The step grows 1.55 to 1.64 times from ss to ff at a fixed tap, 1.07 to 1.10
+times more at the higher tap, and the end codes are 8 to 12 % larger, which is 1.82 to 1.98
+overall against the 1.79 that the window allows. Attempts on the schematic: lengths 0.17 and
+0.19 um with one pull-up per group (34.7 mV reach at ss, 6.39 mV step at ff); 0.22 and 0.23 um
+with a pull-up per unit (47.8 mV at ss); 0.21 and 0.23 um (46.9 mV at ss, 6.02 mV at ff). On the
+extracted core the step is far smaller (section 4.1), so these stretch rows are met there and the
+reach row is not.
