@@ -146,14 +146,72 @@ calibration (``controller_residual``) reached 3.92 mV in one of eight samples, w
 decision sense is planted in the controller (``tests/faults/decision_sense.patch``) and fails the
 controller bench. It has not been run on the whole circuit.
 
-S2 held. With the one-sided array sized for 45 mV of reach at ss (45.2 mV measured at the lowest
-tap), the ``offset`` bench gives a largest step of 6.0 mV at tt and 7.7 mV at ff, and over ten
-samples at ff three comparators are left above 3 mV (worst 3.97 mV). The offset row itself runs at
-the typical corner, where the worst of ten samples is 2.97 mV. Switching each unit from one node
-to the other changes the architecture and needs its own review first, so the case stands in
-``signoff/pending`` as ``trim_linearity``.
+S2 held. The one-sided array sized for 45 mV of reach at ss gave a largest step of 7.7 mV at ff
+and left three of ten samples above 3 mV there. Revision 2 of the plan replaced it by the swap
+array (section 5), whose steps are within about 15 % of each other.
 
 S3 held for the plan, which gave no reset time. The port table of the datasheet now asks for
 RST_N low for at least 11 us after VDD is valid and at least 500 ns after the stream is present.
-No bench yet ramps the supply with the stream present and releases reset at those times, so that
-run stands in ``signoff/pending`` as ``reset_after_powerup``.
+The ``powerup`` bench ramps VDD from zero, starts the stream and the clock 500 ns before RST_N
+rises 11 us after VDD is valid, and compares the codes with those of a later calibration on the
+settled circuit. The project row ``reset_after_powerup`` holds them within one step at every
+corner.
+
+5 Findings on revision 2
+========================
+
+Revision 2 of the plan replaced the peak detector's charge path by a steered current and the
+one-sided trim by a swap array. One fresh reading of the specification and the revised plan, by
+hand calculation against the first cut's measured figures, gave the five findings below. The plan
+was changed for each, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The step window holds one top symbol, about 3.5 ns of positive error. The OTA output must
+       swing about 1 V from VDD to a full gate drive, and on a node of 120 to 150 fF at 60 uA that
+       alone takes about 2 ns, so acquisition runs past the symbol at ss.
+     - high
+     - The acquisition budget is taken at ss on the real node: a small OTA output node slewing at
+       about 2 V/ns, I_Q/C_H about 0.2 V/ns, settling to 6 mV.
+     - ``peak.error_pct`` at every corner with the fewest-tops window; the OTA output and VPK of
+       the ss run are plotted in the design notes.
+   * - R9
+     - No fixed gate voltage places VX between 1.45 and 1.50 V over the corners, because the dump
+       device's gate-source voltage spreads from 0.38 to 0.75 V.
+     - high
+     - VX is regulated by a replica of the dump device.
+     - ``peak.vx_v`` at every corner and at the crossed corners (``make crossings``); stretch row
+       ``peak_vx``. VX follows VDD less a fixed drop (1.48 to 1.67 V), see the design notes,
+       section 3.1.
+   * - R10
+     - At ff, 85 C and 1.62 V the charge device is reverse-biased by only about 0.17 V, so a wide
+       device leaks more than the bleed.
+     - high
+     - The charge device's length holds its hold leakage below a quarter of the bleed there,
+       measured on the device.
+     - VPK at rest against the input peak (``peak.rest_error_mv``, stretch row ``peak_rest``), the
+       charge device's current in hold (``peak.hold_leakage_na``) and the droop at ff and at the
+       ff 1.62 V crossing, where the peak bench finds no DC point (listed in the design notes).
+   * - R11
+     - With a smaller hold capacitor the loop's best margin, atan sqrt(r) less atan 1/sqrt(r),
+       falls to 39 to 46 degrees before the other poles take their share.
+     - high
+     - C_H is at least 15 times the rest of the charge-device node, and I_Q scales with C_H.
+     - ``peak_loop`` margins at every corner, taken at the bleed, 5 % and 10 % of the steered
+       current. Above 10 % the OTA's gain collapses as its output swings, so the 30 % and full
+       current points are not measured (design notes, section 3.1).
+   * - R12
+     - With an exact half-step calibration unit the data-mode residual is half a step plus the
+       0.3 to 0.5 mV shift of the tap path between modes, 3.1 mV at a 5.2 mV step.
+     - medium
+     - The calibration unit stays about 0.42 of a step.
+     - ``offset_trimmed`` in both configurations, and the controller's own residual on the
+       transistors (``cal.residual_mv``) at every corner.
