@@ -83,10 +83,7 @@ def search_code(trim):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = offset.environment()
 
     deck = os.path.join(folder, "cal.sp")
     with open(deck, "w") as handle:

@@ -96,16 +96,7 @@ def largest_residual(trips):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"error: bench environment: {error}", file=sys.stderr)
-        return 1
-
-    try:
-        bench = CoreBench(folder, header, netlist, vdd)
+        bench = CoreBench(*offset.environment())
     except offset.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -443,14 +443,20 @@ def measure_swing(bench, swing, sweep):
     return measured, dict(zip(CHANNELS, finals)), units
 
 
+def environment():
+    """Run folder, header, netlist and supply that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"bench environment: {error}") from None
+
+
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"error: bench environment: {error}", file=sys.stderr)
+        folder, header, netlist, vdd = environment()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     # A mismatch sample carries a seed. It skips the sweep, because its rows
