@@ -89,7 +89,7 @@ CROSSING_BENCHES := startup peak peak_loop buffer_loop offset
 
 crossings: rtl check-tools
 	@mkdir -p $(BUILD)
-	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log
 
 # ---------------------------------------------------------------------------

@@ -390,3 +390,77 @@ overall against the 1.79 that the window allows. Attempts on the schematic: leng
 with a pull-up per unit (47.8 mV at ss); 0.21 and 0.23 um (46.9 mV at ss, 6.02 mV at ff). On the
 extracted core the step is far smaller (section 4.1), so these stretch rows are met there and the
 reach row is not.
+
+5 Crossed corners
+=================
+
+Each block's shortest bench was run once outside CI at the crossings that the ranges of the
+specification allow, with ``make crossings`` (``signoff sim benches/crossings.toml startup peak
+peak_loop buffer_loop offset --corner ss_hv,ff_lv,ss_rc_low,ff_rc_high --samples 0``). The
+crossings are ss transistors at 1.98 V and -40 C (ss_hv), ff transistors at 1.62 V and 85 C
+(ff_lv), ss transistors with resistors and capacitors low (ss_rc_low) and ff transistors with
+them high (ff_rc_high). The core is the extracted one and the other blocks are schematics. The
+table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench and figure
+     - ss_hv
+     - ff_lv
+     - ss_rc_low
+     - ff_rc_high
+   * - bias
+     - ``startup.settle_us`` (at most 10)
+     - 1.04
+     - 1.27
+     - 1.21
+     - 1.14
+   * - peak detector
+     - ``peak.error_pct`` (at most 2)
+     - 0.06
+     - no DC point
+     - 1.95
+     - **6.11**
+   * - peak detector
+     - ``peak.droop_pct`` (at most 2)
+     - 1.34
+     - no DC point
+     - 1.88
+     - 1.37
+   * - peak detector
+     - ``peak_loop.phase_margin_deg`` (at least 45)
+     - 58.3
+     - 53.0
+     - 53.5
+     - 55.8
+   * - buffer
+     - ``buffer_loop.phase_margin_deg`` (at least 45)
+     - 81.3
+     - 68.1
+     - 72.4
+     - 74.5
+   * - comparators and trim
+     - ``offset.residual_mv`` (at most 3)
+     - 0.87
+     - 1.19
+     - 1.01
+     - 0.82
+   * - comparators and trim
+     - ``offset.trim_range_mv`` (at least 45)
+     - **23.4**
+     - **30.9**
+     - **22.1**
+     - **29.1**
+
+Two cases fail and are not mended yet, so they stand in ``signoff/pending``:
+
+- At ff_lv the peak detector rests about 0.1 V above the input peak (VPK 1.149 V against 1.050 V),
+  so the peak bench finds no DC point. The loop bench there shows the same error at the bleed
+  (``error_bleed_mv`` 99 mV). The charge device is held only by VDD less VX at 1.62 V.
+- At ff_rc_high the peak ends 6.1 % of span from the input peak 100 ns after the step, with a
+  27 mV undershoot after acquisition, because the higher zero resistor and hold capacitor slow
+  the settling against the fast OTA.
+
+The trim reach misses at every crossing as it does at the locked corners (section 4.1).
