@@ -458,9 +458,8 @@ Two cases fail and are not mended yet, so they stand in ``signoff/pending``:
 
 - At ff_lv the peak detector rests about 0.1 V above the input peak (VPK 1.149 V against 1.050 V),
   so the peak bench finds no DC point. The loop bench there shows the same error at the bleed
-  (``error_bleed_mv`` 99 mV). The charge device is held only by VDD less VX at 1.62 V.
+  (``error_bleed_mv`` 99 mV). The cause has not been analysed yet.
 - At ff_rc_high the peak ends 6.1 % of span from the input peak 100 ns after the step, with a
-  27 mV undershoot after acquisition, because the higher zero resistor and hold capacitor slow
-  the settling against the fast OTA.
+  27 mV undershoot after acquisition. The cause has not been analysed yet.
 
 The trim reach misses at every crossing as it does at the locked corners (section 4.1).

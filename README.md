@@ -12,7 +12,7 @@ taps V75 and V25 lie at 75 % and 25 % of the span between the floor and the peak
 comparators compare the input with the taps at every rising clock edge, and the output is 1 whenever
 the input lies outside the middle band (DOUT = Q_HI or not Q_LO). After reset, a controller shorts
 each comparator's input to its own tap and trims the comparator's offset by a binary search on a
-5-bit signed capacitor trim. The scheme of peak-referenced slicing with taps at 25 % and 75 % follows
+5-bit capacitor trim. The scheme of peak-referenced slicing with taps at 25 % and 75 % follows
 *VLSIs for the MAC TV System, Part III: A Data and Clock Recovery Circuit* (Moon and Jeong, section
 II.2, translated from Korean).
 
@@ -27,14 +27,32 @@ II.2, translated from Korean).
        +-->| cal switch |------->| comparator LO |--Q_LO--+
            +------------+        +---------------+
  CLK --> clock buffer --> both comparators, controller
- RST_N --> controller --> CAL, trim enables, DONE     (decisions back in)
- bias (constant gm with start-up) --> OTA tails, charge limit, comparator tails, bleed
+ RST_N --> controller --> CAL, trim codes and their complements, DONE   (decisions back in)
+ bias (constant gm with start-up) --> OTA tail, steered charge current, comparator tails, bleed
 ```
 
-The blocks are hand-written SPICE subcircuits in `spice/`, one a file. `surslice_core` holds both
-comparators with their trim arrays and the ladder, and is the block that will be drawn. The
-controller is synthesisable SystemVerilog in `rtl/` and runs in ngspice through d_cosim and
-Verilator.
+The peak detector steers one bias-fed current between a PMOS charge device, driven by its OTA,
+and a dump device, so the full current charges the hold capacitor as soon as the input rises above
+the held peak. Each comparator's trim is a swap array: every binary group has one half on each
+integrating node, and its code bit selects which half is on, so the total capacitance is the same
+for every code and the steps are nearly equal. The controller drives the code bits and their
+complements directly (the complements are made in the controller, on standard cells), and a
+calibration unit of about 0.42 step, switched in while CAL is high, turns the search's floor into
+rounding.
+
+The blocks are hand-written SPICE subcircuits in `spice/`. `surslice_core` holds both comparators
+with their trim arrays and the ladder with its tap capacitors. It is drawn by one Magic script,
+`layout/surslice_core.tcl`, from the PDK's device generators, and every bench that uses it
+simulates its extraction. The controller is synthesisable SystemVerilog in `rtl/` and runs in
+ngspice through d_cosim and Verilator.
+
+![Drawn core](doc/surslice_core.png)
+
+The core measures 320 x 78 um (24,956 um2 by the sign-off's count). From left to right it holds
+the HI trim array, comparator HI, the NB decoupling, the ladder, the tap capacitors, comparator LO
+and the LO trim array. The input pairs are common-centroid (ABBA between dummies), the DINP and
+DREF halves of each trim group mirror each other in rows of their own, the ladder's eight
+half-segments are interleaved between dummy ends, and every device sits in its own guard ring.
 
 ## 2 Results
 
@@ -84,14 +102,15 @@ The top level has the following ports.
 | VFLOOR | input | 0.80 V | floor reference, sinks the ladder current (at most 10 uA) |
 | CLK | input | CMOS | symbol clock, the comparators decide on its rising edge |
 | RST_N | input | CMOS | asynchronous reset, calibration starts at its release |
-| DOUT | output | CMOS | sliced data, valid from 1 ns after a rising edge for one cycle |
+| DOUT | output | CMOS | sliced data of a rising edge, held until the next; the testbenches read it 100 ps before that next edge |
 | DONE | output | CMOS | calibration finished |
-| TRIM_HI[4:0], TRIM_LO[4:0] | output | CMOS | trim codes in two's complement, for test |
+| TRIM_HI[4:0], TRIM_LO[4:0] | output | CMOS | search code less 16 in two's complement, for test; in data mode the applied trim is half a step higher |
 
 RST_N must be held low for at least 11 us after VDD is valid and for at least 500 ns after the
 stream is present at DIN. The first figure covers the bias start-up limit (10 us) and the
 settling of the peak and the taps, the second the peak acquisition from the floor. A shorter reset
-lets the search run on unsettled tail currents and taps, and the codes found then are kept.
+lets the search run on unsettled tail currents and taps, and the codes found then are kept. The
+`powerup` bench releases RST_N at exactly these times after a supply ramp from zero.
 
 ## 4 Use
 
@@ -106,17 +125,27 @@ Two commands run and test the design:
 prints both trim codes and each comparator's offset before and after trim. An unknown corner or a
 missing tool ends the make with a message and a non-zero exit.
 
-The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with
-pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff`
+`make gds` draws the core into `build/layout/surslice_core.gds`, which both sign-off
+configurations read. `make layout` draws it, runs `signoff run signoff/core.toml` (DRC, LVS,
+extraction and the core-alone offset row at every corner over ten samples), then runs the offset
+bench on the extraction at tt, and prints the DRC and LVS results and the residual. `make
+crossings` runs each block's shortest bench at the crossed corners of section 2.2, outside CI.
+
+The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Python 3
+with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff`
 judges every row of the specification over corners and mismatch. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
-`.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in
-`signoff/`.
+`.ci/run` builds the controller and the core, runs `make test` and then `signoff run` on each
+configuration in `signoff/`: `surslice.toml` for the whole slicer and `core.toml` for the drawn
+core alone.
 
 ## 5 Documents
 
-- `doc/design_review.rst` keeps the faults found in the plan, with the test that covers each.
-- `doc/design_notes.rst` keeps the design failures met so far, with cause and fix, and the attempts
-  at limits not yet met.
-- `doc/thresholds_tt.png` is drawn by `python3 doc/plots.py build/signoff/surslice/spec` from the
-  tables of a `signoff run`; it needs matplotlib, which CI does not install.
+- `doc/design_review.rst` keeps the faults found in the plan and in its revision 2, with the test
+  or run that covers each.
+- `doc/design_notes.rst` keeps the design failures met so far, with cause and fix, the attempts at
+  limits not yet met, and the crossed-corner runs.
+- `doc/thresholds_tt.png` is drawn by `python3 doc/plots.py build/signoff/surslice/spec`,
+  `doc/peak_ss.png` by `python3 doc/peak_plot.py RUN ss` from a peak bench run at ss, and
+  `doc/surslice_core.png` by `$PYTHON_EXE doc/layout_plot.py build/layout/surslice_core.gds
+  doc/surslice_core.png`. The first two need matplotlib, which CI does not install.
