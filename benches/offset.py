@@ -29,7 +29,6 @@ STEP_GUESS = 4e-3
 CAL_GUESS = 0.42
 SWEEP_BRACKET = 0.8e-3
 NEAR_BRACKET = 1.5e-3
-END_BRACKET = 8e-3
 FINAL_BRACKET = 3e-3
 
 
@@ -369,8 +368,9 @@ def measure_swing(bench, swing, sweep):
     """Offsets in mV per channel, {channel: {code: mV}}, with the final codes and calibration units.
 
     With sweep, every code is measured, each from the trip point of the code
-    below it less one step. Without it, only the codes beside zero trim, the
-    end codes and the final code with its neighbours are measured.
+    below it less one step, and so is the calibration unit. Without it, only
+    the codes beside zero trim and the final code are measured, and the units
+    come back empty.
     """
     bench.set_swing(swing)
     bench.set_cal(False, False)
@@ -394,7 +394,8 @@ def measure_swing(bench, swing, sweep):
     measure(high, [trip(c, low) - STEP_GUESS for c in CHANNELS], NEAR_BRACKET)
     step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
 
-    # every code, or the ends alone
+    # every code and the calibration unit alone, in data mode
+    units = {}
     if sweep:
         for code in range(high + 1, CODES):
             measure(code, [trip(c, code - 1) - step[c] for c in CHANNELS], SWEEP_BRACKET)
@@ -403,17 +404,12 @@ def measure_swing(bench, swing, sweep):
         for code in range(low - 1, -1, -1):
             measure(code, [trip(c, code + 1) + step[c] for c in CHANNELS], SWEEP_BRACKET)
             step = {c: trip(c, code) - trip(c, code + 1) for c in CHANNELS}
-    else:
-        zero = {c: (trip(c, low) + trip(c, high)) / 2 for c in CHANNELS}
-        measure(CODES - 1, [zero[c] - 15.5 * step[c] for c in CHANNELS], END_BRACKET)
-        measure(0, [zero[c] + 15.5 * step[c] for c in CHANNELS], END_BRACKET)
 
-    # calibration unit alone, in data mode
-    step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
-    bench.set_cal(False, True)
-    shifted = bench.offsets([high] * len(CHANNELS),
-                            [trip(c, high) + CAL_GUESS * step[c] for c in CHANNELS], SWEEP_BRACKET)
-    units = {c: value * 1e3 - measured[c][high] for c, value in zip(CHANNELS, shifted)}
+        step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
+        bench.set_cal(False, True)
+        shifted = bench.offsets([high] * len(CHANNELS),
+                                [trip(c, high) + CAL_GUESS * step[c] for c in CHANNELS], SWEEP_BRACKET)
+        units = {c: value * 1e3 - measured[c][high] for c, value in zip(CHANNELS, shifted)}
 
     # controller search with the inputs shorted to the taps
     bench.set_cal(True, True)
@@ -424,21 +420,13 @@ def measure_swing(bench, swing, sweep):
 
     finals = search(decide_codes, len(CHANNELS))
 
-    # final codes and their neighbours in data mode
+    # final codes in data mode
     bench.set_cal(False, False)
     missing = [c for c, code in zip(CHANNELS, finals) if code not in measured[c]]
     if missing:
         guesses = [0.0] * len(CHANNELS)
         values = bench.offsets(finals, guesses, FINAL_BRACKET)
         for channel, code, value in zip(CHANNELS, finals, values):
-            measured[channel].setdefault(code, value * 1e3)
-    for delta in (1, -1):
-        codes = [min(CODES - 1, max(0, code + delta)) for code in finals]
-        if all(code in measured[c] for c, code in zip(CHANNELS, codes)):
-            continue
-        guesses = [trip(c, code) - delta * step[c] for c, code in zip(CHANNELS, finals)]
-        values = bench.offsets(codes, guesses, NEAR_BRACKET)
-        for channel, code, value in zip(CHANNELS, codes, values):
             measured[channel].setdefault(code, value * 1e3)
     return measured, dict(zip(CHANNELS, finals)), units
 
@@ -491,29 +479,32 @@ def main():
         tag = int(round(swing * 1e3))
         for channel in CHANNELS:
             offsets = measured[channel]
-            up, down = reach(offsets)
-            fall = steps(offsets)
             zero = zero_trim(offsets)
-            mean_step = (up + down) / (CODES - 1)
             untrimmed.append(abs(zero))
             residual.append(abs(offsets[finals[channel]]))
+            report(f"code_{channel}_{tag}", finals[channel])
+            report(f"offset0_{channel}_{tag}_mv", zero)
+            report(f"residual_{channel}_{tag}_mv", offsets[finals[channel]])
+            if not sweep:
+                continue
+            up, down = reach(offsets)
+            fall = steps(offsets)
+            mean_step = (up + down) / (CODES - 1)
             ranges.append(min(up, down))
             largest.append(largest_step(offsets))
             smallest.append(min(fall.values()))
             report(f"step_{channel}_{tag}_mv", largest[-1])
             report(f"step_min_{channel}_{tag}_mv", smallest[-1])
             report(f"range_{channel}_{tag}_mv", min(up, down))
-            report(f"code_{channel}_{tag}", finals[channel])
-            report(f"offset0_{channel}_{tag}_mv", zero)
-            report(f"residual_{channel}_{tag}_mv", offsets[finals[channel]])
             report(f"half_{channel}_{tag}_mv", units[channel])
             report(f"half_{channel}_{tag}_steps", units[channel] / mean_step)
 
     report("untrimmed_mv", max(untrimmed))
     report("residual_mv", max(residual))
-    report("trim_range_mv", min(ranges))
-    report("trim_step_mv", max(largest))
-    report("trim_step_min_mv", min(smallest))
+    if sweep:
+        report("trim_range_mv", min(ranges))
+        report("trim_step_mv", max(largest))
+        report("trim_step_min_mv", min(smallest))
     report("swept", int(sweep))
     report("transients", bench.transients)
 

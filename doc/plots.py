@@ -41,8 +41,8 @@ def thresholds_plot(spec, corner="tt", swing="0.25"):
     bottom.legend(loc="upper left", ncol=3, fontsize=8)
     top.set_xlim(560, 900)
     top.set_ylim(0.75, 1.1)
-    figure.suptitle(f"Calibration and threshold probes, {corner}, {float(swing) * 1e3:.0f} mV swing (schematic)",
-                    fontsize=9)
+    figure.suptitle(f"Calibration and threshold probes, {corner}, {float(swing) * 1e3:.0f} mV swing "
+                    "(extracted core, schematic front end)", fontsize=9)
     figure.tight_layout()
     path = os.path.join(HERE, f"thresholds_{corner}.png")
     figure.savefig(path, dpi=90)

@@ -183,15 +183,16 @@ def test_sweep_measures_every_code_of_both_comparators():
     assert bench.decisions < 7 * 2 * 32
 
 
-def test_without_sweep_only_the_ends_and_the_final_codes_are_measured():
+def test_without_sweep_only_zero_trim_and_the_final_codes_are_measured():
     comparators = [FakeComparator(-11.2, 3.3), FakeComparator(7.3, 4.1)]
     bench = FakeBench(comparators)
-    measured, finals, _ = offset.measure_swing(bench, 0.25, sweep=False)
+    measured, finals, units = offset.measure_swing(bench, 0.25, sweep=False)
     assert finals == {"hi": 12, "lo": 17}
-    assert set(measured["hi"]) == {0, 15, 16, 31, 11, 12, 13}
-    assert set(measured["lo"]) == {0, 15, 16, 17, 18, 31}
-    assert offset.reach(measured["hi"]) == pytest.approx((15.5 * 3.3, 15.5 * 3.3), abs=0.2)
-    assert bench.decisions < 100
+    assert set(measured["hi"]) == {15, 16, 12}
+    assert set(measured["lo"]) == {15, 16, 17}
+    assert measured["hi"][12] == pytest.approx(comparators[0].trip(12) * 1e3, abs=0.1)
+    assert units == {}
+    assert bench.decisions < 60
 
 
 # ---------------------------------------------------------------------------

@@ -56,38 +56,62 @@ half-segments are interleaved between dummy ends, and every device sits in its o
 
 ## 2 Results
 
-The table below gives the state of every row of the specification. Every figure comes from
-`signoff run signoff/surslice.toml` as CI runs it, on the schematic with estimated wire loads. No
-layout is drawn, so no figure is extracted, and there is no model yet.
+### 2.1 Rows of the specification
+
+The table below gives the state of every row. The figures come from one `.ci/run` on a clean
+clone (`signoff run signoff/surslice.toml` and `signoff run signoff/core.toml`), with the core
+drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
+detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
+loads. The sign-off prints "on the schematic" for every row of `surslice.toml`, because that
+configuration also holds schematic blocks; the runs' netlists carry Magic's extraction of the
+core. There is no model yet.
 
 | Row | Limit | Result | Where | View | Status |
 |---|---|---|---|---|---|
-| decision errors, 128 symbols, 250 and 500 mV | 0 | 0 | tt, ss, ff | schematic with controller | met |
-| calibration length | 40 cycles | 24 cycles | tt, ss, ff | schematic with controller | met |
-| power at 500 mV swing | 1.5 mW | 0.357 mW | tt | schematic | met |
-| offset after trim | 3 mV | 2.97 mV | tt, 10 samples | schematic (core not drawn) | met |
-| offset before trim | printed | 16.1 mV | tt, 10 samples | schematic | printed |
-| offset after the controller's own search (project row) | 3 mV | 2.51 mV | tt, 10 samples | schematic with controller | met |
-| trim reach | 45 mV | 45.2 mV | ss | schematic (core not drawn) | met |
-| trim step (largest of the steps measured around codes 0, ±1 and the final code) | near 4 mV | 4.5 to 7.7 mV | ss to ff | schematic | printed |
-| threshold error | 5 % of span | 3.25 % | ss, 250 mV | schematic (core not drawn) | met |
-| threshold error with mismatch | 5 % of span | 2.75 % | tt, 8 samples | schematic | met |
-| peak 100 ns after a step | 2 % of span | 30.2 to 42.9 % | ss worst | schematic | not met |
-| peak droop over 32 symbols | 2 % of span | 1.82 % | ff | schematic | met |
-| buffer phase margin | 45 deg | 69.7 deg | ff | schematic | met |
-| peak loop phase margin | 45 deg | 49.4 deg | ff | schematic | met |
-| bias start-up | 10 us | 0.96 us | ss | schematic | met |
-| comparator noise (estimate from .noise) | printed | 458 uV rms | ff | schematic | printed |
+| decision errors, 128 symbols, 250 and 500 mV | 0 | 0 | tt, ss, ff | extracted core, schematic front end, controller | met |
+| calibration length | 40 cycles | 24 cycles | tt, ss, ff | extracted core, schematic front end, controller | met |
+| power at 500 mV swing | 1.5 mW | 1.34 mW | tt | extracted core, schematic front end | met |
+| offset after trim, slicer configuration | 3 mV | 2.02 mV | tt, 10 samples | extracted core | met |
+| offset after trim, core alone | 3 mV | 2.66 mV | tt, ss, ff, 10 samples each | extracted core | met |
+| offset before trim | printed | 4.0 to 22.2 mV | tt, 10 samples | extracted core | printed |
+| trim reach | 45 mV | 20.2 mV (27.7 tt, 33.1 ff) | ss | extracted core | not met |
+| trim step, largest of all 31 steps | near 4 mV | 1.5 to 2.7 mV | ss to ff | extracted core | printed |
+| threshold error | 5 % of span | 1.75 % | tt, 500 mV | extracted core, schematic detector and buffer | met |
+| threshold error with mismatch | 5 % of span | 2.25 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
+| peak 100 ns after a step | 2 % of span | 1.92 % | ss worst | schematic | met |
+| peak droop over 32 symbols | 2 % of span | 1.84 % | ff worst | schematic | met |
+| buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
+| peak loop phase margin | 45 deg | 49.0 deg | ff worst | schematic | met |
+| bias start-up | 10 us | 1.21 us | ss worst | schematic | met |
+| comparator noise (estimate from .noise) | printed | 248 to 328 uV rms | tt, ss, ff | schematic comparator | printed |
 | controller bench failures | 0 | 0 | logic | RTL with a comparator offset model | met |
 | controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
-| errors at 500 Mb/s (stretch) | 0 | 0 | tt | schematic, core not drawn | met |
+| errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
 | model thresholds against transistors | 5 mV | none | tt | model not built | open |
 | controller flow violations and slack | 0, 0 ns | none | slow and fast | flow not run | open |
 | model errors on PRBS15 (stretch) | 0 | none | worst corner | model not built | open |
 
+The core-alone configuration also passes DRC (the PDK's KLayout deck and Magic's full rules), LVS
+(netgen) and its planted layout fault (`SIGNOFF PASS core`). The slicer configuration ends
+`SIGNOFF OPEN`: the trim reach on the drawn core and the rows of the model and the controller's
+flow stand in `signoff/pending`.
+
+### 2.2 Project rows and crossed corners
+
+The project adds its own rows. After a supply ramp from zero and the shortest reset of the port
+table, the trim codes are those of a long reset at every corner (`reset_after_powerup`, 0 steps,
+extracted core). The controller's own search on the transistors leaves at most 2.38 mV
+(`cal_residual`, stretch). Stretch rows that are printed as missed are listed in
+`doc/design_notes.rst`.
+
+Each block's shortest bench was also run outside CI at four crossed corners (ss at 1.98 V, ff at
+1.62 V, and both with resistors and capacitors at the other extreme). The peak detector finds no
+DC point at ff with 1.62 V and misses the step row at ff with resistors and capacitors high
+(6.1 % of span). Both cases stand in `signoff/pending`, and the table is in the design notes.
+
 The plot below shows the end of calibration and the threshold probes of the `thresholds` bench at
-tt and 250 mV swing (schematic). DONE rises 24 clock cycles after reset release, and the probe
-symbols then step across each tap.
+tt and 250 mV swing, from the same CI run (extracted core, schematic front end). DONE rises 24
+clock cycles after reset release, and the probe symbols then step across each tap.
 
 ![Calibration and threshold probes](doc/thresholds_tt.png)
 
