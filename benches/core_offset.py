@@ -126,13 +126,7 @@ def main():
         report(f"code_{channel}", code)
         report(f"residual_{channel}_mv", trips[channel] * 1e3)
     report("residual_mv", abs(largest_residual(trips)))
-    report("transients", bench.transients)
-    report("unresolved", bench.unresolved)
-    if bench.unresolved > offset.UNRESOLVED_LIMIT * bench.transients:
-        print(f"error: {bench.unresolved} of {bench.transients} decisions unresolved",
-              file=sys.stderr)
-        return 1
-    return 0
+    return offset.report_decisions(bench)
 
 
 if __name__ == "__main__":

@@ -431,6 +431,21 @@ def measure_swing(bench, swing, sweep):
     return measured, dict(zip(CHANNELS, finals)), units
 
 
+def report_decisions(bench):
+    """Print the decision counts; exit status 1 where too many stayed unresolved.
+
+    A decision a few uV from the trip point may still be unresolved at the
+    read time; many of them mean a comparator that does not regenerate.
+    """
+    report("transients", bench.transients)
+    report("unresolved", bench.unresolved)
+    if bench.unresolved > UNRESOLVED_LIMIT * bench.transients:
+        print(f"error: {bench.unresolved} of {bench.transients} decisions unresolved",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def environment():
     """Run folder, header, netlist and supply that signoff gives a command bench."""
     try:
@@ -506,16 +521,7 @@ def main():
         report("trim_step_mv", max(largest))
         report("trim_step_min_mv", min(smallest))
     report("swept", int(sweep))
-    report("transients", bench.transients)
-
-    # A decision a few uV from the trip point may still be unresolved at the
-    # read time; many of them mean a comparator that does not regenerate.
-    report("unresolved", bench.unresolved)
-    if bench.unresolved > UNRESOLVED_LIMIT * bench.transients:
-        print(f"error: {bench.unresolved} of {bench.transients} decisions unresolved",
-              file=sys.stderr)
-        return 1
-    return 0
+    return report_decisions(bench)
 
 
 if __name__ == "__main__":

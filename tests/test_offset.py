@@ -343,3 +343,22 @@ def test_tap_far_from_its_ratio_fails():
     bench.spice = Taps([0.925, 1.175])
     with pytest.raises(offset.SimulationError):
         bench.set_swing(0.5)
+
+
+# ---------------------------------------------------------------------------
+# decision counts
+# ---------------------------------------------------------------------------
+class Counts:
+    def __init__(self, transients, unresolved):
+        self.transients = transients
+        self.unresolved = unresolved
+
+
+def test_a_few_unresolved_decisions_pass(capsys):
+    assert offset.report_decisions(Counts(100, 5)) == 0
+    assert "unresolved = 5" in capsys.readouterr().out
+
+
+def test_many_unresolved_decisions_fail(capsys):
+    assert offset.report_decisions(Counts(100, 6)) == 1
+    assert "6 of 100 decisions unresolved" in capsys.readouterr().err
