@@ -463,3 +463,74 @@ Two cases fail and are not mended yet, so they stand in ``signoff/pending``:
   27 mV undershoot after acquisition. The cause has not been analysed yet.
 
 The trim reach misses at every crossing as it does at the locked corners (section 4.1).
+
+6 Stretch rows printed as missed
+================================
+
+The stretch rows below gate nothing and are printed as missed by the CI run on a clean clone
+(``signoff run signoff/surslice.toml``; extracted core, schematic front end).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - ``errors_500``, errors at 500 Mb/s
+     - 0
+     - 29 errors at 250 mV swing (0 at 500 mV)
+     - tt
+   * - ``trim_range_*``, reach of each comparator at each tap
+     - at least 45 mV
+     - 20.2 to 22.8 mV
+     - ss
+   * - ``peak_overshoot``
+     - at most 5 mV
+     - 9.0 mV
+     - tt
+   * - ``peak_step_median``, six tops in the window
+     - at most 2 %
+     - 2.04 %
+     - ff
+   * - ``peak_rest``, VPK at rest against the input peak
+     - within 5 mV
+     - 18.0 mV
+     - ff
+   * - ``peak_offset_shift``
+     - at most 1 mV
+     - 13.5 mV
+     - ff
+   * - ``detector_mismatch``
+     - within 9 mV
+     - 10.1 mV
+     - tt, sample 3 of 8
+   * - ``tap_dip``
+     - at most 1 mV
+     - 5.9 mV
+     - tt, 500 mV swing
+   * - ``controller_residual``
+     - at most 3 mV
+     - 3.87 mV
+     - tt, sample 6 of 8
+
+At 500 Mb/s the clock is high for 0.9 ns, which the comparator on the drawn core cannot always
+resolve within at 250 mV swing. The detector-and-buffer error reaches +10.1 mV over eight samples
+against the plan's 4 mV (two 2 mV lines). It is the peak OTA's systematic offset at rest (up to
++18 mV at ff) with the random part on top, and it is absorbed by the threshold rows, which hold
+2.25 % of span with mismatch. The budget that holds is the measured one: +10 mV at 250 mV swing
+is 1.0 % of span at V25 and 3.0 % at V75.
+
+7 Cost of a CI run
+==================
+
+The whole-circuit benches take about ten CPU minutes a run on the extracted core, against about
+five on the first cut's schematic, because the extraction holds about 225 devices where the
+schematic holds 147 and about 690 wiring capacitors. A trial run of the thresholds deck over
+250 ns took 69 s with the extraction and 49 s with the schematic core, for about the same number
+of time points. The slicer, thresholds and power-up decks run with reltol 1e-3 and the KLU solver,
+and the offset bench's mismatch samples measure zero trim and the final code only. One whole
+``.ci/run`` still takes more CPU time than the 180 minutes that a two-core machine allows within
+the CI's two hours (the figure is given with the run that made it in the closing record of the
+work); fewer devices in the drawn core, and fewer probe steps in the thresholds bench, are the
+next steps.

@@ -42,13 +42,14 @@ rounding.
 
 The blocks are hand-written SPICE subcircuits in `spice/`. `surslice_core` holds both comparators
 with their trim arrays and the ladder with its tap capacitors. It is drawn by one Magic script,
-`layout/surslice_core.tcl`, from the PDK's device generators, and every bench that uses it
-simulates its extraction. The controller is synthesisable SystemVerilog in `rtl/` and runs in
+`layout/surslice_core.tcl`, from the PDK's device generators, and every bench that holds the
+whole core simulates its extraction. The noise bench and the front-end benches, which use the
+comparator or the ladder alone, include their schematics. The controller is synthesisable SystemVerilog in `rtl/` and runs in
 ngspice through d_cosim and Verilator.
 
 ![Drawn core](doc/surslice_core.png)
 
-The core measures 320 x 78 um (24,956 um2 by the sign-off's count). From left to right it holds
+The core measures about 320 x 78 um (24,956 um2 by the sign-off's count). From left to right it holds
 the HI trim array, comparator HI, the NB decoupling, the ladder, the tap capacitors, comparator LO
 and the LO trim array. The input pairs are common-centroid (ABBA between dummies), the DINP and
 DREF halves of each trim group mirror each other in rows of their own, the ladder's eight
