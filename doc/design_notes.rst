@@ -530,7 +530,8 @@ schematic holds 147 and about 690 wiring capacitors. A trial run of the threshol
 250 ns took 69 s with the extraction and 49 s with the schematic core, for about the same number
 of time points. The slicer, thresholds and power-up decks run with reltol 1e-3 and the KLU solver,
 and the offset bench's mismatch samples measure zero trim and the final code only. One whole
-``.ci/run`` still takes more CPU time than the 180 minutes that a two-core machine allows within
-the CI's two hours (the figure is given with the run that made it in the closing record of the
-work); fewer devices in the drawn core, and fewer probe steps in the thresholds bench, are the
-next steps.
+``.ci/run`` on a clean clone with an empty HOME (8 cores) still took 205 CPU minutes (204 user,
+1.3 system) and 29 minutes of wall time, more than the 180 CPU minutes allowed. The thresholds
+bench takes about half of it (14 runs of about 7 minutes), the slicer, offset and power-up
+benches most of the rest. Fewer devices in the drawn core and fewer probe steps in the
+thresholds bench are the next steps.
