@@ -333,15 +333,17 @@ The revised detector leaves these points open:
 
 3.2.10 Comparator speed on the drawn core
   With 34 fF of wiring on each integrating node and 13 to 14 fF on OUTN and OUTP, the 100 uA
-  comparator still left Q unresolved 1.9 ns after the edge at ss. The tail is 200 uA, the input
-  pair 8/0.5 um, the regeneration pair w = 2 um (NMOS) and 1.1 um (PMOS), and the isolation
-  inverters are wider; the clock buffer is twice as strong. The offset bench reads Q from the SR
-  latch 0.65 ns after the clock falls, as the slicer does.
+  comparator still left Q unresolved 1.9 ns after the edge at ss, in scratch runs of the offset
+  deck on the extraction. The tail is 200 uA, the input pair 8/0.5 um, the regeneration pair
+  w = 2 um (NMOS) and 1.1 um (PMOS), and the isolation inverters are wider; the clock buffer is
+  twice as strong. The offset bench reads Q from the SR latch 0.65 ns after the clock falls, as
+  the slicer does.
 
 3.2.11 Low tap at ss
-  With a 4/0.5 um input pair at a 150 uA tail and trim units of twice the length, the LO
-  comparator at the 0.86 V tap found no trip point within 400 mV at ss: its tail sat at 0.06 to
-  0.1 V, in triode, and integration took over 1.6 ns. The 8/0.5 um pair is kept.
+  With the 4/0.5 um input pair, the LO comparator at the 0.86 V tap found no trip point within
+  400 mV at ss, both with a 200 uA tail and with a 150 uA tail and trim units of twice the
+  length. In scratch runs its tail node sat at 0.06 to 0.1 V, in triode, and integration took
+  over 1.6 ns. The input pair is 8/0.5 um.
 
 4 Limits not met in revision 2
 ==============================

@@ -101,8 +101,8 @@ flow stand in `signoff/pending`.
 
 The project adds its own rows. After a supply ramp from zero and the shortest reset of the port
 table, the trim codes are those of a long reset at every corner (`reset_after_powerup`, 0 steps,
-extracted core). The controller's own search on the transistors leaves at most 2.38 mV
-(`cal_residual`, stretch). Stretch rows that are printed as missed are listed in
+extracted core). The controller's own search on the transistors leaves at most 1.47 mV at tt, ss
+and ff (`cal_residual`, stretch, extracted core without mismatch samples). Stretch rows that are printed as missed are listed in
 `doc/design_notes.rst`.
 
 Each block's shortest bench was also run outside CI at four crossed corners (ss at 1.98 V, ff at
