@@ -101,7 +101,8 @@ flow stand in `signoff/pending`.
 
 The project adds its own rows. After a supply ramp from zero and the shortest reset of the port
 table, the trim codes are those of a long reset at every corner (`reset_after_powerup`, 0 steps,
-extracted core). The controller's own search on the transistors leaves at most 1.47 mV at tt, ss
+extracted core without mismatch samples, whose own offset gives codes of 3 to 4 on HI and 2 to 4
+on LO). The controller's own search on the transistors leaves at most 1.47 mV at tt, ss
 and ff (`cal_residual`, stretch, extracted core without mismatch samples). Stretch rows that are printed as missed are listed in
 `doc/design_notes.rst`.
 
