@@ -48,6 +48,16 @@ proc keep {name} {
     cd $here
 }
 
+# Outline of the cell being edited, in um.
+proc top_bbox {} {
+    select top cell
+    set bbox {}
+    foreach v [box values] {
+        lappend bbox [expr {$v / 200.0}]
+    }
+    return $bbox
+}
+
 proc label_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
@@ -103,11 +113,7 @@ proc measure {type w l side} {
     load $name
     box values 0 0 0 0
     draw_device $type $w $l $side
-    select top cell
-    set bbox {}
-    foreach v [box values] {
-        lappend bbox [expr {$v / 200.0}]
-    }
+    set bbox [top_bbox]
     keep $name
     set strips {}
     set gate {}
@@ -484,12 +490,7 @@ proc stack {cell rows ports} {
         lappend pins $net $x
     }
     keep [cellname list self]
-    select top cell
-    set bbox {}
-    foreach v [box values] {
-        lappend bbox [expr {$v / 200.0}]
-    }
-    return [dict create bbox $bbox pins $pins]
+    return [dict create bbox [top_bbox] pins $pins]
 }
 
 # ===========================================================================
@@ -610,12 +611,7 @@ proc mim_bank {name w l rows nets} {
     rect m3 [expr {$gx - 0.2}] [expr {$rows * $pitch_y - 1.0}] [expr {$gx + 0.2}] $bank_top
     lappend pins VSS $gx
     keep [cellname list self]
-    select top cell
-    set bbox {}
-    foreach v [box values] {
-        lappend bbox [expr {$v / 200.0}]
-    }
-    return [dict create bbox $bbox pins $pins]
+    return [dict create bbox [top_bbox] pins $pins]
 }
 
 # ===========================================================================
