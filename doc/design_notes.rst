@@ -350,11 +350,11 @@ The revised detector leaves these points open:
 
 4.1 Trim reach on the drawn core (``trim_range``)
 -------------------------------------------------
-The swap array reaches 46.9 mV at ss on the schematic (``offset --corner ss --samples 0``), but
-only 20.2 mV on the extracted core, because the drawn integrating nodes carry about 34 fF of
-wiring on top of the devices' own capacitance, and the wider input pair that the low tap needs at
-ss lowers the step further. The attempts are listed below (extracted core, ``offset`` bench,
-trim_range_mv at tt, ss and ff).
+The swap array reached 46.9 mV at ss on the schematic with the first comparator (``offset --corner
+ss --samples 0``), but only 20.2 mV on the first extracted core, because the drawn integrating
+nodes carry about 34 fF of wiring on top of the devices' own capacitance. The attempts are listed
+below. Each figure is the ``offset`` bench at one corner on the extracted core, nominal devices,
+unless the row names the core-alone bench (``core_offset``, ten samples).
 
 .. list-table::
    :header-rows: 1
@@ -370,28 +370,78 @@ trim_range_mv at tt, ss and ff).
    * - 2
      - wiring and comparator speed
      - wiring cut to 34 fF, tail 200 uA, input pair 8/0.5 um, regeneration pair doubled
-     - 27.7 / 20.2 / 33.1 mV; largest step 2.1 / 1.5 / 2.7 mV; residual 1.1 / 1.4 / 0.5 mV
+     - 27.7 / 20.2 / 33.1 mV at tt / ss / ff; largest step 2.1 / 1.5 / 2.7 mV
    * - 3
      - step size
      - input pair 4/0.5 um, tail 150 uA, unit lengths 0.40 and 0.44 um
      - LO comparator finds no trip point at ss (section 3.2.11)
+   * - 4
+     - wiring
+     - trim capacitors drawn in the comparator's own stack, one row below the input pair, with
+       the regeneration sources beside the pair and one shared track for DINP and DREF
+     - DINP wiring 22.6 fF (34.8 before); 22.2 mV at ss; 17 of 336 decisions unresolved at ss,
+       because OUTN and OUTP rose from 13.7 to 22 fF of wiring
+   * - 5
+     - unit size
+     - attempt 4 with unit lengths 0.42 and 0.46 um
+     - 42.7 mV at ss; 122 of 327 decisions unresolved
+   * - 6
+     - unit size on the first stack
+     - layout of attempt 2, unit lengths 0.48 and 0.52 um
+     - 43.1 mV at ss; 98 of 324 decisions unresolved
+   * - 7
+     - comparator speed
+     - attempt 6 with a 300 uA tail (30 NB units)
+     - 47.9 mV at ss, no decision unresolved; largest step 4.47 mV at ss
+   * - 8
+     - step at ff
+     - tail 300 uA, unit lengths 0.44 and 0.50 um
+     - 46.6 mV at ss; largest step 7.09 mV at ff; core alone 3.59 mV at ff and 3.53 mV at tt
+       after trim, so ``offset_trimmed`` fails
+   * - 9
+     - spread of the step
+     - attempt 8 with a 4/0.5 um pair and unit lengths 0.36 and 0.40 um
+     - 49.9 mV at ss, 60 decisions unresolved at ss; largest step 9.08 mV at ff
+   * - 10
+     - both rows together
+     - tail 300 uA, unit lengths 0.34 and 0.42 um, calibration units 0.15 and 0.18 um
+     - 39.3 mV at ss; largest step 5.78 mV at ff; core alone 2.59 / 2.16 / 1.91 mV at ff / tt /
+       ss after trim
 
-The circuit keeps attempt 2. Reaching 45 mV at ss needs about 2.3 times the step. By a hand
-estimate from the measured steps, units large enough for that would add several tens of fF to
-each node, which the comparator of attempt 3 already could not integrate within the high phase at
-ss. Closing the row needs a layout with much less wiring on the integrating
-nodes or a different trim element, and the row stays in ``signoff/pending``.
+The circuit keeps attempt 10. The two rows cannot both be met with this trim, for the following
+reason. At one tap the step grows 1.71 times from ss to ff (comparator LO at 250 mV swing, 3.37 to
+5.75 mV; comparator HI, 3.55 to 6.07 mV, attempt 8), against the 1.6 that the plan expected, and it
+grows a further 1.10 to 1.17 times from a comparator's lowest tap to its highest. A reach of 45 mV
+at ss needs a mean step of 45 / 15.5 = 2.9 mV at the lowest tap, and the steps are within about
+10 % of their mean. The largest step at ff is then about 2.9 × 1.1 × 1.71 = 5.5 mV at the lowest
+tap and 6.4 mV at the highest. Half of it, 2.7 to 3.2 mV, already fills the 3 mV of
+``offset_trimmed`` before the tap's kick between calibration and data mode (1 to 1.7 mV, centred
+by the calibration unit only at one corner) and the spread of the samples are counted. Both rows
+would hold only with a spread below about 1.5 from ss at the lowest tap to ff at the highest, or
+with a finer trim than five bits. The cause of the 1.71 was not separated further (the input
+pair's I_D/g_m, the bias current's own spread and the trim capacitors' inversion at ss all move
+it). ``trim_range`` stays in ``signoff/pending`` with 39.3 mV.
 
-4.2 Largest trim step at ff
----------------------------
-On the schematic the largest step at ff is 6.02 mV against the plan's 5.2 mV (stretch rows
-``trim_step_*``). The step grows 1.55 to 1.64 times from ss to ff at a fixed tap, 1.07 to 1.10
-times more at the higher tap, and the end codes are 8 to 12 % larger, which is 1.82 to 1.98
-overall against the 1.79 that the window allows. Attempts on the schematic: lengths 0.17 and
-0.19 um with one pull-up per group (34.7 mV reach at ss, 6.39 mV step at ff); 0.22 and 0.23 um
-with a pull-up per unit (47.8 mV at ss); 0.21 and 0.23 um (46.9 mV at ss, 6.02 mV at ff). On the
-extracted core the step is far smaller (section 4.1), so these stretch rows are met there and the
-reach row is not.
+The 300 uA tail costs no static current, because the StrongARM draws its charge only while the
+integrating and regeneration nodes discharge, but its larger steps also widen the rounding of
+the residual, so the calibration units were shortened to about a fifth of a step (section 4.2).
+
+4.2 Largest trim step at ff and the calibration unit
+----------------------------------------------------
+On the schematic of revision 2 the largest step at ff was 6.02 mV against the plan's 5.2 mV
+(stretch rows ``trim_step_*``), after three attempts on the unit lengths: 0.17 and 0.19 um with
+one pull-up per group (34.7 mV reach at ss, 6.39 mV step at ff), 0.22 and 0.23 um with a pull-up
+per unit (47.8 mV at ss), 0.21 and 0.23 um (46.9 mV at ss, 6.02 mV at ff). On the extracted core
+of attempt 10 above it is 5.78 mV, at comparator HI with 500 mV swing, so these stretch rows are
+missed at ff.
+
+The calibration unit of about 0.42 step was meant to centre the rounding on a mode shift of 0.3 to
+0.5 mV. On the extracted core the residual in data mode sat 1 to 1.7 mV below the centre at every
+corner (core alone, ten samples: −2.66 to −0.97 mV at ff in attempt 2), because in data mode REF
+carries the tap's kick at the decision while DIN comes from a stiff source, and in calibration both
+inputs sit on the tap. With the larger steps of attempt 10 the units were shortened to 0.15 and
+0.18 um, about 0.2 step (0.29 step at 0.21 and 0.26 um), which moved the worst residual of the core
+alone at ff from 2.72 to 2.59 mV.
 
 5 Crossed corners
 =================

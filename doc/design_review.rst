@@ -215,3 +215,179 @@ was changed for each, and no limit was eased.
      - The calibration unit stays about 0.42 of a step.
      - ``offset_trimmed`` in both configurations, and the controller's own residual on the
        transistors (``cal.residual_mv``) at every corner.
+
+6 Findings on revision 3
+========================
+
+Revision 3 of the plan widened the comparator for the loads of the drawn core: input pair
+8/0.5 um, tail 200 uA, wider regeneration, precharge and isolation devices, and a doubled clock
+buffer. One fresh reading of the specification and the revised plan was made, with schematic
+runs in ngspice at one thread: supply current per block at tt (250 Mb/s, 500 mV swing, data
+mode, both codes at 16, 400 ns), DIN ramp trip points of comparator LO at tt with 250 mV swing
+(calibration path, data path through 200 ohm and through 1 ohm, and the calibration and 1 ohm
+cases again with a 4/0.5 um pair on a 100 uA tail), trim reach of comparator LO at codes 0 and 31
+at ss and ff, CLK to DOUT delay at tt and ss, and the noise bench at tt, ss and ff. The drawn
+core, the controller, mismatch samples, the crossed corners and 500 Mb/s were not run, so drawn
+wiring is missing from every figure below. Each trip point is resolved to the ramp's step per
+cycle (0.8 mV for the data and calibration runs, 1.4 mV at ss and 2.9 mV at ff for the reach
+runs).
+
+The six findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The port table promises DOUT valid 1 ns after the CLK rising edge. At ss (1.62 V, -40 C)
+       the delay from the CLK pin to DOUT at 50 % is 1.29 ns for a rising DOUT and 1.01 ns for a
+       falling one with 50 mV of overdrive, and 1.40 ns with 2 mV. At tt it is 0.81 to 0.96 ns
+       with 50 mV and 1.03 ns with 2 mV. At ss the 1.29 ns splits into 155 ps of clock buffer,
+       395 ps until the first integrating node reaches VDD/2, 465 ps of regeneration, isolation
+       and SR latch, and 280 ps in the output gate. No bench sees this, because Q is read 0.65 ns
+       after the clock falls, which is 2.65 ns after the rising edge.
+     - high
+     - Size the output gate's series pull-down and the SR latch so that the drawn core meets
+       1 ns at ss with the smallest data-mode overdrive, and move every bench's read point to
+       1.0 ns after the rising edge so that the port timing is what is judged.
+     - New figure slicer.dout_delay_ns, CLK pin to DOUT at 50 %, every corner, limit 1.0 ns.
+       The offset and thresholds benches read Q at 1.0 ns after the rising edge.
+   * - C2
+     - The kick of the 8/0.5 um pair on DIN depends on the source impedance, which the
+       specification allows up to 200 ohm, and calibration never sees it. Comparator LO at tt,
+       250 mV swing and code 16 trips at -1.6 mV against V25 through the calibration path,
+       -0.2 mV with DIN through 200 ohm and -5.0 mV with DIN through 1 ohm. The same run with the
+       4/0.5 um pair on 100 uA gives -1.6 mV through the calibration path and -2.8 mV through
+       1 ohm, so revision 3 takes the shift from 1.2 to 3.4 mV. Over the legal source range the threshold moves by 4.8 mV against the
+       1.0 mV kickback line of the threshold budget. At V25 the budget total becomes
+       6.6 - 1.0 + 3.4 = 9.0 mV. If the HI comparator shifts alike (not run), V75 becomes
+       11.1 - 1.0 + 3.4 = 13.5 mV, above 12.5 mV (5 % of a 250 mV span).
+     - high
+     - Cancel the gate charge of each input device, for example with a cross-coupled half-size
+       dummy pair whose drains sit on the opposite integrating node, until the threshold shift
+       between a 0 ohm and a 200 ohm source fits the 1.0 mV line at every corner.
+     - thresholds.error_pct run with DIN through 200 ohm and through 0 ohm at every corner, and a
+       new figure thresholds.source_shift_mv (limit 1.0 mV) for the difference.
+   * - C3
+     - The calibration unit (0.42 of a step) is centred on a 0.3 to 0.5 mV shift between
+       calibration and data mode. With the 8/0.5 um pair the shift at the bench's 200 ohm source
+       is +1.4 mV (-0.2 against -1.6 mV, tt, comparator LO, 250 mV). At ff, with a step of
+       4.9 mV (see C4), the data-mode residual reaches half a step plus the 1.0 mV of excess shift,
+       about 3.5 mV against the 3 mV row.
+     - medium
+     - Recentre the calibration unit's length (lcal) on the shift measured with the revision 3
+       pair on the drawn core, after the fix of C2, and state the shift in the plan.
+     - thresholds.null_shift_mv at every corner with 8 samples, held to 3 mV, beside
+       offset.residual_mv.
+   * - C4
+     - The trim window does not close once noise is counted. The mean step of comparator LO at
+       V25 (250 mV swing) is 76.0 mV / 31 = 2.45 mV at ss and 129.3 mV / 31 = 4.17 mV at ff, a
+       ratio of 1.70 against the 1.6 of section 5. A unit long enough for 45 mV of reach at ss
+       (step 2.9 mV) gives a mean step of 4.93 mV at ff, which leaves 5 % for the largest step
+       under 5.2 mV. The .noise estimate of the comparator is 328 uV rms at ff, so half a step plus
+       3 sigma of noise is 2.47 + 0.98 = 3.45 mV against the 3 mV that section 5 allots to half a step,
+       noise and hysteresis. With noise at 3 sigma the ff step must stay below 2 x (3 - 0.98) =
+       4.04 mV, which needs a spread of 1.39 at most.
+     - medium
+     - Count noise at 3 sigma in the trim budget, and take a majority of five decisions on the last
+       two bits (28 cycles, inside 40) so that noise moves the final code less. Choose the unit
+       on the drawn core at both taps and both swings, not at one tap.
+     - offset.trim_range_mv at ss and offset.trim_step_mv at ff on the drawn core, and
+       cal.residual_mv at ff with a seeded input noise source (trrandom) sized from
+       noise.comparator_uv.
+   * - C5
+     - The tap kick at the decision exceeds its budget. At tt with 500 mV swing, V25 carries a
+       3.1 mV square wave at the clock rate and sits 1.4 mV above its cycle mean at the rising
+       edge, against the 1.0 mV kickback line and the 1 mV tap dip stretch row.
+     - medium
+     - The charge cancellation of C2 also lowers this kick. Otherwise the tap capacitance must
+       grow from 4.68 pF to about 6.6 pF (x 1.4) for 1.0 mV, which lengthens the tap time
+       constant by the same factor.
+     - thresholds.tap_dip_mv at both swings and every corner.
+   * - C6
+     - The power budget understates revision 3, although the row holds. Measured per block at
+       tt (schematic core): comparators with latches 177 uW against 160 uW, clock buffer
+       105 uW against 80 uW, peak detector 750 uW against 630 uW, total 1144 uW against the
+       budget's 1000 uW. The clock line assumes 100 fF switched while the block table gives
+       150 fF drawn, which alone is 150 fF x (1.8 V)^2 x 250 MHz = 122 uW.
+     - low
+     - Restate section 5 from these figures and keep 356 uW below 1.5 mW for the drawn wiring
+       of the core and the clock net.
+     - slicer.power_mw at tt with the extracted core.
+
+The cases in the following table were checked and hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Figures
+   * - Power row at tt
+     - 1144 uW measured on the schematic core, below 1.5 mW with 356 uW to spare.
+   * - Bias legs
+     - The reference draws 21.9 uA (39 uW against 60 uW). The comparator tails are 40 of the
+       62 NB-fed units and draw their current from VDD, not from the reference.
+   * - NB under the doubled tails
+     - NB steps by 15.3 mV at each rising edge and recovers within about 1.5 ns. Its cycle mean
+       rises by 3.0 mV (0.7835 against 0.7805 V at tt).
+   * - Input capacitance on DIN
+     - With 8.3 fF/um^2 (3.45e-11 F/m over 4.15 nm of oxide), the wire and gates on DIN come to
+       30 fF + 2 x 33 fF of 8/0.5 um gate + 116 fF of 14/1 um peak OTA gate = 212 fF, so
+       42 ps with 200 ohm against 1 ns transitions. The switches' junctions were not computed
+       but would need about 4.8 pF to reach 1 ns.
+   * - Tap RC
+     - 15 kohm x 4.68 pF = 70 ns. The 33 fF of the new gate adds under 1 %.
+   * - Calibration switch settling
+     - Even with 200 fF on INP, (1 kohm + 200 ohm) x 200 fF = 0.24 ns, so ten time constants fit
+       in the 4 ns cycle that the controller skips after a code change.
+   * - Comparator noise
+     - 293 uV at tt, 248 uV at ss, 328 uV at ff (.noise estimate), against 415 uV at tt with
+       the 4/0.5 um pair. The wider pair lowers the noise (its effect on the trim window is C4).
+   * - Decision within the clock's high phase
+     - At ss the slowest DOUT edge comes 1.40 ns after the rising edge, inside the 2 ns high
+       phase and before the benches' read point at 2.65 ns.
+
+7 Status of the findings on revision 3
+======================================
+
+After the reading, the tail was raised to 300 uA and the trim units were lengthened (design
+notes, section 4.1, attempt 10). The state of each finding is given in the following table. An
+item whose test is not built stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Id
+     - State
+     - Test or run in this repository
+   * - C1
+     - Not fixed. The 300 uA tail shortens the decision, but the delay from CLK to DOUT has not
+       been measured on the drawn core.
+     - pending (``review_dout_delay``)
+   * - C2
+     - Not fixed. The kick of the input pair is not cancelled, and no bench drives DIN from a
+       source other than 200 ohm.
+     - pending (``review_source_kick``)
+   * - C3
+     - Confirmed on the drawn core, where the data-mode residual sat 1 to 1.7 mV below the centre
+       at every corner. The calibration units were shortened to about a fifth of a step.
+     - ``offset_trimmed`` in both configurations, every corner in ``signoff/core.toml``
+   * - C4
+     - Confirmed: the step spreads 1.71 times from ss to ff at one tap on the drawn core, so
+       ``trim_range`` and ``offset_trimmed`` cannot both hold (design notes, section 4.1). The
+       noise is not yet counted in the trim budget and the search takes a majority of three.
+     - ``offset.trim_range_mv`` and ``offset.trim_step_mv``; the seeded-noise run of the
+       controller is pending (``review_trim_noise``)
+   * - C5
+     - Not fixed. The tap dip is printed by the stretch row ``tap_dip``, which is missed.
+     - ``thresholds.tap_dip_mv`` at every corner
+   * - C6
+     - The power row holds on the extracted core. The plan's budget lines are not restated.
+     - ``slicer.power_mw`` at tt

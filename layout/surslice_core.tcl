@@ -51,12 +51,12 @@ set plvt  sky130_fd_pr__pfet_01v8_lvt
 # ===========================================================================
 # Rows are listed as {type w l left gate right}, bottom row first.
 
-# tail: switches between two halves of the current source, each device two
+# tail: switches between two halves of the current source, each device three
 # of the schematic's units
 set tail [concat \
-    [lrepeat 5 [list $nmos 4 1    VSS NB  NS]] \
+    [lrepeat 5 [list $nmos 6 1    VSS NB  NS]] \
     [lrepeat 4 [list $nmos 4 0.15 NS  CLK TAIL]] \
-    [lrepeat 5 [list $nmos 4 1    VSS NB  NS]]]
+    [lrepeat 5 [list $nmos 6 1    VSS NB  NS]]]
 
 # input pair ABBA between dummies
 set pair [list \

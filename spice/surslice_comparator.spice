@@ -11,7 +11,7 @@ XMREF DREF REF  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.5       ad=2.32 
 * clocked tail
 * The switch sits above the source so that the NB gate sees no clock step.
 XMSW  TAIL CLK  NS   VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 m=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 10 mV drop at 200 uA
-XMCS  NS   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1    m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 NB units for the drawn node loads
+XMCS  NS   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1    m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 30 NB units, decides within the high phase at ss
 
 * regeneration
 XMN1  OUTN OUTP DINP VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58   $ lvt, wide for the drawn OUTN load
