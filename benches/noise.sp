@@ -21,10 +21,11 @@ XBIAS VDD VSS NB PB NBL surslice_bias
 VREF REF  0 0.8625
 VINP INP  0 0.8625 ac 1
 
-* comparator in the evaluation phase with its trim at code 16
+* comparator in the evaluation phase with its trim at code 16, lengths as
+* XTRMLO of the core
 VCLK CLK  0 {vdd}
 XCMP VDD VSS INP REF CLK NB Q QB DINP DREF surslice_comparator
-XTRM VDD VSS DINP DREF VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VSS surslice_trim lunit=0.23 lcal=0.2
+XTRM VDD VSS DINP DREF VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VSS surslice_trim lunit=0.42 lcal=0.18
 
 * integration-phase loads, noiseless so that only the comparator counts
 VLD  LD   0 1.45
