@@ -356,9 +356,10 @@ The cases in the following table were checked and hold.
 7 Status of the findings on revision 3
 ======================================
 
-After the reading, the tail was raised to 300 uA and the trim units were lengthened (design
-notes, section 4.1, attempt 10). The state of each finding is given in the following table. An
-item whose test is not built stands in ``signoff/pending``.
+After the reading, the tail was raised to 300 uA, the trim units were lengthened and the
+calibration units shortened (design notes, sections 4.1 and 4.2, attempt 10). These three changes
+were made after the reading and were not read again. The state of each finding is given in the
+following table. An item whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
