@@ -39,8 +39,16 @@ CDOUT dout 0 20f
 * reltol is 1e-3 with the KLU solver for this long run: in trials at tt the
 * thresholds moved by less than 0.03 mV against 1e-4, and the run took a
 * quarter less time or better.
+*
+* The step is capped at 1 ns and otherwise left to the truncation error, with
+* the clock and stream edges as breakpoints. Against a 20 ps cap at tt and ss
+* the null shifts moved by less than 0.06 mV and the tap dips by less than
+* 0.01 mV, in a little over half the time. HI at tt and 500 mV swing moved by
+* one probe step (1.75 to 2.25 % of span), because its probe at 1.185 V lies
+* within a fraction of a millivolt of the trip point. Note that ngspice caps
+* the step at the print step when the fourth field is left out.
 .options reltol=1e-3 klu
-.tran 20p {tstop} 0 20p
+.tran 20p {tstop} 0 1n
 
 .control
 set wr_singlescale
