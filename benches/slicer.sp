@@ -39,8 +39,13 @@ CDOUT dout 0 20f
 * reltol is 1e-3 with the KLU solver for this long run: in trials at tt the
 * thresholds moved by less than 0.03 mV against 1e-4, and the run took a
 * quarter less time or better.
+*
+* The step is capped at 50 ps. A 1 ns cap, as in the thresholds bench, left
+* another HI code at 500 Mb/s (4 against -1). With 50 ps the counts and codes
+* came out the same as with 20 ps (tt at both rates, ss at 250 Mb/s), and the
+* power moved by less than 0.02 %.
 .options reltol=1e-3 klu
-.tran 20p {tstop} 0 20p
+.tran 20p {tstop} 0 50p
 
 .control
 set wr_singlescale
