@@ -535,5 +535,19 @@ and the offset bench's mismatch samples measure zero trim and the final code onl
 ``.ci/run`` on a clean clone with an empty HOME (8 cores) still took 205 CPU minutes (204 user,
 1.3 system) and 29 minutes of wall time, more than the 180 CPU minutes allowed. The thresholds
 bench takes about half of it (14 runs of about 7 minutes), the slicer, offset and power-up
-benches most of the rest. Fewer devices in the drawn core and fewer probe steps in the
-thresholds bench are the next steps.
+benches most of the rest.
+
+The thresholds deck now caps the time step at 1 ns and the slicer deck at 50 ps, where both
+had 20 ps. In single runs the thresholds deck took 462 CPU seconds for both swings at tt
+against 825, and 441 against 769 at ss. The slicer deck took about 505 against 665 at tt for
+both rates, and about 280 against 303 at ss and 250 Mb/s. Scaled to the CI run above, a whole
+run should take about 155 CPU minutes. No whole run has been made with the new caps yet. The
+threshold error at tt and 500 mV swing then reads 2.25 % of span instead of 1.75 %, because
+HI moved by a probe step with the 1 ns cap. A 1 ns cap on the slicer deck changed the HI code
+at 500 Mb/s, and chgtol 1e-13 on the thresholds deck moved both thresholds by a probe step, so
+neither is used.
+
+Fewer probe steps were tried and dropped. The taps fall by about 2 mV over the probe symbols,
+so a threshold depends on when the probes near its trip point come. A window of 7.5 % of span
+on either side reaches them about 120 ns earlier, and it moved both thresholds at tt and
+250 mV swing by a probe step. Fewer devices in the drawn core are the next step.
