@@ -37,8 +37,8 @@ the held peak. Each comparator's trim is a swap array: every binary group has on
 integrating node, and its code bit selects which half is on, so the total capacitance is the same
 for every code and the steps are nearly equal. The controller drives the code bits and their
 complements directly (the complements are made in the controller, on standard cells), and a
-calibration unit of about 0.42 step, switched in while CAL is high, turns the search's floor into
-rounding.
+calibration unit of about a fifth of a step, switched in while CAL is high, turns the search's
+floor into rounding centred on the tap's kick in data mode.
 
 The blocks are hand-written SPICE subcircuits in `spice/`. `surslice_core` holds both comparators
 with their trim arrays and the ladder with its tap capacitors. It is drawn by one Magic script,
@@ -49,7 +49,7 @@ ngspice through d_cosim and Verilator.
 
 ![Drawn core](doc/surslice_core.png)
 
-The core measures about 320 x 78 um (24,956 um2 by the sign-off's count). From left to right it holds
+The core measures about 323 x 78 um (25,228 um2 by the sign-off's count). From left to right it holds
 the HI trim array, comparator HI, the NB decoupling, the ladder, the tap capacitors, comparator LO
 and the LO trim array. The input pairs are common-centroid (ABBA between dummies), the DINP and
 DREF halves of each trim group mirror each other in rows of their own, the ladder's eight
