@@ -13,7 +13,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SAMPLES ?= 2
 
-.PHONY: all rtl gds typical cal crossings test sweep layout model check-corner check-tools
+.PHONY: all rtl gds typical cal crossings flow test sweep layout model check-corner check-tools
 
 all: rtl
 
@@ -94,6 +94,12 @@ crossings: rtl check-tools
 	@mkdir -p $(BUILD)
 	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log
+
+# ---------------------------------------------------------------------------
+# controller through the stock flow
+# ---------------------------------------------------------------------------
+flow: check-tools
+	signoff sim $(CONFIG) flow --out $(BUILD)/runs/flow
 
 # ---------------------------------------------------------------------------
 # tests
