@@ -537,3 +537,48 @@ and the offset bench's mismatch samples measure zero trim and the final code onl
 bench takes about half of it (14 runs of about 7 minutes), the slicer, offset and power-up
 benches most of the rest. Fewer devices in the drawn core and fewer probe steps in the
 thresholds bench are the next steps.
+
+8 Controller implementation
+===========================
+
+``flow/implement.py`` takes ``rtl/surslice_cal.sv`` through the stock OpenROAD-flow-scripts flow
+on sky130hd in ``build/flow`` and runs the controller bench on the routed netlist. Synthesis
+defines ``SURSLICE_CELLS``, so the clock gate is the kit's ``dlclkp_1``. Yosys' own Verilog reader
+stops on the return statements of the controller's functions, and the slang front end reads the
+RTL instead. The flow repairs at both corners below with a 5 % derate, early and late, and a hold
+margin of 0.1 ns.
+
+The corners and port budgets are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Source
+   * - slow corner
+     - ss, 1.60 V, -40 C
+     - Liberty nearest the project's ss corner (1.62 V, -40 C)
+   * - fast corner
+     - ff, 1.95 V, 100 C
+     - Liberty nearest the project's ff corner (1.98 V, 85 C)
+   * - clock
+     - 4 ns, 0.2 ns setup and 0.05 ns hold uncertainty
+     - symbol rate
+   * - Q_HI, Q_LO
+     - 0.3 to 1.5 ns after the edge
+     - comparator decision (0.6 ns in the bench's model)
+   * - outputs
+     - settled 1.0 ns before the next edge
+     - trim array ahead of the next decision
+   * - RST_N
+     - false path
+     - released through the two-stage synchroniser
+
+One run gave no routing, antenna or KLayout DRC violation, 0.030 ns of setup slack at the slow
+corner and 0.174 ns of hold slack at the fast corner. The worst setup path ends at a trim output,
+and its register is clocked 1.0 ns late through the clock gate and two levels of clock buffers.
+The routed netlist passed all 26 bench cases. The run took 251 CPU seconds (231 user, 20 system)
+and 3.2 minutes of wall time with two threads, about half of it in the router's pin access. The
+flow's ``make lvs`` is left out, because KLayout stops on the kit's CDL as installed with a pin
+count mismatch (6 expected, got 7).

@@ -89,13 +89,14 @@ core. There is no model yet.
 | controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
 | errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
 | model thresholds against transistors | 5 mV | none | tt | model not built | open |
-| controller flow violations and slack | 0, 0 ns | none | slow and fast | flow not run | open |
+| controller flow violations and slack | 0, 0 ns | 0, 0.030 ns setup, 0.174 ns hold | slow and fast, 5 % derate | routed controller | met |
 | model errors on PRBS15 (stretch) | 0 | none | worst corner | model not built | open |
 
 The core-alone configuration also passes DRC (the PDK's KLayout deck and Magic's full rules), LVS
 (netgen) and its planted layout fault (`SIGNOFF PASS core`). The slicer configuration ends
-`SIGNOFF OPEN`: the trim reach on the drawn core and the rows of the model and the controller's
-flow stand in `signoff/pending`.
+`SIGNOFF OPEN`: the trim reach on the drawn core and the rows of the model stand in
+`signoff/pending`. The rows of the controller's flow were judged by one `signoff sim
+signoff/surslice.toml flow` run, outside CI.
 
 ### 2.2 Project rows and crossed corners
 
@@ -103,8 +104,10 @@ The project adds its own rows. After a supply ramp from zero and the shortest re
 table, the trim codes are those of a long reset at every corner (`reset_after_powerup`, 0 steps,
 extracted core without mismatch samples, whose own offset gives codes of 3 to 4 on HI and 2 to 4
 on LO). The controller's own search on the transistors leaves at most 1.47 mV at tt, ss
-and ff (`cal_residual`, stretch, extracted core without mismatch samples). Stretch rows that are printed as missed are listed in
-`doc/design_notes.rst`.
+and ff (`cal_residual`, stretch, extracted core without mismatch samples). The controller's
+routed netlist passes all 26 cases of the controller bench in Icarus with the PDK's cell models,
+and no output is unknown after reset (`flow_gate_bench`, `flow_gate_reset`). Stretch rows that are
+printed as missed are listed in `doc/design_notes.rst`.
 
 Each block's shortest bench was also run outside CI at four crossed corners (ss at 1.98 V, ff at
 1.62 V, and both with resistors and capacitors at the other extreme). The peak detector finds no
@@ -151,6 +154,11 @@ Two commands run and test the design:
 prints both trim codes and each comparator's offset before and after trim. An unknown corner or a
 missing tool ends the make with a message and a non-zero exit.
 
+`make flow` takes the controller through the stock OpenROAD flow on sky130hd at a 4 ns clock, at
+the slow and fast corners with a 5 % derate, in `build/flow`. It prints the routing and DRC
+violations and the worst setup and hold slack, then runs the controller bench on the routed
+netlist with the PDK's cell models and prints its failed cases.
+
 `make gds` draws the core into `build/layout/surslice_core.gds`, which both sign-off
 configurations read. `make layout` draws it, runs `signoff run signoff/core.toml` (DRC, LVS,
 extraction and the core-alone offset row at every corner over ten samples), then runs the offset
@@ -158,7 +166,8 @@ bench on the extraction at tt, and prints the DRC and LVS results and the residu
 crossings` runs each block's shortest bench at the crossed corners of section 2.2, outside CI.
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Python 3
-with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff`
+with pytest, Yosys with its slang front end, OpenROAD, KLayout, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff`
 judges every row of the specification over corners and mismatch. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 `.ci/run` builds the controller and the core, runs `make test` and then `signoff run` on each
