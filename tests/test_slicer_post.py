@@ -94,3 +94,41 @@ def test_done_before_release_does_not_count():
 ])
 def test_trim_code_is_twos_complement(bits, value):
     assert slicer.trim_code(bits) == value
+
+
+def delayed_output(delays, start=2.5e-9):
+    """Clock edges every 4 ns from start and a DOUT that toggles after each by the given delay."""
+    count = int((len(delays) + 1) * SYMBOL / STEP) + 1
+    time = [index * STEP / 10 for index in range(count * 10)]
+    edges = [start + index * SYMBOL for index in range(len(delays) + 1)]
+    clock, dout = [], []
+    for t in time:
+        phase = (t - start) % SYMBOL
+        clock.append(VDD if t >= start and phase < 2e-9 else 0.0)
+        toggles = sum(1 for edge, delay in zip(edges, delays) if t >= edge + delay)
+        dout.append(VDD * (toggles % 2))
+    return time, clock, dout, slicer.clock_edges(time, clock, VDD)[:len(delays)]
+
+
+def test_output_delay_is_the_longest():
+    time, clock, dout, edges = delayed_output([0.6e-9, 1.3e-9, 0.8e-9])
+    assert slicer.output_delay(time, clock, dout, VDD, edges) == pytest.approx(1.3e-9, abs=0.02e-9)
+
+
+def test_output_delay_in_either_order():
+    first = delayed_output([1.3e-9, 0.6e-9, 0.6e-9])
+    last = delayed_output([0.6e-9, 0.6e-9, 1.3e-9])
+    assert slicer.output_delay(first[0], first[1], first[2], VDD, first[3]) == pytest.approx(1.3e-9, abs=0.02e-9)
+    assert slicer.output_delay(last[0], last[1], last[2], VDD, last[3]) == pytest.approx(1.3e-9, abs=0.02e-9)
+
+
+def test_output_delay_times_from_the_rising_edge():
+    # the clock falls 2 ns after it rises, so a falling-edge reference would give 0.5 ns
+    time, clock, dout, edges = delayed_output([2.5e-9, 2.5e-9])
+    assert slicer.output_delay(time, clock, dout, VDD, edges) == pytest.approx(2.5e-9, abs=0.02e-9)
+
+
+def test_output_that_never_changes_fails():
+    time, clock, _, edges = delayed_output([1e-9, 1e-9])
+    with pytest.raises(wave.WaveError):
+        slicer.output_delay(time, clock, [0.0] * len(time), VDD, edges)

@@ -46,6 +46,28 @@ def count_errors(time, clock, din, dout, vdd, swing, symbol_time, start, count=C
     return errors
 
 
+def output_delay(time, clock, dout, vdd, edges):
+    """Longest time from a rising clock edge to the DOUT change it causes.
+
+    edges are the decisions counted. Where DOUT holds its value through a
+    cycle there is nothing to time, so only cycles that change it count.
+    """
+    both = sorted(wave.crossings(time, dout, vdd / 2, rising=True)
+                  + wave.crossings(time, dout, vdd / 2, rising=False))
+    all_edges = clock_edges(time, clock, vdd)
+    delays = []
+    for edge in edges:
+        later = [t for t in all_edges if t > edge]
+        if not later:
+            break
+        changes = [t for t in both if edge < t <= later[0]]
+        if changes:
+            delays.append(changes[0] - edge)
+    if not delays:
+        raise wave.WaveError("DOUT never changes over the counted decisions")
+    return max(delays)
+
+
 def calibration_cycles(time, clock, reset_n, done, vdd):
     """Rising clock edges from reset release up to and including DONE's rise."""
     releases = wave.crossings(time, reset_n, vdd / 2, rising=True)
@@ -92,7 +114,10 @@ def main():
                 for bit in (4, 3, 2, 1, 0)]
         codes[name] = trim_code(bits)
 
+    delay = output_delay(time, clock, wave.column(table, "v(dout)"), vdd, edges[:COUNTED])
+
     wave.report("errors", errors)
+    wave.report("dout_delay_ns", delay * 1e9)
     wave.report("cal_cycles", cycles)
     wave.report("power_mw", power * 1e3)
     wave.report("trim_hi", codes["th"])
