@@ -29,8 +29,8 @@ XTRM VDD VSS DINP DREF VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VSS surslice_trim
 
 * integration-phase loads, noiseless so that only the comparator counts
 VLD  LD   0 1.45
-RLP  LD   DINP 5k noisy=0
-RLR  LD   DREF 5k noisy=0
+RLP  LD   DINP 3.3k noisy=0
+RLR  LD   DREF 3.3k noisy=0
 
 .control
 set num_threads=1

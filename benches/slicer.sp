@@ -40,12 +40,15 @@ CDOUT dout 0 20f
 * thresholds moved by less than 0.03 mV against 1e-4, and the run took a
 * quarter less time or better.
 *
-* The step is capped at 50 ps. A 1 ns cap, as in the thresholds bench, left
-* another HI code at 500 Mb/s (4 against -1). With 50 ps the counts and codes
-* came out the same as with 20 ps (tt at both rates, ss at 250 Mb/s), and the
-* power moved by less than 0.02 %.
+* The step is capped at 1 ns at 250 Mb/s, as in the thresholds bench, and at
+* 50 ps at 500 Mb/s, where a 1 ns or 200 ps cap left another HI code (4
+* against -1), because the comparators there decide close to the clock's
+* falling edge. With 50 ps the counts and codes came out the same as with
+* 20 ps (tt at both rates, ss at 250 Mb/s), and the power moved by less than
+* 0.02 %.
+.param tmax={rate > 300e6 ? 50e-12 : 1e-9}
 .options reltol=1e-3 klu
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 {tmax}
 
 .control
 set wr_singlescale

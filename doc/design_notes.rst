@@ -406,9 +406,21 @@ unless the row names the core-alone bench (``core_offset``, ten samples).
      - both rows together
      - tail 300 uA, unit lengths 0.34 and 0.42 um, calibration units 0.15 and 0.18 um
      - 39.3 mV at ss; largest step 5.78 mV at ff; core alone 2.59 / 2.16 / 1.91 mV at ff / tt /
-       ss after trim
+       ss after trim; but the controller's own search at ss (``cal`` bench) left comparator LO
+       14.4 mV off, and so did the calibration of the whole circuit at ss
+   * - 11
+     - controller's search at ss
+     - attempt 10 with the four precharge devices at 1.68/0.15 um in place of 0.84/0.15 um
+     - 38.8 mV at ss; largest step 5.63 mV at ff; core alone 2.28 / 2.22 / 1.72 mV at ff / tt /
+       ss after trim; controller at ss 1.37 mV, and at most 2.12 mV over four samples
 
-The circuit keeps attempt 10. The two rows cannot both be met with this trim, for the following
+With the 0.84 um precharge devices, shorter units did not cure the controller's search at ss: with
+the 300 uA tail and units of 0.24 and 0.28 um (28.0 mV at ss) it still left 5.6 to 7.7 mV over four
+samples, and 2.1 to 6.8 mV with 0.24 and 0.26 um. With the 1.68 um devices the units of 0.24 and
+0.26 um left at most 1.35 mV. The offset bench had not shown the fault, because it starts every
+decision from a full reset.
+
+The circuit keeps attempt 11. The two rows cannot both be met with this trim, for the following
 reason. At one tap the step grows 1.71 times from ss to ff (comparator LO at 250 mV swing, 3.37 to
 5.75 mV; comparator HI, 3.55 to 6.07 mV, attempt 8), against the 1.6 that the plan expected, and it
 grows a further 1.10 to 1.17 times from a comparator's lowest tap to its highest. A reach of 45 mV
@@ -420,11 +432,11 @@ by the calibration unit only at one corner) and the spread of the samples are co
 would hold only with a spread below about 1.5 from ss at the lowest tap to ff at the highest, or
 with a finer trim than five bits. The cause of the 1.71 was not separated further (the input
 pair's I_D/g_m, the bias current's own spread and the trim capacitors' inversion at ss all move
-it). ``trim_range`` stays in ``signoff/pending`` with 39.3 mV.
+it). ``trim_range`` stays in ``signoff/pending`` with 38.8 mV.
 
 The 300 uA tail costs no static current, because the StrongARM draws its charge only while the
-integrating and regeneration nodes discharge, but its larger steps also widen the rounding of
-the residual, so the calibration units were shortened to about a fifth of a step (section 4.2).
+integrating and regeneration nodes discharge. The longer units widen the rounding of the
+residual, so the calibration units were shortened to about a sixth of a step (section 4.2).
 
 4.2 Largest trim step at ff and the calibration unit
 ----------------------------------------------------
@@ -432,7 +444,7 @@ On the schematic of revision 2 the largest step at ff was 6.02 mV against the pl
 (stretch rows ``trim_step_*``), after three attempts on the unit lengths: 0.17 and 0.19 um with
 one pull-up per group (34.7 mV reach at ss, 6.39 mV step at ff), 0.22 and 0.23 um with a pull-up
 per unit (47.8 mV at ss), 0.21 and 0.23 um (46.9 mV at ss, 6.02 mV at ff). On the extracted core
-of attempt 10 above it is 5.78 mV, at comparator HI with 500 mV swing, so these stretch rows are
+of attempt 11 above it is 5.63 mV, at comparator HI with 500 mV swing, so these stretch rows are
 missed at ff.
 
 The calibration unit of about 0.42 step was meant to centre the rounding on a mode shift of 0.3 to
@@ -440,8 +452,9 @@ The calibration unit of about 0.42 step was meant to centre the rounding on a mo
 corner (core alone, ten samples: −2.66 to −0.97 mV at ff in attempt 2), because in data mode REF
 carries the tap's kick at the decision while DIN comes from a stiff source, and in calibration both
 inputs sit on the tap. With the larger steps of attempt 10 the units were shortened to 0.15 and
-0.18 um, about 0.2 step (0.29 step at 0.21 and 0.26 um), which moved the worst residual of the core
-alone at ff from 2.72 to 2.59 mV.
+0.18 um (0.29 step at 0.21 and 0.26 um), which moved the worst residual of the core alone at ff
+from 2.72 to 2.59 mV. With the wider precharge devices of attempt 11 the units measure 0.16 to
+0.18 step at ss and ff, and the core alone keeps at most 2.28 mV after trim.
 
 5 Crossed corners
 =================

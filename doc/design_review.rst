@@ -356,9 +356,9 @@ The cases in the following table were checked and hold.
 7 Status of the findings on revision 3
 ======================================
 
-After the reading, the tail was raised to 300 uA, the trim units were lengthened and the
-calibration units shortened (design notes, sections 4.1 and 4.2, attempt 10). These three changes
-were made after the reading and were not read again. The state of each finding is given in the
+After the reading, the tail was raised to 300 uA, the trim units were lengthened, the
+calibration units shortened and the precharge devices doubled (design notes, sections 4.1 and 4.2,
+attempt 11). These changes were made after the reading and were not read again. The state of each finding is given in the
 following table. An item whose test is not built stands in ``signoff/pending``.
 
 .. list-table::
@@ -378,7 +378,7 @@ following table. An item whose test is not built stands in ``signoff/pending``.
      - pending (``review_source_kick``)
    * - C3
      - Confirmed on the drawn core, where the data-mode residual sat 1 to 1.7 mV below the centre
-       at every corner. The calibration units were shortened to about a fifth of a step.
+       at every corner. The calibration units were shortened to about a sixth of a step.
      - ``offset_trimmed`` in both configurations, every corner in ``signoff/core.toml``
    * - C4
      - Confirmed: the step spreads 1.71 times from ss to ff at one tap on the drawn core, so

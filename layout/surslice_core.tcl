@@ -90,12 +90,12 @@ set platch [list \
     [list $pmos 1.68 0.15 SETN SETB VDD] \
     [list $pmos 1.68 0.15 VDD  RSTB RSTN] \
     [list $plvt 1.26 0.35 SETB OUTN VDD] \
-    [list $pmos 0.84 0.15 DINP CLK  VDD] \
-    [list $pmos 0.84 0.15 OUTN CLK  VDD] \
+    [list $pmos 1.68 0.15 DINP CLK  VDD] \
+    [list $pmos 1.68 0.15 OUTN CLK  VDD] \
     [list $plvt 1.1  0.35 OUTN OUTP VDD] \
     [list $plvt 1.1  0.35 VDD  OUTN OUTP] \
-    [list $pmos 0.84 0.15 VDD  CLK  OUTP] \
-    [list $pmos 0.84 0.15 VDD  CLK  DREF] \
+    [list $pmos 1.68 0.15 VDD CLK  OUTP] \
+    [list $pmos 1.68 0.15 VDD CLK  DREF] \
     [list $plvt 1.26 0.35 VDD  OUTP RSTB]]
 
 set comparator [stack surslice_comparator [list \

@@ -20,10 +20,14 @@ XMP1  OUTN OUTP VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1.1  l=0.35      ad=0.32 
 XMP2  OUTP OUTN VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1.1  l=0.35      ad=0.32   as=0.32   pd=2.78  ps=2.78   $ lvt regenerates at ss
 
 * precharge
-XMPC1 OUTN CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
-XMPC2 OUTP CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
-XMPC3 DINP CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
-XMPC4 DREF CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ resets within 1 ns
+* With 0.84 um devices the controller's search at ss ended up to 14 mV off,
+* while single decisions from a full reset were right. The nodes carry the
+* longer trim units, and a slow reset most likely let each decision lean on
+* the one before.
+XMPC1 OUTN CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ full reset in the low phase at ss
+XMPC2 OUTP CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ full reset in the low phase at ss
+XMPC3 DINP CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ full reset in the low phase at ss
+XMPC4 DREF CLK  VDD  VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ full reset in the low phase at ss
 
 * output isolation
 * Two inverters per side keep the latch state off the regeneration nodes,

@@ -37,7 +37,7 @@ the held peak. Each comparator's trim is a swap array: every binary group has on
 integrating node, and its code bit selects which half is on, so the total capacitance is the same
 for every code and the steps are nearly equal. The controller drives the code bits and their
 complements directly (the complements are made in the controller, on standard cells), and a
-calibration unit of about a fifth of a step, switched in while CAL is high, turns the search's
+calibration unit of about a sixth of a step, switched in while CAL is high, turns the search's
 floor into rounding centred on the tap's kick in data mode.
 
 The blocks are hand-written SPICE subcircuits in `spice/`. `surslice_core` holds both comparators
