@@ -19,6 +19,7 @@ TAP_RATIOS = {"hi": 0.75, "lo": 0.25}
 TAP_TOLERANCE = 0.02
 
 RESOLUTION = 0.1e-3
+SWEEP_RESOLUTION = 0.2e-3
 FIRST_BRACKET = 0.1
 BRACKET_LIMIT = 0.4
 UNRESOLVED_LIMIT = 0.05
@@ -353,9 +354,9 @@ class Bench:
                 self.unresolved += 1
         return [level > self.vdd / 2 for level in levels]
 
-    def offsets(self, codes, centres, half_width):
+    def offsets(self, codes, centres, half_width, resolution=RESOLUTION):
         self.set_codes(codes)
-        return bisect(self.decide, centres, half_width)
+        return bisect(self.decide, centres, half_width, resolution)
 
     def close(self):
         self.spice.close()
@@ -383,10 +384,11 @@ def measure_swing(bench, swing, sweep):
     def trip(channel, code):
         return measured[channel][code] * 1e-3
 
-    def measure(code, guesses, half_width):
+    def measure(code, guesses, half_width, resolution=RESOLUTION):
         if all(code in measured[channel] for channel in CHANNELS):
             return
-        record([code] * len(CHANNELS), bench.offsets([code] * len(CHANNELS), guesses, half_width))
+        record([code] * len(CHANNELS),
+               bench.offsets([code] * len(CHANNELS), guesses, half_width, resolution))
 
     # zero trim
     low, high = ZERO_CODES
@@ -395,14 +397,18 @@ def measure_swing(bench, swing, sweep):
     step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
 
     # every code and the calibration unit alone, in data mode
+    # The sweep resolves 0.2 mV, against steps of 2 to 6 mV, to hold the
+    # bench's CPU time; zero trim and the final codes keep 0.1 mV.
     units = {}
     if sweep:
         for code in range(high + 1, CODES):
-            measure(code, [trip(c, code - 1) - step[c] for c in CHANNELS], SWEEP_BRACKET)
+            measure(code, [trip(c, code - 1) - step[c] for c in CHANNELS], SWEEP_BRACKET,
+                    SWEEP_RESOLUTION)
             step = {c: trip(c, code - 1) - trip(c, code) for c in CHANNELS}
         step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}
         for code in range(low - 1, -1, -1):
-            measure(code, [trip(c, code + 1) + step[c] for c in CHANNELS], SWEEP_BRACKET)
+            measure(code, [trip(c, code + 1) + step[c] for c in CHANNELS], SWEEP_BRACKET,
+                    SWEEP_RESOLUTION)
             step = {c: trip(c, code) - trip(c, code + 1) for c in CHANNELS}
 
         step = {c: trip(c, low) - trip(c, high) for c in CHANNELS}

@@ -51,7 +51,7 @@ def decode(level):
 
 
 PROBE_START = 170
-PROBE_STEPS = 51
+PROBE_STEPS = 41
 PROBE_WINDOW = 0.125
 
 

@@ -6,7 +6,7 @@
 .param swing=0.25 rate=250e6
 .param tsym={1/rate} ttran=1n vfloor_in=0.8
 .param trst=500n tclk0={(tsym+ttran)/2}
-.param tstop={326*tsym}
+.param tstop={296*tsym}
 
 .include $ROOT/spice/surslice_core.spice
 .include $ROOT/spice/surslice.spice

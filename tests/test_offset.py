@@ -48,9 +48,9 @@ class FakeBench:
         self.decisions += 1
         return [c.decide(code, d, self.unit) for c, code, d in zip(self.comparators, self.codes, differences)]
 
-    def offsets(self, codes, centres, half_width):
+    def offsets(self, codes, centres, half_width, resolution=offset.RESOLUTION):
         self.set_codes(codes)
-        return offset.bisect(self.decide, centres, half_width)
+        return offset.bisect(self.decide, centres, half_width, resolution)
 
 
 def search_channels(comparators):
