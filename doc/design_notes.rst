@@ -414,6 +414,12 @@ unless the row names the core-alone bench (``core_offset``, ten samples).
      - 38.8 mV at ss; largest step 5.63 mV at ff; core alone 2.28 / 2.22 / 1.72 mV at ff / tt /
        ss after trim; controller at ss 1.37 mV, and at most 2.12 mV over four samples
 
+   * - 12
+     - margin of the trimmed offset at tt
+     - attempt 11 with comparator HI units of 0.30 um
+     - 34.6 mV at ss; the worst trimmed offset at tt stayed at 2.67 mV (HI at 500 mV swing), so
+       the circuit went back to attempt 11
+
 With the 0.84 um precharge devices, shorter units did not cure the controller's search at ss: with
 the 300 uA tail and units of 0.24 and 0.28 um (28.0 mV at ss) it still left 5.6 to 7.7 mV over four
 samples, and 2.1 to 6.8 mV with 0.24 and 0.26 um. With the 1.68 um devices the units of 0.24 and
@@ -432,7 +438,7 @@ by the calibration unit only at one corner) and the spread of the samples are co
 would hold only with a spread below about 1.5 from ss at the lowest tap to ff at the highest, or
 with a finer trim than five bits. The cause of the 1.71 was not separated further (the input
 pair's I_D/g_m, the bias current's own spread and the trim capacitors' inversion at ss all move
-it). ``trim_range`` stays in ``signoff/pending`` with 38.8 mV.
+it). ``trim_range`` stays in ``signoff/pending`` with 38.7 mV from the CI run.
 
 The 300 uA tail costs no static current, because the StrongARM draws its charge only while the
 integrating and regeneration nodes discharge. The longer units widen the rounding of the
@@ -455,6 +461,13 @@ inputs sit on the tap. With the larger steps of attempt 10 the units were shorte
 0.18 um (0.29 step at 0.21 and 0.26 um), which moved the worst residual of the core alone at ff
 from 2.72 to 2.59 mV. With the wider precharge devices of attempt 11 the units measure 0.16 to
 0.18 step at ss and ff, and the core alone keeps at most 2.28 mV after trim.
+
+In the slicer's configuration ``offset_trimmed`` holds 2.67 mV at tt over ten samples, which
+leaves 0.33 mV of margin where 0.5 mV was aimed for. The worst case is comparator HI at 500 mV
+swing, whose residual sits about 1 mV above its value at 250 mV swing, because the tap's kick grows
+with the swing (``tap_dip`` 3.8 mV at 250 mV and 5.3 to 5.8 mV at 500 mV). Moving the HI residuals
+down would take a smaller calibration unit (the larger share of a step in attempt 12 moved them
+up), and the unit is already the smallest nfet_01v8 (0.42/0.15 um).
 
 5 Crossed corners
 =================
@@ -548,8 +561,16 @@ The stretch rows below gate nothing and are printed as missed by the CI run on a
      - tt
    * - ``trim_range_*``, reach of each comparator at each tap
      - at least 45 mV
-     - 20.2 to 22.8 mV
+     - 38.7 to 43.1 mV (HI at 500 mV swing met, 46.8 mV)
      - ss
+   * - ``trim_step_*``, largest step at the higher swing
+     - at most 5.2 mV
+     - 5.63 mV (HI), 5.26 mV (LO)
+     - ff, 500 mV swing
+   * - ``dout_delay``, clock edge to DOUT
+     - at most 1 ns
+     - 2.34 ns
+     - ss, 250 mV swing
    * - ``peak_overshoot``
      - at most 5 mV
      - 9.0 mV
@@ -572,12 +593,19 @@ The stretch rows below gate nothing and are printed as missed by the CI run on a
      - tt, sample 3 of 8
    * - ``tap_dip``
      - at most 1 mV
-     - 5.9 mV
+     - 5.3 mV
      - tt, 500 mV swing
    * - ``controller_residual``
      - at most 3 mV
-     - 3.87 mV
-     - tt, sample 6 of 8
+     - 5.54 mV
+     - tt, sample 4 of 8
+
+The DOUT delay is longest where comparator LO decides an input at the floor at ss. Its input pair
+then leaves about 60 mV across the tail source, which runs in triode, and Q_LO falls only about
+2.3 ns after the rising edge, after the clock's falling edge. The SR latch still takes the decision
+and no error was counted, but the margin is small. The controller's residual against the tap grew
+from 3.87 mV with the larger trim steps of attempt 11. It includes the probe step (1.56 mV at
+250 mV swing) and the tap's dip in data mode.
 
 At 500 Mb/s the clock is high for 0.9 ns, which the comparator on the drawn core cannot always
 resolve within at 250 mV swing. The detector-and-buffer error reaches +10.1 mV over eight samples
@@ -594,26 +622,29 @@ five on the first cut's schematic, because the extraction holds about 225 device
 schematic holds 147 and about 690 wiring capacitors. A trial run of the thresholds deck over
 250 ns took 69 s with the extraction and 49 s with the schematic core, for about the same number
 of time points. The slicer, thresholds and power-up decks run with reltol 1e-3 and the KLU solver,
-and the offset bench's mismatch samples measure zero trim and the final code only. One whole
-``.ci/run`` on a clean clone with an empty HOME (8 cores) still took 205 CPU minutes (204 user,
+and the offset bench's mismatch samples measure zero trim and the final code only. Before the
+changes below, one whole ``.ci/run`` on a clean clone with an empty HOME (8 cores) took 205 CPU minutes (204 user,
 1.3 system) and 29 minutes of wall time, more than the 180 CPU minutes allowed. The thresholds
 bench takes about half of it (14 runs of about 7 minutes), the slicer, offset and power-up
 benches most of the rest.
 
-The thresholds deck now caps the time step at 1 ns and the slicer deck at 50 ps, where both
-had 20 ps. In single runs the thresholds deck took 462 CPU seconds for both swings at tt
-against 825, and 441 against 769 at ss. The slicer deck took about 505 against 665 at tt for
-both rates, and about 280 against 303 at ss and 250 Mb/s. Scaled to the CI run above, a whole
-run should take about 155 CPU minutes. No whole run has been made with the new caps yet. The
-threshold error at tt and 500 mV swing then reads 2.25 % of span instead of 1.75 %, because
-HI moved by a probe step with the 1 ns cap. A 1 ns cap on the slicer deck changed the HI code
-at 500 Mb/s, and chgtol 1e-13 on the thresholds deck moved both thresholds by a probe step, so
-neither is used.
+The thresholds deck now caps the time step at 1 ns, and the slicer deck at 1 ns at 250 Mb/s and
+at 50 ps at 500 Mb/s, where both had 20 ps. In single runs the thresholds deck took 462 CPU
+seconds for both swings at tt against 825, and 441 against 769 at ss, and the slicer's counts,
+codes and power at 250 Mb/s came out the same with the 1 ns cap at tt and ss. A 1 ns or 200 ps
+cap at 500 Mb/s changed the HI code there, and chgtol 1e-13 on the thresholds deck moved both
+thresholds by a probe step, so neither is used. The thresholds bench now probes 41 steps of
+0.625 % of span over the same window, and the offset bench resolves its code sweep to 0.2 mV.
 
-Fewer probe steps were tried and dropped. The taps fall by about 2 mV over the probe symbols,
+One whole ``.ci/run`` on a clean clone with an empty HOME then took 130 CPU minutes (7713 s user,
+72 s system) and 18.9 minutes of wall time on 8 cores. An earlier run of the same benches, with
+comparator HI units of 0.30 um, took 152 CPU minutes, and the last run before the probe and sweep
+changes took 182.
+
+A narrower probe window was tried and dropped. The taps fall by about 2 mV over the probe symbols,
 so a threshold depends on when the probes near its trip point come. A window of 7.5 % of span
 on either side reaches them about 120 ns earlier, and it moved both thresholds at tt and
-250 mV swing by a probe step. Fewer devices in the drawn core are the next step.
+250 mV swing by a probe step.
 
 8 Controller implementation
 ===========================

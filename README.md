@@ -71,20 +71,20 @@ core. There is no model yet.
 |---|---|---|---|---|---|
 | decision errors, 128 symbols, 250 and 500 mV | 0 | 0 | tt, ss, ff | extracted core, schematic front end, controller | met |
 | calibration length | 40 cycles | 24 cycles | tt, ss, ff | extracted core, schematic front end, controller | met |
-| power at 500 mV swing | 1.5 mW | 1.34 mW | tt | extracted core, schematic front end | met |
-| offset after trim, slicer configuration | 3 mV | 2.02 mV | tt, 10 samples | extracted core | met |
-| offset after trim, core alone | 3 mV | 2.66 mV | tt, ss, ff, 10 samples each | extracted core | met |
-| offset before trim | printed | 4.0 to 22.2 mV | tt, 10 samples | extracted core | printed |
-| trim reach | 45 mV | 20.2 mV (27.7 tt, 33.1 ff) | ss | extracted core | not met |
-| trim step, largest of all 31 steps | near 4 mV | 1.5 to 2.7 mV | ss to ff | extracted core | printed |
-| threshold error | 5 % of span | 1.75 % | tt, 500 mV | extracted core, schematic detector and buffer | met |
-| threshold error with mismatch | 5 % of span | 2.25 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
+| power at 500 mV swing | 1.5 mW | 1.37 mW | tt | extracted core, schematic front end | met |
+| offset after trim, slicer configuration | 3 mV | 2.67 mV | tt, 10 samples | extracted core | met |
+| offset after trim, core alone | 3 mV | 2.28 mV | tt, ss, ff, 10 samples each | extracted core | met |
+| offset before trim | printed | 6.2 to 18.7 mV | tt, 10 samples | extracted core | printed |
+| trim reach | 45 mV | 38.7 mV (62.5 at ff) | ss | extracted core | not met |
+| trim step, largest of all 31 steps | near 4 mV | 3.3 to 5.6 mV | ss to ff | extracted core | printed |
+| threshold error | 5 % of span | 2.81 % | tt, 500 mV | extracted core, schematic detector and buffer | met |
+| threshold error with mismatch | 5 % of span | 2.19 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
 | peak 100 ns after a step | 2 % of span | 1.92 % | ss worst | schematic | met |
 | peak droop over 32 symbols | 2 % of span | 1.84 % | ff worst | schematic | met |
 | buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
 | peak loop phase margin | 45 deg | 49.0 deg | ff worst | schematic | met |
-| bias start-up | 10 us | 1.21 us | ss worst | schematic | met |
-| comparator noise (estimate from .noise) | printed | 248 to 328 uV rms | tt, ss, ff | schematic comparator | printed |
+| bias start-up | 10 us | 1.25 us | ss worst | schematic | met |
+| comparator noise (estimate from .noise) | printed | 227 to 307 uV rms | tt, ss, ff | schematic comparator | printed |
 | controller bench failures | 0 | 0 | logic | RTL with a comparator offset model | met |
 | controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
 | errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
@@ -95,16 +95,16 @@ core. There is no model yet.
 The core-alone configuration also passes DRC (the PDK's KLayout deck and Magic's full rules), LVS
 (netgen) and its planted layout fault (`SIGNOFF PASS core`). The slicer configuration ends
 `SIGNOFF OPEN`: the trim reach on the drawn core and the rows of the model stand in
-`signoff/pending`. The rows of the controller's flow were judged by one `signoff sim
-signoff/surslice.toml flow` run, outside CI.
+`signoff/pending`. The trim reach and the trimmed offset at ff cannot both be met with this trim,
+because the step spreads 1.71 times from ss to ff (`doc/design_notes.rst`, section 4.1).
 
 ### 2.2 Project rows and crossed corners
 
 The project adds its own rows. After a supply ramp from zero and the shortest reset of the port
 table, the trim codes are those of a long reset at every corner (`reset_after_powerup`, 0 steps,
-extracted core without mismatch samples, whose own offset gives codes of 3 to 4 on HI and 2 to 4
-on LO). The controller's own search on the transistors leaves at most 1.47 mV at tt, ss
-and ff (`cal_residual`, stretch, extracted core without mismatch samples). The controller's
+extracted core without mismatch samples, whose own offset gives codes of 1 to 2 on HI and 1 on
+LO). The controller's own search on the transistors leaves at most 1.37 mV at tt, ss and ff
+(`cal_residual`, stretch, extracted core without mismatch samples). The controller's
 routed netlist passes all 26 cases of the controller bench in Icarus with the PDK's cell models,
 and no output is unknown after reset (`flow_gate_bench`, `flow_gate_reset`). Stretch rows that are
 printed as missed are listed in `doc/design_notes.rst`.
