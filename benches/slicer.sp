@@ -45,7 +45,8 @@ CDOUT dout 0 20f
 * against -1), because the comparators there decide close to the clock's
 * falling edge. With 50 ps the counts and codes came out the same as with
 * 20 ps (tt at both rates, ss at 250 Mb/s), and the power moved by less than
-* 0.02 %.
+* 0.02 %. At 250 Mb/s the 1 ns cap gave the same counts and codes as 50 ps at
+* tt and ss, with the power within 0.05 %.
 .param tmax={rate > 300e6 ? 50e-12 : 1e-9}
 .options reltol=1e-3 klu
 .tran 20p {tstop} 0 {tmax}

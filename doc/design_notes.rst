@@ -345,6 +345,18 @@ The revised detector leaves these points open:
   length. In scratch runs its tail node sat at 0.06 to 0.1 V, in triode, and integration took
   over 1.6 ns. The input pair is 8/0.5 um.
 
+3.2.12 Precharge too weak for the longer trim units
+  With the 300 uA tail and trim units of 0.34 and 0.42 um, the controller's own search at ss
+  (``cal`` bench) left comparator LO 14.4 mV off, and the whole circuit at ss calibrated LO seven
+  codes high, while the offset bench, which starts every decision from a full reset, found the
+  right code. The four precharge devices were doubled to 1.68/0.15 um, and the controller then
+  stayed within 2.12 mV over four samples at ss (section 4.1, attempts 10 and 11).
+
+3.2.13 Noise bench out of its integration phase at ff
+  The noise bench holds the integrating nodes with 5 kohm loads from 1.45 V. With the 300 uA
+  tail they fell to 0.86 V at ff, below the bench's own 0.9 V check, and the bench stopped. The
+  loads are 3.3 kohm.
+
 4 Limits not met in revision 2
 ==============================
 
