@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # slicer.py  decision errors, calibration length and power
 # ---------------------------------------------------------------------------
+import bisect
 import os
 import sys
 
@@ -57,12 +58,12 @@ def output_delay(time, clock, dout, vdd, edges):
     all_edges = clock_edges(time, clock, vdd)
     delays = []
     for edge in edges:
-        later = [t for t in all_edges if t > edge]
-        if not later:
+        following = bisect.bisect_right(all_edges, edge)
+        if following == len(all_edges):
             break
-        changes = [t for t in both if edge < t <= later[0]]
-        if changes:
-            delays.append(changes[0] - edge)
+        first = bisect.bisect_right(both, edge)
+        if first < len(both) and both[first] <= all_edges[following]:
+            delays.append(both[first] - edge)
     if not delays:
         raise wave.WaveError("DOUT never changes over the counted decisions")
     return max(delays)
