@@ -311,13 +311,14 @@ class Bench:
         self.transients = 0
         self.unresolved = 0
 
-    def set_swing(self, swing):
+    def set_swing(self, swing, tolerance=TAP_TOLERANCE):
+        """Ladder top at the swing; taps further than tolerance of the swing from ideal fail."""
         self.spice.command(f"alter vtop dc={FLOOR + swing}")
         v75, v25 = self.spice.values("op\nprint v(v75) v(v25)", ["v(v75)", "v(v25)"])
         self.taps = {"hi": v75, "lo": v25}
         for channel, tap in self.taps.items():
             ideal = FLOOR + TAP_RATIOS[channel] * swing
-            if abs(tap - ideal) > TAP_TOLERANCE * swing:
+            if tolerance is not None and abs(tap - ideal) > tolerance * swing:
                 raise SimulationError(f"{channel} tap at {tap:.4f} V, expected {ideal:.4f} V")
 
     def set_cal(self, switches, unit):

@@ -28,6 +28,19 @@ def prbs9(count, seed=SEED):
     return bits
 
 
+def prbs15(count, seed=0x7FFF):
+    """PRBS15 (x^15 + x^14 + 1), one bit a symbol; the pattern repeats every 32767 bits."""
+    state = seed & 0x7FFF
+    if state == 0:
+        raise ValueError("PRBS15 seed must not be zero")
+    bits = []
+    for _ in range(count):
+        feedback = ((state >> 14) ^ (state >> 13)) & 1
+        bits.append(state >> 14 & 1)
+        state = ((state << 1) | feedback) & 0x7FFF
+    return bits
+
+
 def precode(bits, start=0):
     """Duobinary levels 0, 1, 2 whose outer levels carry the ones.
 
@@ -65,14 +78,21 @@ def stream_values(levels):
     return [f"vfloor_in+{level}*swing/2" for level in levels]
 
 
-def probe_values(levels):
-    """PRBS up to PROBE_START, then groups of top, high probe and low probe."""
-    values = stream_values(levels[:PROBE_START])
+def probe_shares(levels):
+    """Probe stream as shares of the swing: PRBS up to PROBE_START, then groups of
+    top, high probe and low probe, and a closing top."""
+    shares = [level / 2 for level in levels[:PROBE_START]]
     for offset in probe_offsets():
-        values.append("vfloor_in+swing")
-        values.append(f"vfloor_in+swing*({0.75 + offset:.4f})")
-        values.append(f"vfloor_in+swing*({0.25 + offset:.4f})")
-    values.append("vfloor_in+swing")
+        shares += [1.0, round(0.75 + offset, 4), round(0.25 + offset, 4)]
+    shares.append(1.0)
+    return shares
+
+
+def probe_values(levels):
+    """PWL values of the probe stream."""
+    values = stream_values(levels[:PROBE_START])
+    for share in probe_shares(levels)[PROBE_START:]:
+        values.append("vfloor_in+swing" if share == 1.0 else f"vfloor_in+swing*({share:.4f})")
     return values
 
 

@@ -1,0 +1,196 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py  model bench parameter and record readers
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import model  # noqa: E402
+import stream  # noqa: E402
+
+
+def grid(stop, count=2001):
+    return [stop * index / (count - 1) for index in range(count)]
+
+
+# waveform figures
+def test_largest_slope_of_a_ramp_with_a_knee():
+    time = grid(20e-9)
+    values = [1.0 + min(t, 5e-9) * 0.2e9 + max(t - 5e-9, 0) * 0.01e9 for t in time]
+    assert model.largest_slope(time, values, 0, 20e-9) == pytest.approx(0.2e9, rel=1e-3)
+    assert model.largest_slope(time, values, 6e-9, 20e-9) == pytest.approx(0.01e9, rel=1e-3)
+
+
+def test_settling_time_constant_of_an_exponential():
+    time = grid(200e-9, 20001)
+    tau = 12e-9
+    values = [1.0 + 0.05 * (1 - math.exp(-t / tau)) for t in time]
+    assert model.settling_time_constant(time, values, 0, 200e-9) == pytest.approx(tau, rel=0.01)
+    doubled = [1.0 + 0.05 * (1 - math.exp(-t / (2 * tau))) for t in time]
+    assert model.settling_time_constant(time, doubled, 0, 200e-9) == pytest.approx(2 * tau, rel=0.01)
+
+
+def test_settling_time_constant_needs_a_rise():
+    time = grid(100e-9)
+    falling = [1.0 - 1e6 * t for t in time]
+    with pytest.raises(model.BenchError):
+        model.settling_time_constant(time, falling, 0, 100e-9)
+
+
+def test_fall_rate_sign():
+    time = grid(100e-9)
+    values = [1.3 - 30e3 * t for t in time]
+    assert model.fall_rate(time, values, 10e-9, 90e-9) == pytest.approx(30e3)
+    rising = [1.3 + 30e3 * t for t in time]
+    assert model.fall_rate(time, rising, 10e-9, 90e-9) == pytest.approx(-30e3)
+
+
+def test_window_needs_samples():
+    with pytest.raises(model.BenchError):
+        model.window([0.0, 1.0], [0.0, 1.0], 2.0, 3.0)
+
+
+def test_segment_times():
+    times = model.segment_times((("a", 2), ("b", 3)), 4e-9)
+    assert times["a"] == pytest.approx((0, 8e-9))
+    assert times["b"] == pytest.approx((8e-9, 20e-9))
+    with pytest.raises(ValueError):
+        model.segment_times((("a", 0),), 4e-9)
+
+
+def test_path_levels_follow_the_segments():
+    levels = model.path_levels()
+    times = model.segment_times(model.PATH_SEGMENTS, 1.0)
+    assert len(levels) == sum(count for _, count in model.PATH_SEGMENTS)
+    step = int(times["step"][0])
+    assert levels[step] == pytest.approx(1.3)
+    assert set(levels[int(times["droop"][0]):]) == {0.8}
+    assert levels[0] == pytest.approx(1.05)
+    assert max(levels[:step]) == pytest.approx(1.05)
+
+
+# tap path shift
+STEP = 4e-3
+UNIT = 0.7e-3
+
+
+def point(code, trip=0.0):
+    return trip - (code - 15.5) * STEP
+
+
+def search_result(shift):
+    """Largest code whose decision is 0 with the unit in, as the controller finds it."""
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        if not shift > point(trial) + UNIT:
+            code = trial
+    return code
+
+
+@pytest.mark.parametrize("shift", [-3.1e-3, -0.2e-3, 0.0, 1.3e-3, 2.9e-3, 17.0e-3, 40e-3, -40e-3])
+def test_path_shift_lands_on_the_same_code(shift):
+    final = search_result(shift)
+    above = shift > point(final)
+    found = model.path_shift(final, 0.0, STEP, UNIT, above)
+    assert search_result(found) == final
+    assert (found > point(final)) == above
+    if 0 < final < 31:
+        assert abs(found - shift) < STEP / 2
+
+
+def test_path_shift_refuses_a_contradiction():
+    with pytest.raises(model.BenchError):
+        model.path_shift(10, 0.0, STEP, -STEP, True)
+
+
+# model records
+def model_text(edges, codes="codes hi 17 lo 14 done_cycle 24", end=True):
+    lines = [f"edge {k} din {din:.5f} hi {hi} lo {lo} dout {dout} done {done}"
+             for k, (din, hi, lo, dout, done) in enumerate(edges)]
+    if codes:
+        lines.append(codes)
+    if end:
+        lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_model_output():
+    edges, codes = model.parse_model_output(model_text([(0.8, 0, 1, 0, 0), (1.05, 1, 1, 1, 1)]))
+    assert edges == [(0, 0.8, False, True, False, False), (1, 1.05, True, True, True, True)]
+    assert codes == {"hi": 17, "lo": 14, "done_cycle": 24}
+
+
+@pytest.mark.parametrize("text", [
+    model_text([(0.8, 0, 1, 0, 0)], end=False),
+    model_text([(0.8, 0, 1, 0, 0)], codes=None),
+    model_text([(0.8, "x", 1, 0, 0)]),
+    model_text([]),
+    "edge 1 din 0.8 hi 0 lo 1 dout 0 done 0\ncodes hi 1 lo 1 done_cycle 3\nend\n",
+    model_text([(0.8, 0, 1, 0, 0)]) + "edge 1 din 0.8 hi 0 lo 1 dout 0 done 0\n",
+    "edge 0 din 0.8 hi 0 lo 1 dout 0 done 0\nsomething else\ncodes hi 1 lo 1 done_cycle 3\nend\n",
+    "error: stream file not found\n",
+])
+def test_parse_model_output_refuses(text):
+    with pytest.raises(model.BenchError):
+        model.parse_model_output(text)
+
+
+def probe_edges(threshold_hi, threshold_lo, swing=0.25):
+    shares = stream.probe_shares(stream.precode(stream.prbs9(stream.SYMBOLS)))
+    edges = []
+    for index, share in enumerate(shares):
+        din = 0.8 + share * swing
+        edges.append((index, din, din > threshold_hi, din > threshold_lo, False, True))
+    return edges
+
+
+def test_model_threshold_of_a_known_trip_point():
+    edges = probe_edges(1.0, 0.87)
+    assert model.model_threshold(edges, "hi") == pytest.approx(1.0, abs=0.8e-3)
+    assert model.model_threshold(edges, "lo") == pytest.approx(0.87, abs=0.8e-3)
+    swapped = probe_edges(0.87 + 0.125, 1.0 - 0.125)
+    assert model.model_threshold(swapped, "hi") == pytest.approx(0.995, abs=0.8e-3)
+    assert model.model_threshold(swapped, "lo") == pytest.approx(0.875, abs=0.8e-3)
+
+
+def test_model_threshold_needs_every_probe():
+    with pytest.raises(model.BenchError):
+        model.model_threshold(probe_edges(1.0, 0.87)[:-30], "hi")
+
+
+def test_count_errors():
+    levels = [0, 1, 2, 1, 0, 2]
+    right = [bool(stream.decode(level)) for level in levels]
+    edges = [(k, 0.0, False, False, right[k], True) for k in range(len(levels))]
+    assert model.count_errors(edges, levels, 0) == 0
+    edges[1] = (1, 0.0, False, False, not right[1], True)
+    edges[4] = (4, 0.0, False, False, not right[4], True)
+    assert model.count_errors(edges, levels, 0) == 2
+    assert model.count_errors(edges, levels, 2) == 1
+    with pytest.raises(model.BenchError):
+        model.count_errors(edges, levels, 6)
+    with pytest.raises(model.BenchError):
+        model.count_errors(edges, levels[:3], 0)
+
+
+# decks
+def test_thresholds_deck_takes_the_bench_cells():
+    text = model.thresholds_deck("/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"
+    assert "surslice_core.spice" not in text and "$ROOT" not in text
+    assert "d_cosim" in text and ".include /work" not in text.split("cells.spice", 1)[1]
+    assert ".param swing=0.25 rate=250e6" in text
+
+
+def test_prbs15_period():
+    bits = stream.prbs15(2 * 32767)
+    assert bits[:32767] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+    assert bits[:100] != bits[1:101]
