@@ -259,9 +259,9 @@ scratch runs of the peak deck with the subcircuit swapped in.
      - 1.52 / 1.92 / 1.89
 
 The plot below shows the OTA output and VPK of the ss run around the single top symbol of the
-step window (``python3 doc/peak_plot.py build/peak/final/peak_ss ss``, schematic). The OTA
-output slews at about 0.7 V/ns, not the planned 2 V/ns, and acquisition still ends within the
-symbol.
+step window, from the ``peak`` bench of the CI run at 232a7ad (schematic, drawn by ``python3
+doc/plots.py build/signoff/surslice acquisition``). The OTA output slews at about 0.7 V/ns, not
+the planned 2 V/ns, and acquisition still ends within the symbol.
 
 .. image:: peak_ss.png
 
