@@ -1,0 +1,480 @@
+====================
+surslice datasheet
+====================
+
+1 Design
+========
+
+surslice is a self-calibrating three-level slicer for SKY130. It takes a precoded duobinary stream
+at 250 Mb/s, whose low level sits on a 0.8 V floor and whose swing is 250 to 500 mV, and turns it
+into binary data at CMOS levels. It sits after the limiting amplifier on the low-rate management
+lane of an optical-link chip. After every reset it trims the offsets of its two comparators without
+help from outside. Slicing against taps at 25 % and 75 % of a peak-referenced span follows *VLSIs
+for the MAC TV System, Part III: A Data and Clock Recovery Circuit* (Moon and Jeong, section II.2,
+translated from Korean).
+
+1.1 Block diagram
+-----------------
+
+::
+
+                   +--------+ VPK +--------+ VTOP +------------------------------+
+   DIN --+-------->| peak   |---->| buffer |----->| ladder      V75   V25  FLOOR |<-- VFLOOR
+         |         +--------+     +--------+      +--------------+-----+--------+
+         |   +------------+ INP_HI +---------------+ REF <-------+     |
+         +-->| cal switch |------->| comparator HI |--Q_HI--+          |
+         |   +------------+        +---------------+        +--> output gate --> DOUT
+         |   +------------+ INP_LO +---------------+ REF <-------------+
+         +-->| cal switch |------->| comparator LO |--Q_LO--+
+             +------------+        +---------------+
+   CLK --> clock buffer --> both comparators, controller
+   RST_N --> controller --> CAL, trim codes and their complements, DONE   (decisions back in)
+   bias (constant gm with start-up) --> OTA tails, steered charge current, comparator tails, bleed
+
+1.2 Normal operation
+--------------------
+
+The peak detector holds the top level of the stream on a 1 pF capacitor. Its OTA compares DIN
+with the held peak and steers one bias-fed current (I_Q) between a PMOS charge device and a dump
+device, so the full current charges the hold capacitor as soon as the input rises above the held
+peak. A bleed
+of about 16 nA lets the held level follow a falling swing. A two-stage Miller buffer copies the
+peak onto VTOP, the top of a res_high_po ladder of 80 kohm whose bottom is VFLOOR. The taps V75 and
+V25 lie at 75 % and 25 % of the span between the floor and the peak, and each carries 4.68 pF
+against the comparators' kickback.
+
+Two StrongARM comparators compare the input with the taps at every rising clock edge. Each has an
+SR latch on its output, and the output gate forms DOUT = Q_HI or not Q_LO. DOUT is therefore 1
+whenever the input lies outside the middle band, which is where precoded duobinary carries its
+ones. The comparator tails are clocked current sources fed from the bias, so the input pair's
+operating point follows the bias over the corners.
+
+Each comparator carries a 5-bit capacitor trim on its two integrating nodes. The trim is a swap
+array. Every binary group has one half on each node, and its code bit selects which half is on,
+so the total capacitance is the same for every code and the steps are nearly equal. After reset
+the controller shorts each comparator's input to its own tap and trims the comparator's offset by
+a binary search. A calibration unit of about a sixth of a step is switched in while CAL is high. It
+turns the floor of the search into rounding centred on the tap's kick in data mode.
+
+The blocks are listed in the following table with the view in which the testbenches hold them.
+
+=====================  ====================  =====================================================
+Block                  Subcircuit            View
+=====================  ====================  =====================================================
+Bias                   surslice_bias         schematic
+Peak detector          surslice_peak         schematic
+Buffer                 surslice_buffer       schematic
+Calibration switches   surslice_calswitch    schematic
+Clock buffer           surslice_clkbuf       schematic
+Output gate            surslice_outgate      schematic
+Core                   surslice_core         drawn, simulated from its extraction in every
+                                             testbench that holds the whole core
+Controller             surslice_cal          SystemVerilog, in ngspice through d_cosim and
+                                             Verilator
+=====================  ====================  =====================================================
+
+The core holds both comparators with their trim arrays and the ladder with its tap capacitors. The
+noise bench and the front-end benches use the comparator or the ladder alone and include their
+schematics. Wire loads between the schematic blocks are estimates.
+
+2 Ports
+=======
+
+The top level has the ports listed below. The supply range is that of the corners in section 4.1.
+
+============================  =========  ===============  ==================================================
+Port                          Direction  Level            Description
+============================  =========  ===============  ==================================================
+VDD, VSS                      supply     1.62 to 1.98 V   one supply for analog and logic
+DIN                           input      0.80 to 1.30 V   duobinary input, source impedance up to 200 ohm
+VFLOOR                        input      0.80 V           floor reference, sinks the ladder current
+                                                          (at most 10 uA)
+CLK                           input      CMOS             symbol clock, the comparators decide on its
+                                                          rising edge
+RST_N                         input      CMOS             asynchronous reset, calibration starts at its
+                                                          release
+DOUT                          output     CMOS             sliced data of a rising edge, held until the
+                                                          next decision
+DONE                          output     CMOS             calibration finished
+TRIM_HI[4:0], TRIM_LO[4:0]    output     CMOS             search code less 16 in two's complement, for
+                                                          test
+============================  =========  ===============  ==================================================
+
+3 Operation
+===========
+
+3.1 Power-up and reset
+----------------------
+
+RST_N must be held low for the times in the following table. A shorter reset lets the search run
+on unsettled tail currents and taps, and the codes found then are kept until the next reset.
+
+========================================  ========  ==============================================
+Condition                                 Minimum   Covers
+========================================  ========  ==============================================
+RST_N low after VDD is valid              11 us     bias start-up (10 us limit) and the settling
+                                                    of the peak and the taps
+RST_N low after the stream is at DIN      500 ns    acquisition of the peak from the floor
+========================================  ========  ==============================================
+
+The ``powerup`` testbench ramps VDD from zero in 1 us, starts the stream and the clock 500 ns
+before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at 232a7ad
+(extracted core, schematic front end, controller in d_cosim) the codes it found equal those of a
+later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 at tt and ss and 1 at ff,
+and TRIM_LO was 1 at every corner. That run has no mismatch samples, so these codes trim the
+core's own offset only.
+
+3.2 Calibration
+---------------
+
+While RST_N is low, CAL is high and both search codes stand at 16 (binary 10000), which is zero
+trim with the calibration unit in. The release of RST_N passes a two-stage synchroniser, and the
+controller then searches both comparators at once, most significant bit first. The sequence is
+given in the following table, counted in rising CLK edges after the release.
+
+============  ==========  ===========================================================================
+Edges         State       Action
+============  ==========  ===========================================================================
+1 to 3        WAIT        the release passes the synchroniser
+4             SETTLE      the trial code 10000 stands on both arrays
+5 to 24       SEARCH      four edges a bit, from bit 4 to bit 0
+24            FINISHED    CAL falls, DONE rises and the controller's clock is gated off
+============  ==========  ===========================================================================
+
+Of the four decisions of a bit, the first is dropped, because the latch still holds the decision
+taken while the code changed. The bit is cleared when two of the other three say that the trial
+code is too high, and the next bit is then set on trial. Calibration thus takes 24 cycles, 96 ns
+at 250 Mb/s, at every corner. The controller drives each code bit and its complement straight to
+the array, without a decoder.
+
+The figure below shows calibration and the first probe symbols of the ``thresholds`` testbench at
+tt with 250 mV swing, from the CI run at 232a7ad (extracted core, schematic front end, controller in
+d_cosim). RST_N rises at 500 ns, DONE rises 94.6 ns later at the 24th edge, and the probe symbols
+then step across each tap.
+
+.. figure:: calibration.png
+
+   Calibration and the first probes, tt, 250 mV swing, CI run at 232a7ad. Drawn by
+   ``python3 doc/plots.py build/signoff/surslice calibration``.
+
+3.3 Data mode
+-------------
+
+When CAL falls, each comparator's input switches from its tap to DIN, and the calibration unit is
+switched out. The trim applied in data mode is then the search code less 15.5 steps, which is
+TRIM + 0.5 steps. The codes stand until RST_N falls again, and no offset drift is tracked.
+
+The testbenches place the rising clock edge in the middle of the settled part of each symbol, 2.5
+ns after the start of a 1 ns transition, and drive DIN through 200 ohm. DOUT changes 1.28 to 2.34 ns
+after the clock edge (section 4.3) and is read 100 ps before the next rising edge, where every
+testbench found it valid. The delay is longest at ss with 250 mV swing, where comparator LO
+decides an input at the floor with its tail source in triode.
+
+4 Electrical characteristics
+============================
+
+4.1 Conditions and views
+------------------------
+
+The transistor rows are judged at the corners in the following table, or at tt alone where the
+row says so. Rows with samples use fixed-seed mismatch at tt.
+
+======  ========  ======  ===========  ==========  ==========
+Corner  Process   VDD     Temperature  Resistors   Capacitors
+======  ========  ======  ===========  ==========  ==========
+tt      tt        1.80 V  27 C         typical     typical
+ss      ss        1.62 V  -40 C        high        high
+ff      ff        1.98 V  85 C         low         low
+======  ========  ======  ===========  ==========  ==========
+
+The views named in the tables are defined below.
+
+============  ==============================================================================
+View          Netlist
+============  ==============================================================================
+extracted     the core from Magic's extraction of its drawing, every other block on its
+              schematic, and the controller in d_cosim where the testbench holds it
+core          the extracted core alone (``signoff/core.toml``)
+schematic     the block's SPICE subcircuit, without drawn wiring
+RTL           the controller in Icarus, around a comparator offset model
+routed        the controller's routed netlist with the PDK's cell models
+model         the real-number model, not built
+============  ==============================================================================
+
+Every figure in sections 4.2 and 4.3 comes from the CI run at 232a7ad on a clean clone, which ran
+``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
+with ``make gds``. The first ended SIGNOFF PASS and the second SIGNOFF OPEN, with every failure in
+``signoff/pending``. The sign-off prints "on the schematic" for every transistor row of
+``surslice.toml``, because that configuration also holds schematic blocks. The netlists of those
+runs carry the extraction of the core.
+
+4.2 Rows of the specification
+-----------------------------
+
+The rows of the specification are listed in the following table. The figure is the worst over the
+corners, swings and samples, and "at" names where it lies.
+
+======================================  ====================  ===========  ==========  ===============  =========  ===========
+Parameter                               Row                   Limit        Figure      At               View       Status
+======================================  ====================  ===========  ==========  ===============  =========  ===========
+Decision errors, 128 symbols, typical   errors_typical        0            0           tt, both swings  extracted  met
+Decision errors, 128 symbols            errors                0            0           all corners      extracted  met
+Clock cycles, reset release to DONE     cal_cycles            ≤ 40         24          all corners      extracted  met
+Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.37 mW     tt               extracted  met
+Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.67 mV     tt, sample 10    extracted  met
+Offset after trim, core alone           offset_trimmed        ≤ 3 mV       2.28 mV     ff, sample 2     core       met
+Offset before trim, 10 samples          offset_untrimmed      printed      18.7 mV     tt, sample 8     extracted  printed
+Trim reach on either side               trim_range            ≥ 45 mV      38.7 mV     ss               extracted  missed
+Largest trim step                       trim_step             near 4 mV    5.63 mV     ff               extracted  printed
+Comparator noise, .noise estimate       comparator_noise      printed      307 uV      ff               schematic  printed
+Threshold error                         thresholds            ≤ 5 %        2.81 %      tt, 500 mV       extracted  met
+Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.19 %      tt, sample 3     extracted  met
+Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        1.92 %      ss               schematic  met
+Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.84 %      ff               schematic  met
+Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
+Peak loop phase margin                  peak_stability        ≥ 45 deg     49.0 deg    ff               schematic  met
+Bias start-up to within 5 %             bias_startup          ≤ 10 us      1.25 us     ss               schematic  met
+Model thresholds against transistors    model_thresholds      ≤ 5 mV       none        tt               model      not measured
+Controller bench failures               logic_bench           0            0           logic            RTL        met
+Controller outputs unknown after reset  logic_reset           0            0           logic            RTL        met
+Controller routing and DRC violations   flow_violations       0            0           slow, fast       routed     met
+Controller setup slack, 5 % derate      flow_setup            ≥ 0 ns       0.030 ns    slow             routed     met
+Controller hold slack, 5 % derate       flow_hold             ≥ 0 ns       0.174 ns    fast             routed     met
+Errors at 500 Mb/s (stretch)            errors_500            0            29          tt, 250 mV       extracted  missed
+Model errors on PRBS15 (stretch)        model_prbs15          0            none        worst corner     model      not measured
+======================================  ====================  ===========  ==========  ===============  =========  ===========
+
+Percentages are of the span. The core-alone row comes from the core's own configuration over 30
+samples (ten at each corner). The offset before trim ranges from 6.2 to 18.7 mV over the ten
+samples, the largest trim step from 3.27 mV at ss to 5.63 mV at ff, and the noise from 227 uV at
+ss to 307 uV at ff. At 500 Mb/s the errors at 500 mV swing are 0. The same run printed a supply
+power of 0.93 mW at ss and 2.05 mW at ff at 500 mV swing, which the specification does not judge.
+The controller's standard cells are not counted in the power, and their clock stops at DONE.
+
+The trim reach and the trimmed offset cannot both be met with this trim. The step grows 1.71 times
+from ss to ff at one tap, so a reach of 45 mV at ss leaves half a step at ff above the 3 mV of
+``offset_trimmed`` (*surslice design notes*, section 4.1).
+
+4.3 Project rows
+----------------
+
+The project adds the rows in the following table. Stretch rows gate nothing and are printed as
+met or missed.
+
+======================================  ====================  ===========  ==========  ===============  =========  ===========
+Parameter                               Row                   Limit        Figure      At               View       Status
+======================================  ====================  ===========  ==========  ===============  =========  ===========
+Codes after the shortest reset          reset_after_powerup   ≤ 1 step     0 steps     all corners      extracted  met
+Gate-level bench failures               flow_gate_bench       0            0 of 26     logic            routed     met
+Gate-level outputs unknown after reset  flow_gate_reset       0            0           logic            routed     met
+Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      38.7 mV     ss               extracted  missed
+Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      46.8 mV     ss               extracted  met
+Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      40.3 mV     ss               extracted  missed
+Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      43.1 mV     ss               extracted  missed
+Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.75 mV     ff               extracted  met
+Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     5.63 mV     ff               extracted  missed
+Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.84 mV     ff               extracted  met
+Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     5.26 mV     ff               extracted  missed
+Offset left by the controller's search  cal_residual          ≤ 3 mV       1.37 mV     ss               extracted  met
+Threshold against the tap after trim    controller_residual   ≤ 3 mV       5.54 mV     tt, sample 4     extracted  missed
+Tap dip at the decisions                tap_dip               ≤ 1 mV       5.33 mV     tt, 500 mV       extracted  missed
+Clock edge to DOUT                      dout_delay            ≤ 1.0 ns     2.34 ns     ss, 250 mV       extracted  missed
+Peak overshoot after the step           peak_overshoot        ≤ 5 mV       9.0 mV      tt               schematic  missed
+Peak step, median count of tops         peak_step_median      ≤ 2 %        2.04 %      ff               schematic  missed
+VPK at rest against the input peak      peak_rest             ±5 mV        18.0 mV     ff               schematic  missed
+Peak loop margin at the bleed           peak_margin_bleed     ≥ 45 deg     89.2 deg    ss               schematic  met
+Peak loop margin at 10 % of I_Q         peak_margin_limit     ≥ 45 deg     49.0 deg    ff               schematic  met
+VX at rest                              peak_vx               ≥ 1.45 V     1.484 V     ss               schematic  met
+Charge device current in hold           peak_hold_leakage     ≤ 4 nA       0.00 nA     ss               schematic  met
+Peak OTA input headroom                 peak_headroom         ≥ 50 mV      416 mV      ss               schematic  met
+Buffer input headroom                   buffer_headroom       ≥ 50 mV      133 mV      ss               schematic  met
+Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift     ≤ 1 mV       13.5 mV     ff               schematic  missed
+Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift   ≤ 1 mV       0.30 mV     ss               schematic  met
+VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        10.1 mV     tt, sample 3     schematic  missed
+======================================  ====================  ===========  ==========  ===============  =========  ===========
+
+The controller's search (``cal_residual``) runs on nominal devices, so it trims the core's own
+offset. The threshold against the tap (``controller_residual``) includes the 1.56 mV probe step at
+250 mV swing and the tap's dip in data mode. The charge device's current in hold is negative at
+every corner (down to -0.71 nA at ff), so it adds to the bleed rather than charging the hold
+node. The causes of the missed rows are recorded in the *surslice design notes*, section 6.
+
+5 Curves
+========
+
+Every curve in this section is drawn from the CI run at 232a7ad by
+``python3 doc/plots.py build/signoff/surslice --label "CI run at 232a7ad"``, which writes the PNGs
+into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
+``signoff sim`` can be drawn as well. It needs matplotlib.
+
+5.1 Peak detector
+-----------------
+
+The figure below shows the ``peak`` testbench at tt, ss and ff on the schematic. The left panel is
+the droop over 32 symbols without a top level, and the right panel is VPK against the new input
+peak after the swing steps from 250 to 500 mV. The step is placed where the next 25 symbols hold
+the fewest top symbols of the pattern (one), so acquisition waits for that symbol at about 45 ns.
+The dashed lines are the limits of ``peak_droop`` and ``peak_step``, which are judged at the end
+of each trace.
+
+.. figure:: peak.png
+
+   Peak droop and step, schematic, CI run at 232a7ad.
+
+5.2 Thresholds
+--------------
+
+The figure below shows the decisions of each comparator on the probe symbols of the
+``thresholds`` testbench, at every corner and both swings, after the controller's calibration
+(extracted core, schematic front end). The probes step through 12.5 % of the span on either side
+of each ideal tap in steps of 0.625 %. A filled marker is a decision of 1, and the bar is the
+threshold, halfway between the highest 0 and the lowest 1. The dashed lines are the 5 % limit of
+``thresholds``.
+
+.. figure:: probes.png
+
+   Decisions against input level around each tap, extracted core, CI run at 232a7ad.
+
+5.3 Offsets and trim
+--------------------
+
+The figure below shows each comparator's offset at both swings before trim and at the code found
+by the bench's binary search, which follows the controller's. It covers the ten mismatch samples at
+tt (``offset`` testbench, figures ``offset0_*`` and ``residual_*``, extracted core). The dashed
+lines are the 3 mV limit of ``offset_trimmed``, and the label marks the worst residual.
+
+.. figure:: offsets.png
+
+   Offsets before and after trim, ten samples at tt, extracted core, CI run at 232a7ad.
+
+The next figure shows the trip-point shift from zero trim at every search code, on nominal devices
+at tt, ss and ff (``offset`` testbench, ``offsets.csv``, extracted core). Code 15.5 is zero trim.
+The dashed lines are the 45 mV of ``trim_range``, which every curve must reach at both ends.
+
+.. figure:: trim.png
+
+   Trim against search code, extracted core, CI run at 232a7ad.
+
+6 Calibration controller
+========================
+
+6.1 Timing
+----------
+
+The controller (``rtl/surslice_cal.sv``) is clocked by CLK through the clock buffer and holds its
+own clock gate, which stops the clock once DONE is high. Synthesis uses the PDK's ``dlclkp_1`` as
+the gate. The timing constraints are listed in the following table.
+
+==================  ==================================  ===============================================
+Item                Value                               Reason
+==================  ==================================  ===============================================
+Clock               4 ns                                symbol rate
+Clock uncertainty   0.2 ns setup, 0.05 ns hold
+Q_HI, Q_LO          0.3 to 1.5 ns after the edge        comparator decision
+Trim outputs        settled 1.0 ns before the next      the array settles ahead of the next decision
+                    edge
+RST_N               false path                          released through the two-stage synchroniser
+Slow corner         ss, 1.60 V, -40 C                   Liberty nearest the ss corner
+Fast corner         ff, 1.95 V, 100 C                   Liberty nearest the ff corner
+Derate              5 %, early and late
+==================  ==================================  ===============================================
+
+The controller reads Q_HI and Q_LO only during calibration, and no row judges when they arrive
+then. In data mode Q_LO falls about 2.3 ns after the rising edge at ss (*surslice design notes*,
+section 6), which is later than the 1.5 ns that the flow assumes.
+
+6.2 Implementation
+------------------
+
+``make flow`` takes the controller through the stock OpenROAD flow on sky130hd and runs the
+controller testbench on the routed netlist in Icarus with the PDK's cell models. The results of
+the CI run at 232a7ad (``flow`` testbench) are listed in the following table.
+
+=======================================  ==============================================
+Item                                     Result
+=======================================  ==============================================
+Standard cells                           142, of which 28 flip-flops and one clock gate
+Cell area                                1675 um2, 53 % of a 3178 um2 core
+Routing, antenna and DRC violations      0
+Worst setup slack                        0.030 ns at the slow corner
+Worst hold slack                         0.174 ns at the fast corner
+Gate-level bench cases failed            0 of 26
+Outputs unknown after reset              0
+=======================================  ==============================================
+
+The worst setup path ends at a trim output, whose register is clocked 1.0 ns late through the clock
+gate and two levels of clock buffers. The flow's own LVS is not run, because KLayout stops on the
+PDK's CDL as installed with a pin count mismatch.
+
+7 Drawn core
+============
+
+The core is drawn by one Magic script (``layout/surslice_core.tcl``) from the PDK's device
+generators. The picture below is rendered from the GDS of the CI run at 232a7ad by
+``$PYTHON_EXE doc/layout_plot.py build/layout/surslice_core.gds doc/surslice_core.png``.
+
+.. figure:: surslice_core.png
+
+   The drawn core, CI run at 232a7ad.
+
+From left to right the core holds the HI trim array, comparator HI, the NB decoupling, the ladder,
+the tap capacitors, comparator LO and the LO trim array. The input pairs are common-centroid (ABBA
+between dummies), the DINP and DREF halves of each trim group mirror each other in rows of their
+own, the ladder's eight half-segments are interleaved between dummy ends, and every device sits in
+its own guard ring. The checks of the core's own configuration in the CI run at 232a7ad are listed
+in the following table.
+
+=======================================  ==============================================================
+Check                                    Result
+=======================================  ==============================================================
+Size                                     323.0 x 78.1 um, 25,228 um2
+DRC                                      clean with the PDK's KLayout deck and Magic's full rules
+LVS (netgen)                             143 devices and 35 ports match
+Extraction                               1472 fF of wiring capacitance, no wire resistance
+Planted fault ``trim_dummy_strap``       caught by LVS
+Offset after trim, core alone            2.28 mV worst over 30 samples (``offset_trimmed``)
+Verdict                                  SIGNOFF PASS core
+=======================================  ==============================================================
+
+Density and antenna rules were not run on the core.
+
+8 Open items
+============
+
+Every item in ``signoff/pending`` is listed below with its best figure. The trim reach and the
+model rows are the two failures behind SIGNOFF OPEN. The crossed-corner figures come from single
+runs of the ``peak`` testbench at ef04f9a, whose circuit is that of 232a7ad
+(``signoff sim benches/crossings.toml peak --corner C --samples 0``, schematic).
+
+================================  ==================================  ============================================
+Item                              Best figure                         Reason
+================================  ==================================  ============================================
+surslice:spec:trim_range          38.7 mV at ss against 45 mV         the step spreads 1.71 times from ss to ff,
+                                  (CI run at 232a7ad)                 so a 45 mV reach at ss leaves half a step at
+                                                                      ff above the 3 mV of ``offset_trimmed``
+surslice:spec:model_thresholds    none                                the real-number model and its testbench are
+                                                                      not built
+model                             none                                the model, ``make model`` and its PRBS15 run
+                                                                      are not built, and the controller bench runs
+                                                                      around a comparator offset model
+sweep                             none                                ``make sweep``, the swing-by-rate error map,
+                                                                      is not built
+fault_circuit_model               none                                the planted circuit fault needs the model
+crossing_peak_ff_lv               no DC point, VPK rests at 1.149 V   ff transistors at 1.62 V and 85 C, cause
+                                  against a 1.050 V peak              not analysed
+crossing_peak_ff_rc_high          6.11 % of span after the step       ff transistors with resistors and capacitors
+                                  against 2 %                         high, 27 mV undershoot after acquisition,
+                                                                      cause not analysed
+review_dout_delay                 2.34 ns at ss against the 1 ns of   comparator LO decides a floor-level input
+                                  the plan (CI run at 232a7ad)        with its tail source in triode, no fix yet
+review_source_kick                4.8 mV shift between a 1 ohm and    no testbench drives DIN from another source
+                                  a 200 ohm source (schematic of      and the input pair's kick is not cancelled
+                                  revision 3)
+review_trim_noise                 not run                             the controller has not run with a seeded
+                                                                      noise source, and its search keeps a
+                                                                      majority of three
+================================  ==================================  ============================================
+
+The stretch rows printed as missed are listed in section 4.3. The crossed-corner table and the
+attempts on the trim reach are recorded in the *surslice design notes*, sections 4.1 and 5, and the
+review findings behind the last three items in the *surslice design review record*, section 6.
