@@ -686,7 +686,7 @@ The corners and port budgets are listed in the following table.
      - 4 ns, 0.2 ns setup and 0.05 ns hold uncertainty
      - symbol rate
    * - Q_HI, Q_LO
-     - 0.3 to 1.5 ns after the edge
+     - 0.3 to 2.5 ns after the edge
      - comparator decision (0.6 ns in the bench's model)
    * - outputs
      - settled 1.0 ns before the next edge
@@ -702,3 +702,57 @@ The routed netlist passed all 26 bench cases. The run took 251 CPU seconds (231 
 and 3.2 minutes of wall time with two threads, about half of it in the router's pin access. The
 flow's ``make lvs`` is left out, because KLayout stops on the kit's CDL as installed with a pin
 count mismatch (6 expected, got 7).
+
+9 Real-number model
+===================
+
+The model (``model/surslice_model.sv``) describes the slicer by the parameters in the table below.
+The ``model`` testbench takes them from block runs at the corner it is given, on the same cells
+as the other testbenches (the extracted core, the schematic detector and buffer), and then runs
+the model in Icarus at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+     - Measurement
+   * - TRIP, STEP, CAL_UNIT (each comparator)
+     - the offset testbench's deck, both comparators at once, 250 mV swing
+     - trip points at search codes 15, 16, 0 and 31, and at 16 with the calibration unit in
+   * - PATH (each comparator)
+     - the same deck in calibration mode
+     - the controller's search on the shorted inputs, and one decision at the final code
+       with the unit out
+   * - DELAY, REGEN
+     - the same deck with two clock cycles
+     - CLK to Q_HI at 50 mV and at 1 mV of overdrive
+   * - PEAK_*, BUFFER_OFFSET, TAP_NS, TAP_KICK
+     - the analog path without the controller, codes at zero trim, 832 ns
+     - a PRBS at 250 mV from a settled start, one top at 500 mV, a PRBS at 500 mV, 32 floor
+       symbols
+
+The tap path shift PATH is found to the width of the band that the calibration decisions leave
+(about five sixths of a step), and its middle is used, so the model's own search ends on the
+code that the block's search ended on. The tap kick is the clocked tap less the tap that the
+ladder's own ratio gives, measured at the operating point, so a ladder that is drawn wrong does
+not move it.
+
+The model holds the ladder's design ratios (75 % and 25 %), not the measured ones. The testbench
+prints the measured ratios beside the parameters, and a ladder that departs from its design shows
+in ``threshold_error_mv``, which compares the model's thresholds with those of the thresholds
+testbench's deck, run by the model testbench on the same cells at 250 mV swing. Both thresholds
+come from the same probe stream and the same reading of the probes, so both carry the probe step
+of 0.625 % of span (1.56 mV at 250 mV swing). The planted fault ``ladder_short_segment`` ends the
+first half of the top ladder segment on V75 in the layout script. In a trial run at tt
+(``signoff sim signoff/surslice.toml model --corner tt`` on a patched copy) the measured ratios
+were 0.857 and 0.287, the transistor thresholds 1016.4 mV and 875.8 mV, the model's 991.4 mV and
+864.8 mV, and ``threshold_error_mv`` 25 mV against the limit of 5 mV.
+
+The detector's offsets are those of a stream, not of a held input. With DIN held at the top, VPK
+rests about 10 mV above it at tt (``peak.rest_error_mv``), but on a PRBS at 250 mV it sits
+5.8 mV above the top, and 0.8 to 1.2 mV below it at 500 mV. The clock edges couple spikes of
+about 25 mV into DIN through the comparators' input switches, and the detector follows part of
+them. The model's detector is a rate-limited first-order follower. After an isolated top the
+transistor VPK goes on rising for about 25 ns (the hold capacitor behind the zero resistor),
+which the model does not show, so the model is not meant to reproduce the peak step testbench.

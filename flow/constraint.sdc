@@ -18,9 +18,10 @@ set data_inputs [get_ports {Q_HI Q_LO}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The comparators are clocked by CLK and their decisions land 0.6 ns after
-# the edge in the bench, so up to 1.5 ns is allowed at the slow corner.
-set_input_delay  -clock clk -max 1.5 $data_inputs
+# The comparators are clocked by CLK. In the slicer at ss, Q_LO changed up
+# to 2.12 ns after the edge during calibration and DOUT up to 2.34 ns after
+# it in data mode, so 2.5 ns is allowed.
+set_input_delay  -clock clk -max 2.5 $data_inputs
 set_input_delay  -clock clk -min 0.3 $data_inputs
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
