@@ -22,7 +22,7 @@ WORK    = os.path.join(ROOT, "build", "flow")
 STAGE   = os.path.join("sky130hd", "surslice_cal", "base")
 THREADS = 2
 TOOLS   = ["make", "yosys", "openroad", "klayout", "iverilog", "vvp"]
-BENCH   = ["tests/cal/comparator_model.sv", "tests/cal/surslice_cal_tb.sv"]
+BENCH   = ["model/surslice_model.sv", "tests/cal/surslice_cal_tb.sv"]
 
 VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
 

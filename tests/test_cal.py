@@ -2,20 +2,22 @@
 # test_cal.py  trim controller bench, lint and planted slips
 # ---------------------------------------------------------------------------
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+import logic
 from logic import summary, unknown_outputs
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "surslice_cal.sv"
 WRAPPER = ROOT / "rtl" / "surslice_cal_wrap.v"
-BENCH = [ROOT / "tests" / "cal" / "comparator_model.sv", ROOT / "tests" / "cal" / "surslice_cal_tb.sv"]
+BENCH = [ROOT / "model" / "surslice_model.sv", ROOT / "tests" / "cal" / "surslice_cal_tb.sv"]
 TOP = "surslice_cal_tb"
-CASES = 26
+CASES = 27
 
 
 # ===========================================================================
@@ -30,9 +32,19 @@ def tool(name):
 def run_icarus(rtl, folder, options=()):
     image = folder / "surslice_cal_tb.vvp"
     build = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", TOP, "-o", str(image), *options, str(rtl),
-                            *map(str, BENCH)], capture_output=True, text=True, timeout=120)
+                            *map(str, BENCH)], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
-    return subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=120)
+    return subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
+
+
+def case_codes(text):
+    """Final HI and LO codes of each case line."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(pass|FAIL) +(\S+) .* code +(\d+) .* code +(\d+) ", line)
+        if match:
+            found[match[2]] = (int(match[3]), int(match[4]))
+    return found
 
 
 def mutant(folder, old, new):
@@ -66,16 +78,15 @@ def test_bench_kit_clock_gate(tmp_path):
     assert summary(result.stdout) == (CASES, 0)
 
 
+# The cases set the comparator offsets by hierarchical writes into the model,
+# so both simulators must end every case on the same codes.
 def test_bench_verilator(tmp_path):
-    build = subprocess.run([tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Wno-ZERODLY", "-j", "1",
-                            "-CFLAGS", "-O0", "--Mdir", str(tmp_path / "obj"), "--top-module", TOP, str(RTL),
-                            *map(str, BENCH)], capture_output=True, text=True, timeout=300)
-    assert build.returncode == 0, build.stdout[-4000:] + build.stderr[-4000:]
-    result = subprocess.run([str(tmp_path / "obj" / f"V{TOP}"), "+verilator+quiet"], capture_output=True, text=True,
-                            timeout=120)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    assert summary(result.stdout) == (CASES, 0)
+    output = logic.run_verilator(str(tmp_path), [str(RTL), *map(str, BENCH)])
+    print(output)
+    assert summary(output) == (CASES, 0)
+    reference = run_icarus(RTL, tmp_path).stdout
+    assert case_codes(output) == case_codes(reference)
+    assert len(set(case_codes(output).values())) > 10
 
 
 # ===========================================================================

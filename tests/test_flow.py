@@ -163,4 +163,4 @@ def test_gate_bench_counts_failed_cases(tmp_path):
     netlist = tmp_path / "surslice_cal.v"
     netlist.write_text(text.replace(slip, "assign CODEN_HI = code_hi;"))
     failed, unknown = implement.gate_bench(str(netlist), str(tmp_path))
-    assert failed == 26
+    assert failed == 27
