@@ -7,11 +7,11 @@
 // Comparator with its trim, calibration switch and SR latch
 // ===========================================================================
 // The calibration unit sits on DINP, like the complement groups, so it
-// raises the trip point and its fall (CAL_UNIT_MV) is negative.
+// raises the trip point, by CAL_UNIT_MV.
 module surslice_model_comparator #(
     parameter real TRIP_MV        = 0.0,
     parameter real STEP_MV        = 4.0,
-    parameter real CAL_UNIT_MV    = -0.67,
+    parameter real CAL_UNIT_MV    =  0.67,
     parameter real PATH_MV        = 0.0,
     parameter real KICK_MV        = 0.0,
     parameter real DELAY_NS       = 0.6,
@@ -106,7 +106,7 @@ module surslice_model_comparator #(
         // a pin pair that is not complementary is taken as it is
         pins_known    = ((^{CAL, CODE, CODEN}) !== 1'bx);
         half_steps    = int'(CODE) - int'(CODEN);
-        trip_point_mv = trip_mv - 0.5 * half_steps * STEP_MV - ((CAL === 1'b1) ? CAL_UNIT_MV : 0.0);
+        trip_point_mv = trip_mv - 0.5 * half_steps * STEP_MV + ((CAL === 1'b1) ? CAL_UNIT_MV : 0.0);
 
         // The tap carries its kick while the clock is high. In calibration
         // the input is the tap through its own path, so both drop out.
@@ -191,8 +191,8 @@ module surslice_model_analog #(
     parameter real TRIP_LO_MV           = 0.0,
     parameter real STEP_HI_MV           = 4.0,
     parameter real STEP_LO_MV           = 4.0,
-    parameter real CAL_UNIT_HI_MV       = -0.67,
-    parameter real CAL_UNIT_LO_MV       = -0.67,
+    parameter real CAL_UNIT_HI_MV       =  0.67,
+    parameter real CAL_UNIT_LO_MV       =  0.67,
     parameter real PATH_HI_MV           = 0.0,
     parameter real PATH_LO_MV           = 0.0,
     parameter real DELAY_NS             = 0.6,
@@ -352,8 +352,8 @@ module surslice_model #(
     parameter real TRIP_LO_MV           = 0.0,
     parameter real STEP_HI_MV           = 4.0,
     parameter real STEP_LO_MV           = 4.0,
-    parameter real CAL_UNIT_HI_MV       = -0.67,
-    parameter real CAL_UNIT_LO_MV       = -0.67,
+    parameter real CAL_UNIT_HI_MV       =  0.67,
+    parameter real CAL_UNIT_LO_MV       =  0.67,
     parameter real PATH_HI_MV           = 0.0,
     parameter real PATH_LO_MV           = 0.0,
     parameter real DELAY_NS             = 0.6,

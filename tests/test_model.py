@@ -102,12 +102,12 @@ def test_stream_decodes_without_errors(tmp_path, swing):
     assert all(row["done"] == 1 for row in rows[RELEASE + 24:])
 
 
-# Level of the search: 15.5 + (TRIP - CAL_UNIT - PATH) / STEP, with CAL_UNIT
-# -0.67 mV and STEP 4 mV by default.
+# Level of the search: 15.5 + (TRIP + CAL_UNIT - PATH) / STEP, with CAL_UNIT
+# 0.67 mV and STEP 4 mV by default.
 @pytest.mark.parametrize("parameters, hi, lo", [
     ({"TRIP_HI_MV": 10.0, "TRIP_LO_MV": -10.0}, 18, 13),
     ({"TRIP_HI_MV": 10.0, "PATH_HI_MV": 3.0, "TRIP_LO_MV": -10.0, "PATH_LO_MV": -3.0}, 17, 13),
-    ({"TRIP_HI_MV": 10.0, "CAL_UNIT_HI_MV": 2.0, "TRIP_LO_MV": 10.0, "CAL_UNIT_LO_MV": -2.0}, 17, 18),
+    ({"TRIP_HI_MV": 10.0, "CAL_UNIT_HI_MV": -2.0, "TRIP_LO_MV": 10.0, "CAL_UNIT_LO_MV": 2.0}, 17, 18),
     ({"TRIP_HI_MV": 10.0, "STEP_HI_MV": 2.0, "TRIP_LO_MV": 10.0, "STEP_LO_MV": 8.0}, 20, 16),
 ])
 def test_search_codes_follow_the_trip_points(tmp_path, parameters, hi, lo):

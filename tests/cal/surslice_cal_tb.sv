@@ -16,8 +16,8 @@ module surslice_cal_tb;
     // steps puts the search's level 15.6 + s steps above code 0.
     localparam real STEP_HI_MV     = 4.0;
     localparam real STEP_LO_MV     = 3.6;
-    localparam real CAL_UNIT_HI_MV = -0.68;
-    localparam real CAL_UNIT_LO_MV = -0.62;
+    localparam real CAL_UNIT_HI_MV =  0.68;
+    localparam real CAL_UNIT_LO_MV =  0.62;
     localparam real PATH_HI_MV     = 0.28;
     localparam real PATH_LO_MV     = 0.26;
     localparam real CODE_SETTLE_NS = 2.0;
@@ -169,7 +169,7 @@ module surslice_cal_tb;
     // code up to it.
     function automatic real search_level(input real trip_mv, input real step_mv, input real cal_unit_mv,
                                          input real path_mv);
-        return 15.5 + (trip_mv - cal_unit_mv - path_mv) / step_mv;
+        return 15.5 + (trip_mv + cal_unit_mv - path_mv) / step_mv;
     endfunction
 
     // Largest code whose noiseless decision in calibration is 0, else code 0.
@@ -177,7 +177,7 @@ module surslice_cal_tb;
                                          input real path_mv);
         int result = 0;
         for (int code = 0; code <= 31; code++)
-            if (path_mv - (trip_at(trip_mv, step_mv, code) - cal_unit_mv) <= 0.0) result = code;
+            if (path_mv - (trip_at(trip_mv, step_mv, code) + cal_unit_mv) <= 0.0) result = code;
         return result;
     endfunction
 
@@ -251,7 +251,7 @@ module surslice_cal_tb;
         if (noise_mv == 0.0 || margin >= 4.0 * noise_mv) begin
             if (code != want)
                 error($sformatf("%s ends on code %0d, search reference gives %0d", side, code, want));
-            if (!end_code && (residual < path_mv + cal_unit_mv || residual >= path_mv + cal_unit_mv + step_mv))
+            if (!end_code && (residual < path_mv - cal_unit_mv || residual >= path_mv - cal_unit_mv + step_mv))
                 error($sformatf("%s trip point %s mV lies outside the rounding window", side, millivolts(residual)));
         end
     endtask
