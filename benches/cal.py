@@ -4,12 +4,14 @@
 # ---------------------------------------------------------------------------
 """Command bench behind make cal.
 
-The core runs through reset and calibration with the controller in d_cosim;
-the codes it leaves are then applied to the same netlist in the offset bench,
+The core runs through reset and calibration with the controller in d_cosim
+and a seeded noise source at each comparator input; the codes it leaves are
+then applied to the same netlist in the offset bench, without the noise,
 which measures each comparator's trip point at zero trim and at its code.
 """
 
 import os
+import random
 import subprocess
 import sys
 
@@ -22,6 +24,40 @@ from post import slicer, wave  # noqa: E402
 SWING = 0.25
 RELEASE = "100n"
 STOP = "260n"
+
+# Input-referred comparator noise, a fresh Gaussian sample each clock period
+# from a seeded PWL source in series with each comparator input, because
+# ngspice's devices are silent in a transient (trrandom's steps stopped the
+# run at ff with too small a time step). 0.31 mV rms is the .noise estimate
+# of the noise testbench at ff, the largest of the three corners. The
+# samples change 2 ns before each rising edge, in 100 ps.
+NOISE_RMS = 0.31e-3
+NOISE_SEEDS = {"HI": 11, "LO": 23}
+PERIOD = 4e-9
+PERIODS = 66
+
+
+def noise_pwl(seed, rms=NOISE_RMS, periods=PERIODS):
+    """PWL points of a seeded Gaussian sequence, one value a clock period."""
+    draw = random.Random(seed)
+    points, value = ["0 0"], 0.0
+    for period in range(1, periods):
+        start = period * PERIOD
+        points.append(f"{start:.4e} {value:.4e}")
+        value = draw.gauss(0.0, rms)
+        points.append(f"{start + 100e-12:.4e} {value:.4e}")
+    return " ".join(points)
+
+
+def noise_lines(sample):
+    """The input switches rewired through one noise source each."""
+    lines = {}
+    for side, tap in (("HI", "V75"), ("LO", "V25")):
+        switch = f"XSW{side} VDD VSS DIN_{side} {tap} INP_{side} REF_{side} CALS surslice_calswitch"
+        lines[switch] = (f"XSW{side} VDD VSS DIN_{side} {tap} INP_{side}_SW REF_{side} CALS surslice_calswitch\n"
+                         f"VNZ{side} INP_{side} INP_{side}_SW pwl({noise_pwl(NOISE_SEEDS[side] + 1000 * sample)})")
+    return lines
+
 
 # The calibration deck is the offset bench's own netlist with the controller in
 # place of the code sources. Mismatch is drawn in netlist order, so any other
@@ -40,7 +76,7 @@ wrdata cal.txt v(cks) v(done) v(th4) v(th3) v(th2) v(th1) v(th0) v(tl4) v(tl3) v
 """
 
 
-def deck_text(header, netlist, vdd):
+def deck_text(header, netlist, vdd, sample=0):
     """The offset bench's deck with the controller driving the codes and CAL."""
     with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
         controller = handle.read().replace("$ROOT", ROOT)
@@ -53,6 +89,10 @@ def deck_text(header, netlist, vdd):
     if shared not in text or "VTOP  TOPS  0 1.05" not in text:
         raise offset.SimulationError("the offset deck no longer has the expected CAL and VTOP sources")
     text = text.replace(shared, "VCALS CALS  CAL 0\n")
+    for switch, noisy in noise_lines(sample).items():
+        if switch not in text:
+            raise offset.SimulationError("the offset deck no longer has the expected input switches")
+        text = text.replace(switch, noisy)
     return text.replace("VTOP  TOPS  0 1.05", f"VTOP  TOPS  0 {offset.FLOOR + SWING}")
 
 
@@ -87,7 +127,7 @@ def main():
 
     deck = os.path.join(folder, "cal.sp")
     with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist, vdd))
+        handle.write(deck_text(header, netlist, vdd, int(os.environ.get("SIGNOFF_SEED") or 0)))
     with open(os.path.join(folder, "cal.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=1800)

@@ -99,12 +99,13 @@ def mean_difference(time, first, second, start, stop):
 # detector and ladder run
 # ---------------------------------------------------------------------------
 # The analog path of the slicer without its controller: codes at zero trim,
-# CAL low, the comparators clocked in data mode. DIN starts at the top of a
-# 250 mV swing, so that the operating point leaves the taps settled (they take
-# about 80 ns), then runs a PRBS at 250 mV, one top at 500 mV followed by
-# middle levels (the charge and the settling after it), a PRBS at 500 mV (the
-# taps' own settling), and 32 symbols at the floor (the droop).
-PATH_SEGMENTS = (("top_250", 2), ("prbs_250", 90), ("step", 1), ("middle_500", 10),
+# CAL low, the comparators clocked in data mode. DIN starts at the floor, as
+# in the whole slicer, because the held peak depends on the side it is
+# reached from: from above it falls only at the droop rate. DIN then runs a
+# PRBS at 250 mV, one top at 500 mV followed by middle levels (the charge and
+# the settling after it), a PRBS at 500 mV (the taps' own settling), and 32
+# symbols at the floor (the droop).
+PATH_SEGMENTS = (("floor", 2), ("prbs_250", 100), ("step", 1), ("middle_500", 10),
                  ("prbs_500", 75), ("droop", 32))
 SETTLED_SYMBOLS = 40
 
@@ -160,10 +161,8 @@ def path_levels():
               "prbs_500": [level / 2 for level in stream.precode(bits[100:])]}
     levels = []
     for name, count in PATH_SEGMENTS:
-        if name == "droop":
+        if name in ("floor", "droop"):
             levels += [FLOOR] * count
-        elif name == "top_250":
-            levels += [FLOOR + 0.25] * count
         elif name == "step":
             levels += [FLOOR + 0.5] * count
         elif name == "middle_500":
@@ -193,8 +192,8 @@ def code_text(code=16):
     return "\n".join(lines)
 
 
-def path_parameters(table, ratios, symbol_time):
-    """Detector, buffer and tap parameters from the path run's table."""
+def path_parameters(table, symbol_time):
+    """Detector, buffer and tap settling parameters from the path run's table."""
     time = wave.column(table, "time")
     vpk = wave.column(table, "v(xdut.vpk)")
     vtop = wave.column(table, "v(xdut.vtop)")
@@ -216,16 +215,10 @@ def path_parameters(table, ratios, symbol_time):
     parameters["PEAK_DROOP_MV_PER_US"] = 1e-3 * fall_rate(time, vpk, start + 4 * symbol_time, stop)
     parameters["BUFFER_OFFSET_MV"] = 1e3 * mean_difference(time, vtop, vpk, *settled["prbs_250"])
 
-    # taps: the settling after the step, and the clocked tap against the tap
-    # that the measured ratio gives (kickback)
+    # taps: the settling after the step
     v75 = wave.column(table, "v(xdut.v75)")
     parameters["TAP_NS"] = 1e9 * settling_time_constant(time, v75, times["step"][0],
                                                          times["prbs_500"][1])
-    for channel in CHANNELS:
-        tap = wave.column(table, f"v(xdut.v{int(DESIGN_RATIOS[channel] * 100)})")
-        static = [FLOOR + ratios[channel] * (top - FLOOR) for top in vtop]
-        parameters[f"TAP_KICK_{channel.upper()}_MV"] = 1e3 * mean_difference(
-            time, tap, static, *settled["prbs_250"])
     return parameters
 
 
@@ -329,16 +322,21 @@ DELAY_STOP = "7.0n"
 DELAY_EDGE = 4.3e-9
 
 
-def delay_deck(header, netlist, vdd):
+def zero_trim_sources(vdd):
+    """Code pins at search code 16 for both comparators."""
     levels, complements = offset.pin_levels(16)
-    codes = []
+    lines = []
     for channel in CHANNELS:
         for k in (4, 3, 2, 1, 0):
-            codes.append(f"VCODE_{channel}{k} CODE_{channel.upper()}{k} 0 {vdd * levels[k]}")
-            codes.append(f"VCODEN_{channel}{k} CODEN_{channel.upper()}{k} 0 {vdd * complements[k]}")
+            lines.append(f"VCODE_{channel}{k} CODE_{channel.upper()}{k} 0 {vdd * levels[k]}")
+            lines.append(f"VCODEN_{channel}{k} CODEN_{channel.upper()}{k} 0 {vdd * complements[k]}")
+    return "\n".join(lines)
+
+
+def delay_deck(header, netlist, vdd):
     text = offset.DECK.format(header=header, netlist=netlist, root=ROOT,
                               clock=DELAY_CLOCK.format(vdd=vdd), floor=offset.FLOOR,
-                              codes="\n".join(codes))
+                              codes=zero_trim_sources(vdd))
     source = "VDHI  DHIS  0 1.0"
     if source not in text:
         raise BenchError("the offset deck no longer has the expected DIN_HI source")
@@ -364,6 +362,61 @@ def measure_delay(folder, header, netlist, vdd, tap, trip):
             raise BenchError(f"Q_HI does not rise after the second edge at {overdrive * 1e3:g} mV")
         delays.append(float(found[0]) - DELAY_EDGE)
     return delays
+
+
+# The kick deck is the offset bench's own, with the ladder top held at 250 mV
+# of swing, codes at zero trim, and the comparators clocked at 250 Mb/s on a
+# PRBS at both inputs. Each tap's shift from its unclocked operating point is
+# averaged once the taps have settled (about 85 ns).
+KICK_SYMBOLS = 100
+KICK_WINDOW = (240e-9, 400e-9)
+
+
+def kick_deck(header, netlist, vdd):
+    text = offset.DECK.format(header=header, netlist=netlist, root=ROOT,
+                              clock=f"pulse(0 {vdd} 2n 100p 100p 1.9n 4n)", floor=offset.FLOOR,
+                              codes=zero_trim_sources(vdd))
+    levels = [FLOOR + THRESHOLD_SWING * level / 2
+              for level in stream.precode(stream.prbs9(KICK_SYMBOLS))]
+    din = pwl_text(levels, 1 / RATE)
+    for source in ("VDHI  DHIS  0 1.0", "VDLO  DLOS  0 0.9", "VTOP  TOPS  0 1.05"):
+        if source not in text:
+            raise BenchError(f"the offset deck no longer has the source {source.split()[0]}")
+    text = text.replace("VDHI  DHIS  0 1.0", f"VDHI  DHIS  0 pwl({din})")
+    text = text.replace("VDLO  DLOS  0 0.9", f"VDLO  DLOS  0 pwl({din})")
+    text = text.replace("VTOP  TOPS  0 1.05", f"VTOP  TOPS  0 {FLOOR + THRESHOLD_SWING}")
+    start, stop = KICK_WINDOW
+    return text.replace(".end\n", f"""
+.control
+op
+print v(v75) v(v25)
+tran 20p {stop:.4e} 0 200p
+meas tran clocked75 avg v(v75) from={start:.4e} to={stop:.4e}
+meas tran clocked25 avg v(v25) from={start:.4e} to={stop:.4e}
+.endc
+.end
+""")
+
+
+def tap_kicks(output):
+    """Clocked tap less unclocked tap, {channel: volts}, from the kick deck's output."""
+    found = {}
+    for name in ("v(v75)", "v(v25)", "clocked75", "clocked25"):
+        values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+        if len(values) != 1:
+            raise BenchError(f"the kick run printed {len(values)} values of {name}")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"garbled value of {name}: {values[0]}") from None
+    return {"hi": found["clocked75"] - found["v(v75)"], "lo": found["clocked25"] - found["v(v25)"]}
+
+
+def measure_kicks(folder, header, netlist, vdd):
+    deck = os.path.join(folder, "kick.sp")
+    with open(deck, "w") as handle:
+        handle.write(kick_deck(header, netlist, vdd))
+    return tap_kicks(ngspice(deck, folder, "kick.log"))
 
 
 # ---------------------------------------------------------------------------
@@ -546,8 +599,11 @@ def main():
     parameters["REGEN_NS"] = 1e9 * max(delay_small - delay_large, 0.0) / math.log(
         OVERDRIVE_LARGE / OVERDRIVE_SMALL)
 
+    for channel, kick in measure_kicks(folder, header, netlist, vdd).items():
+        parameters[f"TAP_KICK_{channel.upper()}_MV"] = 1e3 * kick
+
     table, symbol_time = run_path(folder, header, netlist)
-    parameters.update(path_parameters(table, ratios, symbol_time))
+    parameters.update(path_parameters(table, symbol_time))
 
     for name, value in sorted(parameters.items()):
         report(name.lower(), value)

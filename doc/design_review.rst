@@ -383,9 +383,15 @@ following table. An item whose test is not built stands in ``signoff/pending``.
    * - C4
      - Confirmed: the step spreads 1.71 times from ss to ff at one tap on the drawn core, so
        ``trim_range`` and ``offset_trimmed`` cannot both hold (design notes, section 4.1). The
-       noise is not yet counted in the trim budget and the search takes a majority of three.
-     - ``offset.trim_range_mv`` and ``offset.trim_step_mv``; the seeded-noise run of the
-       controller is pending (``review_trim_noise``)
+       calibration testbench now runs the controller on the transistors with a seeded Gaussian
+       source of 0.31 mV rms (the noise estimate at ff) in series with each comparator input, a
+       fresh value each clock period. In a single run at ff (nominal devices,
+       ``signoff sim signoff/surslice.toml cal --corner ff``) the codes were those of the run
+       without noise and the residual was 1.00 mV. The search keeps its majority of three,
+       because that run gave no reason to lengthen it. Noise is not counted in a trim budget at
+       3 sigma, and no mismatch sample was run with the noise source.
+     - ``offset.trim_range_mv`` and ``offset.trim_step_mv``; ``cal.residual_mv`` with the
+       noise source at every corner (stretch row ``cal_residual``)
    * - C5
      - Not fixed. The tap dip is printed by the stretch row ``tap_dip``, which is missed.
      - ``thresholds.tap_dip_mv`` at every corner

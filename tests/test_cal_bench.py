@@ -61,3 +61,40 @@ def test_deck_has_the_controller_in_place_of_the_enable_sources():
         assert len(re.findall(rf"\b{pin}\b", text.lower())) == 2
     assert "$ROOT" not in text
     assert f"VTOP  TOPS  0 {0.8 + cal.SWING}" in text
+
+
+def test_deck_puts_seeded_noise_in_series_with_each_input():
+    text = cal.deck_text("header.spice", "cells.spice", 1.8)
+    for side in ("HI", "LO"):
+        switch = re.search(rf"^XSW{side} .*$", text, re.M).group(0).split()
+        assert switch[5] == f"INP_{side}_SW"
+        source = re.search(rf"^VNZ{side} .*$", text, re.M).group(0)
+        assert source.split()[1:3] == [f"INP_{side}", f"INP_{side}_SW"]
+        assert "pwl(" in source
+    assert re.search(r"^XCORE .* INP_HI REF_HI INP_LO REF_LO ", text, re.M)
+    assert cal.deck_text("h", "c", 1.8, sample=3) != text
+
+
+def noise_values(points):
+    numbers = [float(value) for value in points.split()]
+    return numbers[0::2], numbers[1::2]
+
+
+def test_noise_is_seeded_gaussian_one_value_a_period():
+    times, values = noise_values(cal.noise_pwl(5, rms=1e-3, periods=4001))
+    held = values[2::2]
+    assert len(held) == 4000
+    mean = sum(held) / len(held)
+    rms = (sum((value - mean) ** 2 for value in held) / len(held)) ** 0.5
+    assert abs(mean) < 0.1e-3
+    assert rms == pytest.approx(1e-3, rel=0.05)
+    # a new value 100 ps after each period boundary, away from the rising edges at 2 ns
+    assert times[1:5] == pytest.approx([4e-9, 4.1e-9, 8e-9, 8.1e-9], rel=1e-3)
+    assert cal.noise_pwl(5) == cal.noise_pwl(5)
+    assert cal.noise_pwl(5) != cal.noise_pwl(6)
+
+
+def test_deck_refuses_a_changed_offset_deck(monkeypatch):
+    monkeypatch.setattr(cal.offset, "DECK", cal.offset.DECK.replace("XSWLO", "XSWLOW"))
+    with pytest.raises(cal.offset.SimulationError):
+        cal.deck_text("header.spice", "cells.spice", 1.8)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -55,6 +56,34 @@ def test_window_needs_samples():
         model.window([0.0, 1.0], [0.0, 1.0], 2.0, 3.0)
 
 
+def test_tap_kicks_against_the_unclocked_taps():
+    output = ("v(v75) = 9.875000e-01\nv(v25) = 8.625000e-01\n"
+              "clocked75           =  9.879000e-01 from= 2.4e-07 to= 4.0e-07\n"
+              "clocked25           =  8.610000e-01 from= 2.4e-07 to= 4.0e-07\n")
+    kicks = model.tap_kicks(output)
+    assert kicks["hi"] == pytest.approx(0.4e-3)
+    assert kicks["lo"] == pytest.approx(-1.5e-3)
+
+
+@pytest.mark.parametrize("output", [
+    "v(v75) = 9.875000e-01\nv(v25) = 8.625000e-01\nclocked75 = 9.879000e-01\n",
+    "v(v75) = 9.875000e-01\nv(v25) = 8.625000e-01\nclocked75 = 9.879000e-01\nclocked25 = nan-ish\n",
+    "v(v75) = 9.875000e-01\nv(v75) = 9.875000e-01\nv(v25) = 8.6e-01\nclocked75 = 1\nclocked25 = 1\n",
+])
+def test_tap_kicks_refuse(output):
+    with pytest.raises(model.BenchError):
+        model.tap_kicks(output)
+
+
+def test_kick_deck_clocks_a_stream_on_both_inputs():
+    text = model.kick_deck("/run/header.spice", "/run/cells.spice", 1.8)
+    assert "pulse(0 1.8 2n" in text
+    assert re.search(r"^VDHI\s+DHIS\s+0 pwl\(", text, re.M)
+    assert re.search(r"^VDLO\s+DLOS\s+0 pwl\(", text, re.M)
+    assert re.search(r"^VTOP\s+TOPS\s+0 1.05$", text, re.M)
+    assert "VCODE_hi4 CODE_HI4 0 1.8" in text and "VCODEN_lo4 CODEN_LO4 0 0.0" in text
+
+
 def test_segment_times():
     times = model.segment_times((("a", 2), ("b", 3)), 4e-9)
     assert times["a"] == pytest.approx((0, 8e-9))
@@ -70,7 +99,7 @@ def test_path_levels_follow_the_segments():
     step = int(times["step"][0])
     assert levels[step] == pytest.approx(1.3)
     assert set(levels[int(times["droop"][0]):]) == {0.8}
-    assert levels[0] == pytest.approx(1.05)
+    assert levels[0] == pytest.approx(0.8)
     assert max(levels[:step]) == pytest.approx(1.05)
 
 
