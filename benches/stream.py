@@ -11,7 +11,9 @@
 
 import sys
 
-SYMBOLS = 460
+# The slicer deck holds reset for 500 ns and then runs 185 symbols, which
+# takes 560 symbols at 750 Mb/s. Past its last symbol the stream stays level.
+SYMBOLS = 600
 SEED = 0x1FF
 
 

@@ -70,6 +70,21 @@ def test_short_record_is_refused():
         slicer.count_errors(time, clock, din, dout, VDD, SWING, SYMBOL, 0.0)
 
 
+def test_run_of_nine_levels_is_counted():
+    levels = [0, 1, 2, 1] * 10 + [2] * 9 + [1, 0, 1, 2] * 25
+    outputs = [0 if level == 1 else 1 for level in levels]
+    time, clock, din, dout, _, _ = synthetic(levels, outputs)
+    assert slicer.count_errors(time, clock, din, dout, VDD, SWING, SYMBOL, 0.0) == 0
+
+
+def test_input_past_the_stream_is_refused():
+    levels = [0, 1, 2, 1] * 10 + [2] * 10 + [1, 0, 1, 2] * 25
+    outputs = [0 if level == 1 else 1 for level in levels]
+    time, clock, din, dout, _, _ = synthetic(levels, outputs)
+    with pytest.raises(wave.WaveError, match="stream has ended"):
+        slicer.count_errors(time, clock, din, dout, VDD, SWING, SYMBOL, 0.0)
+
+
 def test_calibration_cycles_counts_edges_to_done():
     # edges at 2.5 + 4k ns; release at 10.1 ns, so the first counted edge is 10.5 ns
     done_at = 10.5e-9 + 24 * SYMBOL + 0.6e-9

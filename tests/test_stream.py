@@ -8,6 +8,7 @@ import sys
 import pytest
 
 import stream
+from post import slicer
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -29,6 +30,20 @@ def test_levels_never_jump_from_floor_to_top():
     levels = stream.precode(stream.prbs9(511))
     assert all(abs(a - b) < 2 for a, b in zip(levels, levels[1:]))
     assert set(levels) == {0, 1, 2}
+
+
+def test_stream_outlasts_the_slicer_deck_at_750_mbps():
+    reset_symbols = 500e-9 * 750e6
+    assert stream.SYMBOLS >= reset_symbols + 185
+
+
+def test_longest_run_of_one_level_is_nine():
+    levels = stream.precode(stream.prbs9(stream.SYMBOLS))
+    longest = run = 1
+    for previous, level in zip(levels, levels[1:]):
+        run = run + 1 if level == previous else 1
+        longest = max(longest, run)
+    assert longest == slicer.LONGEST_RUN
 
 
 def test_decode_refuses_a_fourth_level():

@@ -14,6 +14,10 @@ COUNTED = 128
 FLOOR = 0.8
 SETTLE_SYMBOLS = 2
 
+# The precoded PRBS9 stream holds one level for 9 symbols at most. A longer
+# run among the counted symbols means that the record has outlived the stream.
+LONGEST_RUN = 9
+
 
 def symbol_level(din, swing):
     """Nearest duobinary level (0, 1 or 2) of an input voltage."""
@@ -37,8 +41,14 @@ def count_errors(time, clock, din, dout, vdd, swing, symbol_time, start, count=C
     if len(edges) < count + 1:
         raise wave.WaveError(f"{len(edges)} decisions after {start:g} s, need {count}")
     errors = 0
+    run = 0
+    previous = None
     for edge in edges[:count]:
         level = symbol_level(wave.value_at(time, din, edge), swing)
+        run = run + 1 if level == previous else 1
+        previous = level
+        if run > LONGEST_RUN:
+            raise wave.WaveError(f"input holds level {level} for {run} symbols at {edge:g} s; the stream has ended")
         expected = 0 if level == 1 else 1
         output = wave.value_at(time, dout, edge + symbol_time - 100e-12)
         if vdd * 0.2 < output < vdd * 0.8:
