@@ -83,8 +83,32 @@ layout: gds
 	@grep -hE '^(residual_mv|trim_range_mv|trim_step_mv) ' $(BUILD)/runs/layout_offset/spec/offset/tt/command.log \
 	  | sed 's/^/layout: extracted core at tt, /' | grep . || { echo "make: the offset bench printed no residual" >&2; exit 1; }
 
-sweep model:
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+
+# ---------------------------------------------------------------------------
+# swing-by-rate error map
+# ---------------------------------------------------------------------------
+# signoff sim exits 1 when a point misses a row, so its status is ignored and
+# sweep.py records every point that gave no error count as a failure.
+SWEEP        := $(BUILD)/sweep
+SWEEP_SWINGS := 0.15,0.25,0.4,0.5,0.6
+SWEEP_RATES  := 125e6,250e6,500e6,750e6
+SWEEP_SIM    := signoff sim $(CONFIG) slicer --corner tt --at swing=$(SWEEP_SWINGS) --at rate=$(SWEEP_RATES) \
+                -j $(JOBS) --out $(SWEEP)/runs
+
+sweep: rtl gds check-tools
+	@test -x /usr/bin/time || { echo "make: /usr/bin/time is not installed" >&2; exit 1; }
+	@rm -rf $(SWEEP) && mkdir -p $(SWEEP)
+	@{ echo "commit: $$(git describe --always --dirty --abbrev=12 2>/dev/null || echo 'no git checkout')"; \
+	  echo "command: make sweep JOBS=$(JOBS)"; \
+	  echo "signoff: $(SWEEP_SIM)"; \
+	  echo "corner: tt"; \
+	  echo "date: $$(date)"; } > $(SWEEP)/run.txt
+	/usr/bin/time -f 'wall %e s, user %U s, system %S s' -o $(SWEEP)/time.txt \
+	  $(SWEEP_SIM) 2>&1 | tee $(SWEEP)/signoff.log
+	$(PYTHON) doc/sweep.py $(SWEEP) --swing $(SWEEP_SWINGS) --rate $(SWEEP_RATES) \
+	  --csv doc/sweep_tt.csv --png doc/sweep_tt.png
 
 # Each block's shortest bench at the crossed corners, outside CI.
 CROSSINGS        := ss_hv,ff_lv,ss_rc_low,ff_rc_high
