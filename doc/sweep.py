@@ -17,6 +17,10 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from post import slicer, wave  # noqa: E402
+
 CONFIG = "signoff/surslice.toml"
 BENCH = "slicer"
 CORNER = "tt"
@@ -64,7 +68,8 @@ def read_run(folder):
     if not found:
         raise SweepError(f"{path}: no wall, user and system time")
     wall, user, system = (float(value) for value in found.groups())
-    run["time"] = f"{wall / 60:.1f} min wall, {(user + system) / 60:.1f} min CPU ({user:.0f} s user, {system:.0f} s system)"
+    run["time"] = (f"{wall / 60:.1f} min wall, {(user + system) / 60:.1f} min CPU "
+                   f"({user:.0f} s user, {system:.0f} s system)")
     return run
 
 
@@ -132,7 +137,8 @@ def read_values(spec):
             value = to_number(fields[2], f"{path}:{line_number}")
             known = values.setdefault(key, {})
             if figure in known and not math.isclose(known[figure], value, rel_tol=1e-6):
-                raise SweepError(f"{path}:{line_number}: {figure} is {value:g} here and {known[figure]:g} in another row")
+                raise SweepError(f"{path}:{line_number}: {figure} is {value:g} here "
+                                 f"and {known[figure]:g} in another row")
             known[figure] = value
     return values
 
@@ -204,19 +210,44 @@ def run_folders(spec):
     return folders
 
 
-def failure(swing, rate, reason):
+def calibration(folder):
+    """DONE, calibration cycles and final trim codes from a run's own table, where it holds them."""
+    found = {}
+    # A failed run's table may be missing or cut short. Whatever it holds is
+    # recorded, and the rest stays blank, because the point is a failure anyway.
+    try:
+        table = wave.read_table(os.path.join(folder, "slicer.txt"))
+        time = wave.column(table, "time")
+        clock = wave.column(table, "v(clk_src)")
+        done = wave.column(table, "v(done)")
+        vdd = max(clock)
+        found["done"] = "yes" if done[-1] > vdd / 2 else "no"
+        for name, prefix in (("trim_hi", "th"), ("trim_lo", "tl")):
+            bits = [wave.column(table, f"v({prefix}{bit})")[-1] > vdd / 2 for bit in (4, 3, 2, 1, 0)]
+            found[name] = slicer.trim_code(bits)
+        found["cal_cycles"] = slicer.calibration_cycles(time, clock, wave.column(table, "v(rst_n)"), done, vdd)
+    except wave.WaveError:
+        pass
+    return found
+
+
+def failure(swing, rate, reason, folder=None):
+    """A point without an error count; DONE and the codes come from its table if it has one."""
     reason = re.sub(r"; see \S+$", "", reason)
-    return {"swing": swing, "rate": rate, "status": "failed", "reason": reason,
-            "done": "no" if "DONE" in reason else ""}
+    entry = {"swing": swing, "rate": rate, "status": "failed", "reason": reason,
+             "done": "no" if "DONE" in reason else ""}
+    if folder:
+        entry.update(calibration(folder))
+    return entry
 
 
 def point(swing, rate, line, folder, values):
     """One grid point: its figures if the run measured them, else a failure and its reason."""
     where = f"{CORNER} swing={swing:g} rate={rate:g}"
     if line is None:
-        return failure(swing, rate, "no run of this point in the sign-off output")
+        return failure(swing, rate, "no run of this point in the sign-off output", folder)
     if not FIGURE_LIST.match(line):
-        return failure(swing, rate, line)
+        return failure(swing, rate, line, folder)
 
     figures, errors, other = read_post(os.path.join(folder, "post.log")) if folder else ({}, [], [])
     if errors or other:
@@ -273,7 +304,8 @@ def write_csv(path, table, run):
         f"# sign-off: {run['signoff']}",
         f"# corner: {run['corner']}, {VIEW}",
         f"# time: {run['time']}",
-        "# errors over 128 symbols after calibration; a failed point has no figures and gives its reason",
+        "# errors over 128 symbols after calibration; a failed point has no error count and gives its reason,",
+        "# and its DONE, cal_cycles and trim codes are read from the run's own table where it holds them",
     ]
     with open(path, "w", newline="") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -289,6 +321,7 @@ def write_csv(path, table, run):
 
 
 def draw(path, table, swings, rates, run, csv_path):
+    """Errors by swing and rate, one cell a point, failures hatched."""
     try:
         import matplotlib
     except ImportError:
@@ -308,11 +341,15 @@ def draw(path, table, swings, rates, run, csv_path):
             colour, hatch, label, ink = "#c7e9c0", None, "0", "black"
         else:
             shade = norm(entry["errors"])
-            colour, hatch, label, ink = shades(shade), None, f"{entry['errors']:.0f}", "white" if shade > 0.4 else "black"
+            ink = "white" if shade > 0.4 else "black"
+            colour, hatch, label = shades(shade), None, f"{entry['errors']:.0f}"
         axes.add_patch(plt.Rectangle((x - 0.5, y - 0.5), 1, 1, facecolor=colour, edgecolor="white",
                                      hatch=hatch, linewidth=1.5))
-        axes.text(x, y, label, ha="center", va="center", fontsize=10, color=ink,
+        axes.text(x, y + 0.1, label, ha="center", va="center", fontsize=10, color=ink,
                   fontweight="bold" if entry["status"] == "measured" else "normal")
+        if "trim_hi" in entry and "trim_lo" in entry:
+            axes.text(x, y - 0.25, f"codes {entry['trim_hi']:.0f} / {entry['trim_lo']:.0f}",
+                      ha="center", va="center", fontsize=7, color=ink)
     axes.set_xlim(-0.5, len(rates) - 0.5)
     axes.set_ylim(-0.5, len(swings) - 0.5)
     axes.set_xticks(range(len(rates)), [f"{rate / 1e6:g}" for rate in rates])
@@ -320,10 +357,11 @@ def draw(path, table, swings, rates, run, csv_path):
     axes.set_xlabel("rate (Mb/s)")
     axes.set_ylabel("swing (mV)")
     axes.set_title(f"Decision errors in 128 symbols after calibration, {run['corner']}", fontsize=10)
-    figure.text(0.01, 0.01, f"{VIEW}; hatched: no error count, reason in {os.path.basename(csv_path)}\n"
+    figure.text(0.01, 0.01, f"{VIEW}\ncodes: TRIM_HI / TRIM_LO after calibration; hatched: no error count, "
+                f"reason in {os.path.basename(csv_path)}\n"
                 f"run {run['commit']}, {run['date']}: {run['command']}",
                 fontsize=6, color="0.3", va="bottom")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(path, dpi=100)
     plt.close(figure)
 

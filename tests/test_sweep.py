@@ -177,3 +177,47 @@ def test_figures_without_an_error_count_are_a_failure(tmp_path):
     assert entry["status"] == "failed"
     assert "errors" not in entry
     assert "no errors" in entry["reason"]
+
+
+def write_table(folder, done_at, hi_bits, lo_bits, symbols=40):
+    """A slicer.txt with a 4 ns clock, reset released at 10.1 ns and DONE rising at done_at."""
+    names = ["time", "v(clk_src)", "v(rst_n)", "v(done)"]
+    names += [f"v(th{bit})" for bit in (4, 3, 2, 1, 0)] + [f"v(tl{bit})" for bit in (4, 3, 2, 1, 0)]
+    lines = [" ".join(names)]
+    for index in range(symbols * 40):
+        t = index * 0.1e-9
+        clock = 1.8 if 2.5e-9 <= t % 4e-9 < 4e-9 else 0.0
+        reset_n = 1.8 if t >= 10.1e-9 else 0.0
+        done = 1.8 if done_at is not None and t >= done_at else 0.0
+        bits = [1.8 * bit for bit in hi_bits + lo_bits]
+        lines.append(" ".join(f"{value:g}" for value in [t, clock, reset_n, done] + bits))
+    (folder / "slicer.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_failed_point_keeps_calibration_of_its_table(tmp_path):
+    folder = make_run(tmp_path, {(0.25, 750e6): "the post of bench slicer exited with 1: error: "
+                                                "DOUT never changes over the counted decisions"})
+    write_table(tmp_path / "runs" / "spec" / "slicer" / folder_name(0.25, 750e6),
+                10.5e-9 + 24 * 4e-9 + 0.6e-9, [0, 1, 1, 1, 1], [1, 0, 0, 0, 0])
+    entry = by_point(sweep.tabulate(folder, SWINGS, RATES))[(0.25, 750e6)]
+    assert entry["status"] == "failed"
+    assert "errors" not in entry and "power_mw" not in entry
+    assert entry["done"] == "yes"
+    assert entry["cal_cycles"] == 25
+    assert (entry["trim_hi"], entry["trim_lo"]) == (15, -16)
+
+
+def test_failed_point_without_done_has_no_cycles(tmp_path):
+    folder = make_run(tmp_path, {(0.25, 750e6): "the post of bench slicer exited with 1: error: DONE never rises"})
+    write_table(tmp_path / "runs" / "spec" / "slicer" / folder_name(0.25, 750e6), None, [0] * 5, [1] * 5)
+    entry = by_point(sweep.tabulate(folder, SWINGS, RATES))[(0.25, 750e6)]
+    assert entry["done"] == "no"
+    assert "cal_cycles" not in entry
+    assert (entry["trim_hi"], entry["trim_lo"]) == (0, -1)
+
+
+def test_failed_point_without_table_leaves_calibration_blank(tmp_path):
+    folder = make_run(tmp_path, {(0.25, 750e6): "ngspice timed out after 25 minutes"})
+    entry = by_point(sweep.tabulate(folder, SWINGS, RATES))[(0.25, 750e6)]
+    assert entry["done"] == ""
+    assert "cal_cycles" not in entry and "trim_hi" not in entry
