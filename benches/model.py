@@ -98,16 +98,19 @@ def mean_difference(time, first, second, start, stop):
 # ---------------------------------------------------------------------------
 # detector and ladder run
 # ---------------------------------------------------------------------------
-# The analog path of the slicer without its controller: codes at zero trim,
-# CAL low, the comparators clocked in data mode. DIN starts at the floor, as
-# in the whole slicer, because the held peak depends on the side it is
-# reached from: from above it falls only at the droop rate. DIN then runs a
-# PRBS at 250 mV, one top at 500 mV followed by middle levels (the charge and
-# the settling after it), a PRBS at 500 mV (the taps' own settling), and 32
-# symbols at the floor (the droop).
-PATH_SEGMENTS = (("floor", 2), ("prbs_250", 100), ("step", 1), ("middle_500", 10),
-                 ("prbs_500", 75), ("droop", 32))
-SETTLED_SYMBOLS = 40
+# The analog path of the slicer without its controller, with codes at zero
+# trim, run through the slicer's own sequence: DIN starts at the floor, CAL
+# stays high for 600 ns (reset and calibration), and the thresholds
+# testbench's probe groups follow in data mode. The held peak depends on that
+# history, because once VPK lies above the top plus the detector's offset it
+# falls only at the droop rate, and the comparators' kick reaches DIN only in
+# data mode. DIN then takes one top at 500 mV followed by middle levels (the
+# charge and the settling after it), a PRBS at 500 mV (the taps' own
+# settling), and 32 symbols at the floor (the droop).
+PATH_SEGMENTS = (("floor", 2), ("prbs_250", 148), ("probes_250", 3 * stream.PROBE_STEPS),
+                 ("step", 1), ("middle_500", 10), ("prbs_500", 64), ("droop", 32))
+CALIBRATION_SEGMENTS = ("floor", "prbs_250")
+SETTLED_SYMBOLS = 60
 
 PATH_DECK = """* surslice model bench, analog path
 .include {header}
@@ -122,7 +125,7 @@ RFLOOR  vfl_src vfloor 100
 VFLOOR  vfl_src 0   {{vfloor_in}}
 VCLK    clk_src 0   pulse(0 {{vdd}} {{(tsym+1n)/2-50p}} 100p 100p {{tsym/2-100p}} {{tsym}})
 RCLK    clk_src clk 50
-VCAL    cal     0   0
+VCAL    cal     0   pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 {codes}
 XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
 + code_hi4 code_hi3 code_hi2 code_hi1 code_hi0 coden_hi4 coden_hi3 coden_hi2 coden_hi1 coden_hi0
@@ -156,9 +159,11 @@ def segment_times(segments, symbol_time):
 
 def path_levels():
     """DIN in volts for every symbol of the path run."""
-    bits = stream.prbs9(200)
-    shares = {"prbs_250": [level / 2 for level in stream.precode(bits[:100])],
-              "prbs_500": [level / 2 for level in stream.precode(bits[100:])]}
+    bits = stream.prbs9(250)
+    groups = stream.probe_shares(stream.precode(stream.prbs9(stream.PROBE_START)))
+    shares = {"prbs_250": [level / 2 for level in stream.precode(bits[:150])],
+              "probes_250": groups[stream.PROBE_START:],
+              "prbs_500": [level / 2 for level in stream.precode(bits[150:])]}
     levels = []
     for name, count in PATH_SEGMENTS:
         if name in ("floor", "droop"):
@@ -168,7 +173,7 @@ def path_levels():
         elif name == "middle_500":
             levels += [FLOOR + 0.25] * count
         else:
-            swing = 0.25 if name == "prbs_250" else 0.5
+            swing = 0.5 if name.endswith("500") else 0.25
             levels += [FLOOR + share * swing for share in shares[name][:count]]
     return levels
 
@@ -199,10 +204,10 @@ def path_parameters(table, symbol_time):
     vtop = wave.column(table, "v(xdut.vtop)")
     times = segment_times(PATH_SEGMENTS, symbol_time)
     settled = {name: (times[name][1] - SETTLED_SYMBOLS * symbol_time, times[name][1])
-               for name in ("prbs_250", "prbs_500")}
+               for name in ("probes_250", "prbs_500")}
     parameters = {}
 
-    for name, swing in (("prbs_250", 0.25), ("prbs_500", 0.5)):
+    for name, swing in (("probes_250", 0.25), ("prbs_500", 0.5)):
         parameters[f"PEAK_OFFSET_{int(swing * 1e3)}_MV"] = 1e3 * (
             wave.average(time, vpk, *settled[name]) - (FLOOR + swing))
 
@@ -213,7 +218,7 @@ def path_parameters(table, symbol_time):
 
     start, stop = times["droop"]
     parameters["PEAK_DROOP_MV_PER_US"] = 1e-3 * fall_rate(time, vpk, start + 4 * symbol_time, stop)
-    parameters["BUFFER_OFFSET_MV"] = 1e3 * mean_difference(time, vtop, vpk, *settled["prbs_250"])
+    parameters["BUFFER_OFFSET_MV"] = 1e3 * mean_difference(time, vtop, vpk, *settled["probes_250"])
 
     # taps: the settling after the step
     v75 = wave.column(table, "v(xdut.v75)")
@@ -228,9 +233,12 @@ def run_path(folder, header, netlist):
     stop = (len(levels) + 1) * symbol_time
     deck = os.path.join(folder, "path.sp")
     with open(deck, "w") as handle:
+        release = segment_times(PATH_SEGMENTS, symbol_time)[CALIBRATION_SEGMENTS[-1]][1]
         handle.write(PATH_DECK.format(header=header, netlist=netlist, root=ROOT,
                                       tsym=symbol_time, floor=FLOOR,
                                       din=pwl_text(levels, symbol_time), codes=code_text(),
+                                      release=f"{release:.4e}",
+                                      release_end=f"{release + 100e-12:.4e}",
                                       stop=f"{stop:.4e}"))
     ngspice(deck, folder, "path.log")
     return wave.read_table(os.path.join(folder, "path.txt")), symbol_time
@@ -263,6 +271,48 @@ def path_shift(final, trip, step, unit, above_without_unit):
     if high <= low:
         raise BenchError(f"no tap path shift fits code {final}: {low * 1e3:.3f} to {high * 1e3:.3f} mV")
     return (low + high) / 2
+
+
+# In the slicer both comparators and the detector hang on one DIN node behind
+# the 200 ohm source, so each comparator's kick reaches the other's input. The
+# shared deck feeds both input switches from the DIN_HI source, and each trip
+# point is found with the other comparator deciding as it does at that level.
+class SharedBench(offset.Bench):
+    """The offset bench's deck with one DIN node for both comparators."""
+
+    DECK = offset.DECK.replace("VDLO  DLOS  0 0.9\nRDLO  DLOS  DIN_LO 200\n", "").replace(
+        "XSWLO VDD VSS DIN_LO V25", "XSWLO VDD VSS DIN_HI V25")
+
+    def decide_one(self, channel, difference):
+        self.spice.command(f"alter vdhi dc={self.taps[channel] + difference}")
+        levels = self.spice.values(f"tran 20p {offset.STOP}\n"
+                                   f"meas tran q find v(q_{channel}) at={offset.READ_AT}\n"
+                                   "destroy all", ["q"])
+        self.transients += 1
+        if 0.2 * self.vdd < levels[0] < 0.8 * self.vdd:
+            self.unresolved += 1
+        return levels[0] > self.vdd / 2
+
+    def trip(self, channel, code, guess, half_width=3e-3):
+        self.set_codes([code, code])
+        return offset.bisect(lambda values: [self.decide_one(channel, values[0])], [guess],
+                             half_width)[0]
+
+
+def shared_shifts(folder, header, netlist, vdd, trips):
+    """Trip point at search code 16 on one DIN node less that on separate inputs."""
+    if "DIN_LO" in SharedBench.DECK.split("XSWLO", 1)[1].split("\n", 1)[0]:
+        raise BenchError("the offset deck no longer has the expected DIN_LO source")
+    shared = os.path.join(folder, "shared")
+    os.makedirs(shared, exist_ok=True)
+    bench = SharedBench(shared, header, netlist, vdd)
+    try:
+        bench.set_swing(THRESHOLD_SWING, tolerance=None)
+        bench.set_cal(False, False)
+        return {channel: bench.trip(channel, 16, trips[channel][16]) - trips[channel][16]
+                for channel in CHANNELS}
+    finally:
+        bench.close()
 
 
 def comparator_parameters(bench):
@@ -311,7 +361,7 @@ def comparator_parameters(bench):
         parameters[f"CAL_UNIT_{name}_MV"] = 1e3 * unit
         parameters[f"PATH_{name}_MV"] = 1e3 * path_shift(finals[channel], trip, step, unit,
                                                        above[channel])
-    return parameters, ratios, finals
+    return parameters, ratios, finals, trips
 
 
 # The delay deck is the offset bench's own with two clock cycles: the first
@@ -588,9 +638,15 @@ def main():
 
     bench = offset.Bench(folder, header, netlist, vdd)
     try:
-        parameters, ratios, finals = comparator_parameters(bench)
+        parameters, ratios, finals, trips = comparator_parameters(bench)
     finally:
         bench.close()
+    # The shared node moves the data-mode trip point only. The model compares
+    # PATH with the same trip point in calibration, so PATH moves with it.
+    for channel, shift in shared_shifts(folder, header, netlist, vdd, trips).items():
+        parameters[f"TRIP_{channel.upper()}_MV"] += 1e3 * shift
+        parameters[f"PATH_{channel.upper()}_MV"] += 1e3 * shift
+        report(f"shared_shift_{channel}_mv", 1e3 * shift)
     delay_large, delay_small = measure_delay(
         folder, header, netlist, vdd, FLOOR + ratios["hi"] * THRESHOLD_SWING,
         (parameters["TRIP_HI_MV"] - parameters["STEP_HI_MV"] / 2) * 1e-3)

@@ -438,11 +438,60 @@ Verdict                                  SIGNOFF PASS core
 
 Density and antenna rules were not run on the core.
 
-8 Open items
-============
+8 Real-number model
+===================
 
-Every item in ``signoff/pending`` is listed below with its best figure. The trim reach and the
-model rows are the two failures behind SIGNOFF OPEN. The crossed-corner figures come from single
+``model/surslice_model.sv`` models the slicer in real-number SystemVerilog, with the RTL controller
+inside. The detector follows the input top at a limited charge rate, settles to it with a first
+time constant, and droops below it. VPK is offset from the top by a figure that is linear in the
+swing, and the buffer adds its own offset. The taps are the ladder's design ratios of VTOP above
+VFLOOR, each with a first-order time constant and a mean kick from the clocked comparators. Each
+comparator's trip point against its tap falls by one step per search code, rises by the
+calibration unit while CAL is high, and in calibration sees its own tap plus the tap path shift
+in place of DIN. A decision lands after a delay that grows with the logarithm of the overdrive,
+and a decision not made before CLK falls is lost.
+
+The ``model`` testbench measures every parameter from block runs at the corner it is given, on
+the same cells as the slicer's testbenches. It then runs the thresholds testbench's deck on those
+cells at 250 mV swing and the model on the same probe stream, and reads both sets of probes in
+the same way. The parameters and the runs that give them are listed in the *surslice design
+notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn wrong shows in
+``threshold_error_mv``. The planted fault ``ladder_short_segment`` (the first half of the top
+segment ending on V75) gave 25 mV there in a trial at tt.
+
+The figures of the model testbench in the CI run at MODELRUN are listed in the following table.
+The transistor thresholds come from the extracted core with the schematic detector and buffer.
+
+MODELTABLE
+
+``make model CORNER=ss`` runs the same testbench at one corner and prints every parameter. The
+model testbench takes about MODELCPU CPU minutes a corner, most of it in the transistor runs.
+
+9 Swing-by-rate map
+===================
+
+The figure below shows the decision errors over 128 symbols after calibration of the whole slicer
+on transistors at tt (extracted core, schematic front end, controller in d_cosim, no mismatch),
+from 150 to 600 mV of swing and from 125 to 750 Mb/s. It was made by ``make sweep`` at f1fa4d0,
+whose circuit is that of 232a7ad, and its figures are in ``doc/sweep_tt.csv``. At 125 and 250 Mb/s
+no swing gives an error, calibration ends 24 cycles after the release with codes of 2 (HI) and
+1 (LO), and the supply power is 1.04 to 1.12 mW at 125 Mb/s and 1.29 to 1.39 mW at 250 Mb/s. At
+500 Mb/s the slicer makes no error from 400 mV up and 29 errors at 150 and 250 mV, where
+calibration leaves the LO code at 15 and 8 against 1 or 2 elsewhere. No point at 750 Mb/s gives an
+error count. DOUT either stays high (150 and 250 mV) or is still switching 100 ps before the next
+edge, because the delay from the clock edge to DOUT is 1.42 to 1.84 ns over the map, longer than
+the 1.33 ns symbol.
+
+.. figure:: sweep_tt.png
+
+   Decision errors by swing and rate, tt, whole slicer on transistors, ``make sweep`` at f1fa4d0.
+   Drawn by ``python3 doc/sweep.py``.
+
+10 Open items
+=============
+
+Every item in ``signoff/pending`` is listed below with its best figure. The trim reach is the
+one failure of a row behind SIGNOFF OPEN. The crossed-corner figures come from single
 runs of the ``peak`` testbench at ef04f9a, whose circuit is that of 232a7ad
 (``signoff sim benches/crossings.toml peak --corner C --samples 0``, schematic).
 
@@ -452,29 +501,19 @@ Item                              Best figure                         Reason
 surslice:spec:trim_range          38.7 mV at ss against 45 mV         the step spreads 1.71 times from ss to ff,
                                   (CI run at 232a7ad)                 so a 45 mV reach at ss leaves half a step at
                                                                       ff above the 3 mV of ``offset_trimmed``
-surslice:spec:model_thresholds    none                                the real-number model and its testbench are
-                                                                      not built
-model                             none                                the model, ``make model`` and its PRBS15 run
-                                                                      are not built, and the controller bench runs
-                                                                      around a comparator offset model
-sweep                             none                                ``make sweep``, the swing-by-rate error map,
-                                                                      is not built
-fault_circuit_model               none                                the planted circuit fault needs the model
 crossing_peak_ff_lv               no DC point, VPK rests at 1.149 V   ff transistors at 1.62 V and 85 C, cause
                                   against a 1.050 V peak              not analysed
 crossing_peak_ff_rc_high          6.11 % of span after the step       ff transistors with resistors and capacitors
                                   against 2 %                         high, 27 mV undershoot after acquisition,
                                                                       cause not analysed
 review_dout_delay                 2.34 ns at ss against the 1 ns of   comparator LO decides a floor-level input
-                                  the plan (CI run at 232a7ad)        with its tail source in triode, no fix yet
+                                  the plan (CI run at 232a7ad), 1.42  with its tail source in triode, no fix yet
+                                  to 1.84 ns at tt (section 9)
 review_source_kick                4.8 mV shift between a 1 ohm and    no testbench drives DIN from another source
                                   a 200 ohm source (schematic of      and the input pair's kick is not cancelled
                                   revision 3)
-review_trim_noise                 not run                             the controller has not run with a seeded
-                                                                      noise source, and its search keeps a
-                                                                      majority of three
 ================================  ==================================  ============================================
 
 The stretch rows printed as missed are listed in section 4.3. The crossed-corner table and the
 attempts on the trim reach are recorded in the *surslice design notes*, sections 4.1 and 5, and the
-review findings behind the last three items in the *surslice design review record*, section 6.
+review findings behind the last two items in the *surslice design review record*, section 6.

@@ -720,39 +720,72 @@ the model in Icarus at that corner.
    * - TRIP, STEP, CAL_UNIT (each comparator)
      - the offset testbench's deck, both comparators at once, 250 mV swing
      - trip points at search codes 15, 16, 0 and 31, and at 16 with the calibration unit in
+   * - TRIP (shift)
+     - the same deck with both input switches on one DIN node behind 200 ohm
+     - trip point of each comparator at code 16, the other deciding as at that level
    * - PATH (each comparator)
-     - the same deck in calibration mode
+     - the offset testbench's deck in calibration mode
      - the controller's search on the shorted inputs, and one decision at the final code
        with the unit out
    * - DELAY, REGEN
      - the same deck with two clock cycles
      - CLK to Q_HI at 50 mV and at 1 mV of overdrive
-   * - PEAK_*, BUFFER_OFFSET, TAP_NS, TAP_KICK
-     - the analog path without the controller, codes at zero trim, 832 ns
-     - a PRBS at 250 mV from a settled start, one top at 500 mV, a PRBS at 500 mV, 32 floor
-       symbols
-
-The tap path shift PATH is found to the width of the band that the calibration decisions leave
-(about five sixths of a step), and its middle is used, so the model's own search ends on the
-code that the block's search ended on. The tap kick is the clocked tap less the tap that the
-ladder's own ratio gives, measured at the operating point, so a ladder that is drawn wrong does
-not move it.
+   * - TAP_KICK (each tap)
+     - the same deck clocked at 250 Mb/s for 400 ns on a PRBS at both inputs
+     - mean tap from 240 to 400 ns less the unclocked tap
+   * - PEAK_*, BUFFER_OFFSET, TAP_NS
+     - the analog path without the controller, codes at zero trim, 1.52 us from the floor, CAL
+       high for the first 600 ns
+     - a PRBS at 250 mV, the thresholds testbench's probe groups in data mode, one top at
+       500 mV, a PRBS at 500 mV, 32 floor symbols
 
 The model holds the ladder's design ratios (75 % and 25 %), not the measured ones. The testbench
 prints the measured ratios beside the parameters, and a ladder that departs from its design shows
-in ``threshold_error_mv``, which compares the model's thresholds with those of the thresholds
-testbench's deck, run by the model testbench on the same cells at 250 mV swing. Both thresholds
-come from the same probe stream and the same reading of the probes, so both carry the probe step
-of 0.625 % of span (1.56 mV at 250 mV swing). The planted fault ``ladder_short_segment`` ends the
-first half of the top ladder segment on V75 in the layout script. In a trial run at tt
-(``signoff sim signoff/surslice.toml model --corner tt`` on a patched copy) the measured ratios
-were 0.857 and 0.287, the transistor thresholds 1016.4 mV and 875.8 mV, the model's 991.4 mV and
-864.8 mV, and ``threshold_error_mv`` 25 mV against the limit of 5 mV.
+in ``threshold_error_mv``. That figure compares the model's thresholds with those of the
+thresholds testbench's deck, which the model testbench runs on the same cells at 250 mV swing.
+Both thresholds come from the same probe stream and the same reading of the probes, so both carry
+the probe step of 0.625 % of span (1.56 mV at 250 mV swing).
 
-The detector's offsets are those of a stream, not of a held input. With DIN held at the top, VPK
-rests about 10 mV above it at tt (``peak.rest_error_mv``), but on a PRBS at 250 mV it sits
-5.8 mV above the top, and 0.8 to 1.2 mV below it at 500 mV. The clock edges couple spikes of
-about 25 mV into DIN through the comparators' input switches, and the detector follows part of
-them. The model's detector is a rate-limited first-order follower. After an isolated top the
+The first model bench disagreed with the transistors, and the following effects were measured
+apart. The figures are from single runs of ``signoff sim signoff/surslice.toml model`` at one
+corner while the bench was built.
+
+- The held peak depends on its history, because once VPK lies above the top plus the detector's
+  offset it falls only at the droop rate (about 15 mV/us at tt). A path run that started from the
+  held top at the operating point gave VPK 5.8 mV above a 250 mV top at tt and 12.5 mV above it
+  at ff. The path run now follows the slicer's own sequence: it starts from the floor, holds CAL
+  high for 600 ns (reset and calibration) and then runs the probe groups in data mode, where the
+  offsets are read.
+- The taps settle with a time constant of about 85 ns through the ladder, which is not first
+  order at V25, so the kick could not be taken from the path run against a filtered copy of VTOP
+  (that gave -7 mV at V25 at tt). It has its own clocked run with a stiff ladder top.
+- The two comparators share DIN behind its 200 ohm source, and each one's kick reaches the other's
+  input. In the offset testbench's deck, where each has its own source, the trip points at tt lay
+  4.8 mV (HI) and 3.0 mV (LO) below those on one shared node, and the model's thresholds fell
+  4.7 mV below the transistors'. The shift is measured at code 16 and added to TRIP and, because
+  the calibration path does not see DIN, to PATH as well. This is the same effect as the
+  source-dependent shift of design review finding C2.
+
+With these, the model's thresholds lay 1.6 mV (tt), 3.1 mV (ss) and 4.7 mV (ff) below the
+transistors', the largest of the two comparators each time, with the same codes (18 and 17) at
+every corner. What is left is mostly the held peak. In the path run VPK falls by about 4 mV over
+the probe groups at tt (1048.7 mV at the end of calibration, 1043.7 mV at the end), while the
+slicer's V75 stays at 987.1 mV over its probes, which puts its VPK within about 0.3 mV of the top.
+The cause of that difference was not found. The codes of the slicer's own calibration are the
+same as the block search's at tt (TRIM 2 and 1 in the slicer testbench).
+
+The tap path shift PATH is found to the width of the band that the calibration decisions leave
+(about five sixths of a step), and its middle is used, so the model's own search ends on the
+code that the block's search ended on. A trial at tt with two clock cycles, the first deciding
+60 mV above or below the second, moved the trip points by 0.4 mV at most, so the model holds no
+memory of the previous decision.
+
+The planted fault ``ladder_short_segment`` ends the first half of the top ladder segment on V75
+in the layout script. In a trial run at tt (``signoff sim signoff/surslice.toml model --corner tt``
+on a patched copy, before the shift and kick runs were added) the measured ratios were 0.857 and
+0.287, the transistor thresholds 1016.4 mV and 875.8 mV, the model's 991.4 mV and 864.8 mV, and
+``threshold_error_mv`` 25 mV against the limit of 5 mV.
+
+The model's detector is a rate-limited first-order follower. After an isolated top the
 transistor VPK goes on rising for about 25 ns (the hold capacitor behind the zero resistor),
 which the model does not show, so the model is not meant to reproduce the peak step testbench.

@@ -223,3 +223,11 @@ def test_prbs15_period():
     assert bits[:32767] == bits[32767:]
     assert sum(bits[:32767]) == 16384
     assert bits[:100] != bits[1:101]
+
+
+def test_shared_deck_feeds_both_switches_from_one_node():
+    deck = model.SharedBench.DECK
+    assert re.search(r"^XSWHI VDD VSS DIN_HI V75 ", deck, re.M)
+    assert re.search(r"^XSWLO VDD VSS DIN_HI V25 ", deck, re.M)
+    assert "VDLO" not in deck and "DIN_LO" not in deck
+    assert re.search(r"^RDHI\s+DHIS\s+DIN_HI 200$", deck, re.M)

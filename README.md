@@ -88,10 +88,12 @@ message and a non-zero exit.
 | Target | Does |
 |---|---|
 | `make typical` | whole slicer at tt, controller in d_cosim, 250 and 500 mV swing, prints the decision errors |
-| `make cal CORNER=ss` | calibration with the controller in d_cosim on two mismatch samples, prints codes and offsets |
+| `make cal CORNER=ss` | calibration with the controller in d_cosim on two mismatch samples, with seeded input noise, prints codes and offsets |
 | `make gds` | draws the core into `build/layout/surslice_core.gds`, which both sign-off configurations read |
 | `make layout` | draws and judges the core (`signoff run signoff/core.toml`), then runs the offset bench on it at tt |
 | `make flow` | controller through the stock OpenROAD flow and its gate-level bench (datasheet, section 6) |
+| `make model CORNER=ss` | fits the real-number model at a corner from its block runs and runs PRBS15 through it, prints the parameters and the errors |
+| `make sweep` | whole slicer at tt over 150 to 600 mV and 125 to 750 Mb/s, writes `doc/sweep_tt.csv` and `doc/sweep_tt.png`, outside CI |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Python 3
