@@ -27,6 +27,7 @@ THRESHOLD_SWING = 0.25
 PRBS_SWINGS = (0.25, 0.5)
 PRBS_LENGTH = 32767
 RELEASE_SYMBOLS = 125
+COMPARED_CORNER = "tt"
 SETTLE_SYMBOLS = 16
 OVERDRIVE_LARGE = 50e-3
 OVERDRIVE_SMALL = 1e-3
@@ -100,14 +101,14 @@ def mean_difference(time, first, second, start, stop):
 # ---------------------------------------------------------------------------
 # The analog path of the slicer without its controller, with codes at zero
 # trim, run through the slicer's own sequence: DIN starts at the floor, CAL
-# stays high for 600 ns (reset and calibration), and the thresholds
+# stays high for 400 ns (reset and calibration), and the thresholds
 # testbench's probe groups follow in data mode. The held peak depends on that
 # history, because once VPK lies above the top plus the detector's offset it
 # falls only at the droop rate, and the comparators' kick reaches DIN only in
 # data mode. DIN then takes one top at 500 mV followed by middle levels (the
 # charge and the settling after it), a PRBS at 500 mV (the taps' own
 # settling), and 32 symbols at the floor (the droop).
-PATH_SEGMENTS = (("floor", 2), ("prbs_250", 148), ("probes_250", 3 * stream.PROBE_STEPS),
+PATH_SEGMENTS = (("floor", 2), ("prbs_250", 98), ("probes_250", 3 * stream.PROBE_STEPS),
                  ("step", 1), ("middle_500", 10), ("prbs_500", 64), ("droop", 32))
 CALIBRATION_SEGMENTS = ("floor", "prbs_250")
 SETTLED_SYMBOLS = 60
@@ -132,8 +133,9 @@ XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
 + code_lo4 code_lo3 code_lo2 code_lo1 code_lo0 coden_lo4 coden_lo3 coden_lo2 coden_lo1 coden_lo0 surslice
 CDOUT dout 0 20f
 
+* numerical settings of the thresholds testbench, whose run this one stands beside
 .options reltol=1e-3 klu
-.tran 20p {stop} 0 200p
+.tran 20p {stop} 0 1n
 
 .control
 set wr_singlescale
@@ -418,8 +420,8 @@ def measure_delay(folder, header, netlist, vdd, tap, trip):
 # of swing, codes at zero trim, and the comparators clocked at 250 Mb/s on a
 # PRBS at both inputs. Each tap's shift from its unclocked operating point is
 # averaged once the taps have settled (about 85 ns).
-KICK_SYMBOLS = 100
-KICK_WINDOW = (240e-9, 400e-9)
+KICK_SYMBOLS = 75
+KICK_WINDOW = (200e-9, 300e-9)
 
 
 def kick_deck(header, netlist, vdd):
@@ -437,10 +439,11 @@ def kick_deck(header, netlist, vdd):
     text = text.replace("VTOP  TOPS  0 1.05", f"VTOP  TOPS  0 {FLOOR + THRESHOLD_SWING}")
     start, stop = KICK_WINDOW
     return text.replace(".end\n", f"""
+.options reltol=1e-3 klu
 .control
 op
 print v(v75) v(v25)
-tran 20p {stop:.4e} 0 200p
+tran 20p {stop:.4e} 0 1n
 meas tran clocked75 avg v(v75) from={start:.4e} to={stop:.4e}
 meas tran clocked25 avg v(v25) from={start:.4e} to={stop:.4e}
 .endc
@@ -647,12 +650,15 @@ def main():
         parameters[f"TRIP_{channel.upper()}_MV"] += 1e3 * shift
         parameters[f"PATH_{channel.upper()}_MV"] += 1e3 * shift
         report(f"shared_shift_{channel}_mv", 1e3 * shift)
+    # The delay deck has separate inputs, so it takes the trip point measured there.
     delay_large, delay_small = measure_delay(
-        folder, header, netlist, vdd, FLOOR + ratios["hi"] * THRESHOLD_SWING,
-        (parameters["TRIP_HI_MV"] - parameters["STEP_HI_MV"] / 2) * 1e-3)
+        folder, header, netlist, vdd, FLOOR + ratios["hi"] * THRESHOLD_SWING, trips["hi"][16])
+    if delay_small < delay_large:
+        raise BenchError(f"Q_HI came sooner at {OVERDRIVE_SMALL * 1e3:g} mV than at "
+                         f"{OVERDRIVE_LARGE * 1e3:g} mV of overdrive")
     parameters["DELAY_NS"] = 1e9 * delay_large
     parameters["OVERDRIVE_MV"] = 1e3 * OVERDRIVE_LARGE
-    parameters["REGEN_NS"] = 1e9 * max(delay_small - delay_large, 0.0) / math.log(
+    parameters["REGEN_NS"] = 1e9 * (delay_small - delay_large) / math.log(
         OVERDRIVE_LARGE / OVERDRIVE_SMALL)
 
     for channel, kick in measure_kicks(folder, header, netlist, vdd).items():
@@ -667,19 +673,23 @@ def main():
         report(f"tap_ratio_{channel}", ratios[channel])
         report(f"block_code_{channel}", finals[channel])
 
-    # thresholds, model against transistors
-    measured = transistor_thresholds(folder, header, netlist)
     image = compile_model(folder, parameters)
     levels = stream.precode(stream.prbs9(stream.SYMBOLS))
     edges, codes = run_model(folder, image, "probe", stream.probe_shares(levels), THRESHOLD_SWING)
-    errors = []
+    modelled = {channel: model_threshold(edges, channel) for channel in CHANNELS}
     for channel in CHANNELS:
-        modelled = model_threshold(edges, channel)
-        report(f"threshold_{channel}_mv", 1e3 * measured[channel])
-        report(f"model_threshold_{channel}_mv", 1e3 * modelled)
+        report(f"model_threshold_{channel}_mv", 1e3 * modelled[channel])
         report(f"model_code_{channel}", codes[channel])
-        errors.append(abs(modelled - measured[channel]))
-    report("threshold_error_mv", 1e3 * max(errors))
+
+    # The specification compares the model with the transistors at the typical
+    # corner, and the whole-slicer run that this takes is the bench's largest,
+    # so it is made there alone.
+    if os.environ.get("SIGNOFF_CORNER") == COMPARED_CORNER:
+        measured = transistor_thresholds(folder, header, netlist)
+        for channel in CHANNELS:
+            report(f"threshold_{channel}_mv", 1e3 * measured[channel])
+        report("threshold_error_mv",
+               1e3 * max(abs(modelled[channel] - measured[channel]) for channel in CHANNELS))
 
     # long pattern
     total = 0

@@ -118,7 +118,7 @@ RST_N low after the stream is at DIN      500 ns    acquisition of the peak from
 ========================================  ========  ==============================================
 
 The ``powerup`` testbench ramps VDD from zero in 1 us, starts the stream and the clock 500 ns
-before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at 232a7ad
+before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at RUNID
 (extracted core, schematic front end, controller in d_cosim) the codes it found equal those of a
 later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 at tt and ss and 1 at ff,
 and TRIM_LO was 1 at every corner. That run has no mismatch samples, so these codes trim the
@@ -148,13 +148,13 @@ at 250 Mb/s, at every corner. The controller drives each code bit and its comple
 the array, without a decoder.
 
 The figure below shows calibration and the first probe symbols of the ``thresholds`` testbench at
-tt with 250 mV swing, from the CI run at 232a7ad (extracted core, schematic front end, controller in
+tt with 250 mV swing, from the CI run at RUNID (extracted core, schematic front end, controller in
 d_cosim). RST_N rises at 500 ns, DONE rises 94.6 ns later at the 24th edge, and the probe symbols
 then step across each tap.
 
 .. figure:: calibration.png
 
-   Calibration and the first probes, tt, 250 mV swing, CI run at 232a7ad. Drawn by
+   Calibration and the first probes, tt, 250 mV swing, CI run at RUNID. Drawn by
    ``python3 doc/plots.py build/signoff/surslice calibration``.
 
 3.3 Data mode
@@ -196,12 +196,12 @@ extracted     the core from Magic's extraction of its drawing, every other block
               schematic, and the controller in d_cosim where the testbench holds it
 core          the extracted core alone (``signoff/core.toml``)
 schematic     the block's SPICE subcircuit, without drawn wiring
-RTL           the controller in Icarus, around a comparator offset model
+RTL           the controller in Icarus and Verilator, around the slicer's real-number model
 routed        the controller's routed netlist with the PDK's cell models
-model         the real-number model, not built
+model         the real-number model in Icarus, with parameters from block runs at the corner
 ============  ==============================================================================
 
-Every figure in sections 4.2 and 4.3 comes from the CI run at 232a7ad on a clean clone, which ran
+Every figure in sections 4.2 and 4.3 comes from the CI run at RUNID on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
 with ``make gds``. The first ended SIGNOFF PASS and the second SIGNOFF OPEN, with every failure in
 ``signoff/pending``. The sign-off prints "on the schematic" for every transistor row of
@@ -234,14 +234,14 @@ Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.8
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
 Peak loop phase margin                  peak_stability        ≥ 45 deg     49.0 deg    ff               schematic  met
 Bias start-up to within 5 %             bias_startup          ≤ 10 us      1.25 us     ss               schematic  met
-Model thresholds against transistors    model_thresholds      ≤ 5 mV       none        tt               model      not measured
+Model thresholds against transistors    model_thresholds      ≤ 5 mV       1.58 mV     tt, both         model      met
 Controller bench failures               logic_bench           0            0           logic            RTL        met
 Controller outputs unknown after reset  logic_reset           0            0           logic            RTL        met
 Controller routing and DRC violations   flow_violations       0            0           slow, fast       routed     met
-Controller setup slack, 5 % derate      flow_setup            ≥ 0 ns       0.030 ns    slow             routed     met
-Controller hold slack, 5 % derate       flow_hold             ≥ 0 ns       0.174 ns    fast             routed     met
+Controller setup slack, 5 % derate      flow_setup            ≥ 0 ns       0.020 ns    slow             routed     met
+Controller hold slack, 5 % derate       flow_hold             ≥ 0 ns       0.074 ns    fast             routed     met
 Errors at 500 Mb/s (stretch)            errors_500            0            29          tt, 250 mV       extracted  missed
-Model errors on PRBS15 (stretch)        model_prbs15          0            none        worst corner     model      not measured
+Model errors on PRBS15 (stretch)        model_prbs15          0            0           all corners      model      met
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 
 Percentages are of the span. The core-alone row comes from the core's own configuration over 30
@@ -265,7 +265,7 @@ met or missed.
 Parameter                               Row                   Limit        Figure      At               View       Status
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 Codes after the shortest reset          reset_after_powerup   ≤ 1 step     0 steps     all corners      extracted  met
-Gate-level bench failures               flow_gate_bench       0            0 of 26     logic            routed     met
+Gate-level bench failures               flow_gate_bench       0            0 of 27     logic            routed     met
 Gate-level outputs unknown after reset  flow_gate_reset       0            0           logic            routed     met
 Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      38.7 mV     ss               extracted  missed
 Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      46.8 mV     ss               extracted  met
@@ -275,7 +275,7 @@ Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.7
 Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     5.63 mV     ff               extracted  missed
 Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.84 mV     ff               extracted  met
 Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     5.26 mV     ff               extracted  missed
-Offset left by the controller's search  cal_residual          ≤ 3 mV       1.37 mV     ss               extracted  met
+Offset left by the controller's search  cal_residual          ≤ 3 mV       1.30 mV     ss               extracted  met
 Threshold against the tap after trim    controller_residual   ≤ 3 mV       5.54 mV     tt, sample 4     extracted  missed
 Tap dip at the decisions                tap_dip               ≤ 1 mV       5.33 mV     tt, 500 mV       extracted  missed
 Clock edge to DOUT                      dout_delay            ≤ 1.0 ns     2.34 ns     ss, 250 mV       extracted  missed
@@ -294,7 +294,9 @@ VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        10.1
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 
 The controller's search (``cal_residual``) runs on nominal devices, so it trims the core's own
-offset. The threshold against the tap (``controller_residual``) includes the 1.56 mV probe step at
+offset, with a seeded Gaussian source of 0.31 mV rms (the noise estimate at ff) in series with each
+comparator input and a fresh value each clock period. The codes are those of the runs without
+noise at every corner. The threshold against the tap (``controller_residual``) includes the 1.56 mV probe step at
 250 mV swing and the tap's dip in data mode. The charge device's current in hold is negative at
 every corner (down to -0.71 nA at ff), so it adds to the bleed rather than charging the hold
 node. The causes of the missed rows are recorded in the *surslice design notes*, section 6.
@@ -302,8 +304,8 @@ node. The causes of the missed rows are recorded in the *surslice design notes*,
 5 Curves
 ========
 
-Every curve in this section is drawn from the CI run at 232a7ad by
-``python3 doc/plots.py build/signoff/surslice --label "CI run at 232a7ad"``, which writes the PNGs
+Every curve in this section is drawn from the CI run at RUNID by
+``python3 doc/plots.py build/signoff/surslice --label "CI run at RUNID"``, which writes the PNGs
 into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
 ``signoff sim`` can be drawn as well. It needs matplotlib.
 
@@ -319,7 +321,7 @@ of each trace.
 
 .. figure:: peak.png
 
-   Peak droop and step, schematic, CI run at 232a7ad.
+   Peak droop and step, schematic, CI run at RUNID.
 
 5.2 Thresholds
 --------------
@@ -333,7 +335,7 @@ threshold, halfway between the highest 0 and the lowest 1. The dashed lines are 
 
 .. figure:: probes.png
 
-   Decisions against input level around each tap, extracted core, CI run at 232a7ad.
+   Decisions against input level around each tap, extracted core, CI run at RUNID.
 
 5.3 Offsets and trim
 --------------------
@@ -345,7 +347,7 @@ lines are the 3 mV limit of ``offset_trimmed``, and the label marks the worst re
 
 .. figure:: offsets.png
 
-   Offsets before and after trim, ten samples at tt, extracted core, CI run at 232a7ad.
+   Offsets before and after trim, ten samples at tt, extracted core, CI run at RUNID.
 
 The next figure shows the trip-point shift from zero trim at every search code, on nominal devices
 at tt, ss and ff (``offset`` testbench, ``offsets.csv``, extracted core). Code 15.5 is zero trim.
@@ -353,7 +355,7 @@ The dashed lines are the 45 mV of ``trim_range``, which every curve must reach a
 
 .. figure:: trim.png
 
-   Trim against search code, extracted core, CI run at 232a7ad.
+   Trim against search code, extracted core, CI run at RUNID.
 
 6 Calibration controller
 ========================
@@ -370,7 +372,7 @@ Item                Value                               Reason
 ==================  ==================================  ===============================================
 Clock               4 ns                                symbol rate
 Clock uncertainty   0.2 ns setup, 0.05 ns hold
-Q_HI, Q_LO          0.3 to 1.5 ns after the edge        comparator decision
+Q_HI, Q_LO          0.6 to 2.3 ns after the edge        comparator decision
 Trim outputs        settled 1.0 ns before the next      the array settles ahead of the next decision
                     edge
 RST_N               false path                          released through the two-stage synchroniser
@@ -379,49 +381,51 @@ Fast corner         ff, 1.95 V, 100 C                   Liberty nearest the ff c
 Derate              5 %, early and late
 ==================  ==================================  ===============================================
 
-The controller reads Q_HI and Q_LO only during calibration, and no row judges when they arrive
-then. In data mode Q_LO falls about 2.3 ns after the rising edge at ss (*surslice design notes*,
-section 6), which is later than the 1.5 ns that the flow assumes.
+The controller reads Q_HI and Q_LO only during calibration. The window of their arrival is taken
+from measurements: Q_LO changed up to 2.12 ns after the edge during calibration in the slicer at
+ss, and the model testbench's block runs give 0.86 ns from CLK to Q at 50 mV of overdrive at ff.
+A decision near its trip point takes longer, and the majority of three decisions, not the timing,
+covers it.
 
 6.2 Implementation
 ------------------
 
 ``make flow`` takes the controller through the stock OpenROAD flow on sky130hd and runs the
 controller testbench on the routed netlist in Icarus with the PDK's cell models. The results of
-the CI run at 232a7ad (``flow`` testbench) are listed in the following table.
+the CI run at RUNID (``flow`` testbench) are listed in the following table.
 
 =======================================  ==============================================
 Item                                     Result
 =======================================  ==============================================
-Standard cells                           142, of which 28 flip-flops and one clock gate
-Cell area                                1675 um2, 53 % of a 3178 um2 core
+Standard cells                           140, of which 28 flip-flops and one clock gate
+Cell area                                1630 um2, 51 % of a 3178 um2 core
 Routing, antenna and DRC violations      0
-Worst setup slack                        0.030 ns at the slow corner
-Worst hold slack                         0.174 ns at the fast corner
-Gate-level bench cases failed            0 of 26
+Worst setup slack                        0.020 ns at the slow corner
+Worst hold slack                         0.074 ns at the fast corner
+Gate-level bench cases failed            0 of 27
 Outputs unknown after reset              0
 =======================================  ==============================================
 
 The worst setup path ends at a trim output, whose register is clocked 1.0 ns late through the clock
-gate and two levels of clock buffers. The flow's own LVS is not run, because KLayout stops on the
+gate and two levels of clock buffers, and the worst hold path runs from Q_LO to a vote register. The flow's own LVS is not run, because KLayout stops on the
 PDK's CDL as installed with a pin count mismatch.
 
 7 Drawn core
 ============
 
 The core is drawn by one Magic script (``layout/surslice_core.tcl``) from the PDK's device
-generators. The picture below is rendered from the GDS of the CI run at 232a7ad by
+generators. The picture below is rendered from the GDS of the CI run at RUNID by
 ``$PYTHON_EXE doc/layout_plot.py build/layout/surslice_core.gds doc/surslice_core.png``.
 
 .. figure:: surslice_core.png
 
-   The drawn core, CI run at 232a7ad.
+   The drawn core, CI run at RUNID.
 
 From left to right the core holds the HI trim array, comparator HI, the NB decoupling, the ladder,
 the tap capacitors, comparator LO and the LO trim array. The input pairs are common-centroid (ABBA
 between dummies), the DINP and DREF halves of each trim group mirror each other in rows of their
 own, the ladder's eight half-segments are interleaved between dummy ends, and every device sits in
-its own guard ring. The checks of the core's own configuration in the CI run at 232a7ad are listed
+its own guard ring. The checks of the core's own configuration in the CI run at RUNID are listed
 in the following table.
 
 =======================================  ==============================================================
@@ -459,13 +463,26 @@ notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn
 ``threshold_error_mv``. The planted fault ``ladder_short_segment`` (the first half of the top
 segment ending on V75) gave 25 mV there in a trial at tt.
 
-The figures of the model testbench in the CI run at MODELRUN are listed in the following table.
+The figures of the model testbench in the CI run at RUNID are listed in the following table.
 The transistor thresholds come from the extracted core with the schematic detector and buffer.
 
-MODELTABLE
+======  ===============  ===============  ===============  ===============  ===========  =====  ==============
+Corner  Transistors HI   Model HI         Transistors LO   Model LO         Error        Codes  PRBS15 errors
+======  ===============  ===============  ===============  ===============  ===========  =====  ==============
+tt      991.41 mV        989.84 mV        866.41 mV        864.84 mV        1.58 mV      18/17  0 and 0
+ss      988.28 mV        986.73 mV        866.41 mV        863.28 mV        3.14 mV      18/17  0 and 0
+ff      989.84 mV        985.16 mV        864.84 mV        863.28 mV        4.68 mV      18/17  0 and 0
+======  ===============  ===============  ===============  ===============  ===========  =====  ==============
+
+The thresholds are at 250 mV swing, where the ideal taps lie at 987.5 mV and 862.5 mV. The error
+is the larger of the two comparators and is judged at tt only. The codes are the model's search
+codes, which equal those of the block runs' own search. The PRBS15 errors are counted over
+32767 symbols after calibration at 250 and at 500 mV of swing. The model reads 1.6 to 4.7 mV low,
+mostly because its held peak sits lower than the slicer's, whose cause was not found (*surslice
+design notes*, section 9).
 
 ``make model CORNER=ss`` runs the same testbench at one corner and prints every parameter. The
-model testbench takes about MODELCPU CPU minutes a corner, most of it in the transistor runs.
+model testbench takes about 8 CPU minutes a corner (single runs), most of it in the transistor runs.
 
 9 Swing-by-rate map
 ===================
@@ -499,7 +516,7 @@ runs of the ``peak`` testbench at ef04f9a, whose circuit is that of 232a7ad
 Item                              Best figure                         Reason
 ================================  ==================================  ============================================
 surslice:spec:trim_range          38.7 mV at ss against 45 mV         the step spreads 1.71 times from ss to ff,
-                                  (CI run at 232a7ad)                 so a 45 mV reach at ss leaves half a step at
+                                  (CI run at RUNID)                 so a 45 mV reach at ss leaves half a step at
                                                                       ff above the 3 mV of ``offset_trimmed``
 crossing_peak_ff_lv               no DC point, VPK rests at 1.149 V   ff transistors at 1.62 V and 85 C, cause
                                   against a 1.050 V peak              not analysed
@@ -507,7 +524,7 @@ crossing_peak_ff_rc_high          6.11 % of span after the step       ff transis
                                   against 2 %                         high, 27 mV undershoot after acquisition,
                                                                       cause not analysed
 review_dout_delay                 2.34 ns at ss against the 1 ns of   comparator LO decides a floor-level input
-                                  the plan (CI run at 232a7ad), 1.42  with its tail source in triode, no fix yet
+                                  the plan (CI run at RUNID), 1.42  with its tail source in triode, no fix yet
                                   to 1.84 ns at tt (section 9)
 review_source_kick                4.8 mV shift between a 1 ohm and    no testbench drives DIN from another source
                                   a 200 ohm source (schematic of      and the input pair's kick is not cancelled

@@ -620,7 +620,11 @@ from 3.87 mV with the larger trim steps of attempt 11. It includes the probe ste
 250 mV swing) and the tap's dip in data mode.
 
 At 500 Mb/s the clock is high for 0.9 ns, which the comparator on the drawn core cannot always
-resolve within at 250 mV swing. The detector-and-buffer error reaches +10.1 mV over eight samples
+resolve within at 250 mV swing. The swing-by-rate map (``make sweep`` at f1fa4d0, tt) shows the
+same 29 errors at 150 and 250 mV, where calibration leaves the LO code at 15 and 8 against 1 or 2
+at the other points, and no error from 400 mV up. At 750 Mb/s no point gives an error count,
+because DOUT changes 1.42 to 1.84 ns after the clock edge over the map, longer than the 1.33 ns
+symbol. The detector-and-buffer error reaches +10.1 mV over eight samples
 against the plan's 4 mV (two 2 mV lines). It is the peak OTA's systematic offset at rest (up to
 +18 mV at ff) with the random part on top, and it is absorbed by the threshold rows, which hold
 2.25 % of span with mismatch. The budget that holds is the measured one: +10 mV at 250 mV swing
@@ -731,11 +735,11 @@ the model in Icarus at that corner.
      - the same deck with two clock cycles
      - CLK to Q_HI at 50 mV and at 1 mV of overdrive
    * - TAP_KICK (each tap)
-     - the same deck clocked at 250 Mb/s for 400 ns on a PRBS at both inputs
-     - mean tap from 240 to 400 ns less the unclocked tap
+     - the same deck clocked at 250 Mb/s for 300 ns on a PRBS at both inputs
+     - mean tap from 200 to 300 ns less the unclocked tap
    * - PEAK_*, BUFFER_OFFSET, TAP_NS
-     - the analog path without the controller, codes at zero trim, 1.52 us from the floor, CAL
-       high for the first 600 ns
+     - the analog path without the controller, codes at zero trim, 1.33 us from the floor, CAL
+       high for the first 400 ns
      - a PRBS at 250 mV, the thresholds testbench's probe groups in data mode, one top at
        500 mV, a PRBS at 500 mV, 32 floor symbols
 
@@ -754,7 +758,7 @@ corner while the bench was built.
   offset it falls only at the droop rate (about 15 mV/us at tt). A path run that started from the
   held top at the operating point gave VPK 5.8 mV above a 250 mV top at tt and 12.5 mV above it
   at ff. The path run now follows the slicer's own sequence: it starts from the floor, holds CAL
-  high for 600 ns (reset and calibration) and then runs the probe groups in data mode, where the
+  high for 400 ns (reset and calibration) and then runs the probe groups in data mode, where the
   offsets are read.
 - The taps settle with a time constant of about 85 ns through the ladder, which is not first
   order at V25, so the kick could not be taken from the path run against a filtered copy of VTOP
@@ -767,8 +771,12 @@ corner while the bench was built.
   source-dependent shift of design review finding C2.
 
 With these, the model's thresholds lay 1.6 mV (tt), 3.1 mV (ss) and 4.7 mV (ff) below the
-transistors', the largest of the two comparators each time, with the same codes (18 and 17) at
-every corner. What is left is mostly the held peak. In the path run VPK falls by about 4 mV over
+transistors' in the CI run at 3761223, the largest of the two comparators each time, with the same
+codes (18 and 17) at every corner. The path and kick runs then took the thresholds testbench's
+step cap (1 ns) and tolerance, the calibration phase of the path run was shortened from 600 to
+400 ns, and the transistor thresholds are measured at tt alone, where the specification compares
+them, to hold the CPU time of a CI run. A single run at tt after these changes gave the same
+thresholds (1.58 mV), and a single run at ff the same model thresholds. What is left is mostly the held peak. In the path run VPK falls by about 4 mV over
 the probe groups at tt (1048.7 mV at the end of calibration, 1043.7 mV at the end), while the
 slicer's V75 stays at 987.1 mV over its probes, which puts its VPK within about 0.3 mV of the top.
 The cause of that difference was not found. The codes of the slicer's own calibration are the

@@ -39,11 +39,12 @@ implementation, the drawn core and the open items.
 
 ## 2 Results
 
-The table below gives the state of every row. The figures come from the CI run at 232a7ad on a
+The table below gives the state of every row. The figures come from the CI run at RUNID on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
 detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
-loads. There is no model yet.
+loads. The model is real-number SystemVerilog whose parameters come from block runs at the same
+corner.
 
 | Row | Limit | Result | Where | View | Status |
 |---|---|---|---|---|---|
@@ -63,19 +64,18 @@ loads. There is no model yet.
 | peak loop phase margin | 45 deg | 49.0 deg | ff worst | schematic | met |
 | bias start-up | 10 us | 1.25 us | ss worst | schematic | met |
 | comparator noise (estimate from .noise) | printed | 227 to 307 uV rms | tt, ss, ff | schematic comparator | printed |
-| controller bench failures | 0 | 0 | logic | RTL with a comparator offset model | met |
+| controller bench failures | 0 | 0 of 27 cases in each simulator | logic | RTL around the slicer model, Icarus and Verilator | met |
 | controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
 | errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
-| model thresholds against transistors | 5 mV | none | tt | model not built | open |
-| controller flow violations and slack | 0, 0 ns | 0, 0.030 ns setup, 0.174 ns hold | slow and fast, 5 % derate | routed controller | met |
-| model errors on PRBS15 (stretch) | 0 | none | worst corner | model not built | open |
+| model thresholds against transistors | 5 mV | 1.58 mV (3.14 at ss, 4.68 at ff, not judged) | tt | model against extracted core | met |
+| controller flow violations and slack | 0, 0 ns | 0, 0.020 ns setup, 0.074 ns hold | slow and fast, 5 % derate | routed controller | met |
+| model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
 The core-alone configuration ends `SIGNOFF PASS core`. The slicer configuration ends
-`SIGNOFF OPEN`, because the trim reach on the drawn core and the rows of the model stand in
-`signoff/pending`. The trim reach and the trimmed offset at ff cannot both be met with this trim,
+`SIGNOFF OPEN`, because the trim reach on the drawn core stands in `signoff/pending`. The trim reach and the trimmed offset at ff cannot both be met with this trim,
 because the step spreads 1.71 times from ss to ff (*surslice design notes*, section 4.1). The
 project's own rows, the stretch rows and the open items are listed in the datasheet, sections 4.3
-and 8.
+and 10, the model in section 8 and the swing-by-rate map in section 9.
 
 ## 3 Use
 
@@ -110,7 +110,7 @@ and the core, runs `make test` and then `signoff run` on each configuration in `
 The documents below are in `doc/`.
 
 - *surslice datasheet* describes the slicer and gives every figure with the run that made it. Its
-  curves are drawn by `doc/plots.py` and `doc/layout_plot.py`.
+  curves are drawn by `doc/plots.py`, `doc/layout_plot.py` and `doc/sweep.py`.
 - *surslice design notes* keep the design failures met so far, with cause and fix, the attempts at
   limits not yet met, and the crossed-corner runs.
 - *surslice design review record* keeps the faults found in the plan and its revisions, with the
