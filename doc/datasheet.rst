@@ -71,6 +71,8 @@ Core                   surslice_core         drawn, simulated from its extractio
                                              testbench that holds the whole core
 Controller             surslice_cal          SystemVerilog, in ngspice through d_cosim and
                                              Verilator
+Model                  surslice_model        real-number SystemVerilog in Icarus and Verilator,
+                                             with the controller inside (section 8)
 =====================  ====================  =====================================================
 
 The core holds both comparators with their trim arrays and the ladder with its tap capacitors. The
@@ -118,7 +120,7 @@ RST_N low after the stream is at DIN      500 ns    acquisition of the peak from
 ========================================  ========  ==============================================
 
 The ``powerup`` testbench ramps VDD from zero in 1 us, starts the stream and the clock 500 ns
-before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at RUNID
+before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at 5dee5a3
 (extracted core, schematic front end, controller in d_cosim) the codes it found equal those of a
 later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 at tt and ss and 1 at ff,
 and TRIM_LO was 1 at every corner. That run has no mismatch samples, so these codes trim the
@@ -148,13 +150,13 @@ at 250 Mb/s, at every corner. The controller drives each code bit and its comple
 the array, without a decoder.
 
 The figure below shows calibration and the first probe symbols of the ``thresholds`` testbench at
-tt with 250 mV swing, from the CI run at RUNID (extracted core, schematic front end, controller in
+tt with 250 mV swing, from the CI run at 5dee5a3 (extracted core, schematic front end, controller in
 d_cosim). RST_N rises at 500 ns, DONE rises 94.6 ns later at the 24th edge, and the probe symbols
 then step across each tap.
 
 .. figure:: calibration.png
 
-   Calibration and the first probes, tt, 250 mV swing, CI run at RUNID. Drawn by
+   Calibration and the first probes, tt, 250 mV swing, CI run at 5dee5a3. Drawn by
    ``python3 doc/plots.py build/signoff/surslice calibration``.
 
 3.3 Data mode
@@ -201,7 +203,7 @@ routed        the controller's routed netlist with the PDK's cell models
 model         the real-number model in Icarus, with parameters from block runs at the corner
 ============  ==============================================================================
 
-Every figure in sections 4.2 and 4.3 comes from the CI run at RUNID on a clean clone, which ran
+Every figure in sections 4.2 and 4.3 comes from the CI run at 5dee5a3 on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
 with ``make gds``. The first ended SIGNOFF PASS and the second SIGNOFF OPEN, with every failure in
 ``signoff/pending``. The sign-off prints "on the schematic" for every transistor row of
@@ -304,8 +306,8 @@ node. The causes of the missed rows are recorded in the *surslice design notes*,
 5 Curves
 ========
 
-Every curve in this section is drawn from the CI run at RUNID by
-``python3 doc/plots.py build/signoff/surslice --label "CI run at RUNID"``, which writes the PNGs
+Every curve in this section is drawn from the CI run at 5dee5a3 by
+``python3 doc/plots.py build/signoff/surslice --label "CI run at 5dee5a3"``, which writes the PNGs
 into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
 ``signoff sim`` can be drawn as well. It needs matplotlib.
 
@@ -321,7 +323,7 @@ of each trace.
 
 .. figure:: peak.png
 
-   Peak droop and step, schematic, CI run at RUNID.
+   Peak droop and step, schematic, CI run at 5dee5a3.
 
 5.2 Thresholds
 --------------
@@ -335,7 +337,7 @@ threshold, halfway between the highest 0 and the lowest 1. The dashed lines are 
 
 .. figure:: probes.png
 
-   Decisions against input level around each tap, extracted core, CI run at RUNID.
+   Decisions against input level around each tap, extracted core, CI run at 5dee5a3.
 
 5.3 Offsets and trim
 --------------------
@@ -347,7 +349,7 @@ lines are the 3 mV limit of ``offset_trimmed``, and the label marks the worst re
 
 .. figure:: offsets.png
 
-   Offsets before and after trim, ten samples at tt, extracted core, CI run at RUNID.
+   Offsets before and after trim, ten samples at tt, extracted core, CI run at 5dee5a3.
 
 The next figure shows the trip-point shift from zero trim at every search code, on nominal devices
 at tt, ss and ff (``offset`` testbench, ``offsets.csv``, extracted core). Code 15.5 is zero trim.
@@ -355,7 +357,7 @@ The dashed lines are the 45 mV of ``trim_range``, which every curve must reach a
 
 .. figure:: trim.png
 
-   Trim against search code, extracted core, CI run at RUNID.
+   Trim against search code, extracted core, CI run at 5dee5a3.
 
 6 Calibration controller
 ========================
@@ -392,7 +394,7 @@ covers it.
 
 ``make flow`` takes the controller through the stock OpenROAD flow on sky130hd and runs the
 controller testbench on the routed netlist in Icarus with the PDK's cell models. The results of
-the CI run at RUNID (``flow`` testbench) are listed in the following table.
+the CI run at 5dee5a3 (``flow`` testbench) are listed in the following table.
 
 =======================================  ==============================================
 Item                                     Result
@@ -414,18 +416,18 @@ PDK's CDL as installed with a pin count mismatch.
 ============
 
 The core is drawn by one Magic script (``layout/surslice_core.tcl``) from the PDK's device
-generators. The picture below is rendered from the GDS of the CI run at RUNID by
+generators. The picture below is rendered from the GDS of the CI run at 5dee5a3 by
 ``$PYTHON_EXE doc/layout_plot.py build/layout/surslice_core.gds doc/surslice_core.png``.
 
 .. figure:: surslice_core.png
 
-   The drawn core, CI run at RUNID.
+   The drawn core, CI run at 5dee5a3.
 
 From left to right the core holds the HI trim array, comparator HI, the NB decoupling, the ladder,
 the tap capacitors, comparator LO and the LO trim array. The input pairs are common-centroid (ABBA
 between dummies), the DINP and DREF halves of each trim group mirror each other in rows of their
 own, the ladder's eight half-segments are interleaved between dummy ends, and every device sits in
-its own guard ring. The checks of the core's own configuration in the CI run at RUNID are listed
+its own guard ring. The checks of the core's own configuration in the CI run at 5dee5a3 are listed
 in the following table.
 
 =======================================  ==============================================================
@@ -463,23 +465,26 @@ notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn
 ``threshold_error_mv``. The planted fault ``ladder_short_segment`` (the first half of the top
 segment ending on V75) gave 25 mV there in a trial at tt.
 
-The figures of the model testbench in the CI run at RUNID are listed in the following table.
-The transistor thresholds come from the extracted core with the schematic detector and buffer.
+The figures of the model testbench in the CI run at 5dee5a3 are listed in the following table. The
+transistor thresholds come from the extracted core with the schematic detector and buffer, and
+are measured at tt alone, where the specification compares the model with them.
 
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 Corner  Transistors HI   Model HI         Transistors LO   Model LO         Error        Codes  PRBS15 errors
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 tt      991.41 mV        989.84 mV        866.41 mV        864.84 mV        1.58 mV      18/17  0 and 0
-ss      988.28 mV        986.73 mV        866.41 mV        863.28 mV        3.14 mV      18/17  0 and 0
-ff      989.84 mV        985.16 mV        864.84 mV        863.28 mV        4.68 mV      18/17  0 and 0
+ss      not measured     988.28 mV        not measured     864.84 mV                     18/17  0 and 0
+ff      not measured     985.16 mV        not measured     863.28 mV                     18/17  0 and 0
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 
 The thresholds are at 250 mV swing, where the ideal taps lie at 987.5 mV and 862.5 mV. The error
-is the larger of the two comparators and is judged at tt only. The codes are the model's search
-codes, which equal those of the block runs' own search. The PRBS15 errors are counted over
-32767 symbols after calibration at 250 and at 500 mV of swing. The model reads 1.6 to 4.7 mV low,
-mostly because its held peak sits lower than the slicer's, whose cause was not found (*surslice
-design notes*, section 9).
+is the larger of the two comparators. The codes are the model's search codes, which equal those
+of the block runs' own search. The PRBS15 errors are counted over 32767 symbols after calibration
+at 250 and at 500 mV of swing. The CI run at 3761223 compared the model with the transistors at
+every corner: the transistors' thresholds were 988.28 mV and 866.41 mV at ss and 989.84 mV and
+864.84 mV at ff, and the error was 3.14 mV at ss and 4.68 mV at ff. In that run the model read 1.6 to 4.7 mV
+low, mostly because its held peak sits lower than the slicer's, whose cause was not found
+(*surslice design notes*, section 9).
 
 ``make model CORNER=ss`` runs the same testbench at one corner and prints every parameter. The
 model testbench takes about 8 CPU minutes a corner (single runs), most of it in the transistor runs.
@@ -490,7 +495,7 @@ model testbench takes about 8 CPU minutes a corner (single runs), most of it in 
 The figure below shows the decision errors over 128 symbols after calibration of the whole slicer
 on transistors at tt (extracted core, schematic front end, controller in d_cosim, no mismatch),
 from 150 to 600 mV of swing and from 125 to 750 Mb/s. It was made by ``make sweep`` at f1fa4d0,
-whose circuit is that of 232a7ad, and its figures are in ``doc/sweep_tt.csv``. At 125 and 250 Mb/s
+whose circuit is that of 5dee5a3, and its figures are in ``doc/sweep_tt.csv``. At 125 and 250 Mb/s
 no swing gives an error, calibration ends 24 cycles after the release with codes of 2 (HI) and
 1 (LO), and the supply power is 1.04 to 1.12 mW at 125 Mb/s and 1.29 to 1.39 mW at 250 Mb/s. At
 500 Mb/s the slicer makes no error from 400 mV up and 29 errors at 150 and 250 mV, where
@@ -509,14 +514,14 @@ the 1.33 ns symbol.
 
 Every item in ``signoff/pending`` is listed below with its best figure. The trim reach is the
 one failure of a row behind SIGNOFF OPEN. The crossed-corner figures come from single
-runs of the ``peak`` testbench at ef04f9a, whose circuit is that of 232a7ad
+runs of the ``peak`` testbench at ef04f9a, whose circuit is that of 5dee5a3
 (``signoff sim benches/crossings.toml peak --corner C --samples 0``, schematic).
 
 ================================  ==================================  ============================================
 Item                              Best figure                         Reason
 ================================  ==================================  ============================================
 surslice:spec:trim_range          38.7 mV at ss against 45 mV         the step spreads 1.71 times from ss to ff,
-                                  (CI run at RUNID)                 so a 45 mV reach at ss leaves half a step at
+                                  (CI run at 5dee5a3)                 so a 45 mV reach at ss leaves half a step at
                                                                       ff above the 3 mV of ``offset_trimmed``
 crossing_peak_ff_lv               no DC point, VPK rests at 1.149 V   ff transistors at 1.62 V and 85 C, cause
                                   against a 1.050 V peak              not analysed
@@ -524,7 +529,7 @@ crossing_peak_ff_rc_high          6.11 % of span after the step       ff transis
                                   against 2 %                         high, 27 mV undershoot after acquisition,
                                                                       cause not analysed
 review_dout_delay                 2.34 ns at ss against the 1 ns of   comparator LO decides a floor-level input
-                                  the plan (CI run at RUNID), 1.42  with its tail source in triode, no fix yet
+                                  the plan (CI run at 5dee5a3), 1.42  with its tail source in triode, no fix yet
                                   to 1.84 ns at tt (section 9)
 review_source_kick                4.8 mV shift between a 1 ohm and    no testbench drives DIN from another source
                                   a 200 ohm source (schematic of      and the input pair's kick is not cancelled

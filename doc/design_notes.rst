@@ -259,7 +259,7 @@ scratch runs of the peak deck with the subcircuit swapped in.
      - 1.52 / 1.92 / 1.89
 
 The plot below shows the OTA output and VPK of the ss run around the single top symbol of the
-step window, from the ``peak`` bench of the CI run at 232a7ad (schematic, drawn by ``python3
+step window, from the ``peak`` bench of the CI run at 5dee5a3 (schematic, drawn by ``python3
 doc/plots.py build/signoff/surslice acquisition``). The OTA output slews at about 0.7 V/ns, not
 the planned 2 V/ns, and acquisition still ends within the symbol.
 
@@ -657,6 +657,19 @@ One whole ``.ci/run`` on a clean clone with an empty HOME then took 130 CPU minu
 comparator HI units of 0.30 um, took 152 CPU minutes, and the last run before the probe and sweep
 changes took 182.
 
+The model testbench, the controller bench in Verilator and the planted ladder fault then added
+about 45 CPU minutes. One whole ``.ci/run`` on a clean clone with an empty HOME at 3761223 took
+216 CPU minutes (12833 s user, 115 s system) and 38.9 minutes of wall time, over the limit. Its
+other testbenches gave the same figures as the run at 232a7ad, but each took about 1.35 times the
+CPU time of that run (thresholds 3710 s against 2717 s, slicer 2218 s against 1701 s), so the
+machine ran slower. The model testbench took about 11 minutes a corner there, of which the
+transistor thresholds took 3.7, the path run 2.9 and the kick run 2.0. The path and kick runs
+then took the thresholds testbench's step cap and tolerance, the path run's calibration phase was
+shortened, and the transistor thresholds are measured at tt alone. The next run, at 5dee5a3, took
+175 CPU minutes (10393 s user, 105 s system) and 31.5 minutes of wall time on 8 cores, with the
+same figures as the run at 3761223 in every row. On two cores that is about 88 minutes, and the
+margin to the 180 CPU minutes is small on a slow machine.
+
 A narrower probe window was tried and dropped. The taps fall by about 2 mV over the probe symbols,
 so a threshold depends on when the probes near its trip point come. A window of 7.5 % of span
 on either side reaches them about 120 ns earlier, and it moved both thresholds at tt and
@@ -690,8 +703,8 @@ The corners and port budgets are listed in the following table.
      - 4 ns, 0.2 ns setup and 0.05 ns hold uncertainty
      - symbol rate
    * - Q_HI, Q_LO
-     - 0.3 to 2.5 ns after the edge
-     - comparator decision (0.6 ns in the bench's model)
+     - 0.6 to 2.3 ns after the edge
+     - comparator decision, measured in the slicer at ss and in the model testbench's runs at ff
    * - outputs
      - settled 1.0 ns before the next edge
      - trim array ahead of the next decision
@@ -700,9 +713,18 @@ The corners and port budgets are listed in the following table.
      - released through the two-stage synchroniser
 
 One run gave no routing, antenna or KLayout DRC violation, 0.030 ns of setup slack at the slow
-corner and 0.174 ns of hold slack at the fast corner. The worst setup path ends at a trim output,
-and its register is clocked 1.0 ns late through the clock gate and two levels of clock buffers.
-The routed netlist passed all 26 bench cases. The run took 251 CPU seconds (231 user, 20 system)
+corner and 0.174 ns of hold slack at the fast corner, with Q_HI and Q_LO allowed 0.3 to 1.5 ns.
+That window was too early. During calibration in the slicer at ss Q_LO changed up to 2.12 ns
+after the edge, and the model testbench gives 0.86 ns from CLK to Q at 50 mV of overdrive at ff.
+With 0.3 to 2.5 ns the flow ended with -0.047 ns of setup slack and -0.103 ns of hold slack,
+which points to too little of the cycle being left for the hold buffers on the Q inputs (read from
+the two slacks, not from the path reports). With 0.6 to 2.3 ns, the
+window now in ``flow/constraint.sdc``, the CI run at 5dee5a3 gave 0.020 ns of setup slack and
+0.074 ns of hold slack, and the routed netlist passed all 27 cases of the controller bench. The
+worst setup path ends at a trim output, whose register is clocked 1.0 ns late through the clock
+gate and two levels of clock buffers, and the worst hold path runs from Q_LO to a vote register.
+In the first run the routed netlist passed the 26 cases the controller bench then had, and the
+run took 251 CPU seconds (231 user, 20 system)
 and 3.2 minutes of wall time with two threads, about half of it in the router's pin access. The
 flow's ``make lvs`` is left out, because KLayout stops on the kit's CDL as installed with a pin
 count mismatch (6 expected, got 7).

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 """Draw the datasheet's curves from a run folder that holds spec/BENCH/CORNER.
 
-    python3 doc/plots.py build/signoff/surslice --label "CI run at 232a7ad"
+    python3 doc/plots.py build/signoff/surslice --label "CI run at 5dee5a3"
     python3 doc/plots.py build/runs/peak peak --out /tmp
 """
 

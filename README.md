@@ -39,7 +39,7 @@ implementation, the drawn core and the open items.
 
 ## 2 Results
 
-The table below gives the state of every row. The figures come from the CI run at RUNID on a
+The table below gives the state of every row. The figures come from the CI run at 5dee5a3 on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
 detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
