@@ -463,7 +463,8 @@ cells at 250 mV swing and the model on the same probe stream, and reads both set
 the same way. The parameters and the runs that give them are listed in the *surslice design
 notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn wrong shows in
 ``threshold_error_mv``. The planted fault ``ladder_short_segment`` (the first half of the top
-segment ending on V75) gave 25 mV there in a trial at tt.
+segment ending on V75) gives measured ratios of 0.857 and 0.287 and 25 mV there, in the CI run at
+5dee5a3 as in the first trial.
 
 The figures of the model testbench in the CI run at 5dee5a3 are listed in the following table. The
 transistor thresholds come from the extracted core with the schematic detector and buffer, and
@@ -487,7 +488,8 @@ low, mostly because its held peak sits lower than the slicer's, whose cause was 
 (*surslice design notes*, section 9).
 
 ``make model CORNER=ss`` runs the same testbench at one corner and prints every parameter. The
-model testbench takes about 8 CPU minutes a corner (single runs), most of it in the transistor runs.
+model testbench took about 8 CPU minutes at tt and 5 at ss and ff in single runs, most of it in
+the transistor runs.
 
 9 Swing-by-rate map
 ===================
