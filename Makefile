@@ -84,10 +84,12 @@ layout: gds
 	  | sed 's/^/layout: extracted core at tt, /' | grep . || { echo "make: the offset bench printed no residual" >&2; exit 1; }
 
 # The model fitted at one corner from its block runs, then its long PRBS runs.
+# signoff sim exits 1 at ss and ff, where model_thresholds has no value, so the
+# printed error count, not its status, tells whether the bench ran.
 model: rtl gds check-corner
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(BUILD)/runs/model \
-	  > $(BUILD)/model.log 2>&1 || echo "model: the bench missed rows; see $(BUILD)/model.log"
+	  > $(BUILD)/model.log 2>&1 || echo "model: rows missed or not measured at $(CORNER) (the comparison with transistors is made at tt alone); see $(BUILD)/model.log"
 	@grep -E '^prbs15_errors ' $(BUILD)/runs/model/spec/model/$(CORNER)/command.log >/dev/null \
 	  || { cat $(BUILD)/model.log; echo "make: the model bench printed no error count" >&2; exit 1; }
 	@sed 's/^/model: $(CORNER), /' $(BUILD)/runs/model/spec/model/$(CORNER)/command.log
