@@ -816,6 +816,17 @@ on a patched copy, before the shift and kick runs were added) the measured ratio
 0.287, the transistor thresholds 1016.4 mV and 875.8 mV, the model's 991.4 mV and 864.8 mV, and
 ``threshold_error_mv`` 25 mV against the limit of 5 mV.
 
+Two testbench failures met while building this are recorded here.
+
+- The model testbench's first copy of the thresholds deck included ``controller.inc`` by path.
+  ngspice leaves ``$ROOT`` inside an included file as it stands, so d_cosim failed to load the
+  controller, printed only a warning, and the run went on with every code at 0 and DONE low. The
+  deck's project includes are now written in place with ``$ROOT`` resolved, a load failure voids
+  the run, and the testbench refuses a run in which DONE did not rise before the probes.
+- The first noise source of the calibration testbench was ``trrandom``. Its steps stopped the run
+  at ff with a time step too small at 8 ns. The source is now a seeded PWL that changes in 100 ps,
+  2 ns before each rising edge.
+
 The model's detector is a rate-limited first-order follower. After an isolated top the
 transistor VPK goes on rising for about 25 ns (the hold capacitor behind the zero resistor),
 which the model does not show, so the model is not meant to reproduce the peak step testbench.
