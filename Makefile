@@ -9,11 +9,12 @@ BUILD   := build
 RTL_SO  := $(BUILD)/rtl/surslice_cal_wrap.so
 RTL_SRC := rtl/surslice_cal.sv rtl/surslice_cal_wrap.v
 GDS     := $(BUILD)/layout/surslice_core.gds
+LAYOUT_SRC := layout/surslice_core.tcl layout/draw.tcl spice/surslice_core.spice
 PYTHON  ?= python3
 JOBS    ?= 2
 SAMPLES ?= 2
 
-.PHONY: all rtl gds typical cal crossings flow test sweep layout model check-corner check-tools
+.PHONY: all rtl gds typical cal crossings flow test sweep layout model window check-corner check-tools
 
 all: rtl
 
@@ -45,13 +46,13 @@ $(RTL_SO): $(RTL_SRC) | check-tools
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
-typical: rtl check-tools
+typical: rtl $(GDS) check-tools
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) slicer --corner tt --at rate=250e6 -j $(JOBS) --out $(BUILD)/runs/typical | tee $(BUILD)/typical.log
 	@grep -E 'errors=' $(BUILD)/typical.log >/dev/null || { echo "make: the slicer printed no error count" >&2; exit 1; }
 
 # Two fixed-seed mismatch samples, so that the comparators have offsets to trim.
-cal: rtl check-tools check-corner
+cal: rtl $(GDS) check-tools check-corner
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/runs/cal
 	@for log in $(BUILD)/runs/cal/spec/cal/$(CORNER)_sample_*/command.log; do \
 	  echo "$$(basename $$(dirname $$log)):"; \
@@ -66,12 +67,21 @@ cal: rtl check-tools check-corner
 # the offset bench on its extraction at tt. signoff sim exits 1 on a missed
 # row, and the trim reach is one on the drawn core, so the figures it prints,
 # not its status, tell whether the bench ran.
+define draw_core
+@mkdir -p $(BUILD)/layout && rm -f $(GDS)
+magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+  layout/surslice_core.tcl > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+@! grep -q "^Error" $(BUILD)/layout/magic.log && test -f $(GDS) \
+  || { tail -20 $(BUILD)/layout/magic.log; echo "make: magic wrote no core" >&2; exit 1; }
+endef
+
+# gds always redraws; the runs below draw the core only when it is missing or
+# older than its sources.
 gds: check-tools
-	@mkdir -p $(BUILD)/layout && rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/surslice_core.tcl > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
-	@! grep -q "^Error" $(BUILD)/layout/magic.log && test -f $(GDS) \
-	  || { tail -20 $(BUILD)/layout/magic.log; echo "make: magic wrote no core" >&2; exit 1; }
+	$(draw_core)
+
+$(GDS): $(LAYOUT_SRC) | check-tools
+	$(draw_core)
 
 layout: gds
 	set -o pipefail; signoff run signoff/core.toml | tee $(BUILD)/layout/core.log
@@ -86,13 +96,23 @@ layout: gds
 # The model fitted at one corner from its block runs, then its long PRBS runs.
 # signoff sim exits 1 at ss and ff, where model_thresholds has no value, so the
 # printed error count, not its status, tells whether the bench ran.
-model: rtl gds check-corner
+model: rtl $(GDS) check-corner
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(BUILD)/runs/model \
 	  > $(BUILD)/model.log 2>&1 || echo "model: rows missed or not measured at $(CORNER) (the comparison with transistors is made at tt alone); see $(BUILD)/model.log"
 	@grep -E '^prbs15_errors ' $(BUILD)/runs/model/spec/model/$(CORNER)/command.log >/dev/null \
 	  || { cat $(BUILD)/model.log; echo "make: the model bench printed no error count" >&2; exit 1; }
 	@sed 's/^/model: $(CORNER), /' $(BUILD)/runs/model/spec/model/$(CORNER)/command.log
+
+# Trim window: the three factors and their product from the offset bench's
+# sweeps at ss and ff. signoff sim exits 1 while a trim row is missed, so the
+# tables it leaves, not its status, tell whether the bench ran.
+window: $(GDS) check-tools
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) offset --corner ss,ff --samples 0 -j $(JOBS) --out $(BUILD)/runs/window \
+	  > $(BUILD)/window.log 2>&1 || echo "window: rows missed at ss or ff; see $(BUILD)/window.log"
+	$(PYTHON) benches/trim_window.py $(BUILD)/runs/window/spec/offset/ss/offsets.csv \
+	  $(BUILD)/runs/window/spec/offset/ff/offsets.csv
 
 # ---------------------------------------------------------------------------
 # swing-by-rate error map
@@ -105,7 +125,7 @@ SWEEP_RATES  := 125e6,250e6,500e6,750e6
 SWEEP_SIM    := signoff sim $(CONFIG) slicer --corner tt --at swing=$(SWEEP_SWINGS) --at rate=$(SWEEP_RATES) \
                 -j $(JOBS) --out $(SWEEP)/runs
 
-sweep: rtl gds check-tools
+sweep: rtl $(GDS) check-tools
 	@test -x /usr/bin/time || { echo "make: /usr/bin/time is not installed" >&2; exit 1; }
 	@rm -rf $(SWEEP) && mkdir -p $(SWEEP)
 	@{ echo "commit: $$(git describe --always --dirty --abbrev=12 2>/dev/null || echo 'no git checkout')"; \
@@ -122,7 +142,7 @@ sweep: rtl gds check-tools
 CROSSINGS        := ss_hv,ff_lv,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := startup peak peak_loop buffer_loop offset
 
-crossings: rtl check-tools
+crossings: rtl $(GDS) check-tools
 	@mkdir -p $(BUILD)
 	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log

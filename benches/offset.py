@@ -32,6 +32,9 @@ SWEEP_BRACKET = 0.8e-3
 NEAR_BRACKET = 1.5e-3
 FINAL_BRACKET = 3e-3
 
+SOURCE_OHMS = 200
+STIFF_OHMS = 1
+
 
 class SimulationError(Exception):
     """ngspice failed or printed something that cannot be read."""
@@ -159,6 +162,77 @@ def steps(offsets):
 def largest_step(offsets):
     """Largest offset change between adjacent codes that were both measured."""
     return max(abs(step) for step in steps(offsets).values())
+
+
+def mean_step(offsets):
+    """Mean trip point fall per code, from code 0 to code 31."""
+    up, down = reach(offsets)
+    if up + down <= 0:
+        raise ValueError("the trim does not move the trip point down as the code rises")
+    return (up + down) / (CODES - 1)
+
+
+def graded_step(offsets):
+    """Largest step of one sweep over its mean step."""
+    return largest_step(offsets) / mean_step(offsets)
+
+
+# ---------------------------------------------------------------------------
+# trim window
+# ---------------------------------------------------------------------------
+# A comparator's lower tap is the one at the lower swing (V25 or V75 at
+# 250 mV). The window's product divides the largest step at the fast corner
+# and the higher tap by the mean step at the slow corner and the lower tap,
+# and must stay at or below 1.65 for the reach and the trimmed offset to hold
+# together.
+LOW_TAP, HIGH_TAP = 250, 500
+
+
+def tap_spread(sweeps):
+    """Mean step at the higher tap over the one at the lower tap, {channel: ratio}.
+
+    sweeps is {(swing_mv, channel): {code: mV}} of one corner.
+    """
+    return {channel: mean_step(sweeps[HIGH_TAP, channel]) / mean_step(sweeps[LOW_TAP, channel])
+            for channel in CHANNELS}
+
+
+def corner_spread(slow, fast):
+    """Mean step at the fast corner over the slow one, {(swing_mv, channel): ratio}."""
+    return {key: mean_step(fast[key]) / mean_step(slow[key]) for key in sorted(slow)}
+
+
+def window_product(slow, fast):
+    """Largest step at the fast corner and higher tap over the mean step at the
+    slow corner and lower tap, {channel: ratio}."""
+    return {channel: largest_step(fast[HIGH_TAP, channel]) / mean_step(slow[LOW_TAP, channel])
+            for channel in CHANNELS}
+
+
+def read_sweeps(path):
+    """{(swing_mv, channel): {code: mV}} from an offsets.csv that holds whole sweeps."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: no such table")
+    sweeps = {}
+    with open(path) as handle:
+        header = handle.readline().strip()
+        if header != "swing_mv,channel,code,offset_mv":
+            raise SimulationError(f"{path}: unexpected header '{header}'")
+        for number, line in enumerate(handle, start=2):
+            fields = line.strip().split(",")
+            try:
+                swing, channel, code, value = int(fields[0]), fields[1], int(fields[2]), float(fields[3])
+            except (ValueError, IndexError):
+                raise SimulationError(f"{path}:{number}: garbled row '{line.strip()}'") from None
+            if channel not in CHANNELS or len(fields) != 4:
+                raise SimulationError(f"{path}:{number}: garbled row '{line.strip()}'")
+            sweeps.setdefault((swing, channel), {})[code] = value
+    for swing in (LOW_TAP, HIGH_TAP):
+        for channel in CHANNELS:
+            codes = sorted(sweeps.get((swing, channel), {}))
+            if codes != list(range(CODES)):
+                raise SimulationError(f"{path}: {channel} at {swing} mV holds no whole sweep")
+    return sweeps
 
 
 # ---------------------------------------------------------------------------
@@ -355,6 +429,10 @@ class Bench:
                 self.unresolved += 1
         return [level > self.vdd / 2 for level in levels]
 
+    def set_source(self, ohms):
+        """Resistance of both DIN sources."""
+        self.spice.command("\n".join(f"alter rd{channel} = {ohms:g}" for channel in CHANNELS))
+
     def offsets(self, codes, centres, half_width, resolution=RESOLUTION):
         self.set_codes(codes)
         return bisect(self.decide, centres, half_width, resolution)
@@ -438,6 +516,23 @@ def measure_swing(bench, swing, sweep):
     return measured, dict(zip(CHANNELS, finals)), units
 
 
+def source_shift(bench, code, trips):
+    """Trip point with a stiff DIN source less the one with the 200 ohm source, {channel: mV}.
+
+    trips holds each channel's trip point at code with the 200 ohm source, in
+    mV. Calibration never sees DIN's source, so the kick that the source lets
+    through shows as this shift in data mode.
+    """
+    bench.set_cal(False, False)
+    bench.set_source(STIFF_OHMS)
+    try:
+        values = bench.offsets([code] * len(CHANNELS), [trips[c] * 1e-3 for c in CHANNELS],
+                               NEAR_BRACKET)
+    finally:
+        bench.set_source(SOURCE_OHMS)
+    return {channel: value * 1e3 - trips[channel] for channel, value in zip(CHANNELS, values)}
+
+
 def report_decisions(bench):
     """Print the decision counts; exit status 1 where too many stayed unresolved.
 
@@ -478,10 +573,14 @@ def main():
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    results = {}
+    results, shifts = {}, {}
     try:
         for swing in SWINGS:
             results[swing] = measure_swing(bench, swing, sweep)
+            if sweep:
+                measured = results[swing][0]
+                code = ZERO_CODES[1]
+                shifts[swing] = source_shift(bench, code, {c: measured[c][code] for c in CHANNELS})
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -496,7 +595,7 @@ def main():
                 for code in sorted(measured[channel]):
                     handle.write(f"{swing * 1e3:.0f},{channel},{code},{measured[channel][code]:.4f}\n")
 
-    untrimmed, residual, ranges, largest, smallest = [], [], [], [], []
+    untrimmed, residual, ranges, largest, smallest, graded = [], [], [], [], [], []
     for swing, (measured, finals, units) in results.items():
         tag = int(round(swing * 1e3))
         for channel in CHANNELS:
@@ -511,15 +610,18 @@ def main():
                 continue
             up, down = reach(offsets)
             fall = steps(offsets)
-            mean_step = (up + down) / (CODES - 1)
+            mean = mean_step(offsets)
             ranges.append(min(up, down))
             largest.append(largest_step(offsets))
             smallest.append(min(fall.values()))
+            graded.append(largest[-1] / mean)
             report(f"step_{channel}_{tag}_mv", largest[-1])
             report(f"step_min_{channel}_{tag}_mv", smallest[-1])
+            report(f"step_mean_{channel}_{tag}_mv", mean)
             report(f"range_{channel}_{tag}_mv", min(up, down))
             report(f"half_{channel}_{tag}_mv", units[channel])
-            report(f"half_{channel}_{tag}_steps", units[channel] / mean_step)
+            report(f"half_{channel}_{tag}_steps", units[channel] / mean)
+            report(f"source_shift_{channel}_{tag}_mv", shifts[swing][channel])
 
     report("untrimmed_mv", max(untrimmed))
     report("residual_mv", max(residual))
@@ -527,6 +629,15 @@ def main():
         report("trim_range_mv", min(ranges))
         report("trim_step_mv", max(largest))
         report("trim_step_min_mv", min(smallest))
+        sweeps = {(int(round(swing * 1e3)), channel): measured[channel]
+                  for swing, (measured, _, _) in results.items() for channel in CHANNELS}
+        spreads = tap_spread(sweeps)
+        for channel in CHANNELS:
+            report(f"tap_spread_{channel}", spreads[channel])
+        report("tap_spread", max(spreads.values()))
+        report("graded_step", max(graded))
+        report("source_shift_mv", max(abs(shift) for by_channel in shifts.values()
+                                      for shift in by_channel.values()))
     report("swept", int(sweep))
     return report_decisions(bench)
 
