@@ -830,3 +830,50 @@ Two testbench failures met while building this are recorded here.
 The model's detector is a rate-limited first-order follower. After an isolated top the
 transistor VPK goes on rising for about 25 ns (the hold capacitor behind the zero resistor),
 which the model does not show, so the model is not meant to reproduce the peak step testbench.
+
+10 Revision 4 of the comparator
+===============================
+
+10.1 Trim window factors of the revision 3 core
+-----------------------------------------------
+The offset testbench now prints, from its sweeps of all 31 steps, the mean step of each comparator
+at each tap (``step_mean_hi_250_mv`` and the like), the tap spread of each comparator (mean step at
+500 mV swing over the one at 250 mV), the largest over mean step of the sweeps (``graded_step``)
+and the shift of each trip point between a 1 ohm and a 200 ohm DIN source (``source_shift_mv``).
+The corner spread and the window's product need the sweeps of two corners, so
+``benches/trim_window.py`` computes them from the ``offsets.csv`` tables of the ss and ff runs
+(``make window``).
+
+Before any change of revision 4 the factors of the landed core were measured with
+``signoff sim signoff/surslice.toml offset --corner tt,ss,ff --samples 0`` on the extracted core of
+0112ff6 (nominal devices, schematic bias and switches). The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - mean step, HI at 250 / 500 mV swing (mV)
+     - 3.55 / 4.10
+     - 2.56 / 3.07
+     - 4.24 / 5.16
+   * - mean step, LO at 250 / 500 mV swing (mV)
+     - 3.56 / 3.95
+     - 2.64 / 2.87
+     - 4.24 / 4.69
+   * - tap spread, HI / LO
+     - 1.156 / 1.109
+     - 1.199 / 1.086
+     - 1.217 / 1.104
+   * - largest over mean step
+     - 1.119
+     - 1.126
+     - 1.141
+
+From the ss and ff tables the corner spread of the mean step at one tap is 1.654 (HI, 250 mV),
+1.679 (HI, 500 mV), 1.608 (LO, 250 mV) and 1.634 (LO, 500 mV). The window's product, the largest
+step at ff and the higher tap over the mean step at ss and the lower tap, is 2.195 for HI and 1.992
+for LO, against 1.65. The DIN source shift at tt is -5.11 and -7.17 mV for HI and -3.14 and
+-4.08 mV for LO at 250 and 500 mV swing (the new offset testbench at 6c87917, same trip points).
