@@ -79,11 +79,19 @@ and 10, the model in section 8 and the swing-by-rate map in section 9.
 
 ## 3 Use
 
-`make test` is the test command. It runs the tests of every measurement the project writes and
-the controller's self-checking bench.
+On a fresh clone the slicer is run and tested with two commands.
 
-The other targets are listed below. An unknown corner or a missing tool ends the make with a
-message and a non-zero exit.
+```
+make typical    # draws the core, builds the controller, runs the whole slicer at tt
+make test       # tests of every measurement the project writes, and the controller's bench
+```
+
+`make typical` prints the decision errors at 250 and 500 mV swing. `make test` is the test
+command.
+
+The other targets are listed below. Every target that simulates the core draws it first when
+`build/layout/surslice_core.gds` is missing or older than its sources. An unknown corner or a
+missing tool ends the make with a message and a non-zero exit.
 
 | Target | Does |
 |---|---|
@@ -95,6 +103,7 @@ message and a non-zero exit.
 | `make model CORNER=ss` | fits the real-number model at a corner from its block runs and runs PRBS15 through it, prints the parameters and the errors |
 | `make sweep` | whole slicer at tt over 150 to 600 mV and 125 to 750 Mb/s, writes `doc/sweep_tt.csv` and `doc/sweep_tt.png`, outside CI |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
+| `make window` | offset bench at ss and ff, prints the trim window's three factors and their product |
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Python 3
 with pytest, Yosys with its slang front end, OpenROAD, KLayout, OpenROAD-flow-scripts under
