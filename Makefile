@@ -94,15 +94,19 @@ layout: gds
 	  | sed 's/^/layout: extracted core at tt, /' | grep . || { echo "make: the offset bench printed no residual" >&2; exit 1; }
 
 # The model fitted at one corner from its block runs, then its long PRBS runs.
-# signoff sim exits 1 at ss and ff, where model_thresholds has no value, so the
-# printed error count, not its status, tells whether the bench ran.
+# CI compares the model with the transistors at tt alone; here the comparison
+# is made at every corner (compare=1). signoff sim exits 1 at ss and ff, where
+# model_thresholds is not judged, so the printed error count, not its status,
+# tells whether the bench ran.
+MODEL_RUN := $(BUILD)/runs/model/spec/model/$(CORNER)_compare_1.0
+
 model: rtl $(GDS) check-corner
 	@mkdir -p $(BUILD)
-	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(BUILD)/runs/model \
-	  > $(BUILD)/model.log 2>&1 || echo "model: rows missed or not measured at $(CORNER) (the comparison with transistors is made at tt alone); see $(BUILD)/model.log"
-	@grep -E '^prbs15_errors ' $(BUILD)/runs/model/spec/model/$(CORNER)/command.log >/dev/null \
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --at compare=1 --out $(BUILD)/runs/model \
+	  > $(BUILD)/model.log 2>&1 || echo "model: rows missed or not judged at $(CORNER); see $(BUILD)/model.log"
+	@grep -E '^prbs15_errors ' $(MODEL_RUN)/command.log >/dev/null \
 	  || { cat $(BUILD)/model.log; echo "make: the model bench printed no error count" >&2; exit 1; }
-	@sed 's/^/model: $(CORNER), /' $(BUILD)/runs/model/spec/model/$(CORNER)/command.log
+	@sed 's/^/model: $(CORNER), /' $(MODEL_RUN)/command.log
 
 # Trim window: the three factors and their product from the offset bench's
 # sweeps at ss and ff. signoff sim exits 1 while a trim row is missed, so the

@@ -683,8 +683,8 @@ def main():
 
     # The specification compares the model with the transistors at the typical
     # corner, and the whole-slicer run that this takes is the bench's largest,
-    # so it is made there alone.
-    if os.environ.get("SIGNOFF_CORNER") == COMPARED_CORNER:
+    # so CI makes it there alone; make model asks for it at the other corners.
+    if os.environ.get("SIGNOFF_CORNER") == COMPARED_CORNER or compare_requested():
         measured = transistor_thresholds(folder, header, netlist)
         for channel in CHANNELS:
             report(f"threshold_{channel}_mv", 1e3 * measured[channel])
@@ -706,6 +706,17 @@ def main():
         total += found
     report("prbs15_errors", total)
     return 0
+
+
+def compare_requested():
+    """True where the run's parameter compare is set and not zero."""
+    text = os.environ.get("SIGNOFF_COMPARE", "")
+    if not text:
+        return False
+    try:
+        return float(text) != 0
+    except ValueError:
+        raise BenchError(f"compare parameter '{text}' is not a number") from None
 
 
 if __name__ == "__main__":

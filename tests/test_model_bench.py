@@ -231,3 +231,21 @@ def test_shared_deck_feeds_both_switches_from_one_node():
     assert re.search(r"^XSWLO VDD VSS DIN_HI V25 ", deck, re.M)
     assert "VDLO" not in deck and "DIN_LO" not in deck
     assert re.search(r"^RDHI\s+DHIS\s+DIN_HI 200$", deck, re.M)
+
+
+# ---------------------------------------------------------------------------
+# comparison away from tt
+# ---------------------------------------------------------------------------
+def test_comparison_is_asked_for_by_a_nonzero_parameter(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_COMPARE", raising=False)
+    assert not model.compare_requested()
+    monkeypatch.setenv("SIGNOFF_COMPARE", "1.0")
+    assert model.compare_requested()
+    monkeypatch.setenv("SIGNOFF_COMPARE", "0")
+    assert not model.compare_requested()
+
+
+def test_garbled_comparison_parameter_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_COMPARE", "yes")
+    with pytest.raises(model.BenchError):
+        model.compare_requested()
