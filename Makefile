@@ -14,7 +14,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SAMPLES ?= 2
 
-.PHONY: all rtl gds typical cal crossings flow test sweep layout model window check-corner check-tools
+.PHONY: all rtl gds typical cal crossings flow test sweep layout model window power check-corner check-tools
 
 all: rtl
 
@@ -150,6 +150,13 @@ crossings: rtl $(GDS) check-tools
 	@mkdir -p $(BUILD)
 	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log
+
+# Supply power of each block in data mode at zero trim, outside CI.
+power: $(GDS) check-tools check-corner
+	@mkdir -p $(BUILD)
+	signoff sim benches/power.toml power --corner $(CORNER) --samples 0 --out $(BUILD)/runs/power \
+	  > $(BUILD)/power.log 2>&1 || { cat $(BUILD)/power.log; exit 1; }
+	@grep -E '^power_' $(BUILD)/runs/power/spec/power/$(CORNER)/command.log | sed 's/^/power: $(CORNER), /'
 
 # ---------------------------------------------------------------------------
 # controller through the stock flow

@@ -19,6 +19,7 @@ RUNS = {
     "crossings": "signoff sim",
     "layout": "signoff run",
     "window": "signoff sim",
+    "power": "signoff sim",
 }
 
 
