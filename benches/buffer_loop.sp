@@ -15,7 +15,7 @@ VFL   FSRC 0 0.8
 RFL   FSRC VFL 100
 
 * bias, buffer and ladder
-XB    VDD 0 NB PB NBL surslice_bias
+XB    VDD 0 NB PB NBL NC VFL surslice_bias
 XU    VDD 0 VIN VFB VTOP NB surslice_buffer
 XL    VTOP V75 V25 VFL 0 surslice_ladder
 

@@ -86,7 +86,7 @@ VDIN DSRC 0 pwl(
 + )
 
 * bias, detector, buffer and ladder
-XB    VDD 0 NB PB NBL surslice_bias
+XB    VDD 0 NB PB NBL NC VFL surslice_bias
 XP    VDD 0 DIN VCH VCH VPK NB PB NBL surslice_peak
 XU    VDD 0 VPK VTOP VTOP NB surslice_buffer
 XL    VTOP V75 V25 VFL 0 surslice_ladder

@@ -15,7 +15,7 @@
 * supplies and bias
 VDD  VDD  0 {vdd}
 VSS  VSS  0 0
-XBIAS VDD VSS NB PB NBL surslice_bias
+XBIAS VDD VSS NB PB NBL NC REF surslice_bias
 
 * inputs at the V25 tap
 VREF REF  0 0.8625

@@ -272,13 +272,13 @@ VDINM DSRCM 0 pwl(
 + )
 
 * bias, detector, buffer and ladder
-XB    VDD 0 NB PB NBL surslice_bias
+XB    VDD 0 NB PB NBL NC VFL surslice_bias
 XP    VDD 0 DIN VCH VCH VPK NB PB NBL surslice_peak
 XU    VDD 0 VPK VTOP VTOP NB surslice_buffer
 XL    VTOP V75 V25 VFL 0 surslice_ladder
 
 * second copy for the median window
-XBM   VDD 0 NBM PBM NBLM surslice_bias
+XBM   VDD 0 NBM PBM NBLM NCM VFLM surslice_bias
 XPM   VDD 0 DINM VCHM VCHM VPKM NBM PBM NBLM surslice_peak
 XUM   VDD 0 VPKM VTOPM VTOPM NBM surslice_buffer
 XLM   VTOPM V75M V25M VFLM 0 surslice_ladder

@@ -8,7 +8,7 @@
 + CODE_LO4 CODE_LO3 CODE_LO2 CODE_LO1 CODE_LO0 CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0
 
 * reference
-XBIAS VDD VSS NB PB NBL surslice_bias
+XBIAS VDD VSS NB PB NBL NC VFLOOR surslice_bias
 
 * peak path
 XPEAK VDD VSS DIN VCH VCH VPK NB PB NBL surslice_peak
@@ -19,7 +19,7 @@ XCALHI VDD VSS DIN V75 INP_HI REF_HI CAL surslice_calswitch
 XCALLO VDD VSS DIN V25 INP_LO REF_LO CAL surslice_calswitch
 
 * comparators, trims and ladder
-XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NB Q_HI Q_LO
+XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NC Q_HI Q_LO
 + CODE_HI4 CODE_HI3 CODE_HI2 CODE_HI1 CODE_HI0 CODEN_HI4 CODEN_HI3 CODEN_HI2 CODEN_HI1 CODEN_HI0
 + CODE_LO4 CODE_LO3 CODE_LO2 CODE_LO1 CODE_LO0 CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0 CAL surslice_core
 
@@ -36,6 +36,7 @@ CW_VTOP  VTOP   VSS 10f
 CW_V75   V75    VSS 10f
 CW_V25   V25    VSS 10f
 CW_NB    NB     VSS 20f
+CW_NC    NC     VSS 20f
 CW_PB    PB     VSS 10f
 CW_NBL   NBL    VSS 5f
 CW_CLKC  CLKC   VSS 20f
