@@ -41,21 +41,31 @@ XPC  NC  PN  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.
 XNC  NC  NC  VSS VSS sky130_fd_pr__nfet_01v8 w={wnc} l={lnc} ad={0.29*wnc} as={0.29*wnc}
 +    pd={2*wnc+0.58} ps={2*wnc+0.58}                                                          $ tail source unit
 
-* source hold
-* The divider units are identical, so only their ratio counts. 0.37 Mohm
-* keeps the load on VFLOOR near 2 uA.
+* divider
+* The units are identical, so VR is VFLOOR/6 whatever the resistor corner.
+* 0.37 Mohm keeps the load on VFLOOR near 2 uA.
 XRD1 VFLOOR RD1 VSS sky130_fd_pr__res_high_po w=0.5 l=100                                      $ about 61 kohm unit
 XRD2 RD1    RD2 VSS sky130_fd_pr__res_high_po w=0.5 l=100                                      $ about 61 kohm unit
 XRD3 RD2    RD3 VSS sky130_fd_pr__res_high_po w=0.5 l=100                                      $ about 61 kohm unit
 XRD4 RD3    RD4 VSS sky130_fd_pr__res_high_po w=0.5 l=100                                      $ about 61 kohm unit
 XRD5 RD4    VR  VSS sky130_fd_pr__res_high_po w=0.5 l=100                                      $ about 61 kohm unit
 XRD6 VR     VSS VSS sky130_fd_pr__res_high_po w=0.5 l=100                                      $ VR = VFLOOR/6
+
+* source hold amplifier
 XOT  TN  PB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1.25 uA tail off PB
-XOP  DN  SR  TN  VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pfet inputs near 0.13 V
-XOM  OS  VR  TN  VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ matches XOP
+XOP  DN  VR  TN  VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pfet inputs near 0.13 V
+XOM  VB  SR  TN  VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ matches XOP
 XOD  DN  DN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ load diode
-XOL  OS  DN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ load mirror
-XSK  SR  OS  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ sinks the replica current at 0.13 V
+XOL  VB  DN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ load mirror
+XCB  VB  VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                              $ about 1 pF, hold loop crosses near 2 MHz
+
+* flipped follower on SR
+* With a plain current sink on SR the replica loop has no stable point once
+* the amplifier is opened, so SR is made a low-impedance node locally and
+* the amplifier only trims its level.
+XFV  FX  VB  SR  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt keeps VB in the amplifier's range at ss
+XFI  FX  PB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1.25 uA
+XSK  SR  FX  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ sinks the replica current at 0.13 V
 
 * start-up
 XS1  PN  STC VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ pulls PN down until NC rises

@@ -59,15 +59,57 @@ def run(folder):
     return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
 
 
-def test_script_reports_settle_time(tmp_path):
-    time, current = record(lambda t: 10e-6 * (1 - math.exp(-t / 1e-6)))
-    lines = [" time i(vmon) v(vdd)"] + [f" {t:.6e} {i:.6e} 1.8" for t, i in zip(time, current)]
-    (tmp_path / "startup.txt").write_text("\n".join(lines) + "\n")
-    result = run(tmp_path)
+def write_table(folder, nb, nc, names=("i(vmon)", "i(vmnc)")):
+    time, nb_current = record(nb)
+    _, nc_current = record(nc)
+    lines = [" time " + " ".join(names) + " v(vdd)"]
+    lines += [f" {t:.6e} {a:.6e} {b:.6e} 1.8" for t, a, b in zip(time, nb_current, nc_current)]
+    (folder / "startup.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(result):
     assert result.returncode == 0, result.stderr
-    values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(values["settle_us"]) == pytest.approx(math.log(20), rel=0.005)
-    assert float(values["reference_ua"]) == pytest.approx(10, rel=0.001)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def rise(final, tau, delay=0.0):
+    return lambda t: 0.0 if t < delay else final * (1 - math.exp(-(t - delay) / tau))
+
+
+def test_script_reports_settle_time_and_both_currents(tmp_path):
+    write_table(tmp_path, rise(10e-6, 1e-6), rise(12e-6, 0.5e-6))
+    values = figures(run(tmp_path))
+    assert values["settle_us"] == pytest.approx(math.log(20), rel=0.005)
+    assert values["reference_ua"] == pytest.approx(10, rel=0.001)
+    assert values["nc_ua"] == pytest.approx(12, rel=0.001)
+
+
+def test_settle_time_is_the_later_reference_in_either_order(tmp_path):
+    write_table(tmp_path, rise(10e-6, 0.2e-6), rise(9e-6, 0.2e-6, delay=3e-6))
+    late_nc = figures(run(tmp_path))
+    assert late_nc["settle_us"] == pytest.approx(3 + 0.2 * math.log(20), rel=0.005)
+    assert late_nc["nc_ua"] == pytest.approx(9, rel=0.001)
+
+    write_table(tmp_path, rise(10e-6, 0.2e-6, delay=3e-6), rise(9e-6, 0.2e-6))
+    late_nb = figures(run(tmp_path))
+    assert late_nb["settle_us"] == pytest.approx(3 + 0.2 * math.log(20), rel=0.005)
+    assert late_nb["reference_ua"] == pytest.approx(10, rel=0.001)
+
+
+def test_nc_that_never_starts_fails(tmp_path):
+    write_table(tmp_path, rise(10e-6, 1e-6), lambda t: 1e-12)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "i(vmnc)" in result.stderr
+    assert "settle_us" not in result.stdout
+
+
+def test_table_without_the_nc_monitor_fails(tmp_path):
+    write_table(tmp_path, rise(10e-6, 1e-6), rise(10e-6, 1e-6), names=("i(vmon)", "i(vx)"))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "nc_ua" not in result.stdout
 
 
 def test_missing_table_fails(tmp_path):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# startup.py  bias start-up settling time
+# startup.py  settling of the NB and NC references
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -50,13 +50,19 @@ def main():
     try:
         table = wave.read_table(os.path.join(wave.run_dir(), "startup.txt"))
         time = wave.column(table, "time")
-        current = wave.column(table, "i(vmon)")
-        settle = settle_time(time, current)
-        final = wave.average(time, current, time[-1] - FINAL_WINDOW, time[-1])
+        settles, finals = [], []
+        for name in ("i(vmon)", "i(vmnc)"):
+            current = wave.column(table, name)
+            try:
+                settles.append(settle_time(time, current))
+            except wave.WaveError as error:
+                raise wave.WaveError(f"{name}: {error}") from None
+            finals.append(wave.average(time, current, time[-1] - FINAL_WINDOW, time[-1]))
     except wave.WaveError as error:
         wave.fail(str(error))
-    wave.report("settle_us", (settle - time[0]) * 1e6)
-    wave.report("reference_ua", abs(final) * 1e6)
+    wave.report("settle_us", (max(settles) - time[0]) * 1e6)
+    wave.report("reference_ua", abs(finals[0]) * 1e6)
+    wave.report("nc_ua", abs(finals[1]) * 1e6)
 
 
 if __name__ == "__main__":
