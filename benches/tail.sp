@@ -1,9 +1,9 @@
 surslice comparator tail headroom at the lower tap
 * Both comparators with their trim arrays at mid code share NB as in the
-* core, comparator LO with both inputs held at V25 = 0.8625 V (the lower tap
-* at 250 mV swing), comparator HI at V75 = 0.9875 V, clocked at 250 MHz
-* through 50 ohm and the clock buffer. Headroom is V_DS - V_DSAT of the tail source
-* (BSIM4's own vdsat) while the comparator integrates, from the clock's
+* core. Comparator LO has both inputs held at V25 = 0.8625 V (the lower tap
+* at 250 mV swing) and comparator HI at V75 = 0.9875 V. The clock runs at
+* 250 MHz through 50 ohm and the clock buffer. Headroom is V_DS - V_DSAT of
+* LO's tail source (BSIM4's own vdsat) while it integrates, from the clock's
 * rise to 90 % until the first integrating node crosses VDD/2.
 
 .include $ROOT/spice/surslice_comparator.spice
