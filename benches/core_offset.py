@@ -16,8 +16,8 @@ GATE = 1.1e3
 OPEN = 1e12
 BRACKET = 4e-3
 
-# Every input reaches the core through what drives it in the slicer: NB from
-# a current into a diode, the clock through 50 ohm, and each comparator input
+# Every input reaches the core through what drives it in the slicer: the tail
+# pin from the NC reference, the clock through 50 ohm, and each comparator input
 # through the 200 ohm source and a gate of about 0.9 kohm. The source names
 # follow the offset bench, whose methods drive this deck too.
 DECK = """* surslice core offset bench
@@ -28,9 +28,8 @@ DECK = """* surslice core offset bench
 VDD   VDD   0 {{vdd}}
 VSS   VSS   0 0
 
-* bias current into a diode
-INB   VDD   NB 10u
-XMNB  NB    NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail reference
+XBIAS VDD   VSS NB PB NBL NC VFLOOR surslice_bias
 
 * clock through 50 ohm
 VCK   CKS   0 {clock}
@@ -57,7 +56,7 @@ RRLO  V25   REF_LO {gate}
 VCAL  CAL   0 0
 
 * core and its loads
-XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NB Q_HI Q_LO
+XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NC Q_HI Q_LO
 + CODE_HI4 CODE_HI3 CODE_HI2 CODE_HI1 CODE_HI0 CODEN_HI4 CODEN_HI3 CODEN_HI2 CODEN_HI1 CODEN_HI0
 + CODE_LO4 CODE_LO3 CODE_LO2 CODE_LO1 CODE_LO0 CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0 CAL surslice_core
 CQHI  Q_HI  0 5f

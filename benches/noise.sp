@@ -15,7 +15,8 @@
 * supplies and bias
 VDD  VDD  0 {vdd}
 VSS  VSS  0 0
-XBIAS VDD VSS NB PB NBL NC REF surslice_bias
+VFL  VFL  0 0.8
+XBIAS VDD VSS NB PB NBL NC VFL surslice_bias
 
 * inputs at the V25 tap
 VREF REF  0 0.8625
@@ -24,8 +25,8 @@ VINP INP  0 0.8625 ac 1
 * comparator in the evaluation phase with its trim at code 16, lengths as
 * XTRMLO of the core
 VCLK CLK  0 {vdd}
-XCMP VDD VSS INP REF CLK NB Q QB DINP DREF surslice_comparator
-XTRM VDD VSS DINP DREF VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VSS surslice_trim lunit=0.42 lcal=0.18
+XCMP VDD VSS INP REF CLK NC Q QB DINP DREF surslice_comparator
+XTRM VDD VSS DINP DREF VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VSS surslice_trim lunit=0.46 lcal=0.18
 
 * integration-phase loads, noiseless so that only the comparator counts
 VLD  LD   0 1.45

@@ -1,5 +1,5 @@
 surslice comparator tail headroom at the lower tap
-* Both comparators with their trim arrays at mid code share NB as in the
+* Both comparators with their trim arrays at mid code share NC as in the
 * core. Comparator LO has both inputs held at V25 = 0.8625 V (the lower tap
 * at 250 mV swing) and comparator HI at V75 = 0.9875 V. The clock runs at
 * 250 MHz through 50 ohm and the clock buffer. Headroom is V_DS - V_DSAT of
@@ -21,22 +21,20 @@ RCK   CKS  CLK 50
 XCLK  VDD  0 CLK CLKC CLKL surslice_clkbuf
 CCLKL CLKL 0 10f
 
-* Stand-in for the NC reference, which is not built yet: one source unit as
-* its diode, fed 11.5, 10 and 8.2 uA at ss (-40 C), tt and ff (85 C). The
-* current is keyed on the temperature, so a crossed corner takes its value.
-BNC   VDD  NB I = temper < 0 ? 11.5u : (temper > 50 ? 8.2u : 10u)
-XNC   NB   NB 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCNB1 0    NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCNB2 0    NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCNB3 0    NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tail reference and the core's decoupling
+VFL   VFL  0 0.8
+XBIAS VDD  0 NB PB NBL NC VFL surslice_bias
+XCNB1 0    NC 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCNB2 0    NC 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCNB3 0    NC 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---------------------------------------------------------------------------
 * comparators and trims at code 16
 * ---------------------------------------------------------------------------
-XCMP  VDD 0 INP REF CLKC NB Q QB DINP DREF surslice_comparator
-XTRM  VDD 0 DINP DREF C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.42 lcal=0.18
-XHI   VDD 0 INPH INPH CLKC NB QH QBH DINPH DREFH surslice_comparator
-XTRMH VDD 0 DINPH DREFH C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.34 lcal=0.15
+XCMP  VDD 0 INP REF CLKC NC Q QB DINP DREF surslice_comparator
+XTRM  VDD 0 DINP DREF C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.46 lcal=0.18
+XHI   VDD 0 INPH INPH CLKC NC QH QBH DINPH DREFH surslice_comparator
+XTRMH VDD 0 DINPH DREFH C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.37 lcal=0.15
 VC4   C4   0 {vdd}
 VC3   C3   0 0
 VC2   C2   0 0
@@ -55,9 +53,9 @@ CWDPH DINPH 0 35f
 CWDRH DREFH 0 36f
 CQ    Q     0 10f
 CQH   QH    0 10f
-CWNB  NB    0 60f
+CWNC  NC    0 60f
 
-* NB settles with a time constant of about 10 ns, so only the sixteenth
+* NC settles with a time constant of about 10 ns, so only the sixteenth
 * decision is read.
 .control
 set wr_singlescale
