@@ -877,3 +877,199 @@ From the ss and ff tables the corner spread of the mean step at one tap is 1.654
 step at ff and the higher tap over the mean step at ss and the lower tap, is 2.195 for HI and 1.992
 for LO, against 1.65. The DIN source shift at tt is -5.11 and -7.17 mV for HI and -3.14 and
 -4.08 mV for LO at 250 and 500 mV swing (the new offset testbench at 6c87917, same trip points).
+
+10.2 Tail reference NC
+----------------------
+The comparator tails now mirror NC, a second reference in ``surslice_bias``, in place of NB. NC is
+a beta multiplier of lvt replicas (w = 2 um, l = 4 um) at a 1:4 current density, whose wide side
+has its source held at VFLOOR/6 by a small servo (a pfet-input amplifier on a 1.25 uA tail from PB
+and a flipped follower) instead of sitting on a resistor. The replica's overdrive then follows the
+divider's ratio alone, so the current rises with the mobility at ss and -40 C. The six divider
+units are identical res_high_po devices, and only their ratio counts. An lvt pfet mirror of
+l = 8 um feeds one output diode per NC unit. NC has its own start-up leg, and the servo a 1 pF MIM
+capacitor that sets its dominant pole.
+
+The figures below come from single runs of the ``startup`` and ``nc_loop`` testbenches at each
+corner and at the two supply crossings (``--at vdd=1.98`` at ss, ``--at vdd=1.62`` at ff),
+schematic bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.98 V
+     - ff, 1.62 V
+   * - NC unit current (uA)
+     - 9.85
+     - 13.34
+     - 8.28
+     - 13.91
+     - 7.99
+   * - NB unit current (uA)
+     - 10.01
+     - 7.25
+     - 13.96
+     - 7.70
+     - 13.13
+   * - settled after the supply ramp (us)
+     - 2.07
+     - 2.13
+     - 1.86
+     - 1.98
+     - 2.04
+   * - servo phase margin (deg)
+     - 89.5
+     - 89.5
+     - 89.4
+     - 89.5
+     - 89.4
+   * - NC reference supply current (uA)
+     - 25.2
+     - 31.6
+     - 23.6
+     - 34.0
+     - 21.8
+
+NC's ss-to-ff ratio is 1.61 (1.61 to 1.68 across the supply), where NB's is 0.52. Six failures were
+met on the way.
+
+- With regular pfet_01v8 mirrors (threshold about 1.1 V at ss) the replica's drain fell to
+  0.175 V at ss, so the replica ran in triode and the ratio was 1.13. The mirrors are lvt.
+- With l = 2 um mirrors the drains at different voltages gave a ratio of 1.20. l = 4 um gave 1.39
+  and l = 8 um 1.41.
+- The narrow replica's drain follows its mirror from 0.61 to 1.33 V, and its DIBL cut the ratio.
+  With the drain pinned in a trial the ratio was 1.59. Replicas of w = 2 um, l = 4 um in place of
+  w = 1 um, l = 2 um gave 1.62.
+- A plain current sink on the replica's source left the replica loop with no stable point once
+  the servo was opened (loop gain 112 at 180 degrees), so no margin could be read. The flipped
+  follower holds the source on its own and the servo sets its level.
+- The follower loop then had -59 degrees of margin at 140 MHz. The 1 pF capacitor on the
+  follower's gate gives 89 degrees.
+- The loop testbench's monitor current had the wrong sign at first, which its own check for a
+  reference that is off caught.
+
+A trial with w = 4 um replicas and VFLOOR/8 raised the ratio to 1.77, but moved the mean step of
+comparator LO at 250 mV swing at ss by only 0.6 % for 7 % more current, so that tap's spread is not
+set by the current alone (section 10.4). The design keeps the ratio of 1.61. Mismatch samples of NC
+were not run.
+
+10.3 Trim units with the tails on NC
+------------------------------------
+With the tails on NC and the units of revision 3 (0.34 um for HI, 0.42 um for LO) the reach at ss
+was 43.7 mV and the window's product 1.55 (offset testbench at ss and ff on the drawn core, branch
+run before the merge). The units were lengthened by about 9 %, to 0.37 um (HI) and 0.46 um (LO),
+for the reach. The calibration units stay at 0.15 and 0.18 um. The table below gives the factors
+from ``signoff sim signoff/surslice.toml offset --corner tt,ss,ff --samples 0`` with these units
+(extracted core, nominal devices), beside those of the revision 3 core (section 10.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Revision 3 core
+     - Tails on NC, new units
+     - Budget
+   * - corner spread of the mean step, HI at 250 / 500 mV
+     - 1.654 / 1.679
+     - 1.216 / 1.071
+     - 1.30
+   * - corner spread of the mean step, LO at 250 / 500 mV
+     - 1.608 / 1.634
+     - **1.317** / 1.283
+     - 1.30
+   * - tap spread at ss, HI / LO
+     - 1.199 / 1.086
+     - **1.296** / 1.107
+     - 1.10
+   * - tap spread at ff, HI / LO
+     - 1.217 / 1.104
+     - **1.141** / 1.078
+     - 1.10
+   * - largest over mean step, ss / ff
+     - 1.126 / 1.141
+     - 1.148 / 1.115
+     - 1.14
+   * - window product, HI / LO
+     - 2.195 / 1.992
+     - 1.483 / 1.557
+     - 1.65
+   * - reach at ss, smallest (mV)
+     - 38.7
+     - 46.8
+     - 45
+   * - largest step at tt / ff (mV)
+     - 4.40 / 5.63
+     - 4.69 / 4.83
+     - 4.8 at ff
+
+The product meets its budget with 6 % of margin and the reach with 4 %, both thin. Two factors
+still miss their shares. Comparator LO at 250 mV swing spreads 1.317 from ss to ff, and comparator
+HI's step grows 1.30 from its lower tap to its higher at ss. The tail runs in triode at every
+corner (``tail.tail_headroom_mv`` -101, -78 and -53 mV at ss, tt and ff), so the tail current still
+moves with the tap: in a trial of the old tail at ss it rose from 307 to 363 uA from HI's lower tap
+to its higher and from 231 to 280 uA across LO's taps. A current rising about 20 % accounts for
+about 1.10 of tap spread through the square-root law, which is LO's figure but only about half of
+HI's. With the tail of section 10.4, whose current moved by 5 % across the taps, LO's tap spread
+fell to 1.03 and HI's stayed at 1.21 in the same trial, so the rest of HI's spread is not the tail
+current. Its cause was not found. One likely cause, not tested, is that HI's pair, whose source
+sits 0.25 to 0.39 V higher, leaves saturation earlier while the integrating nodes fall.
+
+10.4 Tail headroom, decision time and kick (not met)
+----------------------------------------------------
+Three rows of revision 4 stay open: the tail's headroom at V25 at ss (at least 50 mV above
+saturation), the delay from the CLK pin to DOUT (at most 1.0 ns at every corner) and the shift of
+the threshold between a 1 ohm and a 200 ohm DIN source (at most 1 mV). The attempts below were
+made on a branch of the comparator and were not merged, because none met the delay or the shift
+and each raised the power beyond what is left under the 1.5 mW row. Figures marked *trial* come
+from decks under ``build/`` in which the tail diode was fed by an ideal current of 11.5, 10 and
+8.2 uA at ss, tt and ff (a stand-in for NC), on the drawn core redrawn for each attempt (LVS
+matched each time, DRC clean on the last).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figure
+   * - 1
+     - tail in triode at V25
+     - tail source units of w = 10 um, l = 1 um (about 80 mV of V_DSAT at ss, where the w = 2 um,
+       l = 1 um unit has 156 mV whatever the tail's size), 12 units; lvt pair 24/1 um; clocked
+       MOS capacitors of 6/1 um on INP and REF, channel on CLK
+     - *trial*: headroom 53 mV at ss; source shift 6.75 mV at ss without the capacitors; power
+       +173 uW at tt
+   * - 2
+     - headroom, kick and the latch path
+     - 14 units of 10/1 um, lvt pair 20/0.5 um, 32 um tail switch, kick capacitors 5/0.5 um,
+       isolation inverters, SR latch and output gate about 190 ps faster
+     - ``tail.tail_headroom_mv`` 66.4 / 106.1 / 152.5 mV at ss / tt / ff; *trial* CLK pin to
+       DOUT 1.67 to 2.21 ns at ss, 1.36 to 1.87 ns at tt, 1.33 to 1.87 ns at ff; *trial* source
+       shift 5.1 / 2.6 / 1.8 mV at ss / tt / ff; reach at ss 20.3 mV with the old units; power
+       +140 uW at tt (comparators, clock buffer and trims)
+   * - 3
+     - kick
+     - attempt 2 with kick capacitors of 8/0.5 and 12/0.5 um
+     - *trial* source shift 3.9 mV at ss (8/0.5); with 12/0.5 LO within 0.9 mV at ss and tt, but
+       HI at 500 mV swing -2.5 mV at ss and +2.5 mV at tt
+   * - 4
+     - decision time
+     - attempt 2 with the pair and the tail doubled (48/1 um, 24 units), schematic
+     - *trial* CLK pin to DOUT 1.46 to 1.64 ns at ss, power +250 uW
+
+The delay is set mostly by the integration of about 100 fF on each integrating node (the trim
+array and 35 fF of wiring), which takes 0.6 to 0.9 ns even with the tail saturated. The split at
+ss on the revision 3 schematic was 155 ps in the clock buffer, 395 ps of integration, 465 ps of
+regeneration, isolation and SR latch and 280 ps in the output gate (design review C1). A faster
+decision needs lighter integrating nodes, which the MOS-capacitor trim of the reach at ss does not
+leave. The clocked capacitors under-cancel the kick, more at the higher taps and at ss, because
+their charge follows the input less their threshold while the pair's follows the input less its
+source. One size cannot cancel both of HI's taps. A second device with its gate on CLK and its
+channel on the input, whose charge moves the other way with the tap, was not tried.
+
+With NC and the units of section 10.3 the landed comparator gives ``offset.source_shift_mv`` 6.89,
+8.02 and 6.42 mV at tt, ss and ff. The DOUT delay of the landed core is in the CI run's
+``slicer.dout_delay_ns``.

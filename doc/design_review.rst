@@ -398,3 +398,71 @@ following table. An item whose test is not built stands in ``signoff/pending``.
    * - C6
      - The power row holds on the extracted core. The plan's budget lines are not restated.
      - ``slicer.power_mw`` at tt
+
+8 Findings on revision 4
+========================
+
+Revision 4 of the plan gives the comparator tails their own reference NC, takes the tail's
+headroom from the tail, cancels the input kick, and holds the peak over the supply range. Its
+reading worked the trim window, the NC ratio, the headroom at V25, the charge device at 1.62 V,
+the power and the CI time through with the measured figures of revision 3. The five findings and
+the test or run that covers each in this repository are listed in the following table. An item
+whose test is not met or not built stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R13
+     - With the corner spread at 1.35, the tap spread at 1.10 and the measured largest over mean
+       step of 1.14, the window's product is 1.69 against 1.65, so the trimmed offset at ff
+       reaches about 3.05 mV.
+     - high
+     - The three factors and their product are defined once in the plan, with the corner spread
+       at one tap held to 1.30 and the array factor at its measured 1.14.
+     - The offset testbench prints the tap spread, the largest over mean step and the mean steps
+       at every corner, and ``make window`` (``benches/trim_window.py``) the corner spread and
+       the product from the ss and ff sweeps. The product is 1.557 on the drawn core with NC
+       (met). The corner spread of LO at 250 mV swing (1.317) and HI's tap spread at ss (1.296)
+       miss their shares: pending (``review_trim_factors``).
+   * - R14
+     - A mix with the constant-gm current or a V_GS/R source cannot give NC the ss-to-ff ratio of
+       about 1.4 that the step needs.
+     - high
+     - NC holds the overdrive of lvt replicas at a 1:4 density with the wide side's source at
+       VFLOOR/6, without an absolute resistor.
+     - ``startup.nc_ua`` at every corner: 13.34 / 9.85 / 8.28 uA at ss / tt / ff, a ratio of
+       1.61 (met). ``startup.settle_us`` covers NC's start-up leg, and the project row
+       ``nc_stability`` (``nc_loop.phase_margin_deg``, 89 degrees) its servo.
+   * - R15
+     - Taking the tail's headroom from the pair halves I_D/g_m and doubles the kick. The kick is
+       common mode, so a cross-coupled dummy pair does not cancel it.
+     - medium
+     - Headroom from the tail (wide, longer source, low-resistance switch), clocked dummy MOS
+       capacitors on the inputs, units re-derived from the new pair.
+     - ``tail.tail_headroom_mv`` (stretch row ``tail_headroom``), ``slicer.dout_delay_ns``
+       (stretch row ``dout_delay``), ``offset.source_shift_mv``, ``thresholds.tap_dip_mv`` and
+       ``offset_trimmed``. Not met: the attempts of design notes section 10.4 were not merged.
+       Pending (``review_tail_headroom``, ``review_dout_delay``, ``review_source_kick``).
+   * - R16
+     - A higher-threshold or series charge device cannot charge at 1.62 V, and VPK rests 18 mV
+       above the peak at ff from the OTA's systematic offset.
+     - high
+     - An lvt charge device sized from a sweep of both ends, or a matched off-state replica, and
+       the OTA's offset fixed.
+     - ``peak.rest_error_mv`` at every corner and the peak rows at ff with 1.62 V: not built.
+       Pending (``review_peak_hold``, ``crossing_peak_ff_lv``).
+   * - R17
+     - The power budget still totals 1000 uW while 1.37 mW is measured, and CI used 175 of its
+       180 CPU minutes.
+     - medium
+     - The power table is restated per block from a run, and each testbench's CPU time is
+       recorded.
+     - ``make power`` (``benches/power.py``) gives the power of each block at tt, restated in
+       the datasheet; ``slicer.power_mw`` at tt; the CPU time of one whole ``.ci/run`` and of
+       each testbench in design notes section 7.
