@@ -26,7 +26,7 @@ VINP INP  0 0.8625 ac 1
 * XTRMLO of the core
 VCLK CLK  0 {vdd}
 XCMP VDD VSS INP REF CLK NC Q QB DINP DREF surslice_comparator
-XTRM VDD VSS DINP DREF VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VSS surslice_trim lunit=0.46 lcal=0.18
+XTRM VDD VSS DINP DREF VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VSS surslice_trim lunit=0.46 lcal=0.25
 
 * integration-phase loads, noiseless so that only the comparator counts
 VLD  LD   0 1.45

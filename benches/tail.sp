@@ -32,9 +32,9 @@ XCNB3 0    NC 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * comparators and trims at code 16
 * ---------------------------------------------------------------------------
 XCMP  VDD 0 INP REF CLKC NC Q QB DINP DREF surslice_comparator
-XTRM  VDD 0 DINP DREF C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.46 lcal=0.18
+XTRM  VDD 0 DINP DREF C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.46 lcal=0.25
 XHI   VDD 0 INPH INPH CLKC NC QH QBH DINPH DREFH surslice_comparator
-XTRMH VDD 0 DINPH DREFH C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.37 lcal=0.15
+XTRMH VDD 0 DINPH DREFH C4 C3 C2 C1 C0 CN4 CN3 CN2 CN1 CN0 0 surslice_trim lunit=0.37 lcal=0.24
 VC4   C4   0 {vdd}
 VC3   C3   0 0
 VC2   C2   0 0

@@ -29,7 +29,8 @@ translated from Korean).
              +------------+        +---------------+
    CLK --> clock buffer --> both comparators, controller
    RST_N --> controller --> CAL, trim codes and their complements, DONE   (decisions back in)
-   bias (constant gm with start-up) --> OTA tails, steered charge current, comparator tails, bleed
+   bias (constant gm with start-up) --> OTA tails, steered charge current, bleed
+   bias (NC, replica overdrive held at VFLOOR/6) --> comparator tails
 
 1.2 Normal operation
 --------------------
@@ -46,8 +47,11 @@ against the comparators' kickback.
 Two StrongARM comparators compare the input with the taps at every rising clock edge. Each has an
 SR latch on its output, and the output gate forms DOUT = Q_HI or not Q_LO. DOUT is therefore 1
 whenever the input lies outside the middle band, which is where precoded duobinary carries its
-ones. The comparator tails are clocked current sources fed from the bias, so the input pair's
-operating point follows the bias over the corners.
+ones. The comparator tails are clocked current sources fed from their own reference, NC. NC holds
+the overdrive of lvt replicas of the input pair at a 1:4 current density to VFLOOR/6, so its current
+rises at ss and -40 C (13.3 uA a unit) and falls at ff and 85 C (8.3 uA), and the input pair's
+I_D/g_m, and with it the trim step, moves much less over the corners than with the constant-gm
+reference.
 
 Each comparator carries a 5-bit capacitor trim on its two integrating nodes. The trim is a swap
 array. Every binary group has one half on each node, and its code bit selects which half is on,

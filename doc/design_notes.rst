@@ -1073,3 +1073,38 @@ channel on the input, whose charge moves the other way with the tap, was not tri
 With NC and the units of section 10.3 the landed comparator gives ``offset.source_shift_mv`` 6.89,
 8.02 and 6.42 mV at tt, ss and ff. The DOUT delay of the landed core is in the CI run's
 ``slicer.dout_delay_ns``.
+
+10.5 Trimmed offset at tt after the longer units
+------------------------------------------------
+With the units of section 10.3 and the calibration units of revision 3 (0.15 and 0.18 um), one of
+the ten mismatch samples at tt kept 3.05 mV after trim in the slicer's configuration
+(``signoff sim signoff/surslice.toml offset --corner tt --samples 10``, comparator HI at 500 mV
+swing), against the 3 mV of ``offset_trimmed``. The steps at tt had grown with the units (largest
+4.69 mV against 4.40 mV), and the residuals over the samples lay from -1.1 to +3.05 mV, so the
+rounding window sat about 1 mV above its centre. The calibration units were lengthened to move it
+down. The same runs and the core-alone testbench (``signoff sim signoff/core.toml core_offset
+--corner tt,ss,ff``, ten samples a corner) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibration units, HI / LO
+     - Slicer configuration, tt, worst of 10
+     - Core alone, tt / ss / ff, worst of 10 each
+   * - 0.15 / 0.18 um
+     - 3.05 mV
+     - 1.84 / 1.91 / 2.41 mV
+   * - 0.21 / 0.25 um
+     - 2.77 mV
+     - 2.41 / 1.91 / 2.28 mV
+   * - 0.24 / 0.25 um
+     - 2.39 mV
+     - 2.78 / 2.03 / 2.72 mV
+
+The circuit keeps 0.24 and 0.25 um, which leaves 0.61 mV of margin at tt in the slicer's
+configuration but only 0.22 mV (tt) and 0.28 mV (ff) in the core's own. The two configurations
+centre differently because the core-alone testbench feeds each input through about 1.1 kohm from a
+stiff source and the slicer's through the 200 ohm DIN source and the input switch, and the kick
+that reaches the inputs in data mode depends on that source (``offset.source_shift_mv``, section
+10.4). No length of the calibration unit centres both, so the margin waits for the kick
+cancellation.

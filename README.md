@@ -28,7 +28,8 @@ II.2, translated from Korean).
            +------------+        +---------------+
  CLK --> clock buffer --> both comparators, controller
  RST_N --> controller --> CAL, trim codes and their complements, DONE   (decisions back in)
- bias (constant gm with start-up) --> OTA tail, steered charge current, comparator tails, bleed
+ bias (constant gm with start-up) --> OTA tail, steered charge current, bleed
+ bias (NC, replica overdrive held at VFLOOR/6) --> comparator tails
 ```
 
 The blocks are hand-written SPICE subcircuits in `spice/`. The core (both comparators with their
