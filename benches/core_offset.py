@@ -16,8 +16,13 @@ GATE = 1.1e3
 OPEN = 1e12
 BRACKET = 4e-3
 
+# NC unit current at each corner, from the startup testbench (schematic bias).
+# The core's configuration holds drawn cells alone, so the reference itself
+# cannot be simulated here.
+TAIL_UA = {"tt": 9.85, "ss": 13.34, "ff": 8.28}
+
 # Every input reaches the core through what drives it in the slicer: the tail
-# pin from the NC reference, the clock through 50 ohm, and each comparator input
+# pin from NC's current into a diode, the clock through 50 ohm, and each comparator input
 # through the 200 ohm source and a gate of about 0.9 kohm. The source names
 # follow the offset bench, whose methods drive this deck too.
 DECK = """* surslice core offset bench
@@ -28,8 +33,9 @@ DECK = """* surslice core offset bench
 VDD   VDD   0 {{vdd}}
 VSS   VSS   0 0
 
-* tail reference
-XBIAS VDD   VSS NB PB NBL NC VFLOOR surslice_bias
+* NC current into a diode
+INC   VDD   NC {tail}
+XMNC  NC    NC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clock through 50 ohm
 VCK   CKS   0 {clock}
@@ -79,12 +85,21 @@ def path_commands(calibrating, vdd):
 class CoreBench(offset.Bench):
     """The core alone, with the calibration gate as a plain resistance."""
 
-    DECK = DECK
+    def __init__(self, folder, header, netlist, vdd, tail):
+        self.DECK = DECK.replace("{tail}", f"{tail:g}")
+        super().__init__(folder, header, netlist, vdd)
 
     def set_cal(self, switches, unit):
         if switches != unit:
             raise ValueError("the core bench switches the path and the unit together")
         self.spice.command(path_commands(switches, self.vdd))
+
+
+def tail_current(corner):
+    """NC's unit current at a corner, in A."""
+    if corner not in TAIL_UA:
+        raise offset.SimulationError(f"no NC current for corner '{corner}'")
+    return TAIL_UA[corner] * 1e-6
 
 
 def largest_residual(trips):
@@ -95,7 +110,7 @@ def largest_residual(trips):
 
 def main():
     try:
-        bench = CoreBench(*offset.environment())
+        bench = CoreBench(*offset.environment(), tail_current(os.environ.get("SIGNOFF_CORNER", "")))
     except offset.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -57,7 +57,7 @@ Each comparator carries a 5-bit capacitor trim on its two integrating nodes. The
 array. Every binary group has one half on each node, and its code bit selects which half is on,
 so the total capacitance is the same for every code and the steps are nearly equal. After reset
 the controller shorts each comparator's input to its own tap and trims the comparator's offset by
-a binary search. A calibration unit of about a sixth of a step is switched in while CAL is high. It
+a binary search. A calibration unit of about a quarter of a step is switched in while CAL is high. It
 turns the floor of the search into rounding centred on the tap's kick in data mode.
 
 The blocks are listed in the following table with the view in which the testbenches hold them.

@@ -1101,8 +1101,16 @@ down. The same runs and the core-alone testbench (``signoff sim signoff/core.tom
      - 2.39 mV
      - 2.78 / 2.03 / 2.72 mV
 
+In these three core-alone runs the tails were fed by the bias's own schematic, listed as a cell of
+the core's configuration. That configuration holds drawn cells alone, so the sign-off refused the
+row ("surslice_bias has no layout yet") in the first CI run of revision 4. The core-alone
+testbench now feeds the tail diode with NC's unit current at each corner from the ``startup``
+testbench (9.85, 13.34 and 8.28 uA at tt, ss and ff). With it the worst of ten samples is 2.47,
+2.03 and 2.47 mV at tt, ss and ff (``signoff sim signoff/core.toml core_offset --corner
+tt,ss,ff``).
+
 The circuit keeps 0.24 and 0.25 um, which leaves 0.61 mV of margin at tt in the slicer's
-configuration but only 0.22 mV (tt) and 0.28 mV (ff) in the core's own. The two configurations
+configuration and 0.53 mV (tt and ff) in the core's own. The two configurations
 centre differently because the core-alone testbench feeds each input through about 1.1 kohm from a
 stiff source and the slicer's through the 200 ohm DIN source and the input switch, and the kick
 that reaches the inputs in data mode depends on that source (``offset.source_shift_mv``, section

@@ -60,3 +60,16 @@ def test_garbled_supply_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "one point eight")
     assert core_offset.main() == 1
 
+
+
+def test_tail_current_follows_nc_at_each_corner():
+    assert core_offset.tail_current("ss") == pytest.approx(13.34e-6)
+    assert core_offset.tail_current("ff") == pytest.approx(8.28e-6)
+    assert core_offset.tail_current("ss") > core_offset.tail_current("tt") > core_offset.tail_current("ff")
+
+
+def test_unknown_corner_has_no_tail_current():
+    with pytest.raises(core_offset.offset.SimulationError):
+        core_offset.tail_current("sf")
+    with pytest.raises(core_offset.offset.SimulationError):
+        core_offset.tail_current("")
