@@ -1114,5 +1114,5 @@ configuration and 0.53 mV (tt and ff) in the core's own. The two configurations
 centre differently because the core-alone testbench feeds each input through about 1.1 kohm from a
 stiff source and the slicer's through the 200 ohm DIN source and the input switch, and the kick
 that reaches the inputs in data mode depends on that source (``offset.source_shift_mv``, section
-10.4). No length of the calibration unit centres both, so the margin waits for the kick
-cancellation.
+10.4). No length of the calibration unit centres both, so their margins trade against each other
+until the kick is cancelled.
