@@ -314,6 +314,11 @@ VDD   VDD   0 {{vdd}}
 VSS   VSS   0 0
 XBIAS VDD   VSS NB PB NBL NC VFLOOR surslice_bias
 
+* The NC servo's operating point otherwise takes gmin stepping (about 620
+* Newton iterations against 34) before every decision, which doubled the
+* cost of this bench.
+.nodeset v(xbias.sr)=0.13 v(xbias.vb)=0.75 v(xbias.pn)=0.6 v(xbias.gr)=0.8 v(xbias.fx)=0.75
+
 * clock from the pad through 50 ohm
 VCK   CKS   0 {clock}
 RCK   CKS   CLK 50

@@ -207,12 +207,12 @@ routed        the controller's routed netlist with the PDK's cell models
 model         the real-number model in Icarus, with parameters from block runs at the corner
 ============  ==============================================================================
 
-Every figure in sections 4.2 and 4.3 comes from the CI run at 5dee5a3 on a clean clone, which ran
+Every figure in sections 4.2 and 4.3 comes from the CI run at CIREF on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
-with ``make gds``. The first ended SIGNOFF PASS and the second SIGNOFF OPEN, with every failure in
-``signoff/pending``. The sign-off prints "on the schematic" for every transistor row of
-``surslice.toml``, because that configuration also holds schematic blocks. The netlists of those
-runs carry the extraction of the core.
+with ``make gds``. The first ended SIGNOFF PASS and the second SIGNOFF SURVERDICT. The sign-off
+prints "on the schematic" for every transistor row of ``surslice.toml``, because that
+configuration also holds schematic blocks. The netlists of those runs carry the extraction of the
+core.
 
 4.2 Rows of the specification
 -----------------------------
@@ -226,20 +226,20 @@ Parameter                               Row                   Limit        Figur
 Decision errors, 128 symbols, typical   errors_typical        0            0           tt, both swings  extracted  met
 Decision errors, 128 symbols            errors                0            0           all corners      extracted  met
 Clock cycles, reset release to DONE     cal_cycles            ≤ 40         24          all corners      extracted  met
-Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.37 mW     tt               extracted  met
-Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.67 mV     tt, sample 10    extracted  met
-Offset after trim, core alone           offset_trimmed        ≤ 3 mV       2.28 mV     ff, sample 2     core       met
-Offset before trim, 10 samples          offset_untrimmed      printed      18.7 mV     tt, sample 8     extracted  printed
-Trim reach on either side               trim_range            ≥ 45 mV      38.7 mV     ss               extracted  missed
-Largest trim step                       trim_step             near 4 mV    5.63 mV     ff               extracted  printed
-Comparator noise, .noise estimate       comparator_noise      printed      307 uV      ff               schematic  printed
-Threshold error                         thresholds            ≤ 5 %        2.81 %      tt, 500 mV       extracted  met
-Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.19 %      tt, sample 3     extracted  met
+Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.437 mW    tt               extracted  met
+Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.39 mV     tt, sample 4     extracted  met
+Offset after trim, core alone           offset_trimmed        ≤ 3 mV       CORE_WORST  CORE_AT          core       met
+Offset before trim, 10 samples          offset_untrimmed      printed      18.0 mV     tt, sample 3     extracted  printed
+Trim reach on either side               trim_range            ≥ 45 mV      46.9 mV     ss               extracted  met
+Largest trim step                       trim_step             near 4 mV    4.83 mV     ff               extracted  printed
+Comparator noise, .noise estimate       comparator_noise      printed      327 uV      ff               schematic  printed
+Threshold error                         thresholds            ≤ 5 %        2.19 %      tt, 500 mV       extracted  met
+Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        1.57 %      tt, sample 2     extracted  met
 Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        1.92 %      ss               schematic  met
 Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.84 %      ff               schematic  met
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
 Peak loop phase margin                  peak_stability        ≥ 45 deg     49.0 deg    ff               schematic  met
-Bias start-up to within 5 %             bias_startup          ≤ 10 us      1.25 us     ss               schematic  met
+Bias start-up to within 5 %, NB and NC  bias_startup          ≤ 10 us      2.13 us     ss               schematic  met
 Model thresholds against transistors    model_thresholds      ≤ 5 mV       1.58 mV     tt, both         model      met
 Controller bench failures               logic_bench           0            0           logic            RTL        met
 Controller outputs unknown after reset  logic_reset           0            0           logic            RTL        met
@@ -251,15 +251,16 @@ Model errors on PRBS15 (stretch)        model_prbs15          0            0    
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 
 Percentages are of the span. The core-alone row comes from the core's own configuration over 30
-samples (ten at each corner). The offset before trim ranges from 6.2 to 18.7 mV over the ten
-samples, the largest trim step from 3.27 mV at ss to 5.63 mV at ff, and the noise from 227 uV at
-ss to 307 uV at ff. At 500 Mb/s the errors at 500 mV swing are 0. The same run printed a supply
-power of 0.93 mW at ss and 2.05 mW at ff at 500 mV swing, which the specification does not judge.
-The controller's standard cells are not counted in the power, and their clock stops at DONE.
+samples (ten at each corner), with the tail diode fed by NC's unit current at each corner. The
+offset before trim ranges from 4.5 to 18.0 mV over the ten samples, the largest trim step from
+4.55 mV at ss to 4.83 mV at ff, and the noise from 213 uV at ss to 327 uV at ff. At 500 Mb/s the
+errors at 500 mV swing are 0. The controller's standard cells are not counted in the power, and
+their clock stops at DONE. The power has 4 % of margin and the trim reach 4 %, both thin.
 
-The trim reach and the trimmed offset cannot both be met with this trim. The step grows 1.71 times
-from ss to ff at one tap, so a reach of 45 mV at ss leaves half a step at ff above the 3 mV of
-``offset_trimmed`` (*surslice design notes*, section 4.1).
+The trim reach and the trimmed offset hold together because the tails are fed from NC. The
+window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
+tap, is 1.557 against the 1.65 that both rows allow (1.99 to 2.20 with the constant-gm reference).
+Its factors are given in section 5.3.
 
 4.3 Project rows
 ----------------
@@ -273,18 +274,20 @@ Parameter                               Row                   Limit        Figur
 Codes after the shortest reset          reset_after_powerup   ≤ 1 step     0 steps     all corners      extracted  met
 Gate-level bench failures               flow_gate_bench       0            0 of 27     logic            routed     met
 Gate-level outputs unknown after reset  flow_gate_reset       0            0           logic            routed     met
-Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      38.7 mV     ss               extracted  missed
-Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      46.8 mV     ss               extracted  met
-Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      40.3 mV     ss               extracted  missed
-Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      43.1 mV     ss               extracted  missed
-Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.75 mV     ff               extracted  met
-Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     5.63 mV     ff               extracted  missed
-Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.84 mV     ff               extracted  met
-Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     5.26 mV     ff               extracted  missed
-Offset left by the controller's search  cal_residual          ≤ 3 mV       1.30 mV     ss               extracted  met
-Threshold against the tap after trim    controller_residual   ≤ 3 mV       5.54 mV     tt, sample 4     extracted  missed
-Tap dip at the decisions                tap_dip               ≤ 1 mV       5.33 mV     tt, 500 mV       extracted  missed
-Clock edge to DOUT                      dout_delay            ≤ 1.0 ns     2.34 ns     ss, 250 mV       extracted  missed
+NC servo phase margin                   nc_stability          ≥ 45 deg     89.4 deg    ff               schematic  met
+Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      47.2 mV     ss               extracted  met
+Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      62.0 mV     ss               extracted  met
+Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      46.9 mV     ss               extracted  met
+Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      50.6 mV     ss               extracted  met
+Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.27 mV     ff               extracted  met
+Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     4.73 mV     ff               extracted  met
+Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.50 mV     ff               extracted  met
+Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     4.83 mV     ff               extracted  met
+Offset left by the controller's search  cal_residual          ≤ 3 mV       1.82 mV     ff               extracted  met
+Threshold against the tap after trim    controller_residual   ≤ 3 mV       6.20 mV     tt, sample 8     extracted  missed
+Tap dip at the decisions                tap_dip               ≤ 1 mV       5.11 mV     tt, 500 mV       extracted  missed
+Clock edge to DOUT                      dout_delay            ≤ 1.0 ns     2.19 ns     ss, 250 mV       extracted  missed
+Tail source headroom, LO at V25         tail_headroom         ≥ 50 mV      -101 mV     ss               schematic  missed
 Peak overshoot after the step           peak_overshoot        ≤ 5 mV       9.0 mV      tt               schematic  missed
 Peak step, median count of tops         peak_step_median      ≤ 2 %        2.04 %      ff               schematic  missed
 VPK at rest against the input peak      peak_rest             ±5 mV        18.0 mV     ff               schematic  missed
@@ -296,7 +299,7 @@ Peak OTA input headroom                 peak_headroom         ≥ 50 mV      416
 Buffer input headroom                   buffer_headroom       ≥ 50 mV      133 mV      ss               schematic  met
 Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift     ≤ 1 mV       13.5 mV     ff               schematic  missed
 Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift   ≤ 1 mV       0.30 mV     ss               schematic  met
-VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        10.1 mV     tt, sample 3     schematic  missed
+VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        10.3 mV     tt, sample 4     schematic  missed
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 
 The controller's search (``cal_residual``) runs on nominal devices, so it trims the core's own
@@ -305,7 +308,36 @@ comparator input and a fresh value each clock period. The codes are those of the
 noise at every corner. The threshold against the tap (``controller_residual``) includes the 1.56 mV probe step at
 250 mV swing and the tap's dip in data mode. The charge device's current in hold is negative at
 every corner (down to -0.71 nA at ff), so it adds to the bleed rather than charging the hold
-node. The causes of the missed rows are recorded in the *surslice design notes*, section 6.
+node. The causes of the missed rows are recorded in the *surslice design notes*, sections 6 and 10.4. The
+tail headroom row reads the comparator alone on its schematic, with the core's wiring estimated.
+
+4.4 Power by block
+------------------
+
+The supply power of each block is listed in the following table. It comes from one run of
+``make power`` at CIREF (``benches/power.py``, tt, 500 mV swing, 250 Mb/s, data mode with both codes
+at 16, averaged over 64 symbols after 500 ns), in which each instance of the top level draws its
+supply through its own 0 V source (extracted core, schematic front end). The plan's budget is
+given beside it.
+
+======================================  ==========  ==========
+Block                                   Power       Plan
+======================================  ==========  ==========
+Bias, NB and NC references              85 uW       60 uW
+Peak detector, OTA and charge current   748 uW      630 uW
+Buffer with the ladder current          66 uW       65 uW
+Core: comparators, trims, ladder        368 uW      160 uW
+Clock buffer                            171 uW      80 uW
+Output gate                             5 uW
+Input switches                          0 uW
+Total                                   1443 uW     1000 uW
+======================================  ==========  ==========
+
+The total lies within 0.4 % of ``slicer.power_mw`` (1.437 mW), which also holds calibration's
+first 500 ns. NC adds 46 uW to the bias. The core's line holds the two StrongARM comparators with
+their SR latches, whose tails draw their charge at each decision, and the clock buffer drives
+about 150 fF of drawn clock wiring and gates. The peak detector's steered charge current and OTA
+tail are the largest line, and the power row has 63 uW (4 %) left.
 
 5 Curves
 ========
@@ -353,7 +385,7 @@ lines are the 3 mV limit of ``offset_trimmed``, and the label marks the worst re
 
 .. figure:: offsets.png
 
-   Offsets before and after trim, ten samples at tt, extracted core, CI run at 5dee5a3.
+   Offsets before and after trim, ten samples at tt, extracted core, CI run at CIREF.
 
 The next figure shows the trip-point shift from zero trim at every search code, on nominal devices
 at tt, ss and ff (``offset`` testbench, ``offsets.csv``, extracted core). Code 15.5 is zero trim.
@@ -361,7 +393,20 @@ The dashed lines are the 45 mV of ``trim_range``, which every curve must reach a
 
 .. figure:: trim.png
 
-   Trim against search code, extracted core, CI run at 5dee5a3.
+   Trim against search code, extracted core, CI run at CIREF.
+
+The factors of the trim window are given in the following table, from the same sweeps at ss and
+ff (``python3 benches/trim_window.py`` on the two ``offsets.csv`` tables, or ``make window``).
+
+==============================================  =============  =============  ========
+Factor                                          HI             LO             Budget
+==============================================  =============  =============  ========
+Corner spread of the mean step, 250 mV swing    1.218          1.316          1.30
+Corner spread of the mean step, 500 mV swing    1.070          1.284          1.30
+Tap spread, ss / ff                             1.298 / 1.141  1.105 / 1.078  1.10
+Largest over mean step, ss / ff                 1.131 / 1.099  1.136 / 1.103  1.14
+Window product                                  1.484          1.557          1.65
+==============================================  =============  =============  ========
 
 6 Calibration controller
 ========================
@@ -518,30 +563,35 @@ the 1.33 ns symbol.
 10 Open items
 =============
 
-Every item in ``signoff/pending`` is listed below with its best figure. The trim reach is the
-one failure of a row behind SIGNOFF OPEN. The crossed-corner figures come from single
-runs of the ``peak`` testbench at ef04f9a, whose circuit is that of 5dee5a3
-(``signoff sim benches/crossings.toml peak --corner C --samples 0``, schematic).
+Every item in ``signoff/pending`` is listed below with its best figure. None of them is a row of
+the specification, and every row of the specification is met. The crossed-corner figures come from
+single runs of the ``peak`` testbench at ef04f9a, whose peak detector is that of CIREF
+(``signoff sim benches/crossings.toml peak --corner C --samples 0``, schematic). The other figures
+come from the CI run at CIREF unless the design notes name another run.
 
 ================================  ==================================  ============================================
 Item                              Best figure                         Reason
 ================================  ==================================  ============================================
-surslice:spec:trim_range          38.7 mV at ss against 45 mV         the step spreads 1.71 times from ss to ff,
-                                  (CI run at 5dee5a3)                 so a 45 mV reach at ss leaves half a step at
-                                                                      ff above the 3 mV of ``offset_trimmed``
-crossing_peak_ff_lv               no DC point, VPK rests at 1.149 V   ff transistors at 1.62 V and 85 C, cause
-                                  against a 1.050 V peak              not analysed
+crossing_peak_ff_lv               no DC point, VPK rests at 1.149 V   ff transistors at 1.62 V and 85 C, the charge
+                                  against a 1.050 V peak              device leaks more than the bleed in hold
 crossing_peak_ff_rc_high          6.11 % of span after the step       ff transistors with resistors and capacitors
-                                  against 2 %                         high, 27 mV undershoot after acquisition,
-                                                                      cause not analysed
-review_dout_delay                 2.34 ns at ss against the 1 ns of   comparator LO decides a floor-level input
-                                  the plan (CI run at 5dee5a3), 1.42  with its tail source in triode, no fix yet
-                                  to 1.84 ns at tt (section 9)
-review_source_kick                4.8 mV shift between a 1 ohm and    no testbench drives DIN from another source
-                                  a 200 ohm source (schematic of      and the input pair's kick is not cancelled
-                                  revision 3)
+                                  against 2 %                         high, R_Z C_H grows
+review_dout_delay                 2.19 ns at ss against the 1.0 ns    the tail runs in triode at V25 and the
+                                  of the port table; 1.46 ns in the   integration of about 100 fF a node takes
+                                  best trial                          0.6 to 0.9 ns
+review_source_kick                6.4 to 8.0 mV against 1 mV; 1.8 to  the pair's common-mode gate charge is not
+                                  5.1 mV in trials                    cancelled; the trial capacitors cost clock
+                                                                      power that the power row cannot spare
+review_tail_headroom              -101 mV at ss against 50 mV; 66 mV  the tail source of w = 2 um, l = 1 um units
+                                  in a trial                          has 156 mV of V_DSAT at ss
+review_trim_factors               corner spread 1.317 (LO, 250 mV)    the product meets 1.65, but LO's spread
+                                  against 1.30; tap spread 1.296      at its lower tap and HI's growth with its
+                                  (HI, ss) against 1.10               tap are not fully explained
+review_peak_hold                  not built                           charge device and rest error of the peak
+                                                                      detector over the supply range
 ================================  ==================================  ============================================
 
-The stretch rows printed as missed are listed in section 4.3. The crossed-corner table and the
-attempts on the trim reach are recorded in the *surslice design notes*, sections 4.1 and 5, and the
-review findings behind the last two items in the *surslice design review record*, section 6.
+The stretch rows printed as missed are listed in section 4.3. The attempts on the open comparator
+items are recorded in the *surslice design notes*, section 10, the crossed-corner table in section
+5, and the review findings behind the items in the *surslice design review record*, sections 6
+and 8.

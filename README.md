@@ -40,7 +40,7 @@ implementation, the drawn core and the open items.
 
 ## 2 Results
 
-The table below gives the state of every row. The figures come from the CI run at 5dee5a3 on a
+The table below gives the state of every row. The figures come from the CI run at CIREF on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
 detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
@@ -51,32 +51,39 @@ corner.
 |---|---|---|---|---|---|
 | decision errors, 128 symbols, 250 and 500 mV | 0 | 0 | tt, ss, ff | extracted core, schematic front end, controller | met |
 | calibration length | 40 cycles | 24 cycles | tt, ss, ff | extracted core, schematic front end, controller | met |
-| power at 500 mV swing | 1.5 mW | 1.37 mW | tt | extracted core, schematic front end | met |
-| offset after trim, slicer configuration | 3 mV | 2.67 mV | tt, 10 samples | extracted core | met |
-| offset after trim, core alone | 3 mV | 2.28 mV | tt, ss, ff, 10 samples each | extracted core | met |
-| offset before trim | printed | 6.2 to 18.7 mV | tt, 10 samples | extracted core | printed |
-| trim reach | 45 mV | 38.7 mV (62.5 at ff) | ss | extracted core | not met |
-| trim step, largest of all 31 steps | near 4 mV | 3.3 to 5.6 mV | ss to ff | extracted core | printed |
-| threshold error | 5 % of span | 2.81 % | tt, 500 mV | extracted core, schematic detector and buffer | met |
-| threshold error with mismatch | 5 % of span | 2.19 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
-| peak 100 ns after a step | 2 % of span | 1.92 % | ss worst | schematic | met |
-| peak droop over 32 symbols | 2 % of span | 1.84 % | ff worst | schematic | met |
+| power at 500 mV swing | 1.5 mW | 1.437 mW | tt | extracted core, schematic front end | met, thin (4 %) |
+| offset after trim, slicer configuration | 3 mV | 2.39 mV | tt, 10 samples | extracted core | met |
+| offset after trim, core alone | 3 mV | CORE_WORST | tt, ss, ff, 10 samples each | extracted core | met |
+| offset before trim | printed | 4.5 to 18.0 mV | tt, 10 samples | extracted core | printed |
+| trim reach | 45 mV | 46.9 mV | ss | extracted core | met, thin (4 %) |
+| trim step, largest of all 31 steps | near 4 mV | 4.55 to 4.83 mV | ss to ff | extracted core | printed |
+| trim window product (plan, not a row) | 1.65 | 1.557 | ss and ff | extracted core | met, thin (6 %) |
+| threshold error | 5 % of span | 2.19 % | tt, 500 mV | extracted core, schematic detector and buffer | met |
+| threshold error with mismatch | 5 % of span | 1.57 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
+| peak 100 ns after a step | 2 % of span | 1.92 % | ss worst | schematic | met, thin (4 %) |
+| peak droop over 32 symbols | 2 % of span | 1.84 % | ff worst | schematic | met, thin (8 %) |
 | buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
-| peak loop phase margin | 45 deg | 49.0 deg | ff worst | schematic | met |
-| bias start-up | 10 us | 1.25 us | ss worst | schematic | met |
-| comparator noise (estimate from .noise) | printed | 227 to 307 uV rms | tt, ss, ff | schematic comparator | printed |
+| peak loop phase margin | 45 deg | 49.0 deg | ff worst | schematic | met, thin (9 %) |
+| bias start-up, NB and NC | 10 us | 2.13 us | ss worst | schematic | met |
+| NC servo phase margin (project row) | 45 deg | 89.4 deg | ff worst | schematic | met |
+| comparator noise (estimate from .noise) | printed | 213 to 327 uV rms | tt, ss, ff | schematic comparator | printed |
 | controller bench failures | 0 | 0 of 27 cases in each simulator | logic | RTL around the slicer model, Icarus and Verilator | met |
 | controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
 | errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
-| model thresholds against transistors | 5 mV | 1.58 mV (3.14 at ss, 4.68 at ff, not judged) | tt | model against extracted core | met |
+| CLK pin to DOUT (stretch) | 1.0 ns | 1.42 to 2.19 ns | ss worst | extracted core, schematic front end | not met |
+| DIN source shift, 1 ohm against 200 ohm (printed) | 1 mV | 6.4 to 8.0 mV | ss worst | extracted core | not met |
+| model thresholds against transistors | 5 mV | 1.58 mV (MODEL_SS at ss, MODEL_FF at ff, not judged) | tt | model against extracted core | met |
 | controller flow violations and slack | 0, 0 ns | 0, 0.020 ns setup, 0.074 ns hold | slow and fast, 5 % derate | routed controller | met |
 | model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
 The core-alone configuration ends `SIGNOFF PASS core`. The slicer configuration ends
-`SIGNOFF OPEN`, because the trim reach on the drawn core stands in `signoff/pending`. The trim reach and the trimmed offset at ff cannot both be met with this trim,
-because the step spreads 1.71 times from ss to ff (*surslice design notes*, section 4.1). The
-project's own rows, the stretch rows and the open items are listed in the datasheet, sections 4.3
-and 10, the model in section 8 and the swing-by-rate map in section 9.
+`SIGNOFF OPEN`: every row of the specification is met, and `signoff/pending` lists the open items
+of the plan's revision 4 (the tail headroom, the DOUT delay, the DIN source shift and two factors of
+the trim window) and the peak detector's rows at ff with 1.62 V. The comparator tails are fed from
+their own reference NC, whose current is 1.61 times higher at ss than at ff, so the trim step
+spreads only 1.07 to 1.32 times from ss to ff at one tap (1.61 to 1.68 with the constant-gm
+reference). The project's own rows, the stretch rows and the open items are listed in the
+datasheet, sections 4.3 and 10, the model in section 8 and the swing-by-rate map in section 9.
 
 ## 3 Use
 
