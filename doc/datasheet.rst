@@ -124,10 +124,10 @@ RST_N low after the stream is at DIN      500 ns    acquisition of the peak from
 ========================================  ========  ==============================================
 
 The ``powerup`` testbench ramps VDD from zero in 1 us, starts the stream and the clock 500 ns
-before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at 5dee5a3
+before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at 6db90bb
 (extracted core, schematic front end, controller in d_cosim) the codes it found equal those of a
-later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 at tt and ss and 1 at ff,
-and TRIM_LO was 1 at every corner. That run has no mismatch samples, so these codes trim the
+later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 and TRIM_LO 1 at every
+corner. That run has no mismatch samples, so these codes trim the
 core's own offset only.
 
 3.2 Calibration
@@ -154,13 +154,13 @@ at 250 Mb/s, at every corner. The controller drives each code bit and its comple
 the array, without a decoder.
 
 The figure below shows calibration and the first probe symbols of the ``thresholds`` testbench at
-tt with 250 mV swing, from the CI run at 5dee5a3 (extracted core, schematic front end, controller in
+tt with 250 mV swing, from the CI run at 6db90bb (extracted core, schematic front end, controller in
 d_cosim). RST_N rises at 500 ns, DONE rises 94.6 ns later at the 24th edge, and the probe symbols
 then step across each tap.
 
 .. figure:: calibration.png
 
-   Calibration and the first probes, tt, 250 mV swing, CI run at 5dee5a3. Drawn by
+   Calibration and the first probes, tt, 250 mV swing, CI run at 6db90bb. Drawn by
    ``python3 doc/plots.py build/signoff/surslice calibration``.
 
 3.3 Data mode
@@ -171,7 +171,7 @@ switched out. The trim applied in data mode is then the search code less 15.5 st
 TRIM + 0.5 steps. The codes stand until RST_N falls again, and no offset drift is tracked.
 
 The testbenches place the rising clock edge in the middle of the settled part of each symbol, 2.5
-ns after the start of a 1 ns transition, and drive DIN through 200 ohm. DOUT changes 1.28 to 2.34 ns
+ns after the start of a 1 ns transition, and drive DIN through 200 ohm. DOUT changes 1.42 to 2.19 ns
 after the clock edge (section 4.3) and is read 100 ps before the next rising edge, where every
 testbench found it valid. The delay is longest at ss with 250 mV swing, where comparator LO
 decides an input at the floor with its tail source in triode.
@@ -207,9 +207,9 @@ routed        the controller's routed netlist with the PDK's cell models
 model         the real-number model in Icarus, with parameters from block runs at the corner
 ============  ==============================================================================
 
-Every figure in sections 4.2 and 4.3 comes from the CI run at CIREF on a clean clone, which ran
+Every figure in sections 4.2 and 4.3 comes from the CI run at 6db90bb on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
-with ``make gds``. The first ended SIGNOFF PASS and the second SIGNOFF SURVERDICT. The sign-off
+with ``make gds``. Both ended SIGNOFF PASS, with the open items of ``signoff/pending`` printed. The sign-off
 prints "on the schematic" for every transistor row of ``surslice.toml``, because that
 configuration also holds schematic blocks. The netlists of those runs carry the extraction of the
 core.
@@ -228,7 +228,7 @@ Decision errors, 128 symbols            errors                0            0    
 Clock cycles, reset release to DONE     cal_cycles            ≤ 40         24          all corners      extracted  met
 Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.437 mW    tt               extracted  met
 Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.39 mV     tt, sample 4     extracted  met
-Offset after trim, core alone           offset_trimmed        ≤ 3 mV       CORE_WORST  CORE_AT          core       met
+Offset after trim, core alone           offset_trimmed        ≤ 3 mV       2.47 mV     tt, sample 4     core       met
 Offset before trim, 10 samples          offset_untrimmed      printed      18.0 mV     tt, sample 3     extracted  printed
 Trim reach on either side               trim_range            ≥ 45 mV      46.9 mV     ss               extracted  met
 Largest trim step                       trim_step             near 4 mV    4.83 mV     ff               extracted  printed
@@ -254,12 +254,13 @@ Percentages are of the span. The core-alone row comes from the core's own config
 samples (ten at each corner), with the tail diode fed by NC's unit current at each corner. The
 offset before trim ranges from 4.5 to 18.0 mV over the ten samples, the largest trim step from
 4.55 mV at ss to 4.83 mV at ff, and the noise from 213 uV at ss to 327 uV at ff. At 500 Mb/s the
-errors at 500 mV swing are 0. The controller's standard cells are not counted in the power, and
-their clock stops at DONE. The power has 4 % of margin and the trim reach 4 %, both thin.
+errors at 500 mV swing are 0. The same run printed a supply power of 1.00 mW at ss and 2.11 mW at
+ff at 500 mV swing, which the specification does not judge. The controller's standard cells are
+not counted in the power, and their clock stops at DONE. The power has 4 % of margin and the trim reach 4 %, both thin.
 
 The trim reach and the trimmed offset hold together because the tails are fed from NC. The
 window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
-tap, is 1.557 against the 1.65 that both rows allow (1.99 to 2.20 with the constant-gm reference).
+tap, is 1.555 against the 1.65 that both rows allow (1.99 to 2.20 with the constant-gm reference).
 Its factors are given in section 5.3.
 
 4.3 Project rows
@@ -279,11 +280,11 @@ Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      47.
 Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      62.0 mV     ss               extracted  met
 Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      46.9 mV     ss               extracted  met
 Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      50.6 mV     ss               extracted  met
-Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.27 mV     ff               extracted  met
+Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.22 mV     ff               extracted  met
 Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     4.73 mV     ff               extracted  met
 Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.50 mV     ff               extracted  met
 Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     4.83 mV     ff               extracted  met
-Offset left by the controller's search  cal_residual          ≤ 3 mV       1.82 mV     ff               extracted  met
+Offset left by the controller's search  cal_residual          ≤ 3 mV       1.72 mV     ff               extracted  met
 Threshold against the tap after trim    controller_residual   ≤ 3 mV       6.20 mV     tt, sample 8     extracted  missed
 Tap dip at the decisions                tap_dip               ≤ 1 mV       5.11 mV     tt, 500 mV       extracted  missed
 Clock edge to DOUT                      dout_delay            ≤ 1.0 ns     2.19 ns     ss, 250 mV       extracted  missed
@@ -315,7 +316,7 @@ tail headroom row reads the comparator alone on its schematic, with the core's w
 ------------------
 
 The supply power of each block is listed in the following table. It comes from one run of
-``make power`` at CIREF (``benches/power.py``, tt, 500 mV swing, 250 Mb/s, data mode with both codes
+``make power`` at 6db90bb (``benches/power.py``, tt, 500 mV swing, 250 Mb/s, data mode with both codes
 at 16, averaged over 64 symbols after 500 ns), in which each instance of the top level draws its
 supply through its own 0 V source (extracted core, schematic front end). The plan's budget is
 given beside it.
@@ -342,8 +343,8 @@ tail are the largest line, and the power row has 63 uW (4 %) left.
 5 Curves
 ========
 
-Every curve in this section is drawn from the CI run at 5dee5a3 by
-``python3 doc/plots.py build/signoff/surslice --label "CI run at 5dee5a3"``, which writes the PNGs
+Every curve in this section is drawn from the CI run at 6db90bb by
+``python3 doc/plots.py build/signoff/surslice --label "CI run at 6db90bb"``, which writes the PNGs
 into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
 ``signoff sim`` can be drawn as well. It needs matplotlib.
 
@@ -359,7 +360,7 @@ of each trace.
 
 .. figure:: peak.png
 
-   Peak droop and step, schematic, CI run at 5dee5a3.
+   Peak droop and step, schematic, CI run at 6db90bb.
 
 5.2 Thresholds
 --------------
@@ -373,7 +374,7 @@ threshold, halfway between the highest 0 and the lowest 1. The dashed lines are 
 
 .. figure:: probes.png
 
-   Decisions against input level around each tap, extracted core, CI run at 5dee5a3.
+   Decisions against input level around each tap, extracted core, CI run at 6db90bb.
 
 5.3 Offsets and trim
 --------------------
@@ -385,7 +386,7 @@ lines are the 3 mV limit of ``offset_trimmed``, and the label marks the worst re
 
 .. figure:: offsets.png
 
-   Offsets before and after trim, ten samples at tt, extracted core, CI run at CIREF.
+   Offsets before and after trim, ten samples at tt, extracted core, CI run at 6db90bb.
 
 The next figure shows the trip-point shift from zero trim at every search code, on nominal devices
 at tt, ss and ff (``offset`` testbench, ``offsets.csv``, extracted core). Code 15.5 is zero trim.
@@ -393,7 +394,7 @@ The dashed lines are the 45 mV of ``trim_range``, which every curve must reach a
 
 .. figure:: trim.png
 
-   Trim against search code, extracted core, CI run at CIREF.
+   Trim against search code, extracted core, CI run at 6db90bb.
 
 The factors of the trim window are given in the following table, from the same sweeps at ss and
 ff (``python3 benches/trim_window.py`` on the two ``offsets.csv`` tables, or ``make window``).
@@ -401,11 +402,11 @@ ff (``python3 benches/trim_window.py`` on the two ``offsets.csv`` tables, or ``m
 ==============================================  =============  =============  ========
 Factor                                          HI             LO             Budget
 ==============================================  =============  =============  ========
-Corner spread of the mean step, 250 mV swing    1.218          1.316          1.30
+Corner spread of the mean step, 250 mV swing    1.216          1.315          1.30
 Corner spread of the mean step, 500 mV swing    1.070          1.284          1.30
-Tap spread, ss / ff                             1.298 / 1.141  1.105 / 1.078  1.10
-Largest over mean step, ss / ff                 1.131 / 1.099  1.136 / 1.103  1.14
-Window product                                  1.484          1.557          1.65
+Tap spread, ss / ff                             1.298 / 1.142  1.105 / 1.080  1.10
+Largest over mean step, ss / ff                 1.131 / 1.088  1.136 / 1.104  1.14
+Window product                                  1.484          1.555          1.65
 ==============================================  =============  =============  ========
 
 6 Calibration controller
@@ -443,7 +444,7 @@ covers it.
 
 ``make flow`` takes the controller through the stock OpenROAD flow on sky130hd and runs the
 controller testbench on the routed netlist in Icarus with the PDK's cell models. The results of
-the CI run at 5dee5a3 (``flow`` testbench) are listed in the following table.
+the CI run at 6db90bb (``flow`` testbench) are listed in the following table.
 
 =======================================  ==============================================
 Item                                     Result
@@ -465,29 +466,29 @@ PDK's CDL as installed with a pin count mismatch.
 ============
 
 The core is drawn by one Magic script (``layout/surslice_core.tcl``) from the PDK's device
-generators. The picture below is rendered from the GDS of the CI run at 5dee5a3 by
+generators. The picture below is rendered from the GDS of the CI run at 6db90bb by
 ``$PYTHON_EXE doc/layout_plot.py build/layout/surslice_core.gds doc/surslice_core.png``.
 
 .. figure:: surslice_core.png
 
-   The drawn core, CI run at 5dee5a3.
+   The drawn core, CI run at 6db90bb.
 
-From left to right the core holds the HI trim array, comparator HI, the NB decoupling, the ladder,
-the tap capacitors, comparator LO and the LO trim array. The input pairs are common-centroid (ABBA
-between dummies), the DINP and DREF halves of each trim group mirror each other in rows of their
-own, the ladder's eight half-segments are interleaved between dummy ends, and every device sits in
-its own guard ring. The checks of the core's own configuration in the CI run at 5dee5a3 are listed
+From left to right the core holds the HI trim array, comparator HI, the decoupling of the tail bias
+(the core's NB pin, fed from NC), the ladder, the tap capacitors, comparator LO and the LO trim
+array. The input pairs are common-centroid (ABBA between dummies), the DINP and DREF halves of each
+trim group mirror each other in rows of their own, the ladder's eight half-segments are
+interleaved between dummy ends, and every device sits in its own guard ring. The checks of the core's own configuration in the CI run at 6db90bb are listed
 in the following table.
 
 =======================================  ==============================================================
 Check                                    Result
 =======================================  ==============================================================
-Size                                     323.0 x 78.1 um, 25,228 um2
+Size                                     323.5 x 78.1 um, 25,255 um2
 DRC                                      clean with the PDK's KLayout deck and Magic's full rules
-LVS (netgen)                             143 devices and 35 ports match
+LVS (netgen)                             165 devices and 83 nets match uniquely
 Extraction                               1472 fF of wiring capacitance, no wire resistance
 Planted fault ``trim_dummy_strap``       caught by LVS
-Offset after trim, core alone            2.28 mV worst over 30 samples (``offset_trimmed``)
+Offset after trim, core alone            2.47 mV worst over 30 samples (``offset_trimmed``)
 Verdict                                  SIGNOFF PASS core
 =======================================  ==============================================================
 
@@ -512,33 +513,34 @@ cells at 250 mV swing and the model on the same probe stream, and reads both set
 the same way. The parameters and the runs that give them are listed in the *surslice design
 notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn wrong shows in
 ``threshold_error_mv``. The planted fault ``ladder_short_segment`` (the first half of the top
-segment ending on V75) gives measured ratios of 0.857 and 0.287 and 25 mV there, in the CI run at
-5dee5a3 as in the first trial.
+segment ending on V75) gives measured ratios of 0.857 and 0.286 and 25 mV there, in the CI run at
+6db90bb.
 
-The figures of the model testbench in the CI run at 5dee5a3 are listed in the following table. The
-transistor thresholds come from the extracted core with the schematic detector and buffer, and
-are measured at tt alone, where the specification compares the model with them.
+The figures of the model testbench in the CI run at 6db90bb are listed in the following table. The
+transistor thresholds come from the extracted core with the schematic detector and buffer. CI
+measures them at tt alone, where the specification compares the model with them. The ss and ff
+comparisons come from one run of ``signoff sim signoff/surslice.toml model --corner ss,ff
+--samples 0 --at compare=1`` at 6db90bb (what ``make model CORNER=ss`` runs), whose model figures
+equal those of the CI run.
 
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 Corner  Transistors HI   Model HI         Transistors LO   Model LO         Error        Codes  PRBS15 errors
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
-tt      991.41 mV        989.84 mV        866.41 mV        864.84 mV        1.58 mV      18/17  0 and 0
-ss      not measured     988.28 mV        not measured     864.84 mV                     18/17  0 and 0
-ff      not measured     985.16 mV        not measured     863.28 mV                     18/17  0 and 0
+tt      989.84 mV        988.28 mV        866.41 mV        864.84 mV        1.58 mV      18/17  0 and 0
+ss      988.28 mV        988.28 mV        866.41 mV        864.84 mV        1.58 mV      18/17  0 and 0
+ff      986.73 mV        982.03 mV        863.28 mV        861.73 mV        4.70 mV      18/17  0 and 0
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 
 The thresholds are at 250 mV swing, where the ideal taps lie at 987.5 mV and 862.5 mV. The error
 is the larger of the two comparators. The codes are the model's search codes, which equal those
 of the block runs' own search. The PRBS15 errors are counted over 32767 symbols after calibration
-at 250 and at 500 mV of swing. The CI run at 3761223 compared the model with the transistors at
-every corner: the transistors' thresholds were 988.28 mV and 866.41 mV at ss and 989.84 mV and
-864.84 mV at ff, and the error was 3.14 mV at ss and 4.68 mV at ff. In that run the model read 1.6 to 4.7 mV
-low, mostly because its held peak sits lower than the slicer's, whose cause was not found
-(*surslice design notes*, section 9).
+at 250 and at 500 mV of swing. The model reads low at every corner, by 4.7 mV at ff (6 % of margin
+to the 5 mV that the row holds at tt), mostly because its held peak sits lower than the slicer's,
+whose cause was not found (*surslice design notes*, section 9).
 
-``make model CORNER=ss`` runs the same testbench at one corner and prints every parameter. The
-model testbench took about 8 CPU minutes at tt and 5 at ss and ff in single runs, most of it in
-the transistor runs.
+``make model CORNER=ss`` runs the same testbench at one corner, compares it with the transistors
+there and prints every parameter. The model testbench took about 9 minutes at tt and 5.5 at ss
+and ff in the CI run at 6db90bb (one thread each, eight runs at a time).
 
 9 Swing-by-rate map
 ===================
@@ -546,7 +548,8 @@ the transistor runs.
 The figure below shows the decision errors over 128 symbols after calibration of the whole slicer
 on transistors at tt (extracted core, schematic front end, controller in d_cosim, no mismatch),
 from 150 to 600 mV of swing and from 125 to 750 Mb/s. It was made by ``make sweep`` at f1fa4d0,
-whose circuit is that of 5dee5a3, and its figures are in ``doc/sweep_tt.csv``. At 125 and 250 Mb/s
+whose circuit is that of 5dee5a3 (revision 3, comparator tails on NB), and its figures are in
+``doc/sweep_tt.csv``. The map was not made again for revision 4. At 125 and 250 Mb/s
 no swing gives an error, calibration ends 24 cycles after the release with codes of 2 (HI) and
 1 (LO), and the supply power is 1.04 to 1.12 mW at 125 Mb/s and 1.29 to 1.39 mW at 250 Mb/s. At
 500 Mb/s the slicer makes no error from 400 mV up and 29 errors at 150 and 250 mV, where
@@ -565,9 +568,9 @@ the 1.33 ns symbol.
 
 Every item in ``signoff/pending`` is listed below with its best figure. None of them is a row of
 the specification, and every row of the specification is met. The crossed-corner figures come from
-single runs of the ``peak`` testbench at ef04f9a, whose peak detector is that of CIREF
+single runs of the ``peak`` testbench at ef04f9a, whose peak detector is that of 6db90bb
 (``signoff sim benches/crossings.toml peak --corner C --samples 0``, schematic). The other figures
-come from the CI run at CIREF unless the design notes name another run.
+come from the CI run at 6db90bb unless the design notes name another run.
 
 ================================  ==================================  ============================================
 Item                              Best figure                         Reason
@@ -584,11 +587,13 @@ review_source_kick                6.4 to 8.0 mV against 1 mV; 1.8 to  the pair's
                                                                       power that the power row cannot spare
 review_tail_headroom              -101 mV at ss against 50 mV; 66 mV  the tail source of w = 2 um, l = 1 um units
                                   in a trial                          has 156 mV of V_DSAT at ss
-review_trim_factors               corner spread 1.317 (LO, 250 mV)    the product meets 1.65, but LO's spread
-                                  against 1.30; tap spread 1.296      at its lower tap and HI's growth with its
+review_trim_factors               corner spread 1.315 (LO, 250 mV)    the product meets 1.65, but LO's spread
+                                  against 1.30; tap spread 1.298      at its lower tap and HI's growth with its
                                   (HI, ss) against 1.10               tap are not fully explained
 review_peak_hold                  not built                           charge device and rest error of the peak
                                                                       detector over the supply range
+ci_cpu_time                       205 CPU minutes against 180         the whole-circuit and offset testbenches
+                                                                      on the extracted core
 ================================  ==================================  ============================================
 
 The stretch rows printed as missed are listed in section 4.3. The attempts on the open comparator

@@ -670,6 +670,50 @@ shortened, and the transistor thresholds are measured at tt alone. The next run,
 same figures as the run at 3761223 in every row. On two cores that is about 88 minutes, and the
 margin to the 180 CPU minutes is small on a slow machine.
 
+Revision 4 was run whole twice on a clean clone with an empty HOME on this machine (8 cores). The
+first run, at c00cfd1, took 250 CPU minutes and failed in the core's configuration (section 10.5).
+Its offset testbench paid for gmin stepping at every operating point (section 10.6). The second
+run, at 6db90bb, passed and took 205 CPU minutes (12178 s user, 111 s system) and 35.3 minutes of
+wall time, still over the 180 CPU minutes allowed. The time of each testbench's runs in that run is
+given below, read from the run folders' file times. Each run has one thread and eight ran at once,
+so the figures are close to CPU minutes. The testbenches not listed took under 3 minutes in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Minutes
+   * - thresholds
+     - 14
+     - 60.4
+   * - slicer
+     - 8
+     - 39.7
+   * - offset
+     - 13
+     - 39.5
+   * - model
+     - 3
+     - 20.1
+   * - powerup
+     - 3
+     - 11.6
+   * - cal
+     - 3
+     - 9.2
+   * - flow
+     - 1
+     - 2.8
+
+The planted faults took 403 s of wall time and the core's configuration about 90 s. Per run, the
+thresholds and slicer testbenches took about the same as in the run at 3761223 (4.3 and 5.0
+minutes against 4.4 and 4.6), so this machine is about as fast as that one, and the excess over
+the run at 5dee5a3 lies mostly in the offset testbench (7.5 to 7.9 minutes for each sweep with
+the source shift, 1.6 for each sample) and the model testbench. On two cores 205 CPU minutes is
+about 105 minutes of wall time, inside the 120 minutes of CI with little to spare. The limit is
+not met, and ``ci_cpu_time`` stands in ``signoff/pending``.
+
 A narrower probe window was tried and dropped. The taps fall by about 2 mV over the probe symbols,
 so a threshold depends on when the probes near its trip point come. A window of 7.5 % of span
 on either side reaches them about 120 ns earlier, and it moved both thresholds at tt and
@@ -1005,7 +1049,10 @@ from ``signoff sim signoff/surslice.toml offset --corner tt,ss,ff --samples 0`` 
      - 4.69 / 4.83
      - 4.8 at ff
 
-The product meets its budget with 6 % of margin and the reach with 4 %, both thin. Two factors
+The product meets its budget with 6 % of margin and the reach with 4 %, both thin. The CI run at
+6db90bb, with the calibration units of section 10.5, gives the same reach at ss (46.9 mV), a
+corner spread of 1.070 to 1.315, a tap spread of 1.298 (HI) and 1.105 (LO) at ss and a product of
+1.555. Two factors
 still miss their shares. Comparator LO at 250 mV swing spreads 1.317 from ss to ff, and comparator
 HI's step grows 1.30 from its lower tap to its higher at ss. The tail runs in triode at every
 corner (``tail.tail_headroom_mv`` -101, -78 and -53 mV at ss, tt and ff), so the tail current still
@@ -1071,8 +1118,9 @@ source. One size cannot cancel both of HI's taps. A second device with its gate 
 channel on the input, whose charge moves the other way with the tap, was not tried.
 
 With NC and the units of section 10.3 the landed comparator gives ``offset.source_shift_mv`` 6.89,
-8.02 and 6.42 mV at tt, ss and ff. The DOUT delay of the landed core is in the CI run's
-``slicer.dout_delay_ns``.
+8.02 and 6.42 mV at tt, ss and ff. In the CI run at 6db90bb
+``slicer.dout_delay_ns`` is 1.42 to 2.19 ns over the corners and swings (2.19 ns at ss, 250 mV),
+and ``tail.tail_headroom_mv`` is -101, -78 and -53 mV at ss, tt and ff.
 
 10.5 Trimmed offset at tt after the longer units
 ------------------------------------------------
@@ -1116,3 +1164,18 @@ stiff source and the slicer's through the 200 ohm DIN source and the input switc
 that reaches the inputs in data mode depends on that source (``offset.source_shift_mv``, section
 10.4). No length of the calibration unit centres both, so their margins trade against each other
 until the kick is cancelled.
+
+10.6 Operating point of the NC servo
+------------------------------------
+The first CI run of revision 4 (c00cfd1) took 250 CPU minutes, against 175 at 5dee5a3. Every
+operating point of a deck that holds NC fell back to gmin stepping: the offset testbench's deck at
+ss needed about 620 Newton iterations for each of its operating points, against about 50 without
+NC, and the testbench computes one before each decision (0.6 s of a 1.7 s decision at tt). Raising
+``itl1`` to 300 cured tt but not ss, where direct iteration took 765 steps. A ``.nodeset`` inside
+the bias subcircuit cut the bias alone to 23 iterations, but it also moved the start-up
+testbench's result (1.17 against 2.13 us at ss), whose transient starts from zero with ``uic``, so
+it was dropped. The offset testbench's deck, which the calibration and model testbenches reuse,
+now carries the guess for the servo's nodes itself (34 iterations at ss, NC within 4 uV of the
+value reached by gmin stepping). A whole-slicer transient at tt took the same time with the tails
+on NC as on NB (209 s and 213 s of CPU, single runs of the same deck), so the servo costs nothing
+once the operating point is found.

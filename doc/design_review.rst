@@ -427,8 +427,8 @@ whose test is not met or not built stands in ``signoff/pending``.
        at one tap held to 1.30 and the array factor at its measured 1.14.
      - The offset testbench prints the tap spread, the largest over mean step and the mean steps
        at every corner, and ``make window`` (``benches/trim_window.py``) the corner spread and
-       the product from the ss and ff sweeps. The product is 1.557 on the drawn core with NC
-       (met). The corner spread of LO at 250 mV swing (1.317) and HI's tap spread at ss (1.296)
+       the product from the ss and ff sweeps. The product is 1.555 on the drawn core with NC
+       (met). The corner spread of LO at 250 mV swing (1.315) and HI's tap spread at ss (1.298)
        miss their shares: pending (``review_trim_factors``).
    * - R14
      - A mix with the constant-gm current or a V_GS/R source cannot give NC the ss-to-ff ratio of

@@ -40,7 +40,7 @@ implementation, the drawn core and the open items.
 
 ## 2 Results
 
-The table below gives the state of every row. The figures come from the CI run at CIREF on a
+The table below gives the state of every row. The figures come from the CI run at 6db90bb on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
 detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
@@ -53,11 +53,11 @@ corner.
 | calibration length | 40 cycles | 24 cycles | tt, ss, ff | extracted core, schematic front end, controller | met |
 | power at 500 mV swing | 1.5 mW | 1.437 mW | tt | extracted core, schematic front end | met, thin (4 %) |
 | offset after trim, slicer configuration | 3 mV | 2.39 mV | tt, 10 samples | extracted core | met |
-| offset after trim, core alone | 3 mV | CORE_WORST | tt, ss, ff, 10 samples each | extracted core | met |
+| offset after trim, core alone | 3 mV | 2.47 mV | tt, ss, ff, 10 samples each | extracted core | met |
 | offset before trim | printed | 4.5 to 18.0 mV | tt, 10 samples | extracted core | printed |
 | trim reach | 45 mV | 46.9 mV | ss | extracted core | met, thin (4 %) |
 | trim step, largest of all 31 steps | near 4 mV | 4.55 to 4.83 mV | ss to ff | extracted core | printed |
-| trim window product (plan, not a row) | 1.65 | 1.557 | ss and ff | extracted core | met, thin (6 %) |
+| trim window product (plan, not a row) | 1.65 | 1.555 | ss and ff | extracted core | met, thin (6 %) |
 | threshold error | 5 % of span | 2.19 % | tt, 500 mV | extracted core, schematic detector and buffer | met |
 | threshold error with mismatch | 5 % of span | 1.57 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
 | peak 100 ns after a step | 2 % of span | 1.92 % | ss worst | schematic | met, thin (4 %) |
@@ -72,14 +72,14 @@ corner.
 | errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
 | CLK pin to DOUT (stretch) | 1.0 ns | 1.42 to 2.19 ns | ss worst | extracted core, schematic front end | not met |
 | DIN source shift, 1 ohm against 200 ohm (printed) | 1 mV | 6.4 to 8.0 mV | ss worst | extracted core | not met |
-| model thresholds against transistors | 5 mV | 1.58 mV (MODEL_SS at ss, MODEL_FF at ff, not judged) | tt | model against extracted core | met |
+| model thresholds against transistors | 5 mV | 1.58 mV (1.58 at ss, 4.70 at ff, not judged) | tt | model against extracted core | met |
 | controller flow violations and slack | 0, 0 ns | 0, 0.020 ns setup, 0.074 ns hold | slow and fast, 5 % derate | routed controller | met |
 | model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
-The core-alone configuration ends `SIGNOFF PASS core`. The slicer configuration ends
-`SIGNOFF OPEN`: every row of the specification is met, and `signoff/pending` lists the open items
-of the plan's revision 4 (the tail headroom, the DOUT delay, the DIN source shift and two factors of
-the trim window) and the peak detector's rows at ff with 1.62 V. The comparator tails are fed from
+The core-alone configuration ends `SIGNOFF PASS core` and the slicer configuration
+`SIGNOFF PASS surslice`: every row of the specification is met. `signoff/pending` still lists the
+open items (the tail headroom, the DOUT delay, the DIN source shift and two factors of the trim window), the
+peak detector's rows at ff with 1.62 V and the CPU time of a CI run (205 CPU minutes against 180). The comparator tails are fed from
 their own reference NC, whose current is 1.61 times higher at ss than at ff, so the trim step
 spreads only 1.07 to 1.32 times from ss to ff at one tap (1.61 to 1.68 with the constant-gm
 reference). The project's own rows, the stretch rows and the open items are listed in the
