@@ -108,10 +108,11 @@ missing tool ends the make with a message and a non-zero exit.
 | `make gds` | draws the core into `build/layout/surslice_core.gds`, which both sign-off configurations read |
 | `make layout` | draws and judges the core (`signoff run signoff/core.toml`), then runs the offset bench on it at tt |
 | `make flow` | controller through the stock OpenROAD flow and its gate-level bench (datasheet, section 6) |
-| `make model CORNER=ss` | fits the real-number model at a corner from its block runs and runs PRBS15 through it, prints the parameters and the errors |
+| `make model CORNER=ss` | fits the real-number model at a corner from its block runs, compares its thresholds with the transistors there, runs PRBS15 through it and prints the parameters and the errors |
 | `make sweep` | whole slicer at tt over 150 to 600 mV and 125 to 750 Mb/s, writes `doc/sweep_tt.csv` and `doc/sweep_tt.png`, outside CI |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 | `make window` | offset bench at ss and ff, prints the trim window's three factors and their product |
+| `make power` | supply power of each block in data mode at a corner (`CORNER=tt` by default), outside CI |
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Python 3
 with pytest, Yosys with its slang front end, OpenROAD, KLayout, OpenROAD-flow-scripts under
