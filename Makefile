@@ -14,7 +14,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 SAMPLES ?= 2
 
-.PHONY: all rtl gds typical cal crossings flow test sweep layout model window power check-corner check-tools
+.PHONY: all rtl gds typical cal crossings fall flow test sweep layout model window power check-corner check-tools
 
 all: rtl
 
@@ -146,10 +146,20 @@ sweep: rtl $(GDS) check-tools
 CROSSINGS        := ss_hv,ff_lv,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := startup peak peak_loop buffer_loop offset
 
+# The thresholds bench is long, so it runs at the crossing where the
+# detector's hold is weakest alone.
 crossings: rtl $(GDS) check-tools
 	@mkdir -p $(BUILD)
 	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log
+	set -o pipefail; signoff sim benches/crossings.toml thresholds --corner ff_lv --samples 0 \
+	  -j $(JOBS) --out $(BUILD)/runs/crossings_thresholds | tee -a $(BUILD)/crossings.log
+
+# Taps after the swing falls from 500 to 250 mV, outside CI.
+fall: check-tools
+	@mkdir -p $(BUILD)
+	set -o pipefail; signoff sim benches/fall.toml swing_fall --corner tt,ss,ff -j $(JOBS) \
+	  --out $(BUILD)/runs/fall | tee $(BUILD)/fall.log
 
 # Supply power of each block in data mode at zero trim, outside CI.
 power: $(GDS) check-tools check-corner

@@ -46,6 +46,12 @@ def test_core_is_drawn_before_it_is_simulated(clean_tree, target):
     assert draws[0] < runs[0]
 
 
+def test_fall_runs_without_the_core(clean_tree):
+    lines = plan(clean_tree, "fall")
+    assert any("benches/fall.toml" in line for line in lines)
+    assert not any(DRAW in line for line in lines)
+
+
 def test_a_drawn_core_is_not_drawn_again(clean_tree):
     gds = clean_tree / "build" / "layout" / "surslice_core.gds"
     gds.parent.mkdir(parents=True)

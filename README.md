@@ -110,7 +110,8 @@ missing tool ends the make with a message and a non-zero exit.
 | `make flow` | controller through the stock OpenROAD flow and its gate-level bench (datasheet, section 6) |
 | `make model CORNER=ss` | fits the real-number model at a corner from its block runs, compares its thresholds with the transistors there, runs PRBS15 through it and prints the parameters and the errors |
 | `make sweep` | whole slicer at tt over 150 to 600 mV and 125 to 750 Mb/s, writes `doc/sweep_tt.csv` and `doc/sweep_tt.png`, outside CI |
-| `make crossings` | each block's shortest bench at the crossed corners, outside CI |
+| `make crossings` | each block's shortest bench at the crossed corners, and the thresholds at ff with 1.62 V, outside CI |
+| `make fall` | taps at tt, ss and ff after the swing falls from 500 to 250 mV, prints the recovery time, outside CI |
 | `make window` | offset bench at ss and ff, prints the trim window's three factors and their product |
 | `make power` | supply power of each block in data mode at a corner (`CORNER=tt` by default), outside CI |
 
