@@ -182,7 +182,7 @@ def test_hold_currents_skip_the_first_half_of_the_droop():
     start, stop = peak.droop_window()
     middle = 0.5 * (start + stop)
     time = [k * 0.5e-9 for k in range(int(stop / 0.5e-9) + 3)]
-    charge = [-50e-9 if t < middle else -3e-9 for t in time]
+    charge = [50e-9 if t < middle else 3e-9 for t in time]
     bleed = [40e-9 if t < middle else 15e-9 for t in time]
     leakage, sink = peak.hold_currents(time, charge, bleed)
     assert leakage == pytest.approx(3e-9, rel=0.02)
@@ -192,8 +192,10 @@ def test_hold_currents_skip_the_first_half_of_the_droop():
 def test_hold_leakage_keeps_its_sign():
     start, stop = peak.droop_window()
     time = [k * 0.5e-9 for k in range(int(stop / 0.5e-9) + 3)]
-    leakage, _ = peak.hold_currents(time, [1e-9] * len(time), [15e-9] * len(time))
+    leakage, _ = peak.hold_currents(time, [-1e-9] * len(time), [15e-9] * len(time))
     assert leakage == pytest.approx(-1e-9, rel=1e-6)
+    leakage, _ = peak.hold_currents(time, [4e-9] * len(time), [15e-9] * len(time))
+    assert leakage == pytest.approx(4e-9, rel=1e-6)
 
 
 def test_missing_bleed_fails():
@@ -217,7 +219,7 @@ def write_run(folder, columns=None):
     lines = [" time " + " ".join(names)]
     for t, v, s, m in zip(time, vpk, source, vpk_median):
         row = {"v(vpk)": v, "v(dsrc)": s, "v(fsrc)": 0.8, "v(xp.vx)": 1.45, "v(vpkm)": m, "v(dsrcm)": s,
-               peak.CHARGE_ID: -2e-9, peak.BLEED_ID: 16e-9}
+               peak.CHARGE_ID: 2e-9, peak.BLEED_ID: 16e-9}
         lines.append(f" {t:.6e} " + " ".join(f"{row[name]:.9f}" for name in names))
     (folder / "peak.txt").write_text("\n".join(lines) + "\n")
 

@@ -164,13 +164,14 @@ def rest_figures(time, vpk, vx, source):
 def hold_currents(time, charge_id, bleed_id):
     """Charge device leakage into VPK and bleed out of it, averaged over the second half of the droop.
 
-    Both are in amperes. The charge device is a PMOS whose drain is VCH, so its
-    leakage into the hold node is minus its drain current. The first half of
-    the droop window is left out because DIN's edges still settle there.
+    Both are in amperes. ngspice gives a PMOS drain current as positive when it
+    flows from source to drain, so the charge device's leakage into the hold
+    node is its drain current as printed. The first half of the droop window is
+    left out because DIN's edges still settle there.
     """
     start, stop = droop_window()
     middle = 0.5 * (start + stop)
-    leakage = -wave.average(time, charge_id, middle, stop)
+    leakage = wave.average(time, charge_id, middle, stop)
     bleed = wave.average(time, bleed_id, middle, stop)
     if bleed <= 0:
         raise wave.WaveError(f"the bleed carries {bleed:.3g} A: no sink on VPK")
