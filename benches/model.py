@@ -579,15 +579,24 @@ def model_threshold(edges, channel, first=stream.PROBE_START):
     return thresholds.threshold(probes)[0]
 
 
+LATENCY = 1
+
+
 def count_errors(edges, levels, start):
-    """Decision errors of DOUT against the bits the levels carry, from edge start on."""
+    """Decision errors of DOUT against the bits the levels carry, from edge start on.
+
+    DOUT is read before the next edge and carries the decision of the edge
+    before, so the line of edge k is held against level k - 1.
+    """
     if start >= len(edges):
         raise BenchError(f"no edges after {start}")
+    if start < LATENCY:
+        raise BenchError(f"edge {start} has no decision before it")
     errors = 0
     for index, _, _, _, dout, _ in edges[start:]:
-        if index >= len(levels):
+        if index - LATENCY >= len(levels):
             raise BenchError(f"edge {index} has no symbol")
-        errors += dout != bool(stream.decode(levels[index]))
+        errors += dout != bool(stream.decode(levels[index - LATENCY]))
     return errors
 
 

@@ -54,10 +54,10 @@ CDOUT dout 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_src) v(rst_n) v(done) v(dout) v(din_src) i(vsup) v(prm_swing) v(prm_rate)
+save v(clk_src) v(rst_n) v(done) v(dout) v(xdut.xout.d) v(din_src) i(vsup) v(prm_swing) v(prm_rate)
 + v(th4) v(th3) v(th2) v(th1) v(th0) v(tl4) v(tl3) v(tl2) v(tl1) v(tl0)
 run
-wrdata slicer.txt v(clk_src) v(rst_n) v(done) v(dout) v(din_src) i(vsup) v(prm_swing) v(prm_rate)
+wrdata slicer.txt v(clk_src) v(rst_n) v(done) v(dout) v(xdut.xout.d) v(din_src) i(vsup) v(prm_swing) v(prm_rate)
 + v(th4) v(th3) v(th2) v(th1) v(th0) v(tl4) v(tl3) v(tl2) v(tl1) v(tl0)
 .endc
 .end

@@ -23,11 +23,11 @@ translated from Korean).
          |         +--------+     +--------+      +--------------+-----+--------+
          |   +------------+ INP_HI +---------------+ REF <-------+     |
          +-->| cal switch |------->| comparator HI |--Q_HI--+          |
-         |   +------------+        +---------------+        +--> output gate --> DOUT
+         |   +------------+        +---------------+        +--> output gate --> flip-flop --> DOUT
          |   +------------+ INP_LO +---------------+ REF <-------------+
          +-->| cal switch |------->| comparator LO |--Q_LO--+
              +------------+        +---------------+
-   CLK --> clock buffer --> both comparators, controller
+   CLK --> clock buffer --> both comparators, controller, flip-flop
    RST_N --> controller --> CAL, trim codes and their complements, DONE   (decisions back in)
    bias (constant gm with start-up) --> OTA tails, steered charge current, bleed
    bias (NC, replica overdrive held at VFLOOR/6) --> comparator tails
@@ -45,9 +45,11 @@ V25 lie at 75 % and 25 % of the span between the floor and the peak, and each ca
 against the comparators' kickback.
 
 Two StrongARM comparators compare the input with the taps at every rising clock edge. Each has an
-SR latch on its output, and the output gate forms DOUT = Q_HI or not Q_LO. DOUT is therefore 1
-whenever the input lies outside the middle band, which is where precoded duobinary carries its
-ones. The comparator tails are clocked current sources fed from their own reference, NC. NC holds
+SR latch on its output, and the output gate forms Q_HI or not Q_LO, which is 1 whenever the input
+lies outside the middle band, where precoded duobinary carries its ones. A flip-flop in the output
+gate moves each decision to DOUT at the next rising edge, so DOUT follows the input by one symbol
+and changes a fixed clock-to-output delay after the CLK pin, whatever the comparators' decision
+time. The comparator tails are clocked current sources fed from their own reference, NC. NC holds
 the overdrive of lvt replicas of the input pair at a 1:4 current density to VFLOOR/6, so its current
 rises at ss and -40 C (13.3 uA a unit) and falls at ff and 85 C (8.3 uA), and the input pair's
 I_D/g_m, and with it the trim step, moves much less over the corners than with the constant-gm
@@ -70,7 +72,7 @@ Peak detector          surslice_peak         schematic
 Buffer                 surslice_buffer       schematic
 Calibration switches   surslice_calswitch    schematic
 Clock buffer           surslice_clkbuf       schematic
-Output gate            surslice_outgate      schematic
+Output gate            surslice_outgate      schematic, with the retiming flip-flop
 Core                   surslice_core         drawn, simulated from its extraction in every
                                              testbench that holds the whole core
 Controller             surslice_cal          SystemVerilog, in ngspice through d_cosim and
@@ -99,8 +101,9 @@ CLK                           input      CMOS             symbol clock, the comp
                                                           rising edge
 RST_N                         input      CMOS             asynchronous reset, calibration starts at its
                                                           release
-DOUT                          output     CMOS             sliced data of a rising edge, held until the
-                                                          next decision
+DOUT                          output     CMOS             sliced data of rising edge k, from the
+                                                          clock-to-output delay after edge k + 1 until
+                                                          that after edge k + 2 (section 3.3)
 DONE                          output     CMOS             calibration finished
 TRIM_HI[4:0], TRIM_LO[4:0]    output     CMOS             search code less 16 in two's complement, for
                                                           test

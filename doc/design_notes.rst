@@ -1179,3 +1179,68 @@ now carries the guess for the servo's nodes itself (34 iterations at ss, NC with
 value reached by gmin stepping). A whole-slicer transient at tt took the same time with the tails
 on NC as on NB (209 s and 213 s of CPU, single runs of the same deck), so the servo costs nothing
 once the operating point is found.
+
+11 Revision 5: DOUT retimed
+===========================
+
+The four attempts of section 10.4 left the comparators' decision at 1.33 to 2.21 ns after the CLK
+pin, against the port table's 1.0 ns, and each cost more power than is left. The decision time is
+set by the integration on about 100 fF a node, which the trim needs, so a fifth resizing was not
+tried. Revision 5 moves the port timing off the comparators instead. A static transmission-gate
+flip-flop in ``surslice_outgate`` takes the output gate's result on the rising edge of CLKL, the
+clock buffer's ungated controller branch, and drives DOUT. DOUT then carries the decision of edge
+k from a clock-to-output delay after edge k + 1, one symbol later than before. The change was
+reviewed before it was built (design review record, section 9).
+
+The flip-flop was first sized on its own with the clock buffer, a 150 fF comparator clock load,
+10 fF on CLKL and 20 fF on DOUT. From the CLK pin to DOUT it gave 0.45 ns rising and 0.54 ns
+falling at ss (1.62 V, -40 C), 0.30 and 0.35 ns at tt and 0.23 and 0.26 ns at ff. It captured a
+gate output that settled 0.15 ns before the CLK pin's edge at ss and up to the edge itself at ff,
+and a change 50 ps after the edge did not reach DOUT at ff. In the whole slicer
+(``signoff sim signoff/surslice.toml slicer --corner tt --at rate=250e6``, extracted core) the
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing
+     - ``dout_delay_ns``
+     - ``dout_min_delay_ns``
+     - ``decision_delay_ns``
+     - ``decision_min_delay_ns``
+     - Errors
+   * - tt
+     - 250 mV
+     - 0.349
+     - 0.301
+     - 1.629
+     - 1.165
+     - 0
+   * - tt
+     - 500 mV
+     - 0.350
+     - 0.301
+     - 1.428
+     - 1.029
+     - 0
+   * - ss
+     - 250 mV
+     - 0.539
+     - 0.452
+     - 2.007
+     - 1.402
+     - 0
+   * - ss
+     - 500 mV
+     - 0.539
+     - 0.452
+     - 1.745
+     - 1.276
+     - 0
+
+The decision time is now taken at the output gate, which drives the flip-flop alone instead of
+20 fF, so it reads about 0.2 ns less than the old DOUT delay (2.01 against 2.19 ns at ss). The
+power at tt and 500 mV swing rose from 1.437 to 1.445 mW. The comparators' decision time stays
+unmet against the 1.0 ns that revision 4 asked of them, and it still limits 500 Mb/s, where the
+precharge reaches the comparators about 1.1 ns after the edge.

@@ -466,3 +466,83 @@ whose test is not met or not built stands in ``signoff/pending``.
      - ``make power`` (``benches/power.py``) gives the power of each block at tt, restated in
        the datasheet; ``slicer.power_mw`` at tt; the CPU time of one whole ``.ci/run`` and of
        each testbench in design notes section 7.
+
+9 Findings on revision 5
+========================
+
+Revision 5 of the plan retimes DOUT. The output gate's result is taken by a static
+transmission-gate flip-flop on the rising edge of the clock buffer's ungated controller branch
+(CLKL), so DOUT carries the decision of edge k from a clock-to-output delay after edge k + 1. The
+comparators, controller, trim and detector are those of revision 4. The change was reviewed
+against the specification and the changed plan alone, with a flip-flop of the same kind sized in
+scratch decks at tt, ss, ff and ff at 1.62 V (CLK pin to DOUT 571 to 674 ps at ss into 20 fF,
+capture up to about 150 ps after the CLK pin edge, no disturbance from about 200 ps after it). The
+six findings and the test that covers each in this repository are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Timed from edge k + 1, the delay to DOUT passes at about 0.67 ns at ss while the
+       comparators still take up to 2.19 ns to decide, so no figure would watch their speed and
+       the row of revision 4 would be met by moving its reference.
+     - medium
+     - The comparators' decision time stays a figure of its own, timed from the CLK pin to the
+       output gate ahead of the flip-flop, and is printed against 1.0 ns with its attempts. DOUT's
+       port timing is a separate row.
+     - ``slicer.decision_delay_ns`` (stretch row ``decision_delay``, 1.0 ns) and
+       ``slicer.dout_delay_ns`` (project row ``dout_delay``, 1.0 ns), every corner, both swings.
+       The decision time stands in ``signoff/pending`` (``review_decision_time``).
+   * - V2
+     - A flip-flop on the wrong clock phase captures decision k on the falling edge, so DOUT read
+       before edge k + 2 still counts zero errors, and a delay timed to "the change that carries
+       decision k" reads negative.
+     - medium
+     - The error count holds DOUT against symbol k before edge k + 2 with a lag fixed at one and
+       never searched. Every DOUT change is timed from the latest rising CLK edge before it.
+     - ``tests/test_slicer_post.py``: lag 0 and lag 2 count errors, a change 0.4 ns after the
+       falling edge reads 2.4 ns, a change before the first edge and a DOUT that never changes
+       fail. ``tests/test_model.py`` and ``tests/test_model_bench.py`` hold the model to the
+       same lag.
+   * - V3
+     - DOUT changes about 0.28 ns after edge k + 2 at ff, so it is not valid for a whole cycle
+       from 1.0 ns after edge k + 1.
+     - low
+     - The port table gives DOUT valid from 1.0 ns after a rising edge until the shortest
+       delay after the next, and that delay is printed.
+     - ``slicer.dout_min_delay_ns`` (stretch row ``dout_min_delay``, at least 0.2 ns).
+   * - V4
+     - The flip-flop has no reset. With the clock held low the operating point can leave it
+       between the rails, and DOUT shows calibration decisions until DONE rises.
+     - low
+     - None, accepted. The clock runs during reset in every use, so DOUT is a logic level from
+       the second rising edge. DOUT is defined as valid from the second rising edge after DONE,
+       and the port table says so.
+     - ``slicer.errors`` counts from the second edge after DONE with DOUT required at a logic
+       level at every read.
+   * - V5
+     - The flip-flop cannot help at 500 Mb/s. At tt and 250 mV swing the slowest decisions run
+       into the precharge, which reaches the comparators about 1.1 ns after the CLK pin edge.
+     - low
+     - None in this revision. The 500 Mb/s stretch row keeps its cause, the comparators'
+       decision time.
+     - ``errors_500`` (stretch row, extracted core at tt) and ``slicer.decision_delay_ns``.
+   * - V6
+     - If the flip-flop's clock were taken after the controller's clock gate, DOUT would freeze
+       on the last calibration bit.
+     - low
+     - The flip-flop is clocked from CLKL, which the controller gates inside its own logic.
+     - ``slicer.errors`` at every corner and both swings.
+
+The review found no fault in the flip-flop's setup at 250 Mb/s (at least 2.1 ns of slack), its
+setup at 500 Mb/s at tt (about 0.39 ns), the hold against the comparators' earliest decision, the
+clock-to-output delay at ss, the added CLKL load (5 to 7 ps), metastability at 250 Mb/s, glitches
+on the gate's output and the power (about 13 uW at tt). It did not check the earliest change of
+the output gate at ff with a large overdrive, which ``decision_hold`` now measures, nor the
+resistor and capacitor corners.

@@ -328,7 +328,8 @@ module surslice_model_analog #(
         .Q     (Q_LO)
     );
 
-    assign DOUT = Q_HI | ~Q_LO;
+    // output gate and retiming flip-flop
+    always_ff @(posedge CLK) DOUT <= Q_HI | ~Q_LO;
 
 endmodule
 

@@ -25,7 +25,7 @@ XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NC Q_HI Q_LO
 
 * clock and output
 XCLK VDD VSS CLK CLKC CLKL surslice_clkbuf
-XOUT VDD VSS Q_HI Q_LO DOUT surslice_outgate
+XOUT VDD VSS Q_HI Q_LO CLKL DOUT surslice_outgate
 
 * ---------------------------------------------------------------------------
 * estimated wire loads between blocks

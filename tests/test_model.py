@@ -81,9 +81,14 @@ def run(tmp_path, shares=None, swing=0.25, rate=250e6, **parameters):
     return parse(result.stdout)
 
 
-def errors(rows, shares, start=SETTLED):
-    """Decisions after the taps have settled that disagree with the level's bit."""
-    return sum(1 for row in rows[start:] if row["dout"] != (0 if shares[row["edge"]] == 0.5 else 1))
+def errors(rows, shares, start=SETTLED, lag=1):
+    """Decisions after the taps have settled that disagree with the level's bit.
+
+    DOUT is read before the next edge and carries the decision of the edge lag
+    before the one on its line.
+    """
+    return sum(1 for row in rows[start:]
+               if row["dout"] != (0 if shares[row["edge"] - lag] == 0.5 else 1))
 
 
 # ===========================================================================
@@ -100,6 +105,13 @@ def test_stream_decodes_without_errors(tmp_path, swing):
     assert codes == {"hi": 15, "lo": 15, "done_cycle": 24}
     assert all(row["done"] == 0 for row in rows[:RELEASE + 23])
     assert all(row["done"] == 1 for row in rows[RELEASE + 24:])
+
+
+def test_dout_carries_the_decision_of_the_edge_before(tmp_path):
+    shares = levels()
+    rows, _ = run(tmp_path, shares)
+    assert errors(rows, shares, lag=1) == 0
+    assert errors(rows, shares, lag=0) > 10
 
 
 # Level of the search: 15.5 + (TRIP + CAL_UNIT - PATH) / STEP, with CAL_UNIT

@@ -193,19 +193,34 @@ def test_model_threshold_needs_every_probe():
         model.model_threshold(probe_edges(1.0, 0.87)[:-30], "hi")
 
 
+def model_edges(levels, lag=1):
+    """Edge lines whose DOUT carries the decision of the edge lag before."""
+    right = [bool(stream.decode(level)) for level in levels]
+    return [(k, 0.0, False, False, right[k - lag] if 0 <= k - lag < len(levels) else False, True)
+            for k in range(len(levels) + lag)]
+
+
 def test_count_errors():
     levels = [0, 1, 2, 1, 0, 2]
-    right = [bool(stream.decode(level)) for level in levels]
-    edges = [(k, 0.0, False, False, right[k], True) for k in range(len(levels))]
-    assert model.count_errors(edges, levels, 0) == 0
-    edges[1] = (1, 0.0, False, False, not right[1], True)
-    edges[4] = (4, 0.0, False, False, not right[4], True)
-    assert model.count_errors(edges, levels, 0) == 2
-    assert model.count_errors(edges, levels, 2) == 1
+    edges = model_edges(levels)
+    assert model.count_errors(edges, levels, 1) == 0
+    edges[2] = (2, 0.0, False, False, not edges[2][4], True)
+    edges[5] = (5, 0.0, False, False, not edges[5][4], True)
+    assert model.count_errors(edges, levels, 1) == 2
+    assert model.count_errors(edges, levels, 3) == 1
     with pytest.raises(model.BenchError):
-        model.count_errors(edges, levels, 6)
+        model.count_errors(edges, levels, 7)
     with pytest.raises(model.BenchError):
-        model.count_errors(edges, levels[:3], 0)
+        model.count_errors(edges, levels[:3], 1)
+    with pytest.raises(model.BenchError):
+        model.count_errors(edges, levels, 0)
+
+
+@pytest.mark.parametrize("lag", [0, 2])
+def test_count_errors_holds_the_lag_at_one(lag):
+    levels = [0, 1, 2, 1, 0, 2, 1, 1, 0, 1] * 3
+    edges = model_edges(levels, lag)
+    assert model.count_errors(edges[:len(levels)], levels, 2) > 5
 
 
 # decks

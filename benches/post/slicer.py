@@ -13,6 +13,7 @@ from post import wave  # noqa: E402
 COUNTED = 128
 FLOOR = 0.8
 SETTLE_SYMBOLS = 2
+LATENCY = 1
 
 # The precoded PRBS9 stream holds one level for 9 symbols at most. A longer
 # run among the counted symbols means that the record has outlived the stream.
@@ -34,49 +35,51 @@ def clock_edges(time, clock, vdd):
 def count_errors(time, clock, din, dout, vdd, swing, symbol_time, start, count=COUNTED):
     """Errors over count decisions whose clock edge lies after start.
 
-    The input is read at each rising clock edge and the output just before
-    the next one, where the decision of that edge is held.
+    The input is read at each rising clock edge k. The flip-flop in the output
+    gate moves that decision to DOUT at edge k + 1, so DOUT is read just before
+    edge k + 2. The lag is fixed, never searched.
     """
     edges = [edge for edge in clock_edges(time, clock, vdd) if edge > start]
-    if len(edges) < count + 1:
-        raise wave.WaveError(f"{len(edges)} decisions after {start:g} s, need {count}")
+    if len(edges) < count + LATENCY + 1:
+        raise wave.WaveError(f"{len(edges)} decisions after {start:g} s, need {count + LATENCY + 1}")
     errors = 0
     run = 0
     previous = None
-    for edge in edges[:count]:
+    for index, edge in enumerate(edges[:count]):
         level = symbol_level(wave.value_at(time, din, edge), swing)
         run = run + 1 if level == previous else 1
         previous = level
         if run > LONGEST_RUN:
             raise wave.WaveError(f"input holds level {level} for {run} symbols at {edge:g} s; the stream has ended")
         expected = 0 if level == 1 else 1
-        output = wave.value_at(time, dout, edge + symbol_time - 100e-12)
+        read = edges[index + LATENCY] + symbol_time - 100e-12
+        output = wave.value_at(time, dout, read)
         if vdd * 0.2 < output < vdd * 0.8:
-            raise wave.WaveError(f"output {output:.3f} V is no logic level at {edge + symbol_time:g} s")
+            raise wave.WaveError(f"output {output:.3f} V is no logic level at {read:g} s")
         errors += int((output > vdd / 2) != expected)
     return errors
 
 
-def output_delay(time, clock, dout, vdd, edges):
-    """Longest time from a rising clock edge to the DOUT change it causes.
+def output_delays(time, clock, output, vdd, start, stop):
+    """Shortest and longest time from the latest rising clock edge to each change of output.
 
-    edges are the decisions counted. Where DOUT holds its value through a
-    cycle there is nothing to time, so only cycles that change it count.
+    Only changes between start and stop count. A change before the first edge
+    of the record has no edge to time it from and fails.
     """
-    both = sorted(wave.crossings(time, dout, vdd / 2, rising=True)
-                  + wave.crossings(time, dout, vdd / 2, rising=False))
+    both = sorted(wave.crossings(time, output, vdd / 2, rising=True)
+                  + wave.crossings(time, output, vdd / 2, rising=False))
     all_edges = clock_edges(time, clock, vdd)
     delays = []
-    for edge in edges:
-        following = bisect.bisect_right(all_edges, edge)
-        if following == len(all_edges):
-            break
-        first = bisect.bisect_right(both, edge)
-        if first < len(both) and both[first] <= all_edges[following]:
-            delays.append(both[first] - edge)
+    for change in both:
+        if not start < change <= stop:
+            continue
+        latest = bisect.bisect_left(all_edges, change)
+        if latest == 0:
+            raise wave.WaveError(f"output changes at {change:g} s, before any clock edge")
+        delays.append(change - all_edges[latest - 1])
     if not delays:
-        raise wave.WaveError("DOUT never changes over the counted decisions")
-    return max(delays)
+        raise wave.WaveError("the output never changes over the counted decisions")
+    return min(delays), max(delays)
 
 
 def calibration_cycles(time, clock, reset_n, done, vdd):
@@ -125,10 +128,16 @@ def main():
                 for bit in (4, 3, 2, 1, 0)]
         codes[name] = trim_code(bits)
 
-    delay = output_delay(time, clock, wave.column(table, "v(dout)"), vdd, edges[:COUNTED])
+    window = (edges[0], edges[COUNTED + LATENCY])
+    shortest, longest = output_delays(time, clock, wave.column(table, "v(dout)"), vdd, *window)
+    decision_shortest, decision_longest = output_delays(
+        time, clock, wave.column(table, "v(xdut.xout.d)"), vdd, *window)
 
     wave.report("errors", errors)
-    wave.report("dout_delay_ns", delay * 1e9)
+    wave.report("dout_delay_ns", longest * 1e9)
+    wave.report("dout_min_delay_ns", shortest * 1e9)
+    wave.report("decision_delay_ns", decision_longest * 1e9)
+    wave.report("decision_min_delay_ns", decision_shortest * 1e9)
     wave.report("cal_cycles", cycles)
     wave.report("power_mw", power * 1e3)
     wave.report("trim_hi", codes["th"])
