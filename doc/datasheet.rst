@@ -179,6 +179,30 @@ after the clock edge (section 4.3) and is read 100 ps before the next rising edg
 testbench found it valid. The delay is longest at ss with 250 mV swing, where comparator LO
 decides an input at the floor with its tail source in triode.
 
+3.4 A swing that falls
+----------------------
+
+The held peak rises at once with the input, but falls only at the bleed's rate of about
+16 mV/us. When the swing falls after calibration, the taps stay too high until VPK has decayed,
+and the thresholds are off by more than the 5 % of span of the specification's row meanwhile.
+The ``swing_fall`` testbench (``make fall``, outside CI) steps a settled 500 mV stream down to
+250 mV at a symbol edge and times the taps of the schematic detector, buffer and ladder. Its
+figures from a run at a4a5ca8 are listed below. The recovery is the time after the fall until
+both taps stay within 5 % of span of their ideal values. The open time is the time until V75
+stays below the new top level and V25 below the new middle level, before which some symbols are
+decided wrongly whatever the offsets.
+
+======  ===============  ================  ====================
+Corner  Recovery         Open              VTOP at the fall
+======  ===============  ================  ====================
+tt      18.9 us          13.7 us           1.310 V
+ss      19.2 us          13.8 us           1.303 V
+ff      14.4 us          9.9 us            1.296 V
+======  ===============  ================  ====================
+
+A link that can lose half its swing must therefore allow about 20 us before the data are used
+again, because reset does not discharge the hold capacitor.
+
 4 Electrical characteristics
 ============================
 

@@ -1244,3 +1244,106 @@ The decision time is now taken at the output gate, which drives the flip-flop al
 power at tt and 500 mV swing rose from 1.437 to 1.445 mW. The comparators' decision time stays
 unmet against the 1.0 ns that revision 4 asked of them, and it still limits 500 Mb/s, where the
 precharge reaches the comparators about 1.1 ns after the edge.
+
+12 Peak detector over the supply range
+======================================
+
+12.1 Charge device
+------------------
+The plan asks for an lvt charge device that gives at least 200 uA at V_SG = 0.8 V at ss and
+-40 C and at most 4 nA at V_SG = -0.15 V at ff and 85 C, each with 0.15 to 0.4 V across it. The
+``charge_device`` testbench measures the detector's device alone and a sweep of its length at
+10 um of width (``signoff sim signoff/surslice.toml charge_device --corner ss`` and ``--corner
+ff``). Its figures per micron of width are given below, with the width that the on-current needs
+and the off-current at that width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L
+     - On at ss
+     - Off at ff
+     - Width for 200 uA
+     - Off at that width
+   * - 0.5 um
+     - 1.561 uA/um
+     - 229.7 pA/um
+     - 128 um
+     - 29 nA
+   * - 1 um
+     - 0.570 uA/um
+     - 26.8 pA/um
+     - 351 um
+     - 9.4 nA
+   * - 2 um
+     - 0.246 uA/um
+     - 8.94 pA/um
+     - 812 um
+     - 7.3 nA
+   * - 4 um
+     - 0.140 uA/um
+     - 5.24 pA/um
+     - 1430 um
+     - 7.5 nA
+
+No length meets both ends. The ratio of on-current to off-current stops improving near 27,000
+from 2 um up, against the 50,000 that the two ends need. Junction and gate leakage are
+negligible, and a bulk at VDD (0.15 V of back bias) reaches 4.2 nA only from 920 um of width. The
+detector keeps its 60/0.5 um device (94.7 uA at ss, 13.6 nA at ff), with which the step row holds
+at every corner, and the stretch rows ``charge_on`` and ``charge_off`` print both ends as missed.
+
+12.2 Rest at ff with 1.62 V
+---------------------------
+At ff, 85 C and 1.62 V the peak testbench finds no DC point, with VPK 1.149 V on a 1.050 V peak.
+The operating points show that the OTA is the main cause, not the leakage. VX must sit about
+0.17 V below VDD so that VCH can reach the 1.30 V top with the charge device's drop, and at 85 C
+the charge device carries the 16 nA bleed only with its gate 0.13 to 0.15 V above VX. The OTA
+output then rests within 0.05 to 0.11 V of VDD, its output mirror device (V_DSAT 0.12 to 0.19 V)
+is in triode, and the OTA's offset is 35 to 95 mV. In hold the gate sits at VDD, only about 0.04
+V above its level at rest, so whatever drives the gate works in triode at rest. A matched
+off-state replica drawing the same leakage from the hold capacitor moved the rest error only from
+99 to 86 mV, and the charge device's bulk on VDD found a DC point at 44.7 mV of rest error but
+gave 3.16 % after the step at ss.
+
+12.3 Rest error and power at the locked corners
+-----------------------------------------------
+The attempts on the detector's rest error and power are listed below. Figures are tt / ss / ff
+on the schematic from the peak and peak loop testbenches unless marked as operating points (DC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figure
+     - Cause
+   * - tail 17 to 11 units, I_Q 26 to 21
+     - DC rest 1.6 / -0.9 / -5.9 mV; in the testbench step 6.64 / 2.11 / 3.28 %, margin 46.5 /
+       48.0 / 40.8 deg
+     - the DC points did not carry over to the transient, and the lower tail slows the output
+   * - as above, mirror 200/0.5 um
+     - margin 22 / 27 / 14 deg
+     - the mirror pole falls under the crossover
+   * - charge device 185 um with its bulk on VDD and a leakage replica
+     - step 4.3 % at ss
+     - the OTA slews its output into the larger gate
+   * - tail 14, I_Q 19, charge device 80 um, mirror 120/0.5 um
+     - step 18 % at tt, unstable
+     - mirror pole
+   * - tail 16, I_Q 17
+     - step 4.3 % at ss
+     - one top symbol cannot charge
+   * - charge device bulk on VDD, 60 and 84 um
+     - 60 um: rest 2.5 / -0.05 / -8.2 mV, step 3.16 % at ss; 84 um: 16.8 mV overshoot at tt
+     - weaker device, then too strong
+   * - tail 11, I_Q 23, zero resistor 1.6 times longer, a resistor in the mirror diode's drain
+       so that its V_SD follows the output device's, output device 1.04 times the diode
+     - rest 3.27 / 0.48 / -2.99 mV, offset shift 2.18 / 1.76 / 4.30 mV, mismatch worst 5.46 mV,
+       detector 77.5 uA less at tt; step 0.39 / 4.96 / 3.43 %, margin 53.7 / 55.5 / 46.4 deg
+     - the rest error is cured, but I_Q is 131 uA at ss and VX leaves the charge device little
+       room at 1.30 V, and the OTA's gain at ff leaves VCH 20 mV short
+   * - the same mirror resistor at full power (l = 1.3 um)
+     - rest 6.9 / 2.3 / 7.5 mV, step 0.63 / 2.21 / 4.08 %
+     - the OTA's gain falls at ff with the diode's drain lowered
+
+Every power cut tried broke the step row at ss, where I_Q is smallest and VX has the least room,
+so the detector keeps its 17-unit tail and 26-unit I_Q.

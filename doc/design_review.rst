@@ -455,8 +455,12 @@ whose test is not met or not built stands in ``signoff/pending``.
      - high
      - An lvt charge device sized from a sweep of both ends, or a matched off-state replica, and
        the OTA's offset fixed.
-     - ``peak.rest_error_mv`` at every corner and the peak rows at ff with 1.62 V: not built.
-       Pending (``review_peak_hold``, ``crossing_peak_ff_lv``).
+     - ``charge_device.on_ua`` at ss and ``charge_device.off_na`` at ff (stretch rows
+       ``charge_on`` and ``charge_off``): no length meets both ends (design notes section 12.1).
+       ``peak.hold_leakage_na`` at every corner, ``peak.rest_error_mv`` at every corner (stretch
+       row ``peak_rest``), and the project rows ``peak_step_lv``, ``peak_droop_lv`` and
+       ``peak_rest_lv`` at ff with 1.62 V, which find no DC point. Pending
+       (``review_peak_hold`` and the three rows).
    * - R17
      - The power budget still totals 1000 uW while 1.37 mW is measured, and CI used 175 of its
        180 CPU minutes.
