@@ -1347,3 +1347,47 @@ on the schematic from the peak and peak loop testbenches unless marked as operat
 
 Every power cut tried broke the step row at ss, where I_Q is smallest and VX has the least room,
 so the detector keeps its 17-unit tail and 26-unit I_Q.
+
+12.4 Step at ff with resistors and capacitors high
+--------------------------------------------------
+At ff transistors with resistors and capacitors high (``signoff sim benches/crossings.toml peak
+--corner ff_rc_high``) the peak ends 6.11 % of span from the input peak 100 ns after the step,
+with 27 mV of undershoot. The kit's high corner raises res_high_po's sheet resistance by 1.34
+times and the MIM capacitance by about 1.25 times over the low corner that ff carries, so R_Z·C_H
+grows by about 1.67 times and the constant-gm bias current falls (I_Q 234 uA against 363 uA at
+ff). The causes were separated in copies of that run's deck, each putting one factor back to its
+value at the low corner with the others held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor put back
+     - Change in the deck
+     - Peak after the step
+     - Undershoot
+   * - none
+     - 
+     - 6.11 %
+     - 27.4 mV
+   * - R_Z
+     - zero resistor 1.5 um long instead of 2 um
+     - 3.78 %
+     - 16.6 mV
+   * - C_H
+     - hold capacitor 19.7 um square instead of 22 um
+     - 2.73 %
+     - 11.1 mV
+   * - bias current
+     - bias resistor 21 um long instead of 28 um
+     - 8.49 %
+     - 36.3 mV
+   * - bias current and VX's drop
+     - as above, and the VX replica's resistor 33.7 um instead of 45 um
+     - 7.60 %
+     - 30.7 mV
+
+The lower bias current is not the cause, since restoring it makes the error larger. The error
+follows R_Z·C_H: VPK must settle within the single top symbol after the step, and the settling
+time constant grows from about 0.85 to 1.4 ns. A smaller R_Z at every corner costs phase margin
+at ff, where ``peak_stability`` has 49.0 degrees against 45, so the crossing is not mended and
+``crossing_peak_ff_rc_high`` stays in ``signoff/pending``.
