@@ -174,10 +174,13 @@ switched out. The trim applied in data mode is then the search code less 15.5 st
 TRIM + 0.5 steps. The codes stand until RST_N falls again, and no offset drift is tracked.
 
 The testbenches place the rising clock edge in the middle of the settled part of each symbol, 2.5
-ns after the start of a 1 ns transition, and drive DIN through 200 ohm. DOUT changes 1.42 to 2.19 ns
-after the clock edge (section 4.3) and is read 100 ps before the next rising edge, where every
-testbench found it valid. The delay is longest at ss with 250 mV swing, where comparator LO
-decides an input at the floor with its tail source in triode.
+ns after the start of a 1 ns transition, and drive DIN through 200 ohm. The comparators decide
+1.0 to 2.0 ns after the edge of the CLK pin, and the output gate's result is taken by the
+retiming flip-flop at the next rising edge. DOUT therefore carries the decision of edge k from a
+clock-to-output delay after edge k + 1, 0.23 to 0.54 ns over the corners, until the same delay
+after edge k + 2 (section 4.3). The testbenches read DOUT 100 ps before edge k + 2. DOUT is a
+logic level from the second rising edge after power-up with the clock running, and it shows the
+calibration's decisions until DONE rises.
 
 3.4 A swing that falls
 ----------------------
