@@ -1245,6 +1245,13 @@ power at tt and 500 mV swing rose from 1.437 to 1.445 mW. The comparators' decis
 unmet against the 1.0 ns that revision 4 asked of them, and it still limits 500 Mb/s, where the
 precharge reaches the comparators about 1.1 ns after the edge.
 
+At 500 Mb/s and tt (``signoff sim signoff/surslice.toml slicer --corner tt --at rate=500e6``)
+the slicer with the flip-flop gives 0 errors at 500 mV swing and 29 at 250 mV, as before, with
+DOUT 0.35 ns after the edge. Calibration there leaves comparator LO at code 12 against 1 at
+250 Mb/s. The high phase lasts 1 ns, while comparator LO takes 1.4 to 1.6 ns to decide an input
+near its trip point, so the search's decisions at zero overdrive are cut short by the precharge.
+The stretch row ``errors_500`` is therefore held by the decision time, not by the output timing.
+
 12 Peak detector over the supply range
 ======================================
 
@@ -1392,9 +1399,3 @@ time constant grows from about 0.85 to 1.4 ns. A smaller R_Z at every corner cos
 at ff, where ``peak_stability`` has 49.0 degrees against 45, so the crossing is not mended and
 ``crossing_peak_ff_rc_high`` stays in ``signoff/pending``.
 
-At 500 Mb/s and tt (``signoff sim signoff/surslice.toml slicer --corner tt --at rate=500e6``)
-the slicer with the flip-flop gives 0 errors at 500 mV swing and 29 at 250 mV, as before, with
-DOUT 0.35 ns after the edge. Calibration there leaves comparator LO at code 12 against 1 at
-250 Mb/s. The high phase lasts 1 ns, while comparator LO takes 1.4 to 1.6 ns to decide an input
-near its trip point, so the search's decisions at zero overdrive are cut short by the precharge.
-The stretch row ``errors_500`` is therefore held by the decision time, not by the output timing.
