@@ -5,15 +5,17 @@
 
 * OTA
 XMT   TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   m=17 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 17 bias units, 170 uA for the output slew
-XM1   OUT  DIN  TAIL VSS sky130_fd_pr__nfet_01v8     w=14   l=1        ad=4.06  as=4.06  pd=28.58  ps=28.58  $ gm against the DIN kick on the droop
-XM2   MD   VFB  TAIL VSS sky130_fd_pr__nfet_01v8     w=14   l=1        ad=4.06  as=4.06  pd=28.58  ps=28.58  $ matches XM1
+XM1   OUT  DIN  TAIL VSS sky130_fd_pr__nfet_01v8     w=17   l=0.8      ad=4.93  as=4.93  pd=34.58  ps=34.58  $ gm for OTA gain, gate area of the 14/1 pair
+XM2   MD   VFB  TAIL VSS sky130_fd_pr__nfet_01v8     w=17   l=0.8      ad=4.93  as=4.93  pd=34.58  ps=34.58  $ matches XM1
 XM3   MD   MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=70   l=0.35     ad=20.3  as=20.3  pd=140.58 ps=140.58 $ VSG tracks the charge device's turn-on
-XM4   OUT  MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.35     ad=21.9  as=21.9  pd=151.78 ps=151.78 $ 1.08 of XM3
+XM4   OUT  MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=78   l=0.35     ad=22.62 as=22.62 pd=156.58 ps=156.58 $ 1.114 of XM3, centres the rest error
 
-* At rest the charge device carries only the bleed, so OUT sits 0.2 to 0.55 V
+* At rest the charge device carries only the bleed, so OUT sits 0.22 to 0.5 V
 * below VDD and XM4 works close to triode. The short lvt mirror puts MD near
-* that level at every corner, and the 8 % extra width of XM4 takes out part
-* of the remaining offset.
+* that level at every corner, and the 11 % extra width of XM4 takes out the
+* offset that XM4's lower V_SD leaves. The OTA's gain is low, so the mirror
+* ratio and the input gm move the rest error and the end of acquisition
+* together, and the step rows hold them in place.
 
 * steered charge current
 XMQN  PQ   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1        ad=0.58  as=0.58  pd=4.58   ps=4.58   $ one bias unit
@@ -27,12 +29,12 @@ XMDP  VSS  VG   VX   VX  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 m=20 ad=0.58  
 * so VX sits about 20 mV above VA, which is VDD less the drop on XRR. The drop
 * scales with the bias current, like the VDSAT of XMQ. At high supply the
 * clamp XMK1, XMK2 holds VA near 1.6 V, so that OUT rests far enough below
-* VDD for XM4 to stay saturated.
+* VDD for XM4 to stay saturated (V_SD 0.22 V against V_DSAT 0.18 V at ff).
 XRR   VDD  VA   VSS      sky130_fd_pr__res_high_po   w=1    l=45                                               $ VDD - VX, 0.14 V at ss
 XMDR  VG   VG   VA   VA  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5      ad=0.58  as=0.58  pd=4.58   ps=4.58   $ one dump unit
 XMRN  VG   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1        ad=0.58  as=0.58  pd=4.58   ps=4.58   $ one bias unit
-XMK1  VK   VK   VSS  VSS sky130_fd_pr__nfet_01v8     w=8    l=1        ad=2.32  as=2.32  pd=16.58  ps=16.58  $ clamp, off at ss
-XMK2  VK   VK   VA   VA  sky130_fd_pr__pfet_01v8     w=16   l=1        ad=4.64  as=4.64  pd=32.58  ps=32.58  $ clamp, off at ss
+XMK1  VK   VK   VSS  VSS sky130_fd_pr__nfet_01v8     w=16   l=1        ad=4.64  as=4.64  pd=32.58  ps=32.58  $ clamp, off at ss, VX 1.62 V at ff
+XMK2  VK   VK   VA   VA  sky130_fd_pr__pfet_01v8     w=32   l=1        ad=9.28  as=9.28  pd=64.58  ps=64.58  $ clamp, off at ss, VX 1.62 V at ff
 
 * hold
 XRZ   VCH  VPK  VSS      sky130_fd_pr__res_high_po   w=1.8  l=2                                                $ loop zero, about 0.85 kohm
