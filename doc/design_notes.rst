@@ -1399,3 +1399,164 @@ time constant grows from about 0.85 to 1.4 ns. A smaller R_Z at every corner cos
 at ff, where ``peak_stability`` has 49.0 degrees against 45, so the crossing is not mended and
 ``crossing_peak_ff_rc_high`` stays in ``signoff/pending``.
 
+12.5 Rest error of the revised detector
+---------------------------------------
+VPK rests where the OTA balances with its output at the level that lets the charge device carry
+only the bleed. The OTA's gain is about 6, because XM4's output conductance (about 0.1 mS at tt)
+is a sixth of the input pair's transconductance, so the balance moves by 100 to 300 mV of input
+per volt of output. At rest OUT sits 0.17 to 0.5 V below VDD, and at ff XM4 was in triode there,
+which left VPK 18 mV above the input peak.
+
+The step row hid the same effect in the other direction. At the end of the single top symbol of
+the step window the OTA output is about 0.6 V lower, XM4 gives more current than XM3, and the
+acquisition at ff stopped about 28 mV short. The rest offset and the buffer's input charge
+(section 3.2.3, about 20 mV) made up for it. Lowering the rest offset alone therefore breaks the
+step row at ff and ss.
+
+The revision makes three changes. The clamp devices are twice as wide (XMK1 16/1, XMK2 32/1), so
+VX rests at 1.62 V at ff instead of 1.665 V, and XM4 stays saturated at rest there (V_SD 0.22 V
+against V_DSAT 0.18 V). The input pair is 17/0.8 instead of 14/1, with the same gate area, so its
+transconductance and the OTA's gain rise and acquisition ends within the symbol. XM4 is 1.114 of
+XM3 instead of 1.08, which centres the rest error over the corners. The tail, I_Q and the dump
+device are unchanged.
+
+12.6 Figures of the revised detector
+------------------------------------
+The figures below are single runs of ``signoff sim signoff/surslice.toml BENCH --corner C`` on
+the schematic, with ``--samples 8`` for ``detector``. The values of the previous detector are given
+in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``peak.rest_error_mv``
+     - 3.54 (10.30)
+     - 0.88 (3.48)
+     - -2.81 (18.00)
+   * - ``peak.error_pct``
+     - 1.65 (1.52)
+     - 1.78 (1.92)
+     - 0.31 (1.89)
+   * - ``peak.droop_pct``
+     - 1.498 (1.549)
+     - 1.234 (1.303)
+     - 1.885 (1.840)
+   * - ``peak.overshoot_mv``
+     - 9.09 (9.03)
+     - -8.21 (-8.29)
+     - 4.62 (-5.23)
+   * - ``peak.error_median_pct``
+     - 1.20 (1.11)
+     - 1.69 (1.77)
+     - 0.06 (2.04)
+   * - ``peak.vx_v``
+     - 1.589 (1.606)
+     - 1.483 (1.484)
+     - 1.618 (1.665)
+   * - ``peak.vx_low_v``
+     - 1.285 (1.306)
+     - 1.250 (1.247)
+     - 1.310 (1.390)
+   * - ``peak.hold_leakage_na``
+     - 0.006 (0.011)
+     - 0.000 (0.000)
+     - 0.228 (0.711)
+   * - ``peak_loop.phase_margin_deg``
+     - 56.06 (56.61)
+     - 58.35 (58.63)
+     - 48.64 (49.04)
+   * - ``peak_loop.phase_margin_bleed_deg``
+     - 89.5 (89.7)
+     - 89.0 (89.2)
+     - 90.1 (90.9)
+   * - ``input_range.peak_offset_shift_mv``
+     - 2.43 (4.63)
+     - 1.52 (2.57)
+     - 5.98 (13.53)
+   * - ``input_range.peak_headroom_mv``
+     - 720 (707)
+     - 423 (416)
+     - 1003 (971)
+   * - ``detector.error_mv``, 8 samples
+     - -4.44 to 2.94 (1.33 to 10.34)
+     -
+     -
+
+At tt with 1.62 V the rest error is 8.57 mV (14.22 mV before), the step 1.76 % and the droop
+1.47 %. The clamp draws 7.5 uA more from VDD at tt and 15 uA more at ff.
+
+12.7 Attempts on the rest error
+-------------------------------
+The attempts are listed below with the rest error and the step error at tt, ss and ff. Attempts
+1 and 3 to 7 kept the junction areas of the 14/1 pair and the 75.6 um XM4 on the resized devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figure
+   * - 1
+     - OTA gain (XM4 output conductance)
+     - mirror length 0.5 and 0.7 um
+     - rest 9.8 / 5.7 / 27.4 and 6.2 / 3.3 / 28.9 mV (DC run), margin 24.8 / 34.4 / 13.7 degrees at
+       0.7 um; dropped
+   * - 2
+     - VX overshoot at the end of acquisition
+     - 1.8 pF from the dump device's gate to VDD
+     - step 0.43 / 1.45 / 3.63 %, the overshoot had been helping the acquisition; dropped
+   * - 3
+     - OTA gain
+     - input pair 28/0.5
+     - rest 6.9 / 2.7 / 11.8 mV, step 2.75 / 0.88 / 4.50 %, margin 57.4 / 59.5 / 51.8 degrees
+   * - 4
+     - XM4 in triode at ff
+     - attempt 3 and the clamp twice as wide
+     - rest 5.1 / 2.7 / 1.3 mV, step 2.48 / 0.84 / 4.99 %
+   * - 5
+     - XM4 in triode at ff
+     - the clamp twice as wide, pair 14/1
+     - rest 7.4 / 3.4 / 0.3 mV, step 1.31 / 1.91 / 2.01 %
+   * - 6
+     - step at ss, rest at tt
+     - attempt 5 with pair 20/0.7 and XM4 1.10 of XM3
+     - rest 4.3 / 1.7 / -0.8 mV, step 2.13 / 1.35 / 2.40 %
+   * - 7
+     - step at tt and ff
+     - pair 17/0.8, XM4 1.106 and 1.114 of XM3
+     - rest 4.2 / 1.4 / -1.9 and 3.5 / 0.9 / -2.8 mV, step 1.69 / 1.72 / 0.41 and
+       1.50 / 1.85 / 0.17 %
+   * - 8
+     - final, junction areas corrected
+     - pair 17/0.8, XM4 1.114 of XM3, clamp twice as wide
+     - rest 3.5 / 0.9 / -2.8 mV, step 1.65 / 1.78 / 0.31 %
+   * - 9
+     - loop margin
+     - attempt 8 with pair 16/0.85
+     - step 1.40 / 1.96 / 0.59 %, margin 56.0 / 58.4 / 48.2 degrees; dropped
+   * - 10
+     - rest at tt
+     - attempt 8 with the clamp 2.5 times as wide
+     - rest -4.8 to -5.2 mV at ff (DC run); dropped
+
+12.8 Design failures of the revision
+------------------------------------
+The first gain change (attempt 3) completed the acquisition, so the buffer's input charge was no
+longer offset by a shortfall and VPK ended 22 mV high at ff. The pair was brought back to 17/0.8,
+where the shortfall and the buffer's charge cancel at ff. Attempts 1 and 3 to 7 also kept the old
+junction areas on the resized pair and on XM4, which read 0.15 % of span better at tt and 0.5
+degrees more margin than the final netlist. The final figures are taken with the areas of the
+drawn widths.
+
+The revision leaves the detector at ff with 1.62 V without a DC point (VPK rests at 1.116 V
+against 1.149 V before, section 12.2). The step at tt reads 1.65 % against 1.52 %, and a smaller
+pair lowers it only at the cost of the step at ss and the margin at ff (attempt 9). The droop at
+ff reads 1.885 % against 1.840 %, because the charge device now leaks 0.23 nA into VPK instead of
+0.71 nA, which opposed the bleed, and the wider pair couples a little more of DIN's edge. The
+phase margin is 0.3 to 0.55 degrees lower at every corner, and ``peak.overshoot_mv`` stays
+9.1 mV at tt against the 5 mV stretch row, from the buffer's input charge (section 3.2.3).
