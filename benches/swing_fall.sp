@@ -2,14 +2,14 @@ surslice taps after the input swing falls from 500 to 250 mV
 * The stream runs 100 symbols at 500 mV swing, long enough for the
 * detector to hold the 1.3 V top, and then falls to 250 mV at a symbol edge.
 * VPK then follows the new peak only at the bleed's rate. Run outside CI
-* (make fall), because the record is 25 us long.
+* (make fall), because the record is 40 us long.
 
 * ---------------------------------------------------------------------------
 * parameters
 * ---------------------------------------------------------------------------
 .param tsym=4n ttran=1n vfloor_in=0.8
 .param swing_before=0.5 swing_after=0.25
-.param tstop=25u
+.param tstop=40u
 
 .include $ROOT/spice/surslice_ladder.spice
 .include $ROOT/benches/fall.inc

@@ -189,22 +189,28 @@ The held peak rises at once with the input, but falls only at the bleed's rate o
 16 mV/us. When the swing falls after calibration, the taps stay too high until VPK has decayed,
 and the thresholds are off by more than the 5 % of span of the specification's row meanwhile.
 The ``swing_fall`` testbench (``make fall``, outside CI) steps a settled 500 mV stream down to
-250 mV at a symbol edge and times the taps of the schematic detector, buffer and ladder. Its
-figures from a run at a4a5ca8 are listed below. The recovery is the time after the fall until
-both taps stay within 5 % of span of their ideal values. The open time is the time until V75
-stays below the new top level and V25 below the new middle level, before which some symbols are
-decided wrongly whatever the offsets.
+250 mV at a symbol edge and times the taps of the schematic detector, buffer and ladder over
+40 us. Its figures from a run of the detector of section 1.2 are listed below. The recovery is the
+time after the fall until both taps stay within 5 % of span of their ideal values. The open time
+is the time until V75 stays below the new top level and V25 below the new middle level, before
+which some symbols are decided wrongly whatever the offsets. The settled error is the larger tap
+error over the last microsecond of the record.
 
-======  ===============  ================  ====================
-Corner  Recovery         Open              VTOP at the fall
-======  ===============  ================  ====================
-tt      18.9 us          13.7 us           1.310 V
-ss      19.2 us          13.8 us           1.303 V
-ff      14.4 us          9.9 us            1.296 V
-======  ===============  ================  ====================
+======  ===============  ================  ==================  ====================
+Corner  Recovery         Open              Settled error       VTOP at the fall
+======  ===============  ================  ==================  ====================
+tt      18.8 us          13.5 us           -2.2 % of span      1.309 V
+ss      19.1 us          13.7 us           -2.2 % of span      1.302 V
+ff      not reached      9.7 us            -5.9 % of span      1.298 V
+======  ===============  ================  ==================  ====================
 
-A link that can lose half its swing must therefore allow about 20 us before the data are used
-again, because reset does not discharge the hold capacitor.
+Approached from above, the held peak settles below the input's top, because the OTA must see a
+few millivolts of error before a single top symbol turns the charge device on. At ff that error
+is about 18 mV, and the taps stay 5.9 % of span low after the fall, outside the 5 % of the
+specification's threshold row, which is judged on a stream whose swing does not change. A link
+that can lose half its swing must allow about 20 us before the data are used again, and at ff
+the thresholds keep this error until the swing rises again. Reset does not discharge the hold
+capacitor.
 
 4 Electrical characteristics
 ============================

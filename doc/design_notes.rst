@@ -1560,3 +1560,68 @@ ff reads 1.885 % against 1.840 %, because the charge device now leaks 0.23 nA in
 0.71 nA, which opposed the bleed, and the wider pair couples a little more of DIN's edge. The
 phase margin is 0.3 to 0.55 degrees lower at every corner, and ``peak.overshoot_mv`` stays
 9.1 mV at tt against the 5 mV stretch row, from the buffer's input charge (section 3.2.3).
+
+12.9 Crossings and a falling swing with the revised detector
+-------------------------------------------------------------
+The revised detector was run at the crossings where the old one failed, with ``signoff sim
+benches/crossings.toml peak peak_loop --corner ff_rc_high,ff_lv`` and ``signoff sim
+benches/crossings.toml thresholds --corner ff_lv --samples 0`` (the second step of ``make
+crossings``), and the thresholds at the locked corners with ``signoff sim
+signoff/surslice.toml thresholds --corner tt,ss`` and ``--corner ff`` (extracted core). The
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Old detector
+     - Revised detector
+   * - ff_rc_high
+     - ``peak.error_pct``
+     - 6.11 %
+     - 3.69 %
+   * - ff_rc_high
+     - ``peak.rest_error_mv``
+     - 7.1 mV
+     - -9.9 mV
+   * - ff_rc_high
+     - ``peak_loop.phase_margin_deg``
+     - 55.8 deg
+     - 54.0 deg
+   * - ff_lv
+     - ``peak.error_pct``
+     - no DC point (VPK 1.149 V)
+     - no DC point (VPK 1.116 V)
+   * - ff_lv
+     - ``peak_loop.phase_margin_deg``
+     - 53.0 deg
+     - 52.3 deg
+   * - ff_lv
+     - ``thresholds.error_pct``, 250 / 500 mV
+     - 10.3 / 5.9 %
+     - 5.94 / 4.69 %
+   * - tt
+     - ``thresholds.error_pct``, 250 / 500 mV
+     - 1.57 / 2.19 %
+     - 0.94 / 1.57 %
+   * - ss
+     - ``thresholds.error_pct``, 250 / 500 mV
+     - 1.57 / 0.94 %
+     - 0.94 / 0.94 %
+   * - ff
+     - ``thresholds.error_pct``, 250 / 500 mV
+     - 0.31 / 0.31 %
+     - 3.44 / 0.31 %
+
+The threshold row of the specification still misses at ff with 1.62 V and 250 mV swing (5.94 %
+against 5 %), with comparator HI's threshold high, so the crossing stays in ``signoff/pending``
+with the rows at 1.62 V. At ff the revised detector moves comparator HI's threshold to -3.4 % of
+span at 250 mV swing, because the old rest offset of +18 mV no longer lifts the held peak.
+
+The ``swing_fall`` testbench (``make fall``) shows the same effect after the swing falls from 500
+to 250 mV. Approached from above, VPK settles where a single top symbol just turns the charge
+device on, which takes about 5 mV of error at tt and ss and about 18 mV at ff. The taps then
+settle 2.2 % of span low at tt and ss and 5.9 % low at ff, so at ff they never come within 5 % of
+span in the 40 us record. With the old detector the ff taps recovered in 14.4 us, carried by the
+rest offset that the revision removed. The datasheet, section 3.4, states the recovery.

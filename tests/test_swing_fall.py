@@ -54,6 +54,15 @@ def test_open_time_reads_the_lower_tap_against_the_middle_level():
     assert opened == pytest.approx((0.1 - 0.0625) / RATE, abs=0.02e-6)
 
 
+def test_eye_opens_where_the_taps_never_recover():
+    ideal75 = FLOOR + 0.75 * 0.25
+    v75 = [ideal75 + max(-0.02, 0.1 - RATE * max(0.0, t - FALL)) for t in TIME]
+    v25 = taps(TIME, 0.0, 0.0)[1]
+    with pytest.raises(swing_fall.NotRecovered):
+        swing_fall.recovery(TIME, v75, v25, FLOOR, FALL)
+    assert swing_fall.open_time(TIME, v75, v25, FLOOR, FALL) == pytest.approx((0.1 - 0.0625) / RATE, abs=0.02e-6)
+
+
 def test_taps_already_inside_recover_at_once():
     v75, v25 = taps(TIME, 0.0, 0.0)
     assert swing_fall.recovery(TIME, v75, v25, FLOOR, FALL) == (0.0, 0.0)
@@ -61,8 +70,15 @@ def test_taps_already_inside_recover_at_once():
 
 def test_a_record_too_short_fails():
     v75, v25 = taps(TIME, 0.5, 0.0)
-    with pytest.raises(wave.WaveError):
+    with pytest.raises(swing_fall.NotRecovered):
         swing_fall.recovery(TIME, v75, v25, FLOOR, FALL)
+
+
+@pytest.mark.parametrize("hi, lo, expected", [(0.015, -0.005, 6.0), (0.005, -0.015, -6.0)])
+def test_settled_error_is_the_larger_tap_error_with_its_sign(hi, lo, expected):
+    v75 = [FLOOR + 0.75 * 0.25 + hi] * len(TIME)
+    v25 = [FLOOR + 0.25 * 0.25 + lo] * len(TIME)
+    assert swing_fall.settled_error(TIME, v75, v25, FLOOR) == pytest.approx(expected, abs=1e-6)
 
 
 def test_fall_marker_must_rise_once():
@@ -93,6 +109,23 @@ def test_post_prints_the_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["recovery_us"]) == pytest.approx(10.9375, abs=0.02)
     assert float(figures["open_us"]) == pytest.approx(7.8125, abs=0.02)
+    assert float(figures["recovered"]) == 1
+    assert float(figures["settled_error_pct"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_reports_a_tap_that_never_recovers(tmp_path):
+    v75, v25 = taps(TIME, 0.5, 0.0)
+    with open(tmp_path / "swing_fall.txt", "w") as handle:
+        handle.write("time v(vtop) v(v75) v(v25) v(fsrc) v(fall)\n")
+        for t, a, b in zip(TIME, v75, v25):
+            handle.write(f"{t:.6e} 1.0 {a:.6f} {b:.6f} {FLOOR} {0.0 if t < FALL else 1.0}\n")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["recovered"]) == 0
+    assert "recovery_us" not in figures
+    assert float(figures["opened"]) == 0
+    assert float(figures["settled_error_pct"]) > 5
 
 
 def test_post_fails_without_its_table(tmp_path):
