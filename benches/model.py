@@ -287,9 +287,7 @@ class SharedBench(offset.Bench):
 
     def decide_one(self, channel, difference):
         self.spice.command(f"alter vdhi dc={self.taps[channel] + difference}")
-        levels = self.spice.values(f"tran 20p {offset.STOP}\n"
-                                   f"meas tran q find v(q_{channel}) at={offset.READ_AT}\n"
-                                   "destroy all", ["q"])
+        levels = self.spice.values(offset.transient([channel]), [f"q{channel}"])
         self.transients += 1
         if 0.2 * self.vdd < levels[0] < 0.8 * self.vdd:
             self.unresolved += 1

@@ -345,6 +345,60 @@ def test_tap_far_from_its_ratio_fails():
         bench.set_swing(0.5)
 
 
+class Commands:
+    """Simulator that records commands and knows only the vectors it is given."""
+
+    def __init__(self, known):
+        self.known = known
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+        if text.startswith("print") and not all(name in self.known for name in text.split()[1:]):
+            raise offset.SimulationError("no such vector")
+        return []
+
+
+def latch_bench(known):
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.vdd = 1.8
+    bench.spice = Commands(known)
+    bench.watch_latches()
+    return [line for text in bench.spice.sent for line in text.splitlines()
+            if line.startswith("stop")]
+
+
+def test_every_pair_of_decisions_stops_on_extracted_names():
+    known = {f"v(xcore.xcmp{c}_{n})" for c in ("hi", "lo") for n in ("setn", "rstn")}
+    known |= {"v(xcore.qb_hi)", "v(xcore.qb_lo)"}
+    stops = latch_bench(known)
+    assert len(stops) == 4
+    assert all(line.count("when") == 8 for line in stops)
+    assert "when v(xcore.xcmphi_setn) < 0.18 when v(xcore.xcmphi_rstn) > 1.62" in stops[0]
+    assert "when v(q_hi) > 1.62 when v(xcore.qb_hi) < 0.18" in stops[0]
+    assert "when v(xcore.qb_lo) > 1.62 when v(q_lo) < 0.18" in stops[-1]
+
+
+def test_schematic_names_are_found():
+    known = {f"v(xcore.xcmp{c}.{n})" for c in ("hi", "lo") for n in ("setn", "rstn")}
+    known |= {"v(xcore.qb_hi)", "v(xcore.qb_lo)"}
+    stops = latch_bench(known)
+    assert len(stops) == 4
+    assert "v(xcore.xcmplo.rstn)" in stops[0]
+
+
+def test_no_latch_names_run_every_transient_whole():
+    assert latch_bench(set()) == []
+
+
+def test_a_stopped_transient_is_read_where_it_stopped():
+    text = offset.transient(["hi", "lo"])
+    assert text.startswith(f"tran 20p {offset.STOP}\nif time[length(time)-1] lt {offset.READ_AT}")
+    assert "let qhi = v(q_hi)[length(time)-1]" in text
+    assert f"meas tran qlo find v(q_lo) at={offset.READ_AT}" in text
+    assert text.endswith("end\ndestroy all")
+
+
 # ---------------------------------------------------------------------------
 # decision counts
 # ---------------------------------------------------------------------------
