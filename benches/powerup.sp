@@ -44,8 +44,13 @@ CDOUT dout 0 20f
 * truncation error with the clock edges as breakpoints. reltol is 1e-3 with
 * the KLU solver: in a trial at tt the codes came out the same as with 1e-4,
 * in less than half the time.
+*
+* The step is capped at 10 ns, since 1 ns held the 10 us of settling before
+* the stream to some 10000 time points. The codes after both resets and the
+* calibration cycles came out the same at tt and ss, and the run took 241 CPU
+* seconds against 279 at ss (193 against 224 at tt).
 .options reltol=1e-3 klu
-.tran 1n {tstop} 0 1n uic
+.tran 1n {tstop} 0 10n uic
 
 .control
 set wr_singlescale
