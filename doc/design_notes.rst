@@ -719,6 +719,84 @@ so a threshold depends on when the probes near its trip point come. A window of 
 on either side reaches them about 120 ns earlier, and it moved both thresholds at tt and
 250 mV swing by a probe step.
 
+The offset and power-up testbenches were then made cheaper without a change of what they
+measure. Each was run at one corner, one thread a run, before and after the change from the same
+extraction, and the figures were compared row by row. The CPU seconds of those runs are given
+below. The two runs of a pair ran side by side, except the offset runs without samples and the
+power-up runs at tt, which ran at different times on the shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - Before (s)
+     - After (s)
+     - Figures
+   * - offset
+     - tt
+     - 355
+     - 211
+     - every trip point the same
+   * - offset
+     - ss
+     - 345
+     - 253
+     - every trip point the same
+   * - offset, with two samples
+     - tt
+     - 548
+     - 326
+     - every trip point the same
+   * - model
+     - tt
+     - 584
+     - 570
+     - every figure the same
+   * - power-up
+     - tt
+     - 224
+     - 193
+     - codes and calibration cycles the same
+   * - power-up
+     - ss
+     - 279
+     - 241
+     - codes and calibration cycles the same
+
+The offset testbench ends each decision as soon as both comparators have regenerated and both
+latches hold the result. ngspice checks such a stop condition at every accepted time point, so
+the steps up to the stop are those of the whole transient and the decision is the one a read at
+3.0 ns would give. A decision that has not settled runs to the end as before. The model and
+calibration testbenches take their decisions from the same code. The power-up deck caps the step
+at 10 ns in place of 1 ns, which only matters in the 10 us of settling before the stream starts.
+
+A step cap above the print step was tried on the offset decisions and dropped. Against the trip
+points of HI and LO at code 15, resolved to 0.4 uV, a 100 ps cap moved HI by 0.11 mV, 40 ps by
+11 uV and 25 ps by 2 uV. From the widths of the bisection brackets, a shift of 2 uV is expected to
+change about two of the 282 decisions of a run at tt, and each changed decision moves a trip point
+by half the resolution or more. The KLU solver left the trip points the same without saving time,
+and the operating point before each decision takes about a tenth of a decision after the early
+stop, so neither was pursued. Checking only the bracket end that a stuck channel needs saved 2 of
+282 decisions at tt and was left out.
+
+The decks that hold the controller (thresholds, slicer, power-up and the calibration run) also hold
+its bridges, which are event-driven models, and ngspice then takes xtrtol as the truncation error
+factor in place of trtol (7). xtrtol is 1 unless it is set. They take about twice the time points
+of the same circuit without the bridges, and trtol has no effect on them. xtrtol=7 was tried and
+dropped. At tt it halved the time of the thresholds and slicer runs with the same thresholds,
+counts and codes (106 CPU seconds against 196 for the thresholds run at 250 mV swing), though
+DOUT's delay came out 53 ps longer at 250 Mb/s. At ss HI moved by one probe step at 250 mV swing
+and by two at 500 mV, LO by one at 500 mV, and the null shift of HI at 500 mV went from 2.2 to 8.5
+mV, most likely because the calibration ended on other codes. A looser factor would thus need every
+corner and sample checked. xtrtol=3 left a third more time points than 7 at tt, with the null
+shifts moved by up to 0.19 mV. On the thresholds deck bypass=1 moved HI by four probe steps at tt,
+and Gear integration took more time points in a short trial.
+
+Scaled by these runs, one whole ``.ci/run`` should take about 187 CPU minutes against 205,
+which still misses the 180 allowed. That figure is an estimate until the next whole run, and
+``ci_cpu_time`` stays in ``signoff/pending``.
+
 8 Controller implementation
 ===========================
 
