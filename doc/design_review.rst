@@ -369,9 +369,10 @@ following table. An item whose test is not built stands in ``signoff/pending``.
      - State
      - Test or run in this repository
    * - C1
-     - Not fixed. The 300 uA tail shortens the decision, but the delay from CLK to DOUT has not
-       been measured on the drawn core.
-     - pending (``review_dout_delay``)
+     - Fixed for the port in revision 5 (section 9), where a flip-flop retimes DOUT. The
+       comparators' decision itself still takes up to about 2 ns at ss.
+     - project row ``dout_delay`` (``slicer.dout_delay_ns``, 1.0 ns, every corner); the decision
+       time is pending (``review_decision_time``)
    * - C2
      - Not fixed. The kick of the input pair is not cancelled, and no bench drives DIN from a
        source other than 200 ohm.
@@ -445,10 +446,10 @@ whose test is not met or not built stands in ``signoff/pending``.
      - medium
      - Headroom from the tail (wide, longer source, low-resistance switch), clocked dummy MOS
        capacitors on the inputs, units re-derived from the new pair.
-     - ``tail.tail_headroom_mv`` (stretch row ``tail_headroom``), ``slicer.dout_delay_ns``
-       (stretch row ``dout_delay``), ``offset.source_shift_mv``, ``thresholds.tap_dip_mv`` and
+     - ``tail.tail_headroom_mv`` (stretch row ``tail_headroom``), ``slicer.decision_delay_ns``
+       (stretch row ``decision_delay``), ``offset.source_shift_mv``, ``thresholds.tap_dip_mv`` and
        ``offset_trimmed``. Not met: the attempts of design notes section 10.4 were not merged.
-       Pending (``review_tail_headroom``, ``review_dout_delay``, ``review_source_kick``).
+       Pending (``review_tail_headroom``, ``review_decision_time``, ``review_source_kick``).
    * - R16
      - A higher-threshold or series charge device cannot charge at 1.62 V, and VPK rests 18 mV
        above the peak at ff from the OTA's systematic offset.
