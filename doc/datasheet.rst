@@ -127,10 +127,10 @@ RST_N low after the stream is at DIN      500 ns    acquisition of the peak from
 ========================================  ========  ==============================================
 
 The ``powerup`` testbench ramps VDD from zero in 1 us, starts the stream and the clock 500 ns
-before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at 6db90bb
+before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at c5edff8
 (extracted core, schematic front end, controller in d_cosim) the codes it found equal those of a
-later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 and TRIM_LO 1 at every
-corner. That run has no mismatch samples, so these codes trim the
+later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 at tt and ss and 1 at
+ff, and TRIM_LO 1 at every corner. That run has no mismatch samples, so these codes trim the
 core's own offset only.
 
 3.2 Calibration
@@ -157,13 +157,13 @@ at 250 Mb/s, at every corner. The controller drives each code bit and its comple
 the array, without a decoder.
 
 The figure below shows calibration and the first probe symbols of the ``thresholds`` testbench at
-tt with 250 mV swing, from the CI run at 6db90bb (extracted core, schematic front end, controller in
+tt with 250 mV swing, from the CI run at c5edff8 (extracted core, schematic front end, controller in
 d_cosim). RST_N rises at 500 ns, DONE rises 94.6 ns later at the 24th edge, and the probe symbols
 then step across each tap.
 
 .. figure:: calibration.png
 
-   Calibration and the first probes, tt, 250 mV swing, CI run at 6db90bb. Drawn by
+   Calibration and the first probes, tt, 250 mV swing, CI run at c5edff8. Drawn by
    ``python3 doc/plots.py build/signoff/surslice calibration``.
 
 3.3 Data mode
@@ -243,9 +243,10 @@ routed        the controller's routed netlist with the PDK's cell models
 model         the real-number model in Icarus, with parameters from block runs at the corner
 ============  ==============================================================================
 
-Every figure in sections 4.2 and 4.3 comes from the CI run at 6db90bb on a clean clone, which ran
+Every figure in sections 4.2 and 4.3 comes from the CI run at c5edff8 on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
-with ``make gds``. Both ended SIGNOFF PASS, with the open items of ``signoff/pending`` printed. The sign-off
+with ``make gds``. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
+because the project rows at ff with 1.62 V find no DC point and stand in ``signoff/pending``. The sign-off
 prints "on the schematic" for every transistor row of ``surslice.toml``, because that
 configuration also holds schematic blocks. The netlists of those runs carry the extraction of the
 core.
@@ -262,21 +263,21 @@ Parameter                               Row                   Limit        Figur
 Decision errors, 128 symbols, typical   errors_typical        0            0           tt, both swings  extracted  met
 Decision errors, 128 symbols            errors                0            0           all corners      extracted  met
 Clock cycles, reset release to DONE     cal_cycles            ≤ 40         24          all corners      extracted  met
-Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.437 mW    tt               extracted  met
+Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.456 mW    tt               extracted  met
 Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.39 mV     tt, sample 4     extracted  met
 Offset after trim, core alone           offset_trimmed        ≤ 3 mV       2.47 mV     tt, sample 4     core       met
 Offset before trim, 10 samples          offset_untrimmed      printed      18.0 mV     tt, sample 3     extracted  printed
 Trim reach on either side               trim_range            ≥ 45 mV      46.9 mV     ss               extracted  met
 Largest trim step                       trim_step             near 4 mV    4.83 mV     ff               extracted  printed
 Comparator noise, .noise estimate       comparator_noise      printed      327 uV      ff               schematic  printed
-Threshold error                         thresholds            ≤ 5 %        2.19 %      tt, 500 mV       extracted  met
-Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        1.57 %      tt, sample 2     extracted  met
-Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        1.92 %      ss               schematic  met
-Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.84 %      ff               schematic  met
+Threshold error                         thresholds            ≤ 5 %        3.44 %      ff, 250 mV       extracted  met
+Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        1.57 %      tt, sample 5     extracted  met
+Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        1.78 %      ss               schematic  met
+Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.89 %      ff               schematic  met
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
-Peak loop phase margin                  peak_stability        ≥ 45 deg     49.0 deg    ff               schematic  met
+Peak loop phase margin                  peak_stability        ≥ 45 deg     48.6 deg    ff               schematic  met
 Bias start-up to within 5 %, NB and NC  bias_startup          ≤ 10 us      2.13 us     ss               schematic  met
-Model thresholds against transistors    model_thresholds      ≤ 5 mV       1.58 mV     tt, both         model      met
+Model thresholds against transistors    model_thresholds      ≤ 5 mV       1.56 mV     tt, both         model      met
 Controller bench failures               logic_bench           0            0           logic            RTL        met
 Controller outputs unknown after reset  logic_reset           0            0           logic            RTL        met
 Controller routing and DRC violations   flow_violations       0            0           slow, fast       routed     met
@@ -290,9 +291,11 @@ Percentages are of the span. The core-alone row comes from the core's own config
 samples (ten at each corner), with the tail diode fed by NC's unit current at each corner. The
 offset before trim ranges from 4.5 to 18.0 mV over the ten samples, the largest trim step from
 4.55 mV at ss to 4.83 mV at ff, and the noise from 213 uV at ss to 327 uV at ff. At 500 Mb/s the
-errors at 500 mV swing are 0. The same run printed a supply power of 1.00 mW at ss and 2.11 mW at
+errors at 500 mV swing are 0. The same run printed a supply power of 1.01 mW at ss and 2.15 mW at
 ff at 500 mV swing, which the specification does not judge. The controller's standard cells are
-not counted in the power, and their clock stops at DONE. The power has 4 % of margin and the trim reach 4 %, both thin.
+not counted in the power, and their clock stops at DONE. The power has 2.9 % of margin and the
+trim reach 4 %, both thin. The peak detector's droop at ff (6 %) and loop margin at ff (8 %) are
+thin as well.
 
 The trim reach and the trimmed offset hold together because the tails are fed from NC. The
 window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
@@ -302,8 +305,9 @@ Its factors are given in section 5.3.
 4.3 Project rows
 ----------------
 
-The project adds the rows in the following table. Stretch rows gate nothing and are printed as
-met or missed.
+The project adds the rows in the following table. The first ten gate, and the rest are stretch
+rows, which gate nothing and are printed as met or missed. The rows at ff with 1.62 V find no DC
+point and stand in ``signoff/pending`` (section 10).
 
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 Parameter                               Row                   Limit        Figure      At               View       Status
@@ -312,47 +316,55 @@ Codes after the shortest reset          reset_after_powerup   ≤ 1 step     0 s
 Gate-level bench failures               flow_gate_bench       0            0 of 27     logic            routed     met
 Gate-level outputs unknown after reset  flow_gate_reset       0            0           logic            routed     met
 NC servo phase margin                   nc_stability          ≥ 45 deg     89.4 deg    ff               schematic  met
+CLK pin to DOUT                         dout_delay            ≤ 1.0 ns     0.539 ns    ss, 500 mV       extracted  met
+Earliest output gate change             decision_hold         ≥ 0.3 ns     0.949 ns    ff, 500 mV       extracted  met
+VPK at rest against the input peak      peak_rest             ±5 mV        3.54 mV     tt               schematic  met
+Peak step at ff with 1.62 V             peak_step_lv          ≤ 2 %        none        ff, 1.62 V       schematic  pending
+Peak droop at ff with 1.62 V            peak_droop_lv         ≤ 2 %        none        ff, 1.62 V       schematic  pending
+VPK at rest at ff with 1.62 V           peak_rest_lv          ±5 mV        none        ff, 1.62 V       schematic  pending
 Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      47.2 mV     ss               extracted  met
 Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      62.0 mV     ss               extracted  met
 Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      46.9 mV     ss               extracted  met
 Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      50.6 mV     ss               extracted  met
-Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.22 mV     ff               extracted  met
+Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.27 mV     ff               extracted  met
 Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     4.73 mV     ff               extracted  met
 Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.50 mV     ff               extracted  met
 Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     4.83 mV     ff               extracted  met
 Offset left by the controller's search  cal_residual          ≤ 3 mV       1.72 mV     ff               extracted  met
-Threshold against the tap after trim    controller_residual   ≤ 3 mV       6.20 mV     tt, sample 8     extracted  missed
-Tap dip at the decisions                tap_dip               ≤ 1 mV       5.11 mV     tt, 500 mV       extracted  missed
-Clock edge to DOUT                      dout_delay            ≤ 1.0 ns     2.19 ns     ss, 250 mV       extracted  missed
+Threshold against the tap after trim    controller_residual   ≤ 3 mV       5.79 mV     tt, sample 8     extracted  missed
+Tap dip at the decisions                tap_dip               ≤ 1 mV       6.40 mV     ff, 500 mV       extracted  missed
+Shortest CLK pin to DOUT                dout_min_delay        ≥ 0.2 ns     0.232 ns    ff, 500 mV       extracted  met
+Comparators' decision time              decision_delay        ≤ 1.0 ns     2.01 ns     ss, 250 mV       extracted  missed
 Tail source headroom, LO at V25         tail_headroom         ≥ 50 mV      -101 mV     ss               schematic  missed
-Peak overshoot after the step           peak_overshoot        ≤ 5 mV       9.0 mV      tt               schematic  missed
-Peak step, median count of tops         peak_step_median      ≤ 2 %        2.04 %      ff               schematic  missed
-VPK at rest against the input peak      peak_rest             ±5 mV        18.0 mV     ff               schematic  missed
-Peak loop margin at the bleed           peak_margin_bleed     ≥ 45 deg     89.2 deg    ss               schematic  met
-Peak loop margin at 10 % of I_Q         peak_margin_limit     ≥ 45 deg     49.0 deg    ff               schematic  met
-VX at rest                              peak_vx               ≥ 1.45 V     1.484 V     ss               schematic  met
-Charge device current in hold           peak_hold_leakage     ≤ 4 nA       0.00 nA     ss               schematic  met
-Peak OTA input headroom                 peak_headroom         ≥ 50 mV      416 mV      ss               schematic  met
+Peak overshoot after the step           peak_overshoot        ≤ 5 mV       9.1 mV      tt               schematic  missed
+Peak step, median count of tops         peak_step_median      ≤ 2 %        1.69 %      ss               schematic  met
+Peak loop margin at the bleed           peak_margin_bleed     ≥ 45 deg     89.0 deg    ss               schematic  met
+Peak loop margin at 10 % of I_Q         peak_margin_limit     ≥ 45 deg     48.6 deg    ff               schematic  met
+VX at rest                              peak_vx               ≥ 1.45 V     1.483 V     ss               schematic  met
+Charge device current in hold           peak_hold_leakage     ≤ 4 nA       0.23 nA     ff               schematic  met
+Charge device at V_SG = 0.8 V           charge_on             ≥ 200 uA     94.7 uA     ss               schematic  missed
+Charge device at V_SG = -0.15 V         charge_off            ≤ 4 nA       13.6 nA     ff               schematic  missed
+Peak OTA input headroom                 peak_headroom         ≥ 50 mV      423 mV      ss               schematic  met
 Buffer input headroom                   buffer_headroom       ≥ 50 mV      133 mV      ss               schematic  met
-Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift     ≤ 1 mV       13.5 mV     ff               schematic  missed
+Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift     ≤ 1 mV       5.98 mV     ff               schematic  missed
 Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift   ≤ 1 mV       0.30 mV     ss               schematic  met
-VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        10.3 mV     tt, sample 4     schematic  missed
+VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        -4.44 mV    tt, sample 5     schematic  met
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 
 The controller's search (``cal_residual``) runs on nominal devices, so it trims the core's own
 offset, with a seeded Gaussian source of 0.31 mV rms (the noise estimate at ff) in series with each
 comparator input and a fresh value each clock period. The codes are those of the runs without
 noise at every corner. The threshold against the tap (``controller_residual``) includes the 1.56 mV probe step at
-250 mV swing and the tap's dip in data mode. The charge device's current in hold is negative at
-every corner (down to -0.71 nA at ff), so it adds to the bleed rather than charging the hold
-node. The causes of the missed rows are recorded in the *surslice design notes*, sections 6 and 10.4. The
+250 mV swing and the tap's dip in data mode. The charge device's current in hold flows into the
+hold node, at most 0.23 nA at ff, against the 16 nA bleed. The causes of the missed rows are
+recorded in the *surslice design notes*, sections 6, 10.4, 11 and 12. The
 tail headroom row reads the comparator alone on its schematic, with the core's wiring estimated.
 
 4.4 Power by block
 ------------------
 
 The supply power of each block is listed in the following table. It comes from one run of
-``make power`` at 6db90bb (``benches/power.py``, tt, 500 mV swing, 250 Mb/s, data mode with both codes
+``make power`` at c5edff8 (``benches/power.py``, tt, 500 mV swing, 250 Mb/s, data mode with both codes
 at 16, averaged over 64 symbols after 500 ns), in which each instance of the top level draws its
 supply through its own 0 V source (extracted core, schematic front end). The plan's budget is
 given beside it.
@@ -361,26 +373,28 @@ given beside it.
 Block                                   Power       Plan
 ======================================  ==========  ==========
 Bias, NB and NC references              85 uW       60 uW
-Peak detector, OTA and charge current   748 uW      630 uW
+Peak detector, OTA and charge current   760 uW      630 uW
 Buffer with the ladder current          66 uW       65 uW
 Core: comparators, trims, ladder        368 uW      160 uW
-Clock buffer                            171 uW      80 uW
-Output gate                             5 uW
+Clock buffer                            174 uW      80 uW
+Output gate and flip-flop               11 uW
 Input switches                          0 uW
-Total                                   1443 uW     1000 uW
+Total                                   1462 uW     1000 uW
 ======================================  ==========  ==========
 
-The total lies within 0.4 % of ``slicer.power_mw`` (1.437 mW), which also holds calibration's
+The total lies within 0.5 % of ``slicer.power_mw`` (1.456 mW), which also holds calibration's
 first 500 ns. NC adds 46 uW to the bias. The core's line holds the two StrongARM comparators with
 their SR latches, whose tails draw their charge at each decision, and the clock buffer drives
-about 150 fF of drawn clock wiring and gates. The peak detector's steered charge current and OTA
-tail are the largest line, and the power row has 63 uW (4 %) left.
+about 150 fF of drawn clock wiring and gates. The retiming flip-flop adds about 6 uW to the output
+gate, and the peak detector's wider VX clamp about 12 uW. The peak detector's steered charge
+current and OTA tail are the largest line, but every cut tried broke the step row at ss (*surslice
+design notes*, section 12.3), and the power row has 44 uW (2.9 %) left.
 
 5 Curves
 ========
 
-Every curve in this section is drawn from the CI run at 6db90bb by
-``python3 doc/plots.py build/signoff/surslice --label "CI run at 6db90bb"``, which writes the PNGs
+Every curve in this section is drawn from the CI run at c5edff8 by
+``python3 doc/plots.py build/signoff/surslice --label "CI run at c5edff8"``, which writes the PNGs
 into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
 ``signoff sim`` can be drawn as well. It needs matplotlib.
 
@@ -396,7 +410,7 @@ of each trace.
 
 .. figure:: peak.png
 
-   Peak droop and step, schematic, CI run at 6db90bb.
+   Peak droop and step, schematic, CI run at c5edff8.
 
 5.2 Thresholds
 --------------
@@ -410,7 +424,7 @@ threshold, halfway between the highest 0 and the lowest 1. The dashed lines are 
 
 .. figure:: probes.png
 
-   Decisions against input level around each tap, extracted core, CI run at 6db90bb.
+   Decisions against input level around each tap, extracted core, CI run at c5edff8.
 
 5.3 Offsets and trim
 --------------------
@@ -422,7 +436,7 @@ lines are the 3 mV limit of ``offset_trimmed``, and the label marks the worst re
 
 .. figure:: offsets.png
 
-   Offsets before and after trim, ten samples at tt, extracted core, CI run at 6db90bb.
+   Offsets before and after trim, ten samples at tt, extracted core, CI run at c5edff8.
 
 The next figure shows the trip-point shift from zero trim at every search code, on nominal devices
 at tt, ss and ff (``offset`` testbench, ``offsets.csv``, extracted core). Code 15.5 is zero trim.
@@ -430,7 +444,7 @@ The dashed lines are the 45 mV of ``trim_range``, which every curve must reach a
 
 .. figure:: trim.png
 
-   Trim against search code, extracted core, CI run at 6db90bb.
+   Trim against search code, extracted core, CI run at c5edff8.
 
 The factors of the trim window are given in the following table, from the same sweeps at ss and
 ff (``python3 benches/trim_window.py`` on the two ``offsets.csv`` tables, or ``make window``).
@@ -480,7 +494,7 @@ covers it.
 
 ``make flow`` takes the controller through the stock OpenROAD flow on sky130hd and runs the
 controller testbench on the routed netlist in Icarus with the PDK's cell models. The results of
-the CI run at 6db90bb (``flow`` testbench) are listed in the following table.
+the CI run at c5edff8 (``flow`` testbench) are listed in the following table.
 
 =======================================  ==============================================
 Item                                     Result
@@ -502,18 +516,18 @@ PDK's CDL as installed with a pin count mismatch.
 ============
 
 The core is drawn by one Magic script (``layout/surslice_core.tcl``) from the PDK's device
-generators. The picture below is rendered from the GDS of the CI run at 6db90bb by
+generators. The picture below is rendered from the GDS of the CI run at c5edff8 by
 ``$PYTHON_EXE doc/layout_plot.py build/layout/surslice_core.gds doc/surslice_core.png``.
 
 .. figure:: surslice_core.png
 
-   The drawn core, CI run at 6db90bb.
+   The drawn core, CI run at c5edff8.
 
 From left to right the core holds the HI trim array, comparator HI, the decoupling of the tail bias
 (the core's NB pin, fed from NC), the ladder, the tap capacitors, comparator LO and the LO trim
 array. The input pairs are common-centroid (ABBA between dummies), the DINP and DREF halves of each
 trim group mirror each other in rows of their own, the ladder's eight half-segments are
-interleaved between dummy ends, and every device sits in its own guard ring. The checks of the core's own configuration in the CI run at 6db90bb are listed
+interleaved between dummy ends, and every device sits in its own guard ring. The checks of the core's own configuration in the CI run at c5edff8 are listed
 in the following table.
 
 =======================================  ==============================================================
@@ -602,22 +616,27 @@ the 1.33 ns symbol.
 10 Open items
 =============
 
-Every item in ``signoff/pending`` is listed below with its best figure. None of them is a row of
-the specification, and every row of the specification is met. The crossed-corner figures come from
-single runs of the ``peak`` testbench at ef04f9a, whose peak detector is that of 6db90bb
-(``signoff sim benches/crossings.toml peak --corner C --samples 0``, schematic). The other figures
-come from the CI run at 6db90bb unless the design notes name another run.
+Every item in ``signoff/pending`` is listed below with its best figure. At the three locked
+corners every row of the specification is met. At ff transistors with 1.62 V and 85 C, a
+crossing that the specification's conditions allow, the peak detector finds no DC point and the
+threshold row misses. The crossed-corner figures come from single runs named in the *surslice
+design notes*, section 12. The other figures come from the CI run at c5edff8 unless the design
+notes name another run.
 
 ================================  ==================================  ============================================
 Item                              Best figure                         Reason
 ================================  ==================================  ============================================
-crossing_peak_ff_lv               no DC point, VPK rests at 1.149 V   ff transistors at 1.62 V and 85 C, the charge
-                                  against a 1.050 V peak              device leaks more than the bleed in hold
-crossing_peak_ff_rc_high          6.11 % of span after the step       ff transistors with resistors and capacitors
-                                  against 2 %                         high, R_Z C_H grows
-review_dout_delay                 2.19 ns at ss against the 1.0 ns    the tail runs in triode at V25 and the
-                                  of the port table; 1.46 ns in the   integration of about 100 fF a node takes
-                                  best trial                          0.6 to 0.9 ns
+peak_step_lv, peak_droop_lv,      no DC point, VPK rests at 1.116 V   the charge device carries the bleed only
+peak_rest_lv (project rows, ff    against a 1.050 V peak              with its gate about 0.13 V above VX, which
+at 1.62 V)                                                            sits 0.17 V below VDD, so the OTA's output
+                                                                      mirror rests in triode
+crossing_thresholds_ff_lv         5.94 % of span at 250 mV swing      the same rest at ff with 1.62 V
+                                  against 5 %
+crossing_peak_ff_rc_high          3.69 % of span after the step       R_Z C_H is 1.67 times its value at ff
+                                  against 2 %
+review_decision_time              2.01 ns at ss against the           the tail runs in triode at V25 and the
+                                  1.0 ns asked of the comparators;    integration of about 100 fF a node takes
+                                  1.46 ns in the best trial           0.6 to 0.9 ns; DOUT itself meets 1.0 ns
 review_source_kick                6.4 to 8.0 mV against 1 mV; 1.8 to  the pair's common-mode gate charge is not
                                   5.1 mV in trials                    cancelled; the trial capacitors cost clock
                                                                       power that the power row cannot spare
@@ -626,13 +645,13 @@ review_tail_headroom              -101 mV at ss against 50 mV; 66 mV  the tail s
 review_trim_factors               corner spread 1.315 (LO, 250 mV)    the product meets 1.65, but LO's spread
                                   against 1.30; tap spread 1.298      at its lower tap and HI's growth with its
                                   (HI, ss) against 1.10               tap are not fully explained
-review_peak_hold                  not built                           charge device and rest error of the peak
-                                                                      detector over the supply range
-ci_cpu_time                       205 CPU minutes against 180         the whole-circuit and offset testbenches
-                                                                      on the extracted core
+review_peak_hold                  94.7 uA at ss and 13.6 nA at ff     no length of lvt charge device meets both
+                                  against 200 uA and 4 nA             ends of the plan's sweep
+ci_cpu_time                       222 CPU minutes against 180         the whole-circuit testbenches on the
+                                                                      extracted core
 ================================  ==================================  ============================================
 
 The stretch rows printed as missed are listed in section 4.3. The attempts on the open comparator
-items are recorded in the *surslice design notes*, section 10, the crossed-corner table in section
-5, and the review findings behind the items in the *surslice design review record*, sections 6
-and 8.
+items are recorded in the *surslice design notes*, section 10, those on the peak detector in
+section 12, and the review findings behind the items in the *surslice design review record*,
+sections 6, 8 and 9.

@@ -797,6 +797,51 @@ Scaled by these runs, one whole ``.ci/run`` should take about 187 CPU minutes ag
 which still misses the 180 allowed. That figure is an estimate until the next whole run, and
 ``ci_cpu_time`` stays in ``signoff/pending``.
 
+The next whole run, at c5edff8 on a clean clone with an empty HOME (8 cores), took 222 CPU
+minutes (13186 s user, 115 s system) and 40.3 minutes of wall time, against the estimate of 187.
+It held revision 5 and the revised peak detector as well. The time of each testbench's runs,
+read from the run folders' file times as before, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Minutes at 6db90bb
+     - Minutes at c5edff8
+   * - thresholds
+     - 14
+     - 60.4
+     - 69.6
+   * - slicer
+     - 8
+     - 39.7
+     - 40.2
+   * - offset
+     - 13
+     - 39.5
+     - 27.9
+   * - model
+     - 3
+     - 20.1
+     - 27.2
+   * - powerup
+     - 3
+     - 11.6
+     - 16.3
+   * - cal
+     - 3
+     - 9.2
+     - 13.5
+
+The offset testbench saved 11.6 minutes, as expected, but the others grew by 15 to 47 %. A
+calibration run at tt took 158 CPU seconds alone on the machine and 157 s on the tree before the
+flip-flop was added, against about 270 s for each calibration run inside the CI run, so the growth
+comes from eight runs sharing the machine rather than from the circuit. The figure depends on that
+load by a third or more, and the 180 CPU minutes are not met. ``ci_cpu_time`` stays in
+``signoff/pending``. The remaining lever with a measured effect, xtrtol on the decks that hold the
+controller, moved the calibration result at ss and was not taken.
+
 8 Controller implementation
 ===========================
 
@@ -1322,6 +1367,12 @@ The decision time is now taken at the output gate, which drives the flip-flop al
 power at tt and 500 mV swing rose from 1.437 to 1.445 mW. The comparators' decision time stays
 unmet against the 1.0 ns that revision 4 asked of them, and it still limits 500 Mb/s, where the
 precharge reaches the comparators about 1.1 ns after the edge.
+
+In the CI run at c5edff8 DOUT changed 0.232 to 0.539 ns after the CLK pin's edge over the corners
+and swings (``dout_delay`` and ``dout_min_delay``), and the output gate 0.949 to 2.010 ns after it
+(``decision_hold`` and ``decision_delay``). The shortest change of the gate, at ff with 500 mV
+swing, leaves the flip-flop's hold window of about 0.15 ns far behind, and the longest, at ss with
+250 mV swing, leaves about 1.9 ns of setup at 250 Mb/s.
 
 At 500 Mb/s and tt (``signoff sim signoff/surslice.toml slicer --corner tt --at rate=500e6``)
 the slicer with the flip-flop gives 0 errors at 500 mV swing and 29 at 250 mV, as before, with

@@ -10,7 +10,7 @@ amplifier on the low-rate management lane of an optical-link chip.
 The top level of the stream is held by a peak detector and buffered onto a resistor ladder, whose
 taps V75 and V25 lie at 75 % and 25 % of the span between the floor and the peak. Two StrongARM
 comparators compare the input with the taps at every rising clock edge, and the output is 1 whenever
-the input lies outside the middle band (DOUT = Q_HI or not Q_LO). After reset, a controller shorts
+the input lies outside the middle band (Q_HI or not Q_LO, retimed onto DOUT at the next edge). After reset, a controller shorts
 each comparator's input to its own tap and trims the comparator's offset by a binary search on a
 5-bit capacitor trim. The scheme of peak-referenced slicing with taps at 25 % and 75 % follows
 *VLSIs for the MAC TV System, Part III: A Data and Clock Recovery Circuit* (Moon and Jeong, section
@@ -22,11 +22,11 @@ II.2, translated from Korean).
        |         +--------+     +--------+      +--------------+-----+--------+
        |   +------------+ INP_HI +---------------+ REF <-------+     |
        +-->| cal switch |------->| comparator HI |--Q_HI--+          |
-       |   +------------+        +---------------+        +--> output gate --> DOUT
+       |   +------------+        +---------------+        +--> output gate --> flip-flop --> DOUT
        |   +------------+ INP_LO +---------------+ REF <-------------+
        +-->| cal switch |------->| comparator LO |--Q_LO--+
            +------------+        +---------------+
- CLK --> clock buffer --> both comparators, controller
+ CLK --> clock buffer --> both comparators, controller, flip-flop
  RST_N --> controller --> CAL, trim codes and their complements, DONE   (decisions back in)
  bias (constant gm with start-up) --> OTA tail, steered charge current, bleed
  bias (NC, replica overdrive held at VFLOOR/6) --> comparator tails
@@ -40,7 +40,7 @@ implementation, the drawn core and the open items.
 
 ## 2 Results
 
-The table below gives the state of every row. The figures come from the CI run at 6db90bb on a
+The table below gives the state of every row. The figures come from the CI run at c5edff8 on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
 detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
@@ -51,39 +51,46 @@ corner.
 |---|---|---|---|---|---|
 | decision errors, 128 symbols, 250 and 500 mV | 0 | 0 | tt, ss, ff | extracted core, schematic front end, controller | met |
 | calibration length | 40 cycles | 24 cycles | tt, ss, ff | extracted core, schematic front end, controller | met |
-| power at 500 mV swing | 1.5 mW | 1.437 mW | tt | extracted core, schematic front end | met, thin (4 %) |
+| power at 500 mV swing | 1.5 mW | 1.456 mW | tt | extracted core, schematic front end | met, thin (2.9 %) |
 | offset after trim, slicer configuration | 3 mV | 2.39 mV | tt, 10 samples | extracted core | met |
 | offset after trim, core alone | 3 mV | 2.47 mV | tt, ss, ff, 10 samples each | extracted core | met |
 | offset before trim | printed | 4.5 to 18.0 mV | tt, 10 samples | extracted core | printed |
 | trim reach | 45 mV | 46.9 mV | ss | extracted core | met, thin (4 %) |
 | trim step, largest of all 31 steps | near 4 mV | 4.55 to 4.83 mV | ss to ff | extracted core | printed |
 | trim window product (plan, not a row) | 1.65 | 1.555 | ss and ff | extracted core | met, thin (6 %) |
-| threshold error | 5 % of span | 2.19 % | tt, 500 mV | extracted core, schematic detector and buffer | met |
+| threshold error | 5 % of span | 3.44 % | ff, 250 mV | extracted core, schematic detector and buffer | met |
 | threshold error with mismatch | 5 % of span | 1.57 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
-| peak 100 ns after a step | 2 % of span | 1.92 % | ss worst | schematic | met, thin (4 %) |
-| peak droop over 32 symbols | 2 % of span | 1.84 % | ff worst | schematic | met, thin (8 %) |
+| peak 100 ns after a step | 2 % of span | 1.78 % | ss worst | schematic | met |
+| peak droop over 32 symbols | 2 % of span | 1.89 % | ff worst | schematic | met, thin (6 %) |
 | buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
-| peak loop phase margin | 45 deg | 49.0 deg | ff worst | schematic | met, thin (9 %) |
+| peak loop phase margin | 45 deg | 48.6 deg | ff worst | schematic | met, thin (8 %) |
+| VPK at rest against the input peak (project row) | 5 mV | 3.54 mV | tt worst | schematic | met |
+| peak rows at ff with 1.62 V and 85 C (project rows) | 2 %, 2 %, 5 mV | no DC point | ff, 1.62 V | schematic | not met, pending |
 | bias start-up, NB and NC | 10 us | 2.13 us | ss worst | schematic | met |
 | NC servo phase margin (project row) | 45 deg | 89.4 deg | ff worst | schematic | met |
 | comparator noise (estimate from .noise) | printed | 213 to 327 uV rms | tt, ss, ff | schematic comparator | printed |
 | controller bench failures | 0 | 0 of 27 cases in each simulator | logic | RTL around the slicer model, Icarus and Verilator | met |
 | controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
 | errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
-| CLK pin to DOUT (stretch) | 1.0 ns | 1.42 to 2.19 ns | ss worst | extracted core, schematic front end | not met |
+| CLK pin to DOUT (project row) | 1.0 ns | 0.26 to 0.54 ns | ss worst | extracted core, schematic front end | met |
+| comparators' decision time (stretch) | 1.0 ns | 1.32 to 2.01 ns | ss worst | extracted core, schematic front end | not met |
 | DIN source shift, 1 ohm against 200 ohm (printed) | 1 mV | 6.4 to 8.0 mV | ss worst | extracted core | not met |
-| model thresholds against transistors | 5 mV | 1.58 mV (1.58 at ss, 4.70 at ff, not judged) | tt | model against extracted core | met |
+| model thresholds against transistors | 5 mV | 1.56 mV | tt | model against extracted core | met |
 | controller flow violations and slack | 0, 0 ns | 0, 0.020 ns setup, 0.074 ns hold | slow and fast, 5 % derate | routed controller | met |
 | model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
 The core-alone configuration ends `SIGNOFF PASS core` and the slicer configuration
-`SIGNOFF PASS surslice`: every row of the specification is met. `signoff/pending` still lists the
-open items (the tail headroom, the DOUT delay, the DIN source shift and two factors of the trim window), the
-peak detector's rows at ff with 1.62 V and the CPU time of a CI run (205 CPU minutes against 180). The comparator tails are fed from
-their own reference NC, whose current is 1.61 times higher at ss than at ff, so the trim step
-spreads only 1.07 to 1.32 times from ss to ff at one tap (1.61 to 1.68 with the constant-gm
-reference). The project's own rows, the stretch rows and the open items are listed in the
-datasheet, sections 4.3 and 10, the model in section 8 and the swing-by-rate map in section 9.
+`SIGNOFF OPEN surslice`: every row of the specification is met at the three locked corners, and
+every failure stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The open items are the
+peak detector at ff with 1.62 V and 85 C, where it finds no DC point and the threshold row misses
+(5.94 % of span), the step at ff with resistors and capacitors high, the comparators' decision
+time, tail headroom and DIN source shift, two factors of the trim window, the charge device's
+sweep and the CPU time of a CI run (222 CPU minutes against 180). DOUT is retimed by a flip-flop,
+so it carries the decision of one clock edge from 0.26 to 0.54 ns after the next. The comparator
+tails are fed from their own reference NC, whose current is 1.61 times higher at ss than at ff,
+so the trim step spreads only 1.07 to 1.32 times from ss to ff at one tap (1.61 to 1.68 with the
+constant-gm reference). The project's own rows, the stretch rows and the open items are listed in
+the datasheet, sections 4.3 and 10, the model in section 8 and the swing-by-rate map in section 9.
 
 ## 3 Use
 
