@@ -555,7 +555,8 @@ VFLOOR, each with a first-order time constant and a mean kick from the clocked c
 comparator's trip point against its tap falls by one step per search code, rises by the
 calibration unit while CAL is high, and in calibration sees its own tap plus the tap path shift
 in place of DIN. A decision lands after a delay that grows with the logarithm of the overdrive,
-and a decision not made before CLK falls is lost.
+and a decision not made before CLK falls is lost. DOUT takes Q_HI or not Q_LO at the next rising
+edge of CLK, as the flip-flop of the output gate does.
 
 The ``model`` testbench measures every parameter from block runs at the corner it is given, on
 the same cells as the slicer's testbenches. It then runs the thresholds testbench's deck on those
@@ -564,33 +565,35 @@ the same way. The parameters and the runs that give them are listed in the *surs
 notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn wrong shows in
 ``threshold_error_mv``. The planted fault ``ladder_short_segment`` (the first half of the top
 segment ending on V75) gives measured ratios of 0.857 and 0.286 and 25 mV there, in the CI run at
-6db90bb.
+c5edff8.
 
-The figures of the model testbench in the CI run at 6db90bb are listed in the following table. The
+The figures of the model testbench in the CI run at c5edff8 are listed in the following table. The
 transistor thresholds come from the extracted core with the schematic detector and buffer. CI
 measures them at tt alone, where the specification compares the model with them. The ss and ff
 comparisons come from one run of ``signoff sim signoff/surslice.toml model --corner ss,ff
---samples 0 --at compare=1`` at 6db90bb (what ``make model CORNER=ss`` runs), whose model figures
+--samples 0 --at compare=1`` at c5edff8 (what ``make model CORNER=ss`` runs), whose model figures
 equal those of the CI run.
 
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 Corner  Transistors HI   Model HI         Transistors LO   Model LO         Error        Codes  PRBS15 errors
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
-tt      989.84 mV        988.28 mV        866.41 mV        864.84 mV        1.58 mV      18/17  0 and 0
-ss      988.28 mV        988.28 mV        866.41 mV        864.84 mV        1.58 mV      18/17  0 and 0
-ff      986.73 mV        982.03 mV        863.28 mV        861.73 mV        4.70 mV      18/17  0 and 0
+tt      986.73 mV        985.16 mV        864.84 mV        863.28 mV        1.56 mV      18/17  0 and 0
+ss      988.28 mV        988.28 mV        864.84 mV        864.84 mV        0.00 mV      18/17  0 and 0
+ff      978.91 mV        974.21 mV        860.16 mV        858.60 mV        4.70 mV      18/17  0 and 0
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 
 The thresholds are at 250 mV swing, where the ideal taps lie at 987.5 mV and 862.5 mV. The error
 is the larger of the two comparators. The codes are the model's search codes, which equal those
 of the block runs' own search. The PRBS15 errors are counted over 32767 symbols after calibration
-at 250 and at 500 mV of swing. The model reads low at every corner, by 4.7 mV at ff (6 % of margin
-to the 5 mV that the row holds at tt), mostly because its held peak sits lower than the slicer's,
-whose cause was not found (*surslice design notes*, section 9).
+at 250 and at 500 mV of swing. The model reads low or equal at every corner, by 4.7 mV at ff (6 %
+of margin to the 5 mV that the row holds at tt), mostly because its held peak sits lower than the
+slicer's, whose cause was not found (*surslice design notes*, section 9). Both the model and the
+transistors put comparator HI's threshold 8.6 to 13.3 mV below its ideal tap at ff, where the
+revised peak detector holds the peak low on a stream (section 3.4).
 
 ``make model CORNER=ss`` runs the same testbench at one corner, compares it with the transistors
-there and prints every parameter. The model testbench took about 9 minutes at tt and 5.5 at ss
-and ff in the CI run at 6db90bb (one thread each, eight runs at a time).
+there and prints every parameter. The model testbench took about 11 minutes at tt and 8 at ss
+and ff in the CI run at c5edff8 (one thread each, eight runs at a time).
 
 9 Swing-by-rate map
 ===================
