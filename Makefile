@@ -147,13 +147,16 @@ CROSSINGS        := ss_hv,ff_lv,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := startup peak peak_loop buffer_loop offset
 
 # The thresholds bench is long, so it runs at the crossing where the
-# detector's hold is weakest alone.
+# detector's hold is weakest alone. Both steps run when the first misses a
+# row, and the make then fails at the end.
 crossings: rtl $(GDS) check-tools
 	@mkdir -p $(BUILD)
-	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log
-	set -o pipefail; signoff sim benches/crossings.toml thresholds --corner ff_lv --samples 0 \
-	  -j $(JOBS) --out $(BUILD)/runs/crossings_thresholds | tee -a $(BUILD)/crossings.log
+	set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j $(JOBS) --out $(BUILD)/runs/crossings | tee $(BUILD)/crossings.log || status=1; \
+	signoff sim benches/crossings.toml thresholds --corner ff_lv --samples 0 \
+	  -j $(JOBS) --out $(BUILD)/runs/crossings_thresholds | tee -a $(BUILD)/crossings.log || status=1; \
+	exit $$status
 
 # Taps after the swing falls from 500 to 250 mV, outside CI.
 fall: check-tools

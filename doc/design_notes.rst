@@ -554,6 +554,76 @@ Two cases fail and are not mended yet, so they stand in ``signoff/pending``:
 
 The trim reach misses at every crossing as it does at the locked corners (section 4.1).
 
+The crossings were run again with the revised peak detector, the revision 4 comparator and the
+retimed output (``make crossings`` at 73b42b3, whose circuit is that of c5edff8). The figures are
+listed below, with those of the old detector in section 12.9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench and figure
+     - ss_hv
+     - ff_lv
+     - ss_rc_low
+     - ff_rc_high
+   * - bias
+     - ``startup.settle_us`` (at most 10)
+     - 1.98
+     - 2.04
+     - 1.86
+     - 1.61
+   * - peak detector
+     - ``peak.error_pct`` (at most 2)
+     - 0.09
+     - no DC point
+     - 1.85
+     - **3.69**
+   * - peak detector
+     - ``peak.droop_pct`` (at most 2)
+     - 1.27
+     - no DC point
+     - 1.84
+     - 1.34
+   * - peak detector
+     - ``peak.rest_error_mv`` (within 5)
+     - -4.39
+     - no DC point
+     - 0.72
+     - **-9.94**
+   * - peak detector
+     - ``peak_loop.phase_margin_deg`` (at least 45)
+     - 57.8
+     - 52.3
+     - 53.3
+     - 54.0
+   * - buffer
+     - ``buffer_loop.phase_margin_deg`` (at least 45)
+     - 81.3
+     - 68.1
+     - 72.5
+     - 74.5
+   * - comparators and trim
+     - ``offset.residual_mv`` (at most 3)
+     - 0.69
+     - 0.96
+     - **3.50**
+     - 2.73
+   * - comparators and trim
+     - ``offset.trim_range_mv`` (at least 45)
+     - 51.5
+     - 56.9
+     - 46.8
+     - 58.5
+
+The trim reach now holds at every crossing. Comparator HI at 500 mV swing keeps 3.50 mV after its
+search at ss_rc_low on nominal devices, against the 3 mV of ``offset_trimmed``, and 2.73 mV at
+ff_rc_high. Its mean step there is 4.14 mV and the calibration unit 0.31 steps, so the residual
+lies 0.85 steps from the tap, beyond the half step that rounding leaves. The residual in data mode
+carries the kick that reaches DIN through its source (``source_shift_mv`` 8.0 mV at ss_rc_low),
+which calibration does not see. The cause was not separated further, and the case stands in
+``signoff/pending`` as ``crossing_offset_ss_rc_low``.
+
 6 Stretch rows printed as missed
 ================================
 
