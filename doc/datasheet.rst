@@ -622,7 +622,8 @@ the 1.33 ns symbol.
 Every item in ``signoff/pending`` is listed below with its best figure. At the three locked
 corners every row of the specification is met. At ff transistors with 1.62 V and 85 C, a
 crossing that the specification's conditions allow, the peak detector finds no DC point and the
-threshold row misses. The crossed-corner figures come from single runs named in the *surslice
+threshold row misses. At ss transistors with resistors and capacitors low, comparator HI keeps
+3.50 mV after trim on nominal devices, against the 3 mV of the offset row. The crossed-corner figures come from single runs named in the *surslice
 design notes*, section 12. The other figures come from the CI run at c5edff8 unless the design
 notes name another run.
 
@@ -637,6 +638,8 @@ crossing_thresholds_ff_lv         5.94 % of span at 250 mV swing      the same r
                                   against 5 %
 crossing_peak_ff_rc_high          3.69 % of span after the step       R_Z C_H is 1.67 times its value at ff
                                   against 2 %
+crossing_offset_ss_rc_low         3.50 mV after trim (HI, 500 mV)     the data-mode kick through the DIN source,
+                                  against 3 mV, nominal devices       which calibration does not see
 review_decision_time              2.01 ns at ss against the           the tail runs in triode at V25 and the
                                   1.0 ns asked of the comparators;    integration of about 100 fF a node takes
                                   1.46 ns in the best trial           0.6 to 0.9 ns; DOUT itself meets 1.0 ns
