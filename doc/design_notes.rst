@@ -624,6 +624,10 @@ carries the kick that reaches DIN through its source (``source_shift_mv`` 8.0 mV
 which calibration does not see. The cause was not separated further, and the case stands in
 ``signoff/pending`` as ``crossing_offset_ss_rc_low``.
 
+The first run of this ``make crossings`` stopped after its first step, because a missed row ends
+``signoff sim`` with status 1 and the recipe ran the thresholds step only on success. The recipe
+now runs both steps and fails at the end.
+
 6 Stretch rows printed as missed
 ================================
 
@@ -1497,6 +1501,12 @@ from 2 um up, against the 50,000 that the two ends need. Junction and gate leaka
 negligible, and a bulk at VDD (0.15 V of back bias) reaches 4.2 nA only from 920 um of width. The
 detector keeps its 60/0.5 um device (94.7 uA at ss, 13.6 nA at ff), with which the step row holds
 at every corner, and the stretch rows ``charge_on`` and ``charge_off`` print both ends as missed.
+
+The peak testbench's ``hold_leakage_na`` had the sign of the charge device's current the wrong
+way round. ngspice prints a PMOS drain current as positive when it flows from source to drain, so
+the figure was never above zero and ``peak_hold_leakage`` passed whatever the leakage. It now takes
+the current as printed (0.71 nA into VPK at ff with the old detector, 0.23 nA with the revised
+one), and its test holds both signs.
 
 12.2 Rest at ff with 1.62 V
 ---------------------------
