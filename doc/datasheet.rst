@@ -653,7 +653,7 @@ review_trim_factors               corner spread 1.315 (LO, 250 mV)    the produc
                                   (HI, ss) against 1.10               tap are not fully explained
 review_peak_hold                  94.7 uA at ss and 13.6 nA at ff     no length of lvt charge device meets both
                                   against 200 uA and 4 nA             ends of the plan's sweep
-ci_cpu_time                       222 CPU minutes against 180         the whole-circuit testbenches on the
+ci_cpu_time                       211 to 222 CPU minutes against 180  the whole-circuit testbenches on the
                                                                       extracted core
 ================================  ==================================  ============================================
 

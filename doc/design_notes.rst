@@ -912,7 +912,9 @@ The offset testbench saved 11.6 minutes, as expected, but the others grew by 15 
 calibration run at tt took 158 CPU seconds alone on the machine and 157 s on the tree before the
 flip-flop was added, against about 270 s for each calibration run inside the CI run, so the growth
 comes from eight runs sharing the machine rather than from the circuit. The figure depends on that
-load by a third or more, and the 180 CPU minutes are not met. ``ci_cpu_time`` stays in
+load by a third or more. A second whole run at ed78b88, whose circuit and figures are those of
+c5edff8, took 211 CPU minutes (12543 s user, 109 s system) and 38.4 minutes of wall time. The 180
+CPU minutes are not met. ``ci_cpu_time`` stays in
 ``signoff/pending``. The remaining lever with a measured effect, xtrtol on the decks that hold the
 controller, moved the calibration result at ss and was not taken.
 

@@ -86,7 +86,7 @@ peak detector at ff with 1.62 V and 85 C, where it finds no DC point and the thr
 (5.94 % of span), the step at ff with resistors and capacitors high, comparator HI's offset after
 trim at ss with resistors and capacitors low (3.50 mV), the comparators' decision
 time, tail headroom and DIN source shift, two factors of the trim window, the charge device's
-sweep and the CPU time of a CI run (222 CPU minutes against 180). DOUT is retimed by a flip-flop,
+sweep and the CPU time of a CI run (211 to 222 CPU minutes against 180). DOUT is retimed by a flip-flop,
 so it carries the decision of one clock edge from 0.26 to 0.54 ns after the next. The comparator
 tails are fed from their own reference NC, whose current is 1.61 times higher at ss than at ff,
 so the trim step spreads only 1.07 to 1.32 times from ss to ff at one tap (1.61 to 1.68 with the
