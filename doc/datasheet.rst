@@ -190,7 +190,7 @@ The held peak rises at once with the input, but falls only at the bleed's rate o
 and the thresholds are off by more than the 5 % of span of the specification's row meanwhile.
 The ``swing_fall`` testbench (``make fall``, outside CI) steps a settled 500 mV stream down to
 250 mV at a symbol edge and times the taps of the schematic detector, buffer and ladder over
-40 us. Its figures from a run of the detector of section 1.2 are listed below. The recovery is the
+40 us. Its figures from a run of ``make fall`` at 46ad80d (schematic) are listed below. The recovery is the
 time after the fall until both taps stay within 5 % of span of their ideal values. The open time
 is the time until V75 stays below the new top level and V25 below the new middle level, before
 which some symbols are decided wrongly whatever the offsets. The settled error is the larger tap
