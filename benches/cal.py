@@ -53,8 +53,9 @@ def noise_lines(sample):
     """The input switches rewired through one noise source each."""
     lines = {}
     for side, tap in (("HI", "V75"), ("LO", "V25")):
-        switch = f"XSW{side} VDD VSS DIN_{side} {tap} INP_{side} REF_{side} CALS surslice_calswitch"
-        lines[switch] = (f"XSW{side} VDD VSS DIN_{side} {tap} INP_{side}_SW REF_{side} CALS surslice_calswitch\n"
+        tail = f"CALS CLKC surslice_calswitch {offset.SWITCHES[side.lower()]}"
+        switch = f"XSW{side} VDD VSS DIN_{side} {tap} INP_{side} REF_{side} {tail}"
+        lines[switch] = (f"XSW{side} VDD VSS DIN_{side} {tap} INP_{side}_SW REF_{side} {tail}\n"
                          f"VNZ{side} INP_{side} INP_{side}_SW pwl({noise_pwl(NOISE_SEEDS[side] + 1000 * sample)})")
     return lines
 

@@ -351,8 +351,8 @@ RDLO  DLOS  DIN_LO 200
 * unit can also be measured in data mode.
 VCALS CALS  0 0
 VCAL  CAL   0 0
-XSWHI VDD VSS DIN_HI V75 INP_HI REF_HI CALS surslice_calswitch
-XSWLO VDD VSS DIN_LO V25 INP_LO REF_LO CALS surslice_calswitch
+XSWHI VDD VSS DIN_HI V75 INP_HI REF_HI CALS CLKC surslice_calswitch @switch_hi@
+XSWLO VDD VSS DIN_LO V25 INP_LO REF_LO CALS CLKC surslice_calswitch @switch_lo@
 
 * trim codes
 {codes}
@@ -369,6 +369,32 @@ CQHI  Q_HI  0 3f
 CQLO  Q_LO  0 3f
 .end
 """
+
+
+def switch_parameters(text):
+    """Instance parameters of the top level's two input switches, {'hi': ..., 'lo': ...}.
+
+    Each comparator's kick cancellation is sized on its own switch, so every
+    bench that wires the switches itself takes the sizes from the top level.
+    """
+    found = {}
+    for channel, tap in (("hi", "V75"), ("lo", "V25")):
+        side = channel.upper()
+        match = re.search(rf"^XCAL{side} VDD VSS DIN {tap} INP_{side} REF_{side} CAL CLKC "
+                          rf"surslice_calswitch((?: \w+=\S+)*)\s*$", text, re.M)
+        if not match:
+            raise SimulationError(f"no XCAL{side} switch line in the top level")
+        found[channel] = match.group(1).strip()
+    return found
+
+
+def top_switches():
+    with open(os.path.join(ROOT, "spice", "surslice.spice")) as handle:
+        return switch_parameters(handle.read())
+
+
+SWITCHES = top_switches()
+DECK = DECK.replace("@switch_hi@", SWITCHES["hi"]).replace("@switch_lo@", SWITCHES["lo"])
 
 
 def transient(channels):

@@ -1836,3 +1836,176 @@ device on, which takes about 5 mV of error at tt and ss and about 18 mV at ff. T
 settle 2.2 % of span low at tt and ss and 5.9 % low at ff, so at ff they never come within 5 % of
 span in the 40 us record. With the old detector the ff taps recovered in 14.4 us, carried by the
 rest offset that the revision removed. The datasheet, section 3.4, states the recovery.
+
+13 Trimmed offset in the top level's wiring
+===========================================
+
+13.1 The fault
+--------------
+The ``offset`` testbench gives each comparator its own DIN source, drives CAL and the codes from
+ideal sources and takes every data-mode decision from a full precharge. In the top level both
+comparators hang on one DIN node behind the source, the controller's outputs come from logic
+cells and the clock runs throughout. The ``slicer_offset`` testbench reads the offset that way:
+the top level's own instance lines without the peak detector (VPK from a source through 10 kohm
+on a 1 pF MIM capacitor), CLK through a clkbuf_4, the controller in d_cosim with each output on a
+buf_1, and DIN from 200 ohm and then from 1 ohm. After the controller's search, each trip point
+is placed by a coarse bisection and read on a rising staircase of 0.5 mV steps, three clock
+periods a step, and the tap is read at the clock edges of those decisions.
+
+On the circuit before this revision (nominal devices, 250 mV swing, one run of ``signoff sim
+signoff/surslice.toml slicer_offset --corner tt,ss,ff --samples 0`` each) the testbench gave the
+offsets below, in mV, at 200 ohm and 1 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HI, 200 ohm
+     - HI, 1 ohm
+     - LO, 200 ohm
+     - LO, 1 ohm
+     - Codes HI / LO
+   * - tt
+     - +4.00
+     - -0.18
+     - +2.61
+     - -1.78
+     - 17 / 17
+   * - ss
+     - +2.84
+     - -1.33
+     - +9.02
+     - +6.48
+     - 18 / 16
+   * - ff
+     - +1.87
+     - -1.96
+     - +0.71
+     - -2.95
+     - 17 / 17
+
+13.2 Causes
+-----------
+Each cause below was separated with the others held, on copies of the circuit with the drawn core
+of the run above, nominal devices and 250 mV swing (trial runs of the same testbench). The spread
+is the offset at 200 ohm less that at 1 ohm, the same comparator and code.
+
+- CAL's driver. The data gate's PMOS had its gate on CAL, whose wire in the core runs beside
+  CLKC (15.4 fF). Each clock edge bounced CAL, and the bounce reached INP through that gate but
+  not REF, whose replica gates sat on the supplies. With a buf_1 on CAL the bounce partly offset
+  the pair's kick. With an ideal source on CAL the spread at tt and code 16 grew from 4.8 to
+  7.3 mV (HI, a bisection on the old switch). The switch now drives every gate from its own
+  inverters, and the reference gates through devices of the same sizes. With that switch and
+  the cancellation of attempt 1 below, the codes came out the same with buf_1 cells and with
+  ideal sources on the controller's outputs at tt, ss and ff, and the offsets within 0.6 mV
+  (the staircase's step and the comparator's memory).
+- The pair's kick through the shared DIN node. With the new gate drivers and only the smallest
+  MOS capacitor (0.42/0.5 um) on each input, the spread is 5.3 to 6.5 mV (HI) and 3.6 to
+  4.3 mV (LO) over the corners. Calibration holds INP on
+  the tap path, whose impedance copies one 200 ohm source, while in data mode both comparators
+  kick one DIN node, so the kick meets anything from the source's 0 to twice its 200 ohm.
+- The running clock moves a trip point by up to about 0.5 to 0.75 mV with the order of the
+  decisions before it, so a bisection and a staircase differ by that much. The testbench reads
+  from below.
+
+13.3 Kick cancellation
+----------------------
+Each comparator's INP gets the pair's charge back at the rising edge from an lvt MOS capacitor
+(gate on INP, channel on CLKC), whose charge follows the input less its threshold as the channel
+empties, and a MIM capacitor from CLKC, whose charge follows the supply. The trials below placed
+both devices on INP and REF of each switch. The MOS capacitor alone nulls the spread at a
+different width at each corner (HI from about 3.3 um at ff to about 5.8 um at ss), the MIM
+capacitor alone nearly at the same size for HI, and comparator LO sits between the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices on each input, HI / LO
+     - Spread HI, tt / ss / ff (mV)
+     - Spread LO, tt / ss / ff (mV)
+   * - MOS 0.42/0.5 um / same
+     - 6.51 / 6.31 / 5.30
+     - 4.06 / 3.64 / 4.34
+   * - MOS 3/0.5 um / MOS 3/0.5 um
+     - 1.67 / 2.56 / 0.36
+     - 1.94 / 1.07 / 1.05
+   * - MOS 4/0.5 um / MOS 4/0.5 um
+     - -0.03 / 0.98 / -0.96
+     - 0.83 / 0.53 / -0.19
+   * - MOS 6/0.5 um / MOS 5/0.5 um
+     - -2.79 / -0.19 / -4.49
+     - -0.25 / -1.02 / -1.60
+   * - MIM 1.5 x 1.5 um / same
+     - -0.44 / -0.63 / -0.35
+     - -0.07 / -1.53 / 0.40
+   * - MIM 1.8 x 1.8 um / same
+     - -3.05 / -3.34 / -3.31
+     - -2.16 / -3.60 / -2.06
+   * - MOS 0.42 um and MIM 1.38 um / MOS 2 um and MIM 1.0 um, LO unit 0.44 um
+     - -0.79 to 0.25, 12 samples
+     - -1.25 to 0.62, 12 samples
+
+With the last set on both inputs, four samples a corner kept at most 2.82 mV, but the residuals sat
+about 0.8 mV higher for LO than the calibration unit centres them. A longer LO unit (0.44 um)
+brought them to 2.86 mV at most, and broke the core's own row (3.84 mV at ff sample 4 against
+3 mV), because the core alone has no cancellation and its REF still dips with the tap's kick,
+which calibration sees on both inputs and data mode on REF alone.
+
+REF therefore keeps its kick. It reaches REF through the tap path in both modes, so calibration
+sees it as data mode does, and the mode shift left is the tap's dip, as in the core alone. The
+devices sit on INP only, in the switch: HI has an lvt MOS capacitor of 0.42/0.5 um and a MIM
+capacitor of 1.38 x 1.38 um (4.6 fF), LO an lvt MOS capacitor of 2/0.5 um and a MIM capacitor
+of 1.0 x 1.0 um (2.65 fF). With the old calibration units (0.24 and 0.25 um) four samples a corner
+kept 0.80 to 3.16 mV, with HI at ff 3.03 and 3.16 mV below. Both units were shortened to the
+shortest nfet_01v8, 0.15 um, which moves every residual up by a smaller share of a step.
+
+13.4 Attempts
+-------------
+The attempts on ``offset_slicer`` are listed below. Each figure is the worst of four fixed-seed
+samples at each of tt, ss and ff, 250 mV swing, over both sources (extracted core, schematic
+front end).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figure
+   * - 1
+     - CAL's bounce, the kick on INP and REF
+     - gate drivers in the switch; MOS and MIM capacitors on INP and REF in the switch
+     - 2.82 mV; 2.86 mV with the LO unit at 0.44 um, which broke the core's own row
+   * - 2
+     - the same, in the drawn core
+     - the same devices in the core beside each comparator, drawn and extracted
+     - 5.5 mV at tt and the core alone 6.09 mV; the routing coupled CLKC to REF_HI by 15.0 fF
+       against 2.1 fF to INP_HI, and a PDK finger capacitor tried for HI's MIM was not matched by
+       LVS after the flat extraction
+   * - 3
+     - the kick on INP alone
+     - devices on INP only, in the switch; calibration units 0.24 and 0.25 um
+     - 3.16 mV (HI at ff)
+   * - 4
+     - the centring of the rounding
+     - attempt 3 with both calibration units at 0.15 um
+     - 2.08 mV (LO at ff, 1 ohm)
+
+A trial that also placed a MIM capacitor from CLKC on each tap, to cancel the tap's dip, raised
+the residuals by 0.4 to 1.7 mV on the same samples at every corner, which the calibration units
+could not take back, and was not taken.
+
+13.5 Design failures of the revision
+------------------------------------
+- The testbench's first cut added VPK after the first line of the top level's port list, so
+  every port after it took its neighbour's net and the controller ended at trims of +8 and -9.
+  The port now follows the last continuation line, and a test holds it there.
+- The first pipe-mode run issued ``tran`` before its stop point, so the whole 2 us ran before the
+  first read. The stop point is now set before the run starts.
+- The first reading bisected each trip point. The same run with a 13 mV and a 19 mV bracket
+  moved a trip point by 1.3 mV, because the comparator remembers its last decisions. The reading
+  now ends on a rising staircase.
+- The kick blocks of attempt 2 stood at the bottom of the core, so their pins reached the channel
+  on stubs of about 60 um, with REF_HI's beside a CLKC stub. Raising the blocks and reordering
+  their spines brought the coupling to 2.3 against 0.9 fF, still unequal, and the attempt was
+  dropped for the switch.

@@ -15,8 +15,8 @@ XPEAK VDD VSS DIN VCH VCH VPK NB PB NBL surslice_peak
 XBUF  VDD VSS VPK VTOP VTOP NB surslice_buffer
 
 * input switches
-XCALHI VDD VSS DIN V75 INP_HI REF_HI CAL surslice_calswitch
-XCALLO VDD VSS DIN V25 INP_LO REF_LO CAL surslice_calswitch
+XCALHI VDD VSS DIN V75 INP_HI REF_HI CAL CLKC surslice_calswitch wkick=0.42 ckick=1.38
+XCALLO VDD VSS DIN V25 INP_LO REF_LO CAL CLKC surslice_calswitch wkick=2 ckick=1
 
 * comparators, trims and ladder
 XCORE VDD VSS VTOP VFLOOR V75 V25 INP_HI REF_HI INP_LO REF_LO CLKC NC Q_HI Q_LO

@@ -13,12 +13,12 @@ XCMPHI VDD VSS INP_HI REF_HI CLKC NB Q_HI QB_HI DINP_HI DREF_HI surslice_compara
 * The unit lengths trade reach at ss against the largest step at ff, and the
 * short calibration units centre the data-mode residual on the tap's kick.
 XTRMHI VDD VSS DINP_HI DREF_HI CODE_HI4 CODE_HI3 CODE_HI2 CODE_HI1 CODE_HI0
-+ CODEN_HI4 CODEN_HI3 CODEN_HI2 CODEN_HI1 CODEN_HI0 CAL surslice_trim lunit=0.37 lcal=0.24
++ CODEN_HI4 CODEN_HI3 CODEN_HI2 CODEN_HI1 CODEN_HI0 CAL surslice_trim lunit=0.37 lcal=0.15
 
 * lower comparator against V25
 XCMPLO VDD VSS INP_LO REF_LO CLKC NB Q_LO QB_LO DINP_LO DREF_LO surslice_comparator
 XTRMLO VDD VSS DINP_LO DREF_LO CODE_LO4 CODE_LO3 CODE_LO2 CODE_LO1 CODE_LO0
-+ CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0 CAL surslice_trim lunit=0.46 lcal=0.25
++ CODEN_LO4 CODEN_LO3 CODEN_LO2 CODEN_LO1 CODEN_LO0 CAL surslice_trim lunit=0.46 lcal=0.15
 
 * NB decoupling
 * The tail sources kick NB by about 60 mV at each rising clock edge without it.

@@ -55,8 +55,8 @@ XPI0  SI0  CN0  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    m=1  ad=0.1218
 
 * calibration unit, on while CAL is high
 * It shifts the trip point by about a quarter of a step, not a half. In data
-* mode the inputs also carry the kick through their own sources, which
-* calibration does not see, and the shorter shift centres the rounding on it.
+* mode REF alone sees the tap's dip at the decision, which calibration sees
+* on both inputs, and the shorter shift centres the rounding on it.
 XCH   SH   DINP SH   VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lcal}  m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ length from the core
 XNH   SH   HALF VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XPH   SH   HALF VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum

@@ -416,3 +416,35 @@ def test_a_few_unresolved_decisions_pass(capsys):
 def test_many_unresolved_decisions_fail(capsys):
     assert offset.report_decisions(Counts(100, 6)) == 1
     assert "6 of 100 decisions unresolved" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# input switches of the top level
+# ---------------------------------------------------------------------------
+TOP_SWITCHES = """.subckt surslice VDD VSS DIN
+XCALHI VDD VSS DIN V75 INP_HI REF_HI CAL CLKC surslice_calswitch wkick=0.42 ckick=1.38
+XCALLO VDD VSS DIN V25 INP_LO REF_LO CAL CLKC surslice_calswitch wkick=2 ckick=1
+.ends surslice
+"""
+
+
+def test_switch_sizes_are_taken_from_each_top_level_line():
+    found = offset.switch_parameters(TOP_SWITCHES)
+    assert found == {"hi": "wkick=0.42 ckick=1.38", "lo": "wkick=2 ckick=1"}
+    swapped = TOP_SWITCHES.replace("wkick=0.42 ckick=1.38", "@").replace("wkick=2 ckick=1", "wkick=0.42 ckick=1.38")
+    swapped = swapped.replace("@", "wkick=2 ckick=1")
+    assert offset.switch_parameters(swapped) == {"hi": "wkick=2 ckick=1", "lo": "wkick=0.42 ckick=1.38"}
+
+
+def test_deck_carries_the_top_level_switch_sizes():
+    for channel, side in (("hi", "HI"), ("lo", "LO")):
+        line = next(line for line in offset.DECK.splitlines() if line.startswith(f"XSW{side} "))
+        assert line.endswith(f"surslice_calswitch {offset.SWITCHES[channel]}")
+    assert "@switch" not in offset.DECK
+
+
+def test_top_level_without_a_switch_line_fails():
+    with pytest.raises(offset.SimulationError):
+        offset.switch_parameters(TOP_SWITCHES.replace("XCALLO", "XCALX"))
+    with pytest.raises(offset.SimulationError):
+        offset.switch_parameters(TOP_SWITCHES.replace(" CLKC surslice_calswitch wkick=0.42", " surslice_calswitch wkick=0.42"))
