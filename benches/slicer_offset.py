@@ -30,7 +30,7 @@ SOURCES = (200, 1)
 PERIOD = 4e-9
 FIRST_EDGE = 2.05e-9
 RELEASE = 40e-9
-SEARCH_END = 160e-9
+SEARCH_END = 150e-9
 HOLD_PERIODS = 3
 STOP = 2e-6
 MAX_STEP = 250e-12
@@ -38,11 +38,11 @@ READ_BEFORE_EDGE = 0.5e-9
 
 # trip point, in volts at DIN against the tap: a coarse bisection, then a
 # rising staircase of 0.5 mV steps from below
-HALF_WIDTH = 16e-3
+HALF_WIDTH = 8e-3
 COARSE_RESOLUTION = 1e-3
-LIMIT = 100e-3
+LIMIT = 200e-3
 STAIR_STEP = 0.5e-3
-STAIR_BELOW = 2e-3
+STAIR_BELOW = 1.5e-3
 STAIR_LEVELS = 16
 STAIR_RETRIES = 3
 

@@ -621,8 +621,11 @@ search at ss_rc_low on nominal devices, against the 3 mV of ``offset_trimmed``, 
 ff_rc_high. Its mean step there is 4.14 mV and the calibration unit 0.31 steps, so the residual
 lies 0.85 steps from the tap, beyond the half step that rounding leaves. The residual in data mode
 carries the kick that reaches DIN through its source (``source_shift_mv`` 8.0 mV at ss_rc_low),
-which calibration does not see. The cause was not separated further, and the case stands in
-``signoff/pending`` as ``crossing_offset_ss_rc_low``.
+which calibration does not see. With the input switches of section 13 (kick cancellation on
+INP, gate drivers, calibration units of 0.15 um) one run of ``signoff sim benches/crossings.toml
+offset --corner ss_rc_low --samples 0`` gave 2.07 mV there (HI, 500 mV swing, code 17) and a
+trim reach of 46.0 mV, so the case left ``signoff/pending``. The other crossings were not run
+again for that change.
 
 The first run of this ``make crossings`` stopped after its first step, because a missed row ends
 ``signoff sim`` with status 1 and the recipe ran the thresholds step only on success. The recipe

@@ -374,9 +374,10 @@ following table. An item whose test is not built stands in ``signoff/pending``.
      - project row ``dout_delay`` (``slicer.dout_delay_ns``, 1.0 ns, every corner); the decision
        time is pending (``review_decision_time``)
    * - C2
-     - Not fixed. The kick of the input pair is not cancelled, and no bench drives DIN from a
-       source other than 200 ohm.
-     - pending (``review_source_kick``)
+     - Fixed in the input switches. An lvt MOS and a MIM capacitor from CLKC return the pair's
+       charge to INP, and every switch gate has its own inverter, so CAL's bounce stays off INP.
+     - project row ``offset_slicer`` (DIN from 200 and 1 ohm, four samples at each of tt, ss
+       and ff)
    * - C3
      - Confirmed on the drawn core, where the data-mode residual sat 1 to 1.7 mV below the centre
        at every corner. The calibration units were shortened to about a sixth of a step.
@@ -392,7 +393,7 @@ following table. An item whose test is not built stands in ``signoff/pending``.
        because that run gave no reason to lengthen it. Noise is not counted in a trim budget at
        3 sigma, and no mismatch sample was run with the noise source.
      - ``offset.trim_range_mv`` and ``offset.trim_step_mv``; ``cal.residual_mv`` with the
-       noise source at every corner (stretch row ``cal_residual``)
+       noise source (``make cal``, outside CI)
    * - C5
      - Not fixed. The tap dip is printed by the stretch row ``tap_dip``, which is missed.
      - ``thresholds.tap_dip_mv`` at every corner

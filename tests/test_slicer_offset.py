@@ -136,7 +136,7 @@ def test_trip_point_from_a_guess_skips_the_bisection():
     found = bench.trip_point(decide, 0.9, guess=0.9040)
     assert found == pytest.approx(0.90325)
     assert levels[0] == pytest.approx(0.9040 - bench.STAIR_BELOW)
-    assert len(levels) == 4
+    assert len(levels) == round((0.9035 - levels[0]) / bench.STAIR_STEP) + 1
 
 
 def test_guess_above_the_trip_point_starts_lower():
@@ -144,11 +144,12 @@ def test_guess_above_the_trip_point_starts_lower():
 
     def decide(level):
         levels.append(level)
-        return level > 0.8995
+        return level > 0.8997
 
     found = bench.trip_point(decide, 0.9, guess=0.9040)
     assert found == pytest.approx(0.89975)
     assert levels[0] > levels[1]
+    assert levels[1] == pytest.approx(0.9040 - 2 * bench.STAIR_BELOW)
 
 
 def test_staircase_steps_from_its_start_and_stops_at_the_first_one():
