@@ -59,8 +59,17 @@ Each comparator carries a 5-bit capacitor trim on its two integrating nodes. The
 array. Every binary group has one half on each node, and its code bit selects which half is on,
 so the total capacitance is the same for every code and the steps are nearly equal. After reset
 the controller shorts each comparator's input to its own tap and trims the comparator's offset by
-a binary search. A calibration unit of about a quarter of a step is switched in while CAL is high. It
-turns the floor of the search into rounding centred on the tap's kick in data mode.
+a binary search. A calibration unit, the shortest nfet_01v8 capacitor, shifts the trip point by
+0.11 to 0.18 of a step while CAL is high. It turns the floor of the search into rounding centred on
+the tap's dip, which data mode shows on REF alone.
+
+Each input switch drives its transmission gates from its own inverters, so that the long CAL wire
+reaches no gate on INP, and ties the reference path's gates through devices of the same sizes. At
+each rising clock edge an lvt MOS capacitor and a MIM capacitor from the comparator clock give
+INP back about the charge that the input pair draws from it. The threshold then moves little with
+DIN's source impedance or with the other comparator's kick on the shared DIN node, which
+calibration does not see. REF keeps its kick, which reaches it through the tap path in
+calibration and in data mode alike.
 
 The blocks are listed in the following table with the view in which the testbenches hold them.
 
@@ -70,7 +79,7 @@ Block                  Subcircuit            View
 Bias                   surslice_bias         schematic
 Peak detector          surslice_peak         schematic
 Buffer                 surslice_buffer       schematic
-Calibration switches   surslice_calswitch    schematic
+Input switches         surslice_calswitch    schematic, with gate drivers and kick cancellation
 Clock buffer           surslice_clkbuf       schematic
 Output gate            surslice_outgate      schematic, with the retiming flip-flop
 Core                   surslice_core         drawn, simulated from its extraction in every
@@ -127,11 +136,11 @@ RST_N low after the stream is at DIN      500 ns    acquisition of the peak from
 ========================================  ========  ==============================================
 
 The ``powerup`` testbench ramps VDD from zero in 1 us, starts the stream and the clock 500 ns
-before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at c5edff8
+before RST_N rises, and releases RST_N 11 us after VDD is valid. In the CI run at b6d904f
 (extracted core, schematic front end, controller in d_cosim) the codes it found equal those of a
-later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 2 at tt and ss and 1 at
-ff, and TRIM_LO 1 at every corner. That run has no mismatch samples, so these codes trim the
-core's own offset only.
+later calibration on the settled circuit at tt, ss and ff. TRIM_HI was 0, -1 and 0 and TRIM_LO 0,
+-2 and 0 at tt, ss and ff. That run has no mismatch samples, so these codes trim the core's own
+offset only.
 
 3.2 Calibration
 ---------------
@@ -157,13 +166,13 @@ at 250 Mb/s, at every corner. The controller drives each code bit and its comple
 the array, without a decoder.
 
 The figure below shows calibration and the first probe symbols of the ``thresholds`` testbench at
-tt with 250 mV swing, from the CI run at c5edff8 (extracted core, schematic front end, controller in
+tt with 250 mV swing, from the CI run at b6d904f (extracted core, schematic front end, controller in
 d_cosim). RST_N rises at 500 ns, DONE rises 94.6 ns later at the 24th edge, and the probe symbols
 then step across each tap.
 
 .. figure:: calibration.png
 
-   Calibration and the first probes, tt, 250 mV swing, CI run at c5edff8. Drawn by
+   Calibration and the first probes, tt, 250 mV swing, CI run at b6d904f. Drawn by
    ``python3 doc/plots.py build/signoff/surslice calibration``.
 
 3.3 Data mode
@@ -243,7 +252,7 @@ routed        the controller's routed netlist with the PDK's cell models
 model         the real-number model in Icarus, with parameters from block runs at the corner
 ============  ==============================================================================
 
-Every figure in sections 4.2 and 4.3 comes from the CI run at c5edff8 on a clean clone, which ran
+Every figure in sections 4.2 and 4.3 comes from the CI run at b6d904f on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
 with ``make gds``. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
 because the project rows at ff with 1.62 V find no DC point and stand in ``signoff/pending``. The sign-off
@@ -263,21 +272,21 @@ Parameter                               Row                   Limit        Figur
 Decision errors, 128 symbols, typical   errors_typical        0            0           tt, both swings  extracted  met
 Decision errors, 128 symbols            errors                0            0           all corners      extracted  met
 Clock cycles, reset release to DONE     cal_cycles            ≤ 40         24          all corners      extracted  met
-Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.456 mW    tt               extracted  met
-Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.39 mV     tt, sample 4     extracted  met
-Offset after trim, core alone           offset_trimmed        ≤ 3 mV       2.47 mV     tt, sample 4     core       met
-Offset before trim, 10 samples          offset_untrimmed      printed      18.0 mV     tt, sample 3     extracted  printed
-Trim reach on either side               trim_range            ≥ 45 mV      46.9 mV     ss               extracted  met
-Largest trim step                       trim_step             near 4 mV    4.83 mV     ff               extracted  printed
+Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.467 mW    tt               extracted  met
+Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.02 mV     tt, sample 6     extracted  met
+Offset after trim, core alone           offset_trimmed        ≤ 3 mV       2.22 mV     ff, sample 2     core       met
+Offset before trim, 10 samples          offset_untrimmed      printed      12.4 mV     tt, sample 1     extracted  printed
+Trim reach on either side               trim_range            ≥ 45 mV      45.6 mV     ss               extracted  met
+Largest trim step                       trim_step             near 4 mV    4.78 mV     ff               extracted  printed
 Comparator noise, .noise estimate       comparator_noise      printed      327 uV      ff               schematic  printed
-Threshold error                         thresholds            ≤ 5 %        3.44 %      ff, 250 mV       extracted  met
-Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        1.57 %      tt, sample 5     extracted  met
+Threshold error                         thresholds            ≤ 5 %        4.69 %      ff, 250 mV       extracted  met
+Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.81 %      tt, sample 5     extracted  met
 Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        1.78 %      ss               schematic  met
 Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.89 %      ff               schematic  met
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
 Peak loop phase margin                  peak_stability        ≥ 45 deg     48.6 deg    ff               schematic  met
 Bias start-up to within 5 %, NB and NC  bias_startup          ≤ 10 us      2.13 us     ss               schematic  met
-Model thresholds against transistors    model_thresholds      ≤ 5 mV       1.56 mV     tt, both         model      met
+Model thresholds against transistors    model_thresholds      ≤ 5 mV       4.69 mV     tt, HI           model      met
 Controller bench failures               logic_bench           0            0           logic            RTL        met
 Controller outputs unknown after reset  logic_reset           0            0           logic            RTL        met
 Controller routing and DRC violations   flow_violations       0            0           slow, fast       routed     met
@@ -289,23 +298,24 @@ Model errors on PRBS15 (stretch)        model_prbs15          0            0    
 
 Percentages are of the span. The core-alone row comes from the core's own configuration over 30
 samples (ten at each corner), with the tail diode fed by NC's unit current at each corner. The
-offset before trim ranges from 4.5 to 18.0 mV over the ten samples, the largest trim step from
-4.55 mV at ss to 4.83 mV at ff, and the noise from 213 uV at ss to 327 uV at ff. At 500 Mb/s the
-errors at 500 mV swing are 0. The same run printed a supply power of 1.01 mW at ss and 2.15 mW at
+offset before trim ranges from 3.1 to 12.4 mV over the ten samples, the largest trim step from
+4.60 mV at ss to 4.78 mV at ff, and the noise from 213 uV at ss to 327 uV at ff. At 500 Mb/s the
+errors at 500 mV swing are 0. The same run printed a supply power of 1.02 mW at ss and 2.16 mW at
 ff at 500 mV swing, which the specification does not judge. The controller's standard cells are
-not counted in the power, and their clock stops at DONE. The power has 2.9 % of margin and the
-trim reach 4 %, both thin. The peak detector's droop at ff (6 %) and loop margin at ff (8 %) are
-thin as well.
+not counted in the power, and their clock stops at DONE. Several margins are thin: the power
+(2.2 %), the trim reach (1.3 %), the threshold error at ff with 250 mV swing (6 %, one probe step
+of 0.625 % from the limit), the model's thresholds (6 %), and the peak detector's droop at ff (6 %)
+and loop margin at ff (8 %).
 
 The trim reach and the trimmed offset hold together because the tails are fed from NC. The
 window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
-tap, is 1.555 against the 1.65 that both rows allow (1.99 to 2.20 with the constant-gm reference).
+tap, is 1.552 against the 1.65 that both rows allow (1.99 to 2.20 with the constant-gm reference).
 Its factors are given in section 5.3.
 
 4.3 Project rows
 ----------------
 
-The project adds the rows in the following table. The first ten gate, and the rest are stretch
+The project adds the rows in the following table. The first eleven gate, and the rest are stretch
 rows, which gate nothing and are printed as met or missed. The rows at ff with 1.62 V find no DC
 point and stand in ``signoff/pending`` (section 10).
 
@@ -316,25 +326,25 @@ Codes after the shortest reset          reset_after_powerup   ≤ 1 step     0 s
 Gate-level bench failures               flow_gate_bench       0            0 of 27     logic            routed     met
 Gate-level outputs unknown after reset  flow_gate_reset       0            0           logic            routed     met
 NC servo phase margin                   nc_stability          ≥ 45 deg     89.4 deg    ff               schematic  met
-CLK pin to DOUT                         dout_delay            ≤ 1.0 ns     0.539 ns    ss, 500 mV       extracted  met
-Earliest output gate change             decision_hold         ≥ 0.3 ns     0.949 ns    ff, 500 mV       extracted  met
+Offset after trim, top level's wiring   offset_slicer         ≤ 3 mV       2.27 mV     ff, sample 2     extracted  met
+CLK pin to DOUT                         dout_delay            ≤ 1.0 ns     0.540 ns    ss, 250 mV       extracted  met
+Earliest output gate change             decision_hold         ≥ 0.3 ns     0.954 ns    ff, 500 mV       extracted  met
 VPK at rest against the input peak      peak_rest             ±5 mV        3.54 mV     tt               schematic  met
 Peak step at ff with 1.62 V             peak_step_lv          ≤ 2 %        none        ff, 1.62 V       schematic  pending
 Peak droop at ff with 1.62 V            peak_droop_lv         ≤ 2 %        none        ff, 1.62 V       schematic  pending
 VPK at rest at ff with 1.62 V           peak_rest_lv          ±5 mV        none        ff, 1.62 V       schematic  pending
-Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      47.2 mV     ss               extracted  met
-Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      62.0 mV     ss               extracted  met
-Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      46.9 mV     ss               extracted  met
-Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      50.6 mV     ss               extracted  met
-Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.27 mV     ff               extracted  met
-Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     4.73 mV     ff               extracted  met
+Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      48.3 mV     ss               extracted  met
+Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      62.3 mV     ss               extracted  met
+Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      45.6 mV     ss               extracted  met
+Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      51.3 mV     ss               extracted  met
+Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.17 mV     tt               extracted  met
+Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     4.68 mV     tt               extracted  met
 Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.50 mV     ff               extracted  met
-Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     4.83 mV     ff               extracted  met
-Offset left by the controller's search  cal_residual          ≤ 3 mV       1.72 mV     ff               extracted  met
-Threshold against the tap after trim    controller_residual   ≤ 3 mV       5.79 mV     tt, sample 8     extracted  missed
-Tap dip at the decisions                tap_dip               ≤ 1 mV       6.40 mV     ff, 500 mV       extracted  missed
+Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     4.78 mV     ff               extracted  met
+Threshold against the tap after trim    controller_residual   ≤ 3 mV       2.58 mV     tt, sample 5     extracted  met
+Tap dip at the decisions                tap_dip               ≤ 1 mV       6.82 mV     ff, 500 mV       extracted  missed
 Shortest CLK pin to DOUT                dout_min_delay        ≥ 0.2 ns     0.232 ns    ff, 500 mV       extracted  met
-Comparators' decision time              decision_delay        ≤ 1.0 ns     2.01 ns     ss, 250 mV       extracted  missed
+Comparators' decision time              decision_delay        ≤ 1.0 ns     2.00 ns     ss, 250 mV       extracted  missed
 Tail source headroom, LO at V25         tail_headroom         ≥ 50 mV      -101 mV     ss               schematic  missed
 Peak overshoot after the step           peak_overshoot        ≤ 5 mV       9.1 mV      tt               schematic  missed
 Peak step, median count of tops         peak_step_median      ≤ 2 %        1.69 %      ss               schematic  met
@@ -351,11 +361,10 @@ Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift   ≤ 1 mV       0.3
 VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        -4.44 mV    tt, sample 5     schematic  met
 ======================================  ====================  ===========  ==========  ===============  =========  ===========
 
-The controller's search (``cal_residual``) runs on nominal devices, so it trims the core's own
-offset, with a seeded Gaussian source of 0.31 mV rms (the noise estimate at ff) in series with each
-comparator input and a fresh value each clock period. The codes are those of the runs without
-noise at every corner. The threshold against the tap (``controller_residual``) includes the 1.56 mV probe step at
-250 mV swing and the tap's dip in data mode. The charge device's current in hold flows into the
+The offset in the top level's wiring (``offset_slicer``) is read after the controller's own search,
+with the clock running, over three fixed-seed samples at each corner at 250 mV swing and with DIN
+from 200 ohm and from 1 ohm (section 5.3). The threshold against the tap (``controller_residual``)
+includes the 1.56 mV probe step at 250 mV swing and the tap's dip in data mode. The charge device's current in hold flows into the
 hold node, at most 0.23 nA at ff, against the 16 nA bleed. The causes of the missed rows are
 recorded in the *surslice design notes*, sections 6, 10.4, 11 and 12. The
 tail headroom row reads the comparator alone on its schematic, with the core's wiring estimated.
@@ -364,7 +373,7 @@ tail headroom row reads the comparator alone on its schematic, with the core's w
 ------------------
 
 The supply power of each block is listed in the following table. It comes from one run of
-``make power`` at c5edff8 (``benches/power.py``, tt, 500 mV swing, 250 Mb/s, data mode with both codes
+``make power`` at 67106b9 (``benches/power.py``, tt, 500 mV swing, 250 Mb/s, data mode with both codes
 at 16, averaged over 64 symbols after 500 ns), in which each instance of the top level draws its
 supply through its own 0 V source (extracted core, schematic front end). The plan's budget is
 given beside it.
@@ -376,25 +385,27 @@ Bias, NB and NC references              85 uW       60 uW
 Peak detector, OTA and charge current   760 uW      630 uW
 Buffer with the ladder current          66 uW       65 uW
 Core: comparators, trims, ladder        368 uW      160 uW
-Clock buffer                            174 uW      80 uW
+Clock buffer                            185 uW      80 uW
 Output gate and flip-flop               11 uW
 Input switches                          0 uW
-Total                                   1462 uW     1000 uW
+Total                                   1473 uW     1000 uW
 ======================================  ==========  ==========
 
-The total lies within 0.5 % of ``slicer.power_mw`` (1.456 mW), which also holds calibration's
+The total lies within 0.5 % of ``slicer.power_mw`` (1.467 mW), which also holds calibration's
 first 500 ns. NC adds 46 uW to the bias. The core's line holds the two StrongARM comparators with
 their SR latches, whose tails draw their charge at each decision, and the clock buffer drives
-about 150 fF of drawn clock wiring and gates. The retiming flip-flop adds about 6 uW to the output
-gate, and the peak detector's wider VX clamp about 12 uW. The peak detector's steered charge
-current and OTA tail are the largest line, but every cut tried broke the step row at ss (*surslice
-design notes*, section 12.3), and the power row has 44 uW (2.9 %) left.
+about 150 fF of drawn clock wiring and gates and the kick cancellation on each comparator's
+INP, which adds about 11 uW. The input switches draw nothing from the supply in data mode. The
+retiming flip-flop adds about 6 uW to the output gate, and the peak detector's wider VX clamp
+about 12 uW. The peak detector's steered charge current and OTA tail are the largest line, but
+every cut tried broke the step row at ss (*surslice design notes*, section 12.3), and the power
+row has 33 uW (2.2 %) left.
 
 5 Curves
 ========
 
-Every curve in this section is drawn from the CI run at c5edff8 by
-``python3 doc/plots.py build/signoff/surslice --label "CI run at c5edff8"``, which writes the PNGs
+Every curve in this section is drawn from the CI run at b6d904f by
+``python3 doc/plots.py build/signoff/surslice --label "CI run at b6d904f"``, which writes the PNGs
 into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
 ``signoff sim`` can be drawn as well. It needs matplotlib.
 
@@ -410,7 +421,7 @@ of each trace.
 
 .. figure:: peak.png
 
-   Peak droop and step, schematic, CI run at c5edff8.
+   Peak droop and step, schematic, CI run at b6d904f.
 
 5.2 Thresholds
 --------------
@@ -424,10 +435,40 @@ threshold, halfway between the highest 0 and the lowest 1. The dashed lines are 
 
 .. figure:: probes.png
 
-   Decisions against input level around each tap, extracted core, CI run at c5edff8.
+   Decisions against input level around each tap, extracted core, CI run at b6d904f.
 
 5.3 Offsets and trim
 --------------------
+
+The offset is read in two ways. The ``offset`` testbench, which holds ``offset_trimmed``, gives
+each comparator its own DIN source through 200 ohm, drives CAL and the codes from ideal sources,
+runs the same binary search as the controller, and takes every decision from a full precharge
+after an operating point. The ``slicer_offset`` testbench, which holds ``offset_slicer``, runs the
+top level's own lines without the peak detector: both comparators on one DIN node, CLK through a
+clkbuf_4, and the controller in d_cosim with each of its outputs on a sky130_fd_sc_hd__buf_1.
+After the controller's search the clock keeps running. Each trip point is placed by a coarse
+bisection and read on a rising staircase of 0.5 mV steps, DIN held for three clock periods a step
+and the third decision read, first with DIN from 200 ohm and then from 1 ohm. The offset is the
+staircase level midway between the last decision 0 and the first 1, less the tap's voltage at
+the clock edges of those decisions. A comparator remembers its last decisions, so a trip point read
+from above or by bisection can differ by up to about 1 mV from one read from below.
+
+The offsets of ``slicer_offset`` in the CI run at b6d904f are given in the following table, the
+offset of largest magnitude over three samples for each comparator, source and corner, in mV at
+250 mV swing, with the range of the trims that the controller left. The offset with 200 ohm lies
+0.10 to 1.35 mV from that with 1 ohm.
+
+==========  ========================  ========================  ========================
+Corner      HI, 200 ohm / 1 ohm       LO, 200 ohm / 1 ohm       Trims left, HI / LO
+==========  ========================  ========================  ========================
+tt          -1.82 / -1.32             +1.75 / -1.57             -2 to 2 / 1 to 2
+ss          +1.14 / +1.38             -0.57 / +1.42             -4 to 1 / -1 to 0
+ff          -2.26 / -1.11             -1.98 / -2.27             -2 to 2 / 1 to 2
+==========  ========================  ========================  ========================
+
+At 500 mV swing one run on nominal devices (``signoff sim signoff/surslice.toml slicer_offset
+--corner tt,ss,ff --samples 0 --at swing=0.5`` on the circuit of 67106b9, not in CI) gave at most
+1.81 mV, comparator HI at ss with 200 ohm, where its offset is 1.85 mV higher than with 1 ohm.
 
 The figure below shows each comparator's offset at both swings before trim and at the code found
 by the bench's binary search, which follows the controller's. It covers the ten mismatch samples at
@@ -436,7 +477,7 @@ lines are the 3 mV limit of ``offset_trimmed``, and the label marks the worst re
 
 .. figure:: offsets.png
 
-   Offsets before and after trim, ten samples at tt, extracted core, CI run at c5edff8.
+   Offsets before and after trim, ten samples at tt, extracted core, CI run at b6d904f.
 
 The next figure shows the trip-point shift from zero trim at every search code, on nominal devices
 at tt, ss and ff (``offset`` testbench, ``offsets.csv``, extracted core). Code 15.5 is zero trim.
@@ -444,7 +485,7 @@ The dashed lines are the 45 mV of ``trim_range``, which every curve must reach a
 
 .. figure:: trim.png
 
-   Trim against search code, extracted core, CI run at c5edff8.
+   Trim against search code, extracted core, CI run at b6d904f.
 
 The factors of the trim window are given in the following table, from the same sweeps at ss and
 ff (``python3 benches/trim_window.py`` on the two ``offsets.csv`` tables, or ``make window``).
@@ -452,11 +493,11 @@ ff (``python3 benches/trim_window.py`` on the two ``offsets.csv`` tables, or ``m
 ==============================================  =============  =============  ========
 Factor                                          HI             LO             Budget
 ==============================================  =============  =============  ========
-Corner spread of the mean step, 250 mV swing    1.216          1.315          1.30
-Corner spread of the mean step, 500 mV swing    1.070          1.284          1.30
-Tap spread, ss / ff                             1.298 / 1.142  1.105 / 1.080  1.10
-Largest over mean step, ss / ff                 1.131 / 1.088  1.136 / 1.104  1.14
-Window product                                  1.484          1.555          1.65
+Corner spread of the mean step, 250 mV swing    1.187          1.320          1.30
+Corner spread of the mean step, 500 mV swing    1.060          1.258          1.30
+Tap spread, ss / ff                             1.280 / 1.142  1.132 / 1.078  1.10
+Largest over mean step, ss / ff                 1.111 / 1.082  1.174 / 1.108  1.14
+Window product                                  1.442          1.552          1.65
 ==============================================  =============  =============  ========
 
 6 Calibration controller
@@ -494,7 +535,7 @@ covers it.
 
 ``make flow`` takes the controller through the stock OpenROAD flow on sky130hd and runs the
 controller testbench on the routed netlist in Icarus with the PDK's cell models. The results of
-the CI run at c5edff8 (``flow`` testbench) are listed in the following table.
+the CI run at b6d904f (``flow`` testbench) are listed in the following table.
 
 =======================================  ==============================================
 Item                                     Result
@@ -516,19 +557,20 @@ PDK's CDL as installed with a pin count mismatch.
 ============
 
 The core is drawn by one Magic script (``layout/surslice_core.tcl``) from the PDK's device
-generators. The picture below is rendered from the GDS of the CI run at c5edff8 by
+generators. The picture below is rendered from the GDS of the CI run at b6d904f by
 ``$PYTHON_EXE doc/layout_plot.py build/layout/surslice_core.gds doc/surslice_core.png``.
 
 .. figure:: surslice_core.png
 
-   The drawn core, CI run at c5edff8.
+   The drawn core, CI run at b6d904f.
 
 From left to right the core holds the HI trim array, comparator HI, the decoupling of the tail bias
 (the core's NB pin, fed from NC), the ladder, the tap capacitors, comparator LO and the LO trim
 array. The input pairs are common-centroid (ABBA between dummies), the DINP and DREF halves of each
 trim group mirror each other in rows of their own, the ladder's eight half-segments are
-interleaved between dummy ends, and every device sits in its own guard ring. The checks of the core's own configuration in the CI run at c5edff8 are listed
-in the following table.
+interleaved between dummy ends, and every device sits in its own guard ring. Both calibration
+units are the shortest nfet_01v8 (0.42/0.15 um). The checks of the core's own configuration in the
+CI run at b6d904f are listed in the following table.
 
 =======================================  ==============================================================
 Check                                    Result
@@ -538,7 +580,7 @@ DRC                                      clean with the PDK's KLayout deck and M
 LVS (netgen)                             165 devices and 83 nets match uniquely
 Extraction                               1472 fF of wiring capacitance, no wire resistance
 Planted fault ``trim_dummy_strap``       caught by LVS
-Offset after trim, core alone            2.47 mV worst over 30 samples (``offset_trimmed``)
+Offset after trim, core alone            2.22 mV worst over 30 samples (``offset_trimmed``)
 Verdict                                  SIGNOFF PASS core
 =======================================  ==============================================================
 
@@ -565,35 +607,36 @@ the same way. The parameters and the runs that give them are listed in the *surs
 notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn wrong shows in
 ``threshold_error_mv``. The planted fault ``ladder_short_segment`` (the first half of the top
 segment ending on V75) gives measured ratios of 0.857 and 0.286 and 25 mV there, in the CI run at
-c5edff8.
+b6d904f.
 
-The figures of the model testbench in the CI run at c5edff8 are listed in the following table. The
+The figures of the model testbench in the CI run at b6d904f are listed in the following table. The
 transistor thresholds come from the extracted core with the schematic detector and buffer. CI
 measures them at tt alone, where the specification compares the model with them. The ss and ff
 comparisons come from one run of ``signoff sim signoff/surslice.toml model --corner ss,ff
---samples 0 --at compare=1`` at c5edff8 (what ``make model CORNER=ss`` runs), whose model figures
-equal those of the CI run.
+--samples 0 --at compare=1`` on the circuit of 67106b9 (what ``make model CORNER=ss`` runs).
 
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 Corner  Transistors HI   Model HI         Transistors LO   Model LO         Error        Codes  PRBS15 errors
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
-tt      986.73 mV        985.16 mV        864.84 mV        863.28 mV        1.56 mV      18/17  0 and 0
-ss      988.28 mV        988.28 mV        864.84 mV        864.84 mV        0.00 mV      18/17  0 and 0
-ff      978.91 mV        974.21 mV        860.16 mV        858.60 mV        4.70 mV      18/17  0 and 0
+tt      985.16 mV        980.48 mV        863.28 mV        858.60 mV        4.69 mV      17/17  0 and 0
+ss      985.16 mV        985.16 mV        863.28 mV        860.16 mV        3.11 mV      15/15  0 and 0
+ff      975.79 mV        971.10 mV        860.16 mV        858.60 mV        4.69 mV      17/16  0 and 0
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 
 The thresholds are at 250 mV swing, where the ideal taps lie at 987.5 mV and 862.5 mV. The error
 is the larger of the two comparators. The codes are the model's search codes, which equal those
 of the block runs' own search. The PRBS15 errors are counted over 32767 symbols after calibration
-at 250 and at 500 mV of swing. The model reads low or equal at every corner, by 4.7 mV at ff (6 %
-of margin to the 5 mV that the row holds at tt), mostly because its held peak sits lower than the
-slicer's, whose cause was not found (*surslice design notes*, section 9). Both the model and the
-transistors put comparator HI's threshold 8.6 to 13.3 mV below its ideal tap at ff, where the
-revised peak detector holds the peak low on a stream (section 3.4).
+at 250 and at 500 mV of swing. The model reads low or equal at every corner, by 4.69 mV at tt
+(6 % of margin to the 5 mV of the row) and at ff. The model takes each comparator's residual
+from the offset testbench's blocks, whose comparators have a DIN source each and are
+over-cancelled there (section 10, ``review_source_kick``), and the held peak's offset from its
+own runs, which sits lower than the slicer's for a cause not found (*surslice design notes*,
+section 9). How much of the model's error each of the two causes gives is not separated. Both
+the model and the transistors put comparator HI's threshold 11.7 to 16.4 mV below its ideal tap
+at ff, where the revised peak detector holds the peak low on a stream (section 3.4).
 
 ``make model CORNER=ss`` runs the same testbench at one corner, compares it with the transistors
-there and prints every parameter. The model testbench took about 11 minutes at tt and 8 at ss
-and ff in the CI run at c5edff8 (one thread each, eight runs at a time).
+there and prints every parameter.
 
 9 Swing-by-rate map
 ===================
@@ -622,10 +665,9 @@ the 1.33 ns symbol.
 Every item in ``signoff/pending`` is listed below with its best figure. At the three locked
 corners every row of the specification is met. At ff transistors with 1.62 V and 85 C, a
 crossing that the specification's conditions allow, the peak detector finds no DC point and the
-threshold row misses. At ss transistors with resistors and capacitors low, comparator HI keeps
-3.50 mV after trim on nominal devices, against the 3 mV of the offset row. The crossed-corner figures come from single runs named in the *surslice
-design notes*, section 12. The other figures come from the CI run at c5edff8 unless the design
-notes name another run.
+threshold row misses. The crossed-corner figures come from single runs named in the *surslice
+design notes*, sections 5 and 12. The other figures come from the CI run at b6d904f unless the
+design notes name another run.
 
 ================================  ==================================  ============================================
 Item                              Best figure                         Reason
@@ -638,22 +680,23 @@ crossing_thresholds_ff_lv         5.94 % of span at 250 mV swing      the same r
                                   against 5 %
 crossing_peak_ff_rc_high          3.69 % of span after the step       R_Z C_H is 1.67 times its value at ff
                                   against 2 %
-crossing_offset_ss_rc_low         3.50 mV after trim (HI, 500 mV)     the data-mode kick through the DIN source,
-                                  against 3 mV, nominal devices       which calibration does not see
-review_decision_time              2.01 ns at ss against the           the tail runs in triode at V25 and the
+review_decision_time              2.00 ns at ss against the           the tail runs in triode at V25 and the
                                   1.0 ns asked of the comparators;    integration of about 100 fF a node takes
                                   1.46 ns in the best trial           0.6 to 0.9 ns; DOUT itself meets 1.0 ns
-review_source_kick                6.4 to 8.0 mV against 1 mV; 1.8 to  the pair's common-mode gate charge is not
-                                  5.1 mV in trials                    cancelled; the trial capacitors cost clock
-                                                                      power that the power row cannot spare
+review_source_kick                -0.4 to -3.1 mV against 1 mV with   the cancellation on INP is sized for both
+                                  one comparator a source; 0.10 to    comparators on one DIN node, so one
+                                  1.35 mV on one DIN node (250 mV)    comparator alone on a source is
+                                                                      over-cancelled
 review_tail_headroom              -101 mV at ss against 50 mV; 66 mV  the tail source of w = 2 um, l = 1 um units
                                   in a trial                          has 156 mV of V_DSAT at ss
-review_trim_factors               corner spread 1.315 (LO, 250 mV)    the product meets 1.65, but LO's spread
-                                  against 1.30; tap spread 1.298      at its lower tap and HI's growth with its
-                                  (HI, ss) against 1.10               tap are not fully explained
+review_trim_factors               corner spread 1.320 (LO, 250 mV)    the product meets 1.65, but LO's spread
+                                  against 1.30; tap spread 1.280      at its lower tap and HI's growth with its
+                                  (HI, ss) against 1.10; largest      tap are not fully explained
+                                  over mean step 1.174 (LO, ss)
+                                  against 1.14
 review_peak_hold                  94.7 uA at ss and 13.6 nA at ff     no length of lvt charge device meets both
                                   against 200 uA and 4 nA             ends of the plan's sweep
-ci_cpu_time                       211 to 222 CPU minutes against 180  the whole-circuit testbenches on the
+ci_cpu_time                       193 CPU minutes against 180         the whole-circuit testbenches on the
                                                                       extracted core
 ================================  ==================================  ============================================
 

@@ -921,6 +921,72 @@ CPU minutes are not met. ``ci_cpu_time`` stays in
 ``signoff/pending``. The remaining lever with a measured effect, xtrtol on the decks that hold the
 controller, moved the calibration result at ss and was not taken.
 
+The run at 67106b9 added the ``slicer_offset`` testbench (twelve runs, four samples at each
+corner) and left out the three calibration runs. On a clean clone with an empty HOME (8 cores)
+it took 284 CPU minutes (16876 s user, 144 s system) and 51.8 minutes of wall time. The time of
+each testbench's runs is given below, read as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Minutes at 67106b9
+   * - thresholds
+     - 14
+     - 84
+   * - slicer
+     - 8
+     - 47
+   * - slicer_offset
+     - 12
+     - 46
+   * - offset
+     - 13
+     - 32
+   * - model
+     - 3
+     - 26
+   * - powerup
+     - 3
+     - 16
+
+A thresholds run at tt took 255 CPU seconds alone on the circuit before the switch change and
+246 s after it, so the growth of the other testbenches again came from the load. The new
+testbench now runs three samples a corner with a shorter reading (section 13.4). The run at b6d904f, with
+that testbench at nine runs and the circuit of 67106b9, took 193 CPU minutes (11485 s user, 110 s
+system) and 35.3 minutes of wall time on a clean clone with an empty HOME (8 cores). The time of
+each testbench's runs is given below, read as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Minutes at b6d904f
+   * - thresholds
+     - 14
+     - 54
+   * - slicer
+     - 8
+     - 38
+   * - offset
+     - 13
+     - 24
+   * - slicer_offset
+     - 9
+     - 23
+   * - model
+     - 3
+     - 19
+   * - powerup
+     - 3
+     - 12
+
+Every testbench but the new one took 19 to 36 % less time than at 67106b9 on the same circuit,
+so the load of the machine again moved the figure by a third. The 180 CPU minutes are still not
+met, and ``ci_cpu_time`` stays in ``signoff/pending``.
+
 8 Controller implementation
 ===========================
 
@@ -1856,8 +1922,8 @@ is placed by a coarse bisection and read on a rising staircase of 0.5 mV steps, 
 periods a step, and the tap is read at the clock edges of those decisions.
 
 On the circuit before this revision (nominal devices, 250 mV swing, one run of ``signoff sim
-signoff/surslice.toml slicer_offset --corner tt,ss,ff --samples 0`` each) the testbench gave the
-offsets below, in mV, at 200 ohm and 1 ohm.
+signoff/surslice.toml slicer_offset --corner tt,ss,ff --samples 0`` with the testbench of 2a9f154)
+the testbench gave the offsets below, in mV, at 200 ohm and 1 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -1948,8 +2014,8 @@ capacitor alone nearly at the same size for HI, and comparator LO sits between t
      - -0.79 to 0.25, 12 samples
      - -1.25 to 0.62, 12 samples
 
-With the last set on both inputs, four samples a corner kept at most 2.82 mV, but the residuals sat
-about 0.8 mV higher for LO than the calibration unit centres them. A longer LO unit (0.44 um)
+With the last set on both inputs, four samples a corner kept at most 2.82 mV, but LO's residuals
+sat about 0.8 mV above the centre of the rounding. A longer LO unit (0.44 um)
 brought them to 2.86 mV at most, and broke the core's own row (3.84 mV at ff sample 4 against
 3 mV), because the core alone has no cancellation and its REF still dips with the tap's kick,
 which calibration sees on both inputs and data mode on REF alone.
@@ -1962,11 +2028,17 @@ of 1.0 x 1.0 um (2.65 fF). With the old calibration units (0.24 and 0.25 um) fou
 kept 0.80 to 3.16 mV, with HI at ff 3.03 and 3.16 mV below. Both units were shortened to the
 shortest nfet_01v8, 0.15 um, which moves every residual up by a smaller share of a step.
 
+The cancellation is sized for both comparators on one DIN node. The offset testbench gives each
+comparator a source of its own, where the devices give back more charge than its one pair draws:
+its shift between a 1 ohm and a 200 ohm source (``offset.source_shift_mv``) is -0.4 to -3.1 mV
+in the CI run at b6d904f, against the 1 mV that the plan's budget gives the kick. That figure
+stands in ``signoff/pending`` as ``review_source_kick``.
+
 13.4 Attempts
 -------------
 The attempts on ``offset_slicer`` are listed below. Each figure is the worst of four fixed-seed
 samples at each of tt, ss and ff, 250 mV swing, over both sources (extracted core, schematic
-front end).
+front end), read by the testbench of 2a9f154.
 
 .. list-table::
    :header-rows: 1
@@ -1997,6 +2069,15 @@ front end).
 A trial that also placed a MIM capacitor from CLKC on each tap, to cancel the tap's dip, raised
 the residuals by 0.4 to 1.7 mV on the same samples at every corner, which the calibration units
 could not take back, and was not taken.
+
+After attempt 4 the row was cut to three samples a corner and a shorter reading, to hold the CPU
+time of a CI run (section 7). Its bisection now starts at 8 mV about the tap and its staircase
+1.5 mV below the estimate, and the same nine samples then read at most 2.27 mV in a trial. The
+reading moved single offsets by up to 0.9 mV against the longer one, by the comparator's memory.
+In the CI run at b6d904f the row reads 2.27 mV (LO, ff, sample 2, 1 ohm), 24 % inside the
+limit, and the offsets with 200 ohm and 1 ohm lie 0.10 to 1.35 mV apart. At 500 mV swing one run
+on nominal devices (``--samples 0 --at swing=0.5``, not in CI) gave at most 1.81 mV, comparator
+HI at ss with 200 ohm, 1.85 mV above its offset with 1 ohm.
 
 13.5 Design failures of the revision
 ------------------------------------

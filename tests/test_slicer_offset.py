@@ -126,39 +126,33 @@ def test_trip_point_with_memory_is_read_from_below():
     assert found == pytest.approx(trip + 0.6e-3, abs=bench.STAIR_STEP / 2 + 1e-12)
 
 
-def test_trip_point_from_a_guess_skips_the_bisection():
+def recorder(trip):
+    """A comparator that turns at trip, and the levels it was asked about."""
     levels = []
 
     def decide(level):
         levels.append(level)
-        return level > 0.9031
+        return level > trip
 
-    found = bench.trip_point(decide, 0.9, guess=0.9040)
-    assert found == pytest.approx(0.90325)
+    return decide, levels
+
+
+def test_trip_point_from_a_guess_skips_the_bisection():
+    decide, levels = recorder(0.9031)
+    assert bench.trip_point(decide, 0.9, guess=0.9040) == pytest.approx(0.90325)
     assert levels[0] == pytest.approx(0.9040 - bench.STAIR_BELOW)
     assert len(levels) == round((0.9035 - levels[0]) / bench.STAIR_STEP) + 1
 
 
 def test_guess_above_the_trip_point_starts_lower():
-    levels = []
-
-    def decide(level):
-        levels.append(level)
-        return level > 0.8997
-
-    found = bench.trip_point(decide, 0.9, guess=0.9040)
-    assert found == pytest.approx(0.89975)
+    decide, levels = recorder(0.8997)
+    assert bench.trip_point(decide, 0.9, guess=0.9040) == pytest.approx(0.89975)
     assert levels[0] > levels[1]
     assert levels[1] == pytest.approx(0.9040 - 2 * bench.STAIR_BELOW)
 
 
 def test_staircase_steps_from_its_start_and_stops_at_the_first_one():
-    levels = []
-
-    def decide(level):
-        levels.append(level)
-        return level > 1.0012
-
+    decide, levels = recorder(1.0012)
     assert bench.rising_trip(decide, 1.0) == pytest.approx(1.00125)
     assert levels == pytest.approx([1.0, 1.0005, 1.001, 1.0015])
 

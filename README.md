@@ -12,7 +12,9 @@ taps V75 and V25 lie at 75 % and 25 % of the span between the floor and the peak
 comparators compare the input with the taps at every rising clock edge, and the output is 1 whenever
 the input lies outside the middle band (Q_HI or not Q_LO, retimed onto DOUT at the next edge). After reset, a controller shorts
 each comparator's input to its own tap and trims the comparator's offset by a binary search on a
-5-bit capacitor trim. The scheme of peak-referenced slicing with taps at 25 % and 75 % follows
+5-bit capacitor trim. Each input switch gives its comparator's input back the input pair's charge
+at every clock edge, so that the threshold moves little with DIN's source impedance, which
+calibration does not see. The scheme of peak-referenced slicing with taps at 25 % and 75 % follows
 *VLSIs for the MAC TV System, Part III: A Data and Clock Recovery Circuit* (Moon and Jeong, section
 II.2, translated from Korean).
 
@@ -40,7 +42,7 @@ implementation, the drawn core and the open items.
 
 ## 2 Results
 
-The table below gives the state of every row. The figures come from the CI run at c5edff8 on a
+The table below gives the state of every row. The figures come from the CI run at b6d904f on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
 detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
@@ -51,15 +53,16 @@ corner.
 |---|---|---|---|---|---|
 | decision errors, 128 symbols, 250 and 500 mV | 0 | 0 | tt, ss, ff | extracted core, schematic front end, controller | met |
 | calibration length | 40 cycles | 24 cycles | tt, ss, ff | extracted core, schematic front end, controller | met |
-| power at 500 mV swing | 1.5 mW | 1.456 mW | tt | extracted core, schematic front end | met, thin (2.9 %) |
-| offset after trim, slicer configuration | 3 mV | 2.39 mV | tt, 10 samples | extracted core | met |
-| offset after trim, core alone | 3 mV | 2.47 mV | tt, ss, ff, 10 samples each | extracted core | met |
-| offset before trim | printed | 4.5 to 18.0 mV | tt, 10 samples | extracted core | printed |
-| trim reach | 45 mV | 46.9 mV | ss | extracted core | met, thin (4 %) |
-| trim step, largest of all 31 steps | near 4 mV | 4.55 to 4.83 mV | ss to ff | extracted core | printed |
-| trim window product (plan, not a row) | 1.65 | 1.555 | ss and ff | extracted core | met, thin (6 %) |
-| threshold error | 5 % of span | 3.44 % | ff, 250 mV | extracted core, schematic detector and buffer | met |
-| threshold error with mismatch | 5 % of span | 1.57 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
+| power at 500 mV swing | 1.5 mW | 1.467 mW | tt | extracted core, schematic front end | met, thin (2.2 %) |
+| offset after trim, offset testbench (separate DIN sources, decisions from a full precharge) | 3 mV | 2.02 mV | tt, 10 samples | extracted core | met |
+| offset after trim, top level's wiring (project row, clock running, DIN from 200 and 1 ohm) | 3 mV | 2.27 mV | tt, ss, ff, 3 samples each, 250 mV | extracted core, schematic switches and buffer, controller on buf_1 | met |
+| offset after trim, core alone | 3 mV | 2.22 mV | tt, ss, ff, 10 samples each | extracted core | met |
+| offset before trim | printed | 3.1 to 12.4 mV | tt, 10 samples | extracted core | printed |
+| trim reach | 45 mV | 45.6 mV | ss | extracted core | met, thin (1.3 %) |
+| trim step, largest of all 31 steps | near 4 mV | 4.60 to 4.78 mV | ss to ff | extracted core | printed |
+| trim window product (plan, not a row) | 1.65 | 1.552 | ss and ff | extracted core | met, thin (6 %) |
+| threshold error | 5 % of span | 4.69 % | ff, 250 mV | extracted core, schematic detector and buffer | met, thin (6 %) |
+| threshold error with mismatch | 5 % of span | 2.81 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
 | peak 100 ns after a step | 2 % of span | 1.78 % | ss worst | schematic | met |
 | peak droop over 32 symbols | 2 % of span | 1.89 % | ff worst | schematic | met, thin (6 %) |
 | buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
@@ -73,9 +76,9 @@ corner.
 | controller outputs unknown after reset | 0 | 0 | logic | RTL in Icarus | met |
 | errors at 500 Mb/s (stretch) | 0 | 29 at 250 mV, 0 at 500 mV | tt | extracted core | not met |
 | CLK pin to DOUT (project row) | 1.0 ns | 0.26 to 0.54 ns | ss worst | extracted core, schematic front end | met |
-| comparators' decision time (stretch) | 1.0 ns | 1.32 to 2.01 ns | ss worst | extracted core, schematic front end | not met |
-| DIN source shift, 1 ohm against 200 ohm (printed) | 1 mV | 6.4 to 8.0 mV | ss worst | extracted core | not met |
-| model thresholds against transistors | 5 mV | 1.56 mV | tt | model against extracted core | met |
+| comparators' decision time (stretch) | 1.0 ns | 1.32 to 2.00 ns | ss worst | extracted core, schematic front end | not met |
+| DIN source shift, 1 ohm against 200 ohm, one comparator a source (printed) | 1 mV | -0.4 to -3.1 mV | ss worst | extracted core | not met |
+| model thresholds against transistors | 5 mV | 4.69 mV | tt | model against extracted core | met, thin (6 %) |
 | controller flow violations and slack | 0, 0 ns | 0, 0.020 ns setup, 0.074 ns hold | slow and fast, 5 % derate | routed controller | met |
 | model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
@@ -83,14 +86,23 @@ The core-alone configuration ends `SIGNOFF PASS core` and the slicer configurati
 `SIGNOFF OPEN surslice`: every row of the specification is met at the three locked corners, and
 every failure stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The open items are the
 peak detector at ff with 1.62 V and 85 C, where it finds no DC point and the threshold row misses
-(5.94 % of span), the step at ff with resistors and capacitors high, comparator HI's offset after
-trim at ss with resistors and capacitors low (3.50 mV), the comparators' decision
-time, tail headroom and DIN source shift, two factors of the trim window, the charge device's
-sweep and the CPU time of a CI run (211 to 222 CPU minutes against 180). DOUT is retimed by a flip-flop,
-so it carries the decision of one clock edge from 0.26 to 0.54 ns after the next. The comparator
-tails are fed from their own reference NC, whose current is 1.61 times higher at ss than at ff,
-so the trim step spreads only 1.07 to 1.32 times from ss to ff at one tap (1.61 to 1.68 with the
-constant-gm reference). The project's own rows, the stretch rows and the open items are listed in
+(5.94 % of span), the step at ff with resistors and capacitors high, the comparators' decision
+time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
+window, the charge device's sweep and the CPU time of a CI run (193 CPU minutes against 180).
+
+The offset after trim is read in two testbenches. The `offset` testbench gives each comparator
+its own DIN source through 200 ohm, drives CAL and the codes from ideal sources in the same binary
+search as the controller's, and takes each decision from a full precharge. The `slicer_offset` testbench holds the top level's own
+wiring without the peak detector: both comparators on one DIN node, CLK through a clkbuf_4, and
+the controller in d_cosim with each output on a sky130_fd_sc_hd__buf_1. After the controller's
+search the clock keeps running at 250 MHz; each trip point is read on a rising staircase of
+0.5 mV steps, three clock periods a step, with DIN from 200 ohm and then from 1 ohm, less the
+tap's voltage at the decisions (datasheet, section 5.3).
+
+DOUT is retimed by a flip-flop, so it carries the decision of one clock edge from 0.26 to 0.54 ns
+after the next. The comparator tails are fed from their own reference NC, whose current is 1.61
+times higher at ss than at ff, so the trim step spreads only 1.07 to 1.32 times from ss to ff at
+one tap (1.61 to 1.68 with the constant-gm reference). The project's own rows, the stretch rows and the open items are listed in
 the datasheet, sections 4.3 and 10, the model in section 8 and the swing-by-rate map in section 9.
 
 ## 3 Use
