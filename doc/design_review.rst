@@ -374,10 +374,11 @@ following table. An item whose test is not built stands in ``signoff/pending``.
      - project row ``dout_delay`` (``slicer.dout_delay_ns``, 1.0 ns, every corner); the decision
        time is pending (``review_decision_time``)
    * - C2
-     - Fixed in the input switches. An lvt MOS and a MIM capacitor from CLKC return the pair's
-       charge to INP, and every switch gate has its own inverter, so CAL's bounce stays off INP.
-     - project row ``offset_slicer`` (DIN from 200 and 1 ohm, four samples at each of tt, ss
-       and ff)
+     - Partly fixed in the input switches: capacitors from CLKC return the pair's charge to INP,
+       and every switch gate has its own inverter. The source shift is 0.10 to 1.35 mV on the
+       shared DIN node and -0.4 to -3.1 mV on a lone source.
+     - project row ``offset_slicer`` (DIN from 200 and 1 ohm, three samples at each of tt, ss
+       and ff); the shift is pending (``review_source_kick``)
    * - C3
      - Confirmed on the drawn core, where the data-mode residual sat 1 to 1.7 mV below the centre
        at every corner. The calibration units were shortened to about a sixth of a step.
