@@ -5,8 +5,9 @@
 """Command bench of the offset_slicer row.
 
 The top level's own lines, without the peak detector, run one continuous
-transient: reset, the controller's search, then a bisection of each
-comparator's trip point on the shared DIN node, with the clock running.
+transient: reset, the controller's search, then each comparator's trip point
+on the shared DIN node, placed by a coarse bisection and read on a rising
+staircase, with the clock running.
 """
 
 import math
@@ -169,7 +170,7 @@ def logic_level(level, vdd, name):
 
 def edge_times(time, clock, vdd, start, stop):
     """Rising crossings of half the supply on the clock pin between start and stop."""
-    return [when for when in wave.crossings(time, clock, vdd / 2, rising=True) if start <= when <= stop]
+    return [when for when in slicer.clock_edges(time, clock, vdd) if start <= when <= stop]
 
 
 def tap_at_edges(time, tap, edges):
@@ -281,7 +282,7 @@ def trip_point(decide, tap, guess=None, half_width=HALF_WIDTH, limit=LIMIT):
     raise BenchError(f"no staircase starts below the trip point near {guess:.5f} V")
 
 
-def offsets_from_reads(reads, table, trips, vdd):
+def offsets_from_reads(table, trips, vdd):
     """Trip point less the tap at the decisions that were read, {(channel, ohms): V}."""
     time = wave.column(table, "time")
     clock = wave.column(table, "v(clk)")
@@ -315,7 +316,7 @@ def main():
     finally:
         run.close()
 
-    found = offsets_from_reads(run.reads, table, trips, vdd)
+    found = offsets_from_reads(table, trips, vdd)
     for channel in CHANNELS:
         wave.report(f"trim_{channel}", codes[channel])
         for ohms in SOURCES:

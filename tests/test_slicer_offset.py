@@ -220,7 +220,7 @@ def test_offset_is_trip_less_tap_for_each_channel_and_source():
     trips = {("hi", 200): (0.9950, [(1.9e-9, 2.5e-9)]),
              ("lo", 200): (0.8550, [(5.9e-9, 6.5e-9), (9.9e-9, 10.5e-9)]),
              ("hi", 1): (0.9880, [(13.9e-9, 14.5e-9)])}
-    found = bench.offsets_from_reads([], table, trips, 1.8)
+    found = bench.offsets_from_reads(table, trips, 1.8)
     assert found["hi", 200] == pytest.approx(5e-3)
     assert found["lo", 200] == pytest.approx(-5e-3)
     assert found["hi", 1] == pytest.approx(-2e-3)
@@ -231,14 +231,14 @@ def test_offset_without_an_edge_in_its_window_fails():
     table = {"time": time, "v(clk)": clock, "v(xdut.v75)": [0.99] * len(time),
              "v(xdut.v25)": [0.86] * len(time)}
     with pytest.raises(bench.BenchError):
-        bench.offsets_from_reads([], table, {("hi", 200): (1.0, [(3e-9, 4e-9)])}, 1.8)
+        bench.offsets_from_reads(table, {("hi", 200): (1.0, [(3e-9, 4e-9)])}, 1.8)
 
 
 def test_missing_tap_column_fails():
     time, clock = square_clock([2e-9], 1.8, 6e-9)
     table = {"time": time, "v(clk)": clock}
     with pytest.raises(Exception):
-        bench.offsets_from_reads([], table, {("hi", 200): (1.0, [(1.9e-9, 2.5e-9)])}, 1.8)
+        bench.offsets_from_reads(table, {("hi", 200): (1.0, [(1.9e-9, 2.5e-9)])}, 1.8)
 
 
 def test_bench_without_its_environment_fails(monkeypatch):
