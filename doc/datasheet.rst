@@ -676,7 +676,7 @@ peak_step_lv, peak_droop_lv,      no DC point, VPK rests at 1.116 V   the charge
 peak_rest_lv (project rows, ff    against a 1.050 V peak              with its gate about 0.13 V above VX, which
 at 1.62 V)                                                            sits 0.17 V below VDD, so the OTA's output
                                                                       mirror rests in triode
-crossing_thresholds_ff_lv         5.94 % of span at 250 mV swing      the same rest at ff with 1.62 V
+crossing_thresholds_ff_lv         5.32 % of span at 250 mV swing      the same rest at ff with 1.62 V
                                   against 5 %
 crossing_peak_ff_rc_high          3.69 % of span after the step       R_Z C_H is 1.67 times its value at ff
                                   against 2 %

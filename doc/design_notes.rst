@@ -624,8 +624,17 @@ carries the kick that reaches DIN through its source (``source_shift_mv`` 8.0 mV
 which calibration does not see. With the input switches of section 13 (kick cancellation on
 INP, gate drivers, calibration units of 0.15 um) one run of ``signoff sim benches/crossings.toml
 offset --corner ss_rc_low --samples 0`` gave 2.07 mV there (HI, 500 mV swing, code 17) and a
-trim reach of 46.0 mV, so the case left ``signoff/pending``. The other crossings were not run
-again for that change.
+trim reach of 46.0 mV, so the case left ``signoff/pending``.
+
+A whole ``make crossings`` at 7f5e93c, on a fresh clone with the circuit of section 13, gave the
+figures below (offset testbench on nominal devices, extracted core, schematic front end).
+
+- Offset after trim at most 2.20 mV (HI, 500 mV swing, ff_rc_high), 2.07 mV at ss_rc_low.
+- Trim reach at least 46.0 mV (LO, 250 mV swing, ss_rc_low).
+- ``source_shift_mv`` -0.70 to -4.64 mV, the largest for HI at 500 mV swing and ss_rc_low.
+- The peak 3.69 % of span off after the step at ff_rc_high, and no DC point at ff_lv, as before.
+- The thresholds at ff_lv 5.32 % of span at 250 mV swing (comparator HI) and 4.06 % at 500 mV,
+  against 5.94 % and 4.69 % before the switch change. The row still misses there.
 
 The first run of this ``make crossings`` stopped after its first step, because a missed row ends
 ``signoff sim`` with status 1 and the recipe ran the thresholds step only on success. The recipe
@@ -1895,8 +1904,8 @@ figures are listed below.
      - 3.44 / 0.31 %
 
 The threshold row of the specification still misses at ff with 1.62 V and 250 mV swing (5.94 %
-against 5 %), with comparator HI's threshold high, so the crossing stays in ``signoff/pending``
-with the rows at 1.62 V. At ff the revised detector moves comparator HI's threshold to -3.4 % of
+against 5 %, and 5.32 % with the input switches of section 13, section 5), with comparator HI's
+threshold high, so the crossing stays in ``signoff/pending`` with the rows at 1.62 V. At ff the revised detector moves comparator HI's threshold to -3.4 % of
 span at 250 mV swing, because the old rest offset of +18 mV no longer lifts the held peak.
 
 The ``swing_fall`` testbench (``make fall``) shows the same effect after the swing falls from 500

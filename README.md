@@ -86,7 +86,7 @@ The core-alone configuration ends `SIGNOFF PASS core` and the slicer configurati
 `SIGNOFF OPEN surslice`: every row of the specification is met at the three locked corners, and
 every failure stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The open items are the
 peak detector at ff with 1.62 V and 85 C, where it finds no DC point and the threshold row misses
-(5.94 % of span), the step at ff with resistors and capacitors high, the comparators' decision
+(5.32 % of span), the step at ff with resistors and capacitors high, the comparators' decision
 time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
 window, the charge device's sweep and the CPU time of a CI run (193 CPU minutes against 180).
 
