@@ -31,6 +31,19 @@ def prbs9(count, seed=SEED):
     return bits
 
 
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1), one bit a symbol; the pattern repeats every 127 bits."""
+    state = seed & 0x7F
+    if state == 0:
+        raise ValueError("PRBS7 seed must not be zero")
+    bits = []
+    for _ in range(count):
+        feedback = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(state >> 6 & 1)
+        state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
 def prbs15(count, seed=0x7FFF):
     """PRBS15 (x^15 + x^14 + 1), one bit a symbol; the pattern repeats every 32767 bits."""
     state = seed & 0x7FFF

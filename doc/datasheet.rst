@@ -281,8 +281,8 @@ Largest trim step                       trim_step             near 4 mV    4.78 
 Comparator noise, .noise estimate       comparator_noise      printed      327 uV      ff               schematic  printed
 Threshold error                         thresholds            ≤ 5 %        4.69 %      ff, 250 mV       extracted  met
 Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.81 %      tt, sample 5     extracted  met
-Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        1.78 %      ss               schematic  met
-Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.89 %      ff               schematic  met
+Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        2.94 %      tt               schematic  pending
+Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.96 %      ff               schematic  met
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
 Peak loop phase margin                  peak_stability        ≥ 45 deg     48.6 deg    ff               schematic  met
 Bias start-up to within 5 %, NB and NC  bias_startup          ≤ 10 us      2.13 us     ss               schematic  met
@@ -304,8 +304,9 @@ errors at 500 mV swing are 0. The same run printed a supply power of 1.02 mW at 
 ff at 500 mV swing, which the specification does not judge. The controller's standard cells are
 not counted in the power, and their clock stops at DONE. Several margins are thin: the power
 (2.2 %), the trim reach (1.3 %), the threshold error at ff with 250 mV swing (6 %, one probe step
-of 0.625 % from the limit), the model's thresholds (6 %), and the peak detector's droop at ff (6 %)
-and loop margin at ff (8 %).
+of 0.625 % from the limit), the model's thresholds (6 %), and the peak detector's droop at ff (2 %)
+and loop margin at ff (8 %). The peak rows are read in a running PRBS7 stream, the step from 100
+to 200 ns after it at four starts of the pattern and the droop after a single top (section 5.1).
 
 The trim reach and the trimmed offset hold together because the tails are fed from NC. The
 window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
@@ -315,51 +316,56 @@ Its factors are given in section 5.3.
 4.3 Project rows
 ----------------
 
-The project adds the rows in the following table. The first eleven gate, and the rest are stretch
-rows, which gate nothing and are printed as met or missed. The rows at ff with 1.62 V find no DC
-point and stand in ``signoff/pending`` (section 10).
+The project adds the rows in the following table. The first fifteen gate, and the rest are stretch
+rows, which gate nothing and are printed as met or missed. The peak rows at the supply and
+temperature crossings hold the specification's step and droop at 1.62 and 1.98 V with -40 and
+85 C. The rows at ff with 1.62 V and 85 C find no DC point, and they and the crossed step rows
+stand in ``signoff/pending`` (section 10).
 
-======================================  ====================  ===========  ==========  ===============  =========  ===========
-Parameter                               Row                   Limit        Figure      At               View       Status
-======================================  ====================  ===========  ==========  ===============  =========  ===========
-Codes after the shortest reset          reset_after_powerup   ≤ 1 step     0 steps     all corners      extracted  met
-Gate-level bench failures               flow_gate_bench       0            0 of 27     logic            routed     met
-Gate-level outputs unknown after reset  flow_gate_reset       0            0           logic            routed     met
-NC servo phase margin                   nc_stability          ≥ 45 deg     89.4 deg    ff               schematic  met
-Offset after trim, top level's wiring   offset_slicer         ≤ 3 mV       2.27 mV     ff, sample 2     extracted  met
-CLK pin to DOUT                         dout_delay            ≤ 1.0 ns     0.540 ns    ss, 250 mV       extracted  met
-Earliest output gate change             decision_hold         ≥ 0.3 ns     0.954 ns    ff, 500 mV       extracted  met
-VPK at rest against the input peak      peak_rest             ±5 mV        3.54 mV     tt               schematic  met
-Peak step at ff with 1.62 V             peak_step_lv          ≤ 2 %        none        ff, 1.62 V       schematic  pending
-Peak droop at ff with 1.62 V            peak_droop_lv         ≤ 2 %        none        ff, 1.62 V       schematic  pending
-VPK at rest at ff with 1.62 V           peak_rest_lv          ±5 mV        none        ff, 1.62 V       schematic  pending
-Trim reach, HI at V75, 250 mV           trim_range_hi_250     ≥ 45 mV      48.3 mV     ss               extracted  met
-Trim reach, HI at V75, 500 mV           trim_range_hi_500     ≥ 45 mV      62.3 mV     ss               extracted  met
-Trim reach, LO at V25, 250 mV           trim_range_lo_250     ≥ 45 mV      45.6 mV     ss               extracted  met
-Trim reach, LO at V25, 500 mV           trim_range_lo_500     ≥ 45 mV      51.3 mV     ss               extracted  met
-Largest step, HI at V75, 250 mV         trim_step_hi_250      ≤ 5.2 mV     4.17 mV     tt               extracted  met
-Largest step, HI at V75, 500 mV         trim_step_hi_500      ≤ 5.2 mV     4.68 mV     tt               extracted  met
-Largest step, LO at V25, 250 mV         trim_step_lo_250      ≤ 5.2 mV     4.50 mV     ff               extracted  met
-Largest step, LO at V25, 500 mV         trim_step_lo_500      ≤ 5.2 mV     4.78 mV     ff               extracted  met
-Threshold against the tap after trim    controller_residual   ≤ 3 mV       2.58 mV     tt, sample 5     extracted  met
-Tap dip at the decisions                tap_dip               ≤ 1 mV       6.82 mV     ff, 500 mV       extracted  missed
-Shortest CLK pin to DOUT                dout_min_delay        ≥ 0.2 ns     0.232 ns    ff, 500 mV       extracted  met
-Comparators' decision time              decision_delay        ≤ 1.0 ns     2.00 ns     ss, 250 mV       extracted  missed
-Tail source headroom, LO at V25         tail_headroom         ≥ 50 mV      -101 mV     ss               schematic  missed
-Peak overshoot after the step           peak_overshoot        ≤ 5 mV       9.1 mV      tt               schematic  missed
-Peak step, median count of tops         peak_step_median      ≤ 2 %        1.69 %      ss               schematic  met
-Peak loop margin at the bleed           peak_margin_bleed     ≥ 45 deg     89.0 deg    ss               schematic  met
-Peak loop margin at 10 % of I_Q         peak_margin_limit     ≥ 45 deg     48.6 deg    ff               schematic  met
-VX at rest                              peak_vx               ≥ 1.45 V     1.483 V     ss               schematic  met
-Charge device current in hold           peak_hold_leakage     ≤ 4 nA       0.23 nA     ff               schematic  met
-Charge device at V_SG = 0.8 V           charge_on             ≥ 200 uA     94.7 uA     ss               schematic  missed
-Charge device at V_SG = -0.15 V         charge_off            ≤ 4 nA       13.6 nA     ff               schematic  missed
-Peak OTA input headroom                 peak_headroom         ≥ 50 mV      423 mV      ss               schematic  met
-Buffer input headroom                   buffer_headroom       ≥ 50 mV      133 mV      ss               schematic  met
-Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift     ≤ 1 mV       5.98 mV     ff               schematic  missed
-Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift   ≤ 1 mV       0.30 mV     ss               schematic  met
-VTOP less input peak, 8 samples         detector_mismatch     ±9 mV        -4.44 mV    tt, sample 5     schematic  met
-======================================  ====================  ===========  ==========  ===============  =========  ===========
+======================================  =====================  ===========  ==========  =================  =========  ===========
+Parameter                               Row                    Limit        Figure      At                 View       Status
+======================================  =====================  ===========  ==========  =================  =========  ===========
+Codes after the shortest reset          reset_after_powerup    ≤ 1 step     0 steps     all corners        extracted  met
+Gate-level bench failures               flow_gate_bench        0            0 of 27     logic              routed     met
+Gate-level outputs unknown after reset  flow_gate_reset        0            0           logic              routed     met
+NC servo phase margin                   nc_stability           ≥ 45 deg     89.4 deg    ff                 schematic  met
+Offset after trim, top level's wiring   offset_slicer          ≤ 3 mV       2.27 mV     ff, sample 2       extracted  met
+CLK pin to DOUT                         dout_delay             ≤ 1.0 ns     0.540 ns    ss, 250 mV         extracted  met
+Earliest output gate change             decision_hold          ≥ 0.3 ns     0.954 ns    ff, 500 mV         extracted  met
+VPK at rest against the input peak      peak_rest              ±5 mV        3.54 mV     tt                 schematic  met
+Peak step at ff with 1.62 V             peak_step_lv           ≤ 2 %        none        ff, 1.62 V         schematic  pending
+Peak droop at ff with 1.62 V            peak_droop_lv          ≤ 2 %        none        ff, 1.62 V         schematic  pending
+VPK at rest at ff with 1.62 V           peak_rest_lv           ±5 mV        none        ff, 1.62 V         schematic  pending
+Peak step, tt and ss crossings          peak_step_crossed      ≤ 2 %        3.91 %      ss, 1.62 V, 85 C   schematic  pending
+Peak step, ff at -40 C                  peak_step_crossed_ff   ≤ 2 %        5.42 %      ff, 1.62 V, -40 C  schematic  pending
+Peak droop, tt and ss crossings         peak_droop_crossed     ≤ 2 %        1.63 %      tt, 1.98 V, 85 C   schematic  met
+Peak droop, ff at -40 C                 peak_droop_crossed_ff  ≤ 2 %        1.92 %      ff, 1.98 V, -40 C  schematic  met
+Trim reach, HI at V75, 250 mV           trim_range_hi_250      ≥ 45 mV      48.3 mV     ss                 extracted  met
+Trim reach, HI at V75, 500 mV           trim_range_hi_500      ≥ 45 mV      62.3 mV     ss                 extracted  met
+Trim reach, LO at V25, 250 mV           trim_range_lo_250      ≥ 45 mV      45.6 mV     ss                 extracted  met
+Trim reach, LO at V25, 500 mV           trim_range_lo_500      ≥ 45 mV      51.3 mV     ss                 extracted  met
+Largest step, HI at V75, 250 mV         trim_step_hi_250       ≤ 5.2 mV     4.17 mV     tt                 extracted  met
+Largest step, HI at V75, 500 mV         trim_step_hi_500       ≤ 5.2 mV     4.68 mV     tt                 extracted  met
+Largest step, LO at V25, 250 mV         trim_step_lo_250       ≤ 5.2 mV     4.50 mV     ff                 extracted  met
+Largest step, LO at V25, 500 mV         trim_step_lo_500       ≤ 5.2 mV     4.78 mV     ff                 extracted  met
+Threshold against the tap after trim    controller_residual    ≤ 3 mV       2.58 mV     tt, sample 5       extracted  met
+Tap dip at the decisions                tap_dip                ≤ 1 mV       6.82 mV     ff, 500 mV         extracted  missed
+Shortest CLK pin to DOUT                dout_min_delay         ≥ 0.2 ns     0.232 ns    ff, 500 mV         extracted  met
+Comparators' decision time              decision_delay         ≤ 1.0 ns     2.00 ns     ss, 250 mV         extracted  missed
+Tail source headroom, LO at V25         tail_headroom          ≥ 50 mV      -101 mV     ss                 schematic  missed
+Peak overshoot after the step           peak_overshoot         ≤ 5 mV       14.9 mV     tt                 schematic  missed
+Peak loop margin at the bleed           peak_margin_bleed      ≥ 45 deg     89.0 deg    ss                 schematic  met
+Peak loop margin at 10 % of I_Q         peak_margin_limit      ≥ 45 deg     48.6 deg    ff                 schematic  met
+VX at rest                              peak_vx                ≥ 1.45 V     1.483 V     ss                 schematic  met
+Charge device current in hold           peak_hold_leakage      ≤ 4 nA       0.23 nA     ff                 schematic  met
+Charge device at V_SG = 0.8 V           charge_on              ≥ 200 uA     94.7 uA     ss                 schematic  missed
+Charge device at V_SG = -0.15 V         charge_off             ≤ 4 nA       13.6 nA     ff                 schematic  missed
+Peak OTA input headroom                 peak_headroom          ≥ 50 mV      423 mV      ss                 schematic  met
+Buffer input headroom                   buffer_headroom        ≥ 50 mV      133 mV      ss                 schematic  met
+Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift      ≤ 1 mV       5.98 mV     ff                 schematic  missed
+Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift    ≤ 1 mV       0.30 mV     ss                 schematic  met
+VTOP less input peak, 8 samples         detector_mismatch      ±9 mV        -4.44 mV    tt, sample 5       schematic  met
+======================================  =====================  ===========  ==========  =================  =========  ===========
 
 The offset in the top level's wiring (``offset_slicer``) is read after the controller's own search,
 with the clock running, over three fixed-seed samples at each corner at 250 mV swing and with DIN
@@ -412,12 +418,14 @@ into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so 
 5.1 Peak detector
 -----------------
 
-The figure below shows the ``peak`` testbench at tt, ss and ff on the schematic. The left panel is
-the droop over 32 symbols without a top level, and the right panel is VPK against the new input
-peak after the swing steps from 250 to 500 mV. The step is placed where the next 25 symbols hold
-the fewest top symbols of the pattern (one), so acquisition waits for that symbol at about 45 ns.
-The dashed lines are the limits of ``peak_droop`` and ``peak_step``, which are judged at the end
-of each trace.
+The figure below shows the ``peak`` testbench at tt, ss and ff on the schematic. Every copy of the
+front end in the testbench runs a precoded PRBS7 stream at 250 mV swing for 100 symbols before
+its event. The left panel is the droop over the 32 symbols without a top that follow a single top
+symbol, counted from that symbol's clock edge. The right panel is VPK against the new input peak
+after the swing steps from 250 to 500 mV, for the one of four pattern starts whose error from
+100 to 200 ns after the step is largest. The dashed lines are the limits of ``peak_droop`` and
+``peak_step``. The step row is judged over the last 100 ns of the right panel, and the droop
+row at the clock edges of the left panel.
 
 .. figure:: peak.png
 
@@ -663,10 +671,11 @@ the 1.33 ns symbol.
 =============
 
 Every item in ``signoff/pending`` is listed below with its best figure. At the three locked
-corners every row of the specification is met. At ff transistors with 1.62 V and 85 C, a
-crossing that the specification's conditions allow, the peak detector finds no DC point and the
-threshold row misses. The crossed-corner figures come from single runs named in the *surslice
-design notes*, sections 5 and 12. The other figures come from the CI run at b6d904f unless the
+corners every row of the specification is met except the peak after the step, which misses at
+tt and ss in a running stream. At ff transistors with 1.62 V and 85 C, a crossing that the
+specification's conditions allow, the peak detector finds no DC point and the threshold row
+misses. The crossed-corner figures come from single runs named in the *surslice
+design notes*, sections 5, 12 and 14. The other figures come from the CI run at b6d904f unless the
 design notes name another run.
 
 ================================  ==================================  ============================================
@@ -676,10 +685,17 @@ peak_step_lv, peak_droop_lv,      no DC point, VPK rests at 1.116 V   the charge
 peak_rest_lv (project rows, ff    against a 1.050 V peak              with its gate about 0.13 V above VX, which
 at 1.62 V)                                                            sits 0.17 V below VDD, so the OTA's output
                                                                       mirror rests in triode
+peak_step (specification row)     2.94 % of span at tt, 2.26 % at     the buffer's input pair lifts VPK by 10 to
+                                  ss, from 100 to 200 ns after the    15 mV after acquisition, and at ss a single
+                                  step                                top leaves VPK about 25 mV short
+peak_step_crossed,                3.91 % (ss, 1.62 V, 85 C), 5.42 %   the causes of peak_step
+peak_step_crossed_ff (project     (ff, 1.62 V, -40 C)
+rows)
 crossing_thresholds_ff_lv         5.32 % of span at 250 mV swing      the same rest at ff with 1.62 V
                                   against 5 %
-crossing_peak_ff_rc_high          3.69 % of span after the step       R_Z C_H is 1.67 times its value at ff
+crossing_peak_ff_rc_high          4.19 % of span after the step       R_Z C_H is 1.67 times its value at ff
                                   against 2 %
+crossing_peak_ss_rc_low           2.94 % of span after the step       the buffer's input pair, as in peak_step
 review_decision_time              2.00 ns at ss against the           the tail runs in triode at V25 and the
                                   1.0 ns asked of the comparators;    integration of about 100 fF a node takes
                                   1.46 ns in the best trial           0.6 to 0.9 ns; DOUT itself meets 1.0 ns
@@ -702,5 +718,5 @@ ci_cpu_time                       193 CPU minutes against 180         the whole-
 
 The stretch rows printed as missed are listed in section 4.3. The attempts on the open comparator
 items are recorded in the *surslice design notes*, section 10, those on the peak detector in
-section 12, and the review findings behind the items in the *surslice design review record*,
+sections 12 and 14, and the review findings behind the items in the *surslice design review record*,
 sections 6, 8 and 9.

@@ -258,10 +258,11 @@ scratch runs of the peak deck with the subcircuit swapped in.
      - tail 170 uA, mirror 70/0.35, I_Q 26 units, R_Z 1.8/2, replica resistor 45 um
      - 1.52 / 1.92 / 1.89
 
-The plot below shows the OTA output and VPK of the ss run around the single top symbol of the
-step window, from the ``peak`` bench of the CI run at 5dee5a3 (schematic, drawn by ``python3
-doc/plots.py build/signoff/surslice acquisition``). The OTA output slews at about 0.7 V/ns, not
-the planned 2 V/ns, and acquisition still ends within the symbol.
+The plot below shows the OTA output and VPK of the ss run around the single top symbol that
+comes 13 symbols after the step at pattern start 141, from the ``peak`` bench of the CI run
+named in the datasheet, section 5 (schematic, drawn by ``python3 doc/plots.py
+build/signoff/surslice acquisition``). The OTA output slews at about 0.7 V/ns, not the planned
+2 V/ns, and VPK ends the symbol about 25 mV short of the peak (section 14).
 
 .. image:: peak_ss.png
 
@@ -2102,3 +2103,206 @@ HI at ss with 200 ohm, 1.85 mV above its offset with 1 ohm.
   on stubs of about 60 um, with REF_HI's beside a CLKC stub. Raising the blocks and reordering
   their spines brought the coupling to 2.3 against 0.9 fF, still unequal, and the attempt was
   dropped for the switch.
+
+14 Peak detector in a running stream
+====================================
+
+14.1 The fault
+--------------
+The first ``peak`` testbench started the step from a DC point and placed it where the next 25
+symbols hold the fewest top symbols of the pattern, and it read the droop from a DC point after
+five top symbols. Both are the kindest cases. A front end wired as the top level wires it and
+driven with a running precoded PRBS7 stream showed the step and the droop outside their 2 % of
+span.
+
+The testbench now runs five copies of that front end (bias, detector, buffer, ladder, both input
+switches with CAL low, 40 fF of comparator gate on each switch output and the top level's wire
+loads), each from a DC point at the 250 mV peak and through 100 symbols of the stream at 250 mV.
+Four copies step to 500 mV at the starts that the stimulus picks by rule (the most tops in the
+25 symbols after the step, the fewest, the latest first top and the longest opening run of
+tops), and each is judged from 100 ns to 200 ns after the step. The fifth sees a single top
+symbol one symbol after the pattern's longest run of tops, followed by 32 symbols without a top,
+and its droop is read at the clock edges. On the circuit of this revision (``signoff sim
+signoff/surslice.toml peak --corner tt,ss,ff``, schematic) it gives the figures below, in % of
+span. The crossings are those of the rows ``peak_step_crossed`` and ``peak_step_crossed_ff``, and
+ff with 1.62 V and 85 C finds no DC point, as before (section 12.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Worst start
+     - Overshoot
+     - Droop
+   * - tt
+     - 2.94
+     - 253
+     - 14.9 mV
+     - 1.59
+   * - ss
+     - 2.26
+     - 141
+     - 7.5 mV
+     - 1.24
+   * - ff
+     - 1.54
+     - 253
+     - 10.8 mV
+     - 1.96
+   * - tt, 1.62 V, -40 C
+     - 2.72
+     - 253
+     - 13.6 mV
+     - 1.50
+   * - tt, 1.98 V, -40 C
+     - 2.08
+     - 253
+     - 11.0 mV
+     - 1.56
+   * - tt, 1.62 V, 85 C
+     - 3.79
+     - 253
+     - 19.0 mV
+     - 1.56
+   * - tt, 1.98 V, 85 C
+     - 1.36
+     - 253
+     - 6.1 mV
+     - 1.63
+   * - ss, 1.98 V, -40 C
+     - 1.22
+     - 253
+     - 6.4 mV
+     - 1.30
+   * - ss, 1.62 V, 85 C
+     - 3.91
+     - 141
+     - 9.3 mV
+     - 1.32
+   * - ss, 1.98 V, 85 C
+     - 3.24
+     - 141
+     - -1.2 mV
+     - 1.36
+   * - ff, 1.62 V, -40 C
+     - 5.42
+     - 253
+     - 27.7 mV
+     - 1.85
+   * - ff, 1.98 V, -40 C
+     - 2.92
+     - 253
+     - 16.9 mV
+     - 1.92
+
+At the crossings with resistors and capacitors at the other extreme (``signoff sim
+benches/crossings.toml peak --corner ss_rc_low,ff_rc_high --samples 0``, schematic) the step reads
+2.94 % at ss_rc_low (start 253, 15.4 mV above the peak) and 4.19 % at ff_rc_high (start 141, short
+of the peak), where the first testbench read a pass and 3.69 %. With 1.62 V and 85 C ss_rc_low
+reads 3.88 %, and ff_rc_high finds no DC point. The droop there is at most 1.81 %.
+
+A scan of every one of the pattern's 254 starts at tt (trial copies without the input switches)
+gave at most 2.97 %, at the starts whose first top comes 13 to 20 symbols after the step, which
+the latest-first-top rule reaches. At tt the input switches moved no figure by more than 0.09 %,
+and a time step of 50 ps instead of 100 ps none by more than 0.02 %. Over eight contexts of the
+single top at ff the droop read 1.37 to 1.97 %, highest where the top follows a run of tops,
+which the droop copy's rule picks.
+
+14.2 Causes
+-----------
+Each cause was separated in trial runs of the same stimulus on copies of the detector and buffer
+without the input switches, at starts 0, 8, 31, 36 and 141, one factor changed at a time.
+
+- The buffer's input pair. The 24/4 pair carries the whole tail current while VTOP slews after
+  VPK, and half of it once VTOP has caught up, so its source rises by about 60 to 90 mV over
+  40 ns after the acquisition and lifts VPK through the pair's gate capacitance. With the buffer
+  replaced by an ideal follower, the overshoot at tt fell from 15.3 to 4.1 mV and the step from
+  2.51 to 0.92 %. The detector can only charge, so the lift stays until the bleed removes it at
+  about 16 mV/us.
+- Acquisition at ss. A single top symbol leaves VPK 20 to 25 mV short at ss. The dump device's
+  gate follows VX through the device's own gate capacitance, so it keeps 50 of the 147 uA of I_Q
+  while VX falls, and VX then gives the charge device little headroom as VCH nears 1.30 V. The
+  next tops are about 10 mV above VPK, and the OTA, whose output rests at the rail in hold and
+  whose gain is about 6, does not bring the charge device on within a symbol. In the first
+  testbench the buffer's lift made up for about 5 mV of this shortfall.
+- Droop. With an ideal follower in place of the buffer, VPK falls by about 3 mV within the
+  symbol after a top, and by 1.2 mV more while DIN is at the floor rather than the middle. This
+  is the size of the charge that XM2's gate returns when the OTA's tail falls as XM2 takes the
+  whole tail current (an estimate, not separated further). The bleed takes 2 to 2.4 mV over the
+  32 symbols. The buffer's input capacitance holds VPK against both, so a smaller
+  buffer pair raises the droop (1.70 to 1.92 % at tt with a 24/1 pair).
+
+14.3 Attempts
+-------------
+The attempts are listed below with the step's worst over starts 0, 8, 31, 36 and 141 at tt, ss
+and ff (trial runs as in section 14.2; attempts 0 and 1 at tt and ff without start 141), except
+attempt 6, which ran in the testbench itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figure
+   * - 0
+     - none
+     - circuit as shipped
+     - 2.97 / 2.45 / 1.76 %
+   * - 1
+     - buffer lift
+     - buffer input pair 96/1, the same area in weak inversion (48/2 gave 2.11 % at tt)
+     - 1.43 / 3.35 / 1.41 %, buffer margin 75.6 deg at ff; the shortfall at ss is exposed
+   * - 2
+     - dump device at ss
+     - attempt 1 and 0.5 or 1.8 pF from the dump device's gate to VDD
+     - 2.00 / 3.12 / 4.57 %; at ff the whole I_Q reaches VCH, its drop on R_Z ends the
+       acquisition early, and VPK stops 12 to 16 mV short
+   * - 3
+     - drop on R_Z
+     - attempt 2 with the zero resistor 1.5 um long instead of 2 um
+     - 1.75 / 1.93 / 2.09 %, but the peak loop margin at ff is 43.4 deg (45.1 deg at 1.75 um,
+       46.7 deg at 2 um with the gate capacitor)
+   * - 4
+     - charge device headroom at ss
+     - attempt 1 with the charge device 80 um wide, and with the VX drop 15 % smaller
+     - 3.42 / 2.61 / 2.35 % and 3.58 / 2.09 / 2.01 %, overshoot at tt
+   * - 5
+     - droop at ff
+     - attempt 1 with the bleed at 12 nA (sink 18.7 um long)
+     - 1.35 / 3.28 / 1.82 %, droop at ff 2.14 to 1.97 % in the same context
+   * - 6
+     - all three
+     - attempt 5 with the VX drop 15 % smaller (replica resistor 38 um)
+     - 1.65 / 2.57 / 1.71 % in the testbench, but VPK rests 7.45 mV above the peak at tt and
+       7.76 mV at ff (``peak_rest``, 5 mV), and at ff with 1.62 V and 85 C VPK rests at 1.156 V
+       against 1.116 V
+   * - 7
+     - spread of I_Q over the corners
+     - attempt 1 with both of I_Q's unit sinks on NC instead of NB (I_Q drawn as 13 units from
+       two sinks; with both sinks on NB this structure gives 1.85 / 3.13 / 2.14 %)
+     - 1.72 / 1.83 / 1.24 %, droop at ff 2.00 %, but VX rests at 1.515 V at ff against 1.614 V
+       and VPK 23 mV below the peak there; I_Q would rise by about 8 % at tt (NC's 9.85 uA
+       against 9.1 uA a unit, not measured in the power testbench), more than the 33 uW that the
+       power row has left
+
+Every change that helps the single top at ss makes the detector overshoot at tt or undershoot
+at ff, because I_Q spreads from 147 uA at ss to 363 uA at ff and the OTA's low gain leaves the
+end of acquisition to the loop's transient. NC, whose current falls from ss to ff (13.34 to
+8.28 uA), turns that spread round, and attempt 7 holds the step at all three corners in the
+trial. It moves the charge current off the NB reference that the plan gives it, so it needs a
+design review, and the VX replica, the rest error and the power must be set again with it. An
+OTA output that does not rest at the rail in hold, or more OTA gain, is the other path, and is
+also a change to the plan's detector. The circuit is unchanged, and the rows
+``peak_step``, ``peak_step_crossed`` and ``peak_step_crossed_ff`` stand in ``signoff/pending``.
+The droop rows are met, with 2 % of margin at ff.
+
+14.4 Design failures of the testbench
+-------------------------------------
+- A first droop copy followed the lead-in with 60 symbols of the stream, before VPK had settled
+  to its level in the stream, and read 2.17 % at ff. After 100 symbols the same context reads
+  1.65 %, and the droop copy now follows the pattern's longest run of tops.
+- The rows at the crossings first listed every corner with every supply and temperature. The
+  row at ff with 1.62 V and 85 C is ``peak_step_lv``, which finds no DC point, so the crossed
+  rows leave it out and ff's crossings at -40 C have rows of their own.

@@ -181,8 +181,8 @@ was changed for each, and no limit was eased.
      - high
      - The acquisition budget is taken at ss on the real node: a small OTA output node slewing at
        about 2 V/ns, I_Q/C_H about 0.2 V/ns, settling to 6 mV.
-     - ``peak.error_pct`` at every corner with the fewest-tops window; the OTA output and VPK of
-       the ss run are plotted in the design notes.
+     - ``peak.error_pct`` at every corner and crossing, worst of four starts in a running PRBS7
+       stream from 100 to 200 ns. Not met, 2.94 % at tt (design notes section 14); pending.
    * - R9
      - No fixed gate voltage places VX between 1.45 and 1.50 V over the corners, because the dump
        device's gate-source voltage spreads from 0.38 to 0.75 V.

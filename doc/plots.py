@@ -68,33 +68,36 @@ def read_figures(path):
 
 
 def peak_traces(table):
-    """Droop and step error of VPK in % of span, each as [(ns into its window, %)].
+    """Droop and step error of VPK in % of span, each as [(ns after its event, %)].
 
-    The droop counts down from VPK at the start of the droop window. The step
-    error is VPK less the new input peak, signed, over the 100 ns that the
-    peak_step row allows.
+    The droop counts down from VPK at the single top's clock edge over the 32
+    symbols after it. The step error is VPK less the new input peak, signed,
+    for the step copy with the largest judged error.
     """
     time = wave.column(table, "time")
-    vpk = wave.column(table, "v(vpk)")
-    source = wave.column(table, "v(dsrc)")
     floor = wave.value_at(time, wave.column(table, "v(fsrc)"), 0.0)
+    event = peak.event_time()
+    if time[-1] < peak.record_end() - peak.SYMBOL:
+        raise wave.WaveError(f"record ends before {peak.record_end() * 1e9:.0f} ns")
 
-    start, stop = peak.droop_window()
-    step = peak.step_time()
-    end = step + peak.WINDOW * peak.SYMBOL
-    if time[-1] < end:
-        raise wave.WaveError(f"record ends before {end * 1e9:.0f} ns")
-
-    lead_peak = max(value for moment, value in zip(time, source) if moment <= start)
+    vpk = wave.column(table, "v(xd.vpk)")
+    lead_peak = peak.check_dc_point(time, vpk, wave.column(table, "v(dsrcd)"))
+    start = event + peak.CLOCK
+    stop = start + peak.DROOP * peak.SYMBOL
     held = wave.value_at(time, vpk, start)
     droop = [((moment - start) * 1e9, 100 * (held - value) / (lead_peak - floor))
              for moment, value in zip(time, vpk) if start <= moment <= stop]
 
-    new_peak = max(value for moment, value in zip(time, source) if moment >= step)
-    if new_peak <= lead_peak:
-        raise wave.WaveError("the input swing does not step up")
-    after = [((moment - step) * 1e9, 100 * (value - new_peak) / (new_peak - floor))
-             for moment, value in zip(time, vpk) if step <= moment <= end]
+    copies = range(1, len(peak.step_starts(peak.pattern())) + 1)
+    errors = {index: peak.step_error(time, wave.column(table, f"v(xs{index}.vpk)"),
+                                     wave.column(table, f"v(dsrc{index})"), floor)
+              for index in copies}
+    index = peak.worst(errors)[0]
+    vpk = wave.column(table, f"v(xs{index}.vpk)")
+    source = wave.column(table, f"v(dsrc{index})")
+    new_peak = max(value for moment, value in zip(time, source) if moment >= event)
+    after = [((moment - event) * 1e9, 100 * (value - new_peak) / (new_peak - floor))
+             for moment, value in zip(time, vpk) if moment >= event]
     return droop, after
 
 
@@ -220,7 +223,7 @@ def peak_plot(run, out, label):
         right.plot(*zip(*after), lw=1, color=COLOURS[corner], label=corner)
     left.axhline(2, ls="--", lw=0.8, color="0.3")
     left.set_ylim(-0.5, 2.5)
-    left.set_xlabel("time into the 32 symbols (ns)")
+    left.set_xlabel("time after the top symbol's clock edge (ns)")
     left.set_ylabel("droop (% of span)")
     left.set_title("droop", fontsize=9)
     left.legend(loc="upper left", fontsize=8)
@@ -229,7 +232,7 @@ def peak_plot(run, out, label):
     right.set_ylim(-8, 4)
     right.set_xlabel("time after the step (ns)")
     right.set_ylabel("VPK less input peak (% of span)")
-    right.set_title("250 to 500 mV step", fontsize=9)
+    right.set_title("250 to 500 mV step, worst start", fontsize=9)
     figure.suptitle(title("Peak detector, schematic", label), fontsize=9)
     return save(figure, out, "peak.png")
 
@@ -238,26 +241,27 @@ def acquisition_plot(run, out, label, corner="ss"):
     plt = pyplot()
     table = wave.read_table(os.path.join(bench_folder(run, "peak", corner), "peak.txt"))
     time = [moment * 1e9 for moment in wave.column(table, "time")]
-    step = peak.step_time() * 1e9
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
-                                         gridspec_kw={"height_ratios": [3, 2]})
-    top.plot(time, wave.column(table, "v(din)"), lw=0.8, color="0.55", label="DIN")
-    top.plot(time, wave.column(table, "v(vch)"), lw=0.8, label="VCH")
-    top.plot(time, wave.column(table, "v(vpk)"), lw=1.3, label="VPK")
-    top.set_ylabel("V")
-    top.set_ylim(0.95, 1.35)
-    top.legend(loc="lower right", ncol=3, fontsize=8)
-    bottom.plot(time, wave.column(table, "v(xp.out)"), lw=1.1, label="OTA output")
-    bottom.plot(time, wave.column(table, "v(xp.vx)"), lw=1.1, label="VX")
-    bottom.set_ylabel("V")
-    bottom.set_xlabel("time after the step (ns)")
-    bottom.legend(loc="lower right", ncol=2, fontsize=8)
-    top.set_xlim(step + 40, step + 60)
-    ticks = range(int(step) + 40, int(step) + 61, 4)
-    bottom.set_xticks(list(ticks))
-    bottom.set_xticklabels([f"{tick - step:.0f}" for tick in ticks])
-    figure.suptitle(title(f"Peak detector at the single top symbol, {corner}, schematic", label),
-                    fontsize=9)
+    levels = peak.pattern()
+    top = peak.event_time() * 1e9 + 4 * peak.first_top(levels, peak.step_starts(levels)[1])
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    upper.plot(time, wave.column(table, "v(xs2.din)"), lw=0.8, color="0.55", label="DIN")
+    upper.plot(time, wave.column(table, "v(xs2.vch)"), lw=0.8, label="VCH")
+    upper.plot(time, wave.column(table, "v(xs2.vpk)"), lw=1.3, label="VPK")
+    upper.set_ylabel("V")
+    upper.set_ylim(0.95, 1.35)
+    upper.legend(loc="lower right", ncol=3, fontsize=8)
+    lower.plot(time, wave.column(table, "v(xs2.xp.out)"), lw=1.1, label="OTA output")
+    lower.plot(time, wave.column(table, "v(xs2.xp.vx)"), lw=1.1, label="VX")
+    lower.set_ylabel("V")
+    lower.set_xlabel("time after the top symbol starts (ns)")
+    lower.legend(loc="lower right", ncol=2, fontsize=8)
+    upper.set_xlim(top - 4, top + 16)
+    ticks = [top + offset for offset in range(-4, 17, 4)]
+    lower.set_xticks(ticks)
+    lower.set_xticklabels([f"{tick - top:.0f}" for tick in ticks])
+    figure.suptitle(title(f"Peak detector at the single top symbol after the step, {corner}, schematic",
+                          label), fontsize=9)
     return save(figure, out, f"peak_{corner}.png")
 
 

@@ -49,43 +49,53 @@ def test_missing_figure_file_fails(tmp_path):
 # ===========================================================================
 # peak traces
 # ===========================================================================
-def peak_table(end=460e-9):
-    """Lead peak 1.05 V, droop of 5 mV over the window, step to 1.30 V, VPK 10 mV short at the end."""
-    start, stop = peak.droop_window()
-    step = peak.step_time()
-    time, vpk, source = [], [], []
-    for index in range(int(end * 1e9) + 1):
-        moment = index * 1e-9
-        time.append(moment)
-        source.append(1.30 if moment > step else 1.05)
-        if moment <= start:
-            vpk.append(1.05)
-        elif moment <= stop:
-            vpk.append(1.05 - 0.005 * (moment - start) / (stop - start))
-        elif moment <= step + 50e-9:
-            vpk.append(1.045)
-        else:
-            vpk.append(1.29)
-    return {"time": time, "v(vpk)": vpk, "v(dsrc)": source, "v(fsrc)": [0.8] * len(time)}
+def peak_table(end=None, worst=3):
+    """Droop copy falling 5 mV over its 32 symbols; step copy `worst` ends 10 mV short, the others 2 mV."""
+    event = peak.event_time()
+    start = event + peak.CLOCK
+    stop = start + peak.DROOP * peak.SYMBOL
+    end = end or peak.record_end()
+    table = {"time": [], "v(fsrc)": [], "v(xd.vpk)": [], "v(dsrcd)": []}
+    for index in range(1, 5):
+        table[f"v(xs{index}.vpk)"] = []
+        table[f"v(dsrc{index})"] = []
+    for step in range(int(round(end * 1e10)) + 1):
+        moment = step * 1e-10
+        table["time"].append(moment)
+        table["v(fsrc)"].append(0.8)
+        top = moment < peak.LEAD * peak.SYMBOL or event <= moment < event + peak.SYMBOL
+        table["v(dsrcd)"].append(1.05 if top else 0.925)
+        fall = min(1.0, max(0.0, (moment - start) / (stop - start)))
+        table["v(xd.vpk)"].append(1.05 - 0.005 * fall)
+        for index in range(1, 5):
+            table[f"v(dsrc{index})"].append(1.30 if moment >= event else 1.05)
+            short = 0.010 if index == worst else 0.002
+            table[f"v(xs{index}.vpk)"].append(1.05 if moment < event else 1.30 - short)
+    return table
 
 
 def test_peak_traces_of_a_known_droop_and_step():
     droop, after = plots.peak_traces(peak_table())
     assert droop[0][1] == pytest.approx(0.0, abs=1e-6)
     assert droop[-1][1] == pytest.approx(2.0, rel=1e-3)
-    assert after[-1][0] == pytest.approx(100, abs=1.01)
+    assert after[0][0] == pytest.approx(0.0, abs=1e-6)
+    assert after[-1][0] == pytest.approx(1e9 * (peak.record_end() - peak.event_time()), abs=0.2)
     assert after[-1][1] == pytest.approx(-2.0, rel=1e-3)
-    assert after[0][1] == pytest.approx(100 * (1.045 - 1.30) / 0.5, rel=1e-3)
+
+
+def test_peak_traces_take_the_worst_copy_in_either_place():
+    assert plots.peak_traces(peak_table(worst=1))[1][-1][1] == pytest.approx(-2.0, rel=1e-3)
+    assert plots.peak_traces(peak_table(worst=4))[1][-1][1] == pytest.approx(-2.0, rel=1e-3)
 
 
 def test_peak_record_short_of_the_window_fails():
     with pytest.raises(wave.WaveError):
-        plots.peak_traces(peak_table(end=400e-9))
+        plots.peak_traces(peak_table(end=peak.event_time() + 100e-9))
 
 
 def test_peak_table_without_vpk_fails():
     table = peak_table()
-    del table["v(vpk)"]
+    del table["v(xd.vpk)"]
     with pytest.raises(wave.WaveError):
         plots.peak_traces(table)
 

@@ -20,6 +20,18 @@ def test_prbs9_repeats_after_511_and_not_before():
     assert sum(bits[:511]) == 256
 
 
+def test_prbs7_repeats_after_127_and_not_before():
+    bits = stream.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert bits[:63] != bits[63:126]
+    assert sum(bits[:127]) == 64
+
+
+def test_prbs7_refuses_a_zero_seed():
+    with pytest.raises(ValueError):
+        stream.prbs7(10, seed=0)
+
+
 def test_precoded_levels_carry_the_bits():
     bits = stream.prbs9(300)
     levels = stream.precode(bits)

@@ -1,102 +1,150 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# peak.py  peak detector step error, droop and overshoot
+# peak.py  peak detector step, droop and rest in a running stream
 # ---------------------------------------------------------------------------
 """Stimulus and figures of the peak bench.
 
-    python3 benches/post/peak.py pwl    prints the DIN sources of benches/peak.sp
+    python3 benches/post/peak.py pwl > benches/peak.inc
     python3 benches/post/peak.py        reads peak.txt in the run folder
 
-The deck holds two copies of the detector. The first sees the step where the
-window after it holds the fewest top symbols of the pattern, the second where
-it holds the median count.
+Every copy of the front end starts from a DC point at the 250 mV peak and runs
+the precoded PRBS7 pattern at 250 mV swing. The droop copy then sees a single
+top symbol, one symbol after the pattern's longest run of tops, and 32 symbols
+without a top. Each step copy sees the swing double at its own start of the
+pattern while the pattern runs on, and is judged from 100 ns after the step
+to the end of the record.
 """
 
 import os
-import statistics
 import sys
 
 BENCHES = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, BENCHES)
 
 from post import wave  # noqa: E402
-from stream import precode, prbs9  # noqa: E402
+from stream import precode, prbs7, prbs9  # noqa: E402
 
 SYMBOL = 4e-9
 EDGE = 1e-9
+CLOCK = 2.5e-9
 FLOOR = 0.8
 TOP = 2
 
 # stimulus layout, in symbols
 LEAD = 5
+RUN = 100
 DROOP = 32
-SETTLE = 50
 WINDOW = 25
-AFTER = 35
+AFTER = 50
+PERIOD = 254
 SWING_BEFORE = 0.25
 SWING_AFTER = 0.5
-PATTERN = 1022
 DC_POINT = 0.05
-CHARGE_ID = "@m.xp.xmch.msky130_fd_pr__pfet_01v8_lvt[id]"
-BLEED_ID = "@m.xp.xmbl.msky130_fd_pr__nfet_01v8[id]"
+
+DROOP_COPY = "xd"
+CHARGE_ID = "@m.xd.xp.xmch.msky130_fd_pr__pfet_01v8_lvt[id]"
+BLEED_ID = "@m.xd.xp.xmbl.msky130_fd_pr__nfet_01v8[id]"
 
 
 # ===========================================================================
 # Stimulus
 # ===========================================================================
-def fewest_tops(levels, window, first, last):
-    """First start in [first, last] whose window holds the fewest top symbols."""
-    if first > last or last + window > len(levels):
-        raise ValueError("window range lies outside the pattern")
-    best, best_count = None, None
-    for start in range(first, last + 1):
-        count = sum(1 for level in levels[start:start + window] if level == TOP)
-        if best_count is None or count < best_count:
-            best, best_count = start, count
-    return best, best_count
+def pattern():
+    """One period of the precoded PRBS7 levels; the precoder inverts after 127 bits."""
+    return precode(prbs7(PERIOD))
 
 
-def median_tops(levels, window, first, last):
-    """First start in [first, last] whose window holds the median count of top symbols.
+def window(levels, start, length=WINDOW):
+    return [levels[(start + index) % len(levels)] for index in range(length)]
 
-    The median is taken over every start in the range, the lower one of an
-    even count.
+
+def top_count(levels, start):
+    return window(levels, start).count(TOP)
+
+
+def first_top(levels, start):
+    """Symbols from the step to the window's first top, or None without one."""
+    symbols = window(levels, start)
+    return symbols.index(TOP) if TOP in symbols else None
+
+
+def opening_run(levels, start):
+    """Top symbols in a row from the step on."""
+    count = 0
+    for level in window(levels, start):
+        if level != TOP:
+            break
+        count += 1
+    return count
+
+
+def step_starts(levels):
+    """Pattern starts of the step copies, each the first that meets its rule.
+
+    The rules are the most and the fewest top symbols in the window after
+    the step, the latest first top, and the longest run of tops opening it.
     """
-    if first > last or last + window > len(levels):
-        raise ValueError("window range lies outside the pattern")
-    counts = [sum(1 for level in levels[start:start + window] if level == TOP)
-              for start in range(first, last + 1)]
-    middle = statistics.median_low(counts)
-    return first + counts.index(middle), middle
+    starts = range(len(levels))
+    with_top = [start for start in starts if first_top(levels, start) is not None]
+    if not with_top:
+        raise ValueError("no window of the pattern holds a top symbol")
+    chosen = [
+        max(starts, key=lambda start: (top_count(levels, start), -start)),
+        min(with_top, key=lambda start: (top_count(levels, start), start)),
+        max(with_top, key=lambda start: (first_top(levels, start), -start)),
+        max(starts, key=lambda start: (opening_run(levels, start), -start)),
+    ]
+    return list(dict.fromkeys(chosen))
+
+
+def step_symbols(levels, start):
+    """(level, swing) of a step copy: lead, RUN symbols at 250 mV, AFTER at 500 mV."""
+    before = window(levels, start - RUN, RUN)
+    after = window(levels, start, AFTER)
+    return ([(TOP, SWING_BEFORE)] * LEAD + [(level, SWING_BEFORE) for level in before]
+            + [(level, SWING_AFTER) for level in after])
 
 
 def droop_levels(count):
-    """A run of middle and low symbols, taken from the PRBS bits."""
+    """A run of middle and floor symbols, taken from the PRBS9 bits."""
     return prbs9(count, seed=0x0F5)
 
 
-def step_stimulus(place=fewest_tops):
-    """Symbols as (level, swing), and the top count of the window after the step.
+def droop_start(levels):
+    """Start of the droop copy's RUN symbols, which end one symbol after the pattern's longest run of tops.
 
-    A lead-in of top symbols fixes the DC point at the 250 mV peak, a run of
-    DROOP symbols without a top measures the droop, and SETTLE pattern symbols
-    at 250 mV lead to the step, placed by place() on the next WINDOW symbols.
+    VPK then stands at its highest in the stream when the single top comes.
     """
-    levels = precode(prbs9(PATTERN))
-    step, tops = place(levels, WINDOW, SETTLE, len(levels) - AFTER)
-    symbols = [(TOP, SWING_BEFORE)] * LEAD
-    symbols += [(level, SWING_BEFORE) for level in droop_levels(DROOP)]
-    symbols += [(level, SWING_BEFORE) for level in levels[step - SETTLE:step]]
-    symbols += [(level, SWING_AFTER) for level in levels[step:step + AFTER]]
-    return symbols, tops
+    best, end = 0, None
+    for index in range(len(levels)):
+        if levels[index] == TOP and levels[(index + 1) % len(levels)] != TOP:
+            run = 1
+            while run < len(levels) and levels[(index - run) % len(levels)] == TOP:
+                run += 1
+            if run > best:
+                best, end = run, index
+    if end is None:
+        raise ValueError("the pattern holds no top symbol")
+    return (end + 2 - RUN) % len(levels)
 
 
-def step_time():
-    return (LEAD + DROOP + SETTLE) * SYMBOL
+def droop_symbols(levels):
+    """(level, swing) of the droop copy: lead, RUN symbols, one top, DROOP without one, then the pattern."""
+    start = droop_start(levels)
+    before = window(levels, start, RUN)
+    rest = LEAD + RUN + AFTER - (LEAD + RUN + 1 + DROOP)
+    after = window(levels, start + RUN, rest)
+    levels_after = [TOP] + droop_levels(DROOP) + after
+    return [(TOP, SWING_BEFORE)] * LEAD + [(level, SWING_BEFORE) for level in before + levels_after]
 
 
-def droop_window():
-    return LEAD * SYMBOL, (LEAD + DROOP) * SYMBOL
+def event_time():
+    """Start of the step, and of the droop copy's single top."""
+    return (LEAD + RUN) * SYMBOL
+
+
+def record_end():
+    return (LEAD + RUN + AFTER) * SYMBOL
 
 
 def pwl_points(symbols):
@@ -119,57 +167,77 @@ def pwl_text(name, node, points):
     return "\n".join(lines) + "\n"
 
 
+def include_text():
+    levels = pattern()
+    lines = ["* peak.inc  DIN sources of the peak bench",
+             "* Generated by benches/post/peak.py pwl; do not edit."]
+    text = "\n".join(lines) + "\n"
+    text += f"* droop copy: pattern start {droop_start(levels)}\n"
+    text += pwl_text("VDIND", "DSRCD", pwl_points(droop_symbols(levels)))
+    for index, start in enumerate(step_starts(levels), 1):
+        text += f"* step copy {index}: pattern start {start}, tops in the window {top_count(levels, start)}\n"
+        text += pwl_text(f"VDIN{index}", f"DSRC{index}", pwl_points(step_symbols(levels, start)))
+    return text
+
+
 # ===========================================================================
 # Figures
 # ===========================================================================
-def peak_figures(time, vpk, source, floor):
-    """error_pct, droop_pct and overshoot_mv of one run.
-
-    The input peak and the span come from the ideal DIN source, so a drop
-    across the 200 ohm source resistor counts as detector error.
-    """
-    start, stop = droop_window()
-    lead_peak = max(v for t, v in zip(time, source) if t <= start)
+def check_dc_point(time, vpk, source):
+    lead_peak = max(value for moment, value in zip(time, source) if moment <= LEAD * SYMBOL)
     if abs(vpk[0] - lead_peak) > DC_POINT:
         raise wave.WaveError(f"VPK starts at {vpk[0]:.4f} V against a {lead_peak:.4f} V peak: no DC point")
-    droop = wave.value_at(time, vpk, start) - wave.value_at(time, vpk, stop)
-    droop_pct = 100 * droop / (lead_peak - floor)
+    return lead_peak
 
-    step = step_time()
-    after = [(t, v, s) for t, v, s in zip(time, vpk, source) if t >= step]
-    if not after or after[-1][0] < step + WINDOW * SYMBOL:
-        raise wave.WaveError(f"record ends before {(step + WINDOW * SYMBOL) * 1e9:.0f} ns")
-    peak = max(s for _, _, s in after)
-    if peak - lead_peak < 0.5 * (SWING_AFTER - SWING_BEFORE):
+
+def step_error(time, vpk, source, floor):
+    """Largest |VPK less the new peak| from 100 ns after the step to the end, % of span, and the overshoot in V."""
+    check_dc_point(time, vpk, source)
+    step = event_time()
+    judged = step + WINDOW * SYMBOL
+    if time[-1] < record_end() - SYMBOL:
+        raise wave.WaveError(f"record ends at {time[-1] * 1e9:.0f} ns, before {record_end() * 1e9:.0f} ns")
+    before = max(value for moment, value in zip(time, source) if moment < step)
+    peak = max(value for moment, value in zip(time, source) if moment >= step)
+    if peak - before < 0.5 * (SWING_AFTER - SWING_BEFORE):
         raise wave.WaveError("the input swing does not step up")
     span = peak - floor
-    settled = wave.value_at(time, vpk, step + WINDOW * SYMBOL)
-    error_pct = 100 * abs(settled - peak) / span
-    overshoot_mv = 1000 * (max(v for _, v, _ in after) - peak)
-    return error_pct, droop_pct, overshoot_mv
+    error = max(abs(value - peak) for moment, value in zip(time, vpk) if moment >= judged)
+    error = max(error, abs(wave.value_at(time, vpk, judged) - peak))
+    overshoot = max(value for moment, value in zip(time, vpk) if moment >= step) - peak
+    return 100 * error / span, overshoot
+
+
+def droop(time, vpk, source, floor):
+    """VPK at the single top's clock edge less its lowest at the next DROOP edges, % of span."""
+    lead_peak = check_dc_point(time, vpk, source)
+    edges = [event_time() + CLOCK + index * SYMBOL for index in range(DROOP + 1)]
+    if time[-1] < edges[-1]:
+        raise wave.WaveError(f"record ends before the droop's last clock edge at {edges[-1] * 1e9:.1f} ns")
+    if wave.value_at(time, source, edges[0]) < lead_peak - 0.01 * SWING_BEFORE:
+        raise wave.WaveError("DIN is not at the top at the droop copy's top symbol")
+    held = wave.value_at(time, vpk, edges[0])
+    lowest = min(wave.value_at(time, vpk, edge) for edge in edges[1:])
+    return 100 * (held - lowest) / (lead_peak - floor)
 
 
 def rest_figures(time, vpk, vx, source):
-    """VPK less the input peak and VX at the end of the lead-in, lowest VX in the window."""
-    start = droop_window()[0]
-    lead_peak = max(v for t, v in zip(time, source) if t <= start)
-    rest_error = wave.value_at(time, vpk, start) - lead_peak
-    step = step_time()
-    window = [v for t, v in zip(time, vx) if step <= t <= step + WINDOW * SYMBOL]
-    if not window:
-        raise wave.WaveError("no VX samples after the step")
-    return rest_error, wave.value_at(time, vx, start), min(window)
+    """VPK less the input peak and VX at the end of the lead."""
+    end = LEAD * SYMBOL
+    lead_peak = check_dc_point(time, vpk, source)
+    return wave.value_at(time, vpk, end) - lead_peak, wave.value_at(time, vx, end)
 
 
 def hold_currents(time, charge_id, bleed_id):
-    """Charge device leakage into VPK and bleed out of it, averaged over the second half of the droop.
+    """Charge device leakage into VPK and bleed out of it, averaged over the droop's second half.
 
     Both are in amperes. ngspice gives a PMOS drain current as positive when it
     flows from source to drain, so the charge device's leakage into the hold
-    node is its drain current as printed. The first half of the droop window is
-    left out because DIN's edges still settle there.
+    node is its drain current as printed. The first half of the droop is left
+    out because the top symbol's charge still settles there.
     """
-    start, stop = droop_window()
+    start = event_time() + SYMBOL
+    stop = start + DROOP * SYMBOL
     middle = 0.5 * (start + stop)
     leakage = wave.average(time, charge_id, middle, stop)
     bleed = wave.average(time, bleed_id, middle, stop)
@@ -178,40 +246,54 @@ def hold_currents(time, charge_id, bleed_id):
     return leakage, bleed
 
 
+def lowest_vx(time, vx):
+    """Lowest VX in the window after the step."""
+    step = event_time()
+    values = [value for moment, value in zip(time, vx) if step <= moment <= step + WINDOW * SYMBOL]
+    if not values:
+        raise wave.WaveError("no VX samples after the step")
+    return min(values)
+
+
+def worst(errors):
+    """(start, error %, overshoot V) of the largest error, from {start: (error %, overshoot V)}."""
+    if not errors:
+        raise wave.WaveError("no step copy")
+    start = max(errors, key=lambda key: (errors[key][0], -key))
+    return start, errors[start][0], max(overshoot for _, overshoot in errors.values())
+
+
 def main():
     if sys.argv[1:] == ["pwl"]:
-        symbols, _ = step_stimulus()
-        sys.stdout.write(pwl_text("VDIN", "DSRC", pwl_points(symbols)))
-        symbols, _ = step_stimulus(median_tops)
-        sys.stdout.write(pwl_text("VDINM", "DSRCM", pwl_points(symbols)))
+        sys.stdout.write(include_text())
         return
     if sys.argv[1:]:
         wave.fail(f"unknown argument {' '.join(sys.argv[1:])}")
 
+    starts = step_starts(pattern())
     try:
         table = wave.read_table(os.path.join(wave.run_dir(), "peak.txt"))
         time = wave.column(table, "time")
         floor = wave.value_at(time, wave.column(table, "v(fsrc)"), 0.0)
-        vpk, source = wave.column(table, "v(vpk)"), wave.column(table, "v(dsrc)")
-        error_pct, droop_pct, overshoot_mv = peak_figures(time, vpk, source, floor)
-        rest_error, vx_rest, vx_low = rest_figures(time, vpk, wave.column(table, "v(xp.vx)"), source)
-        error_median_pct, _, overshoot_median_mv = peak_figures(
-            time, wave.column(table, "v(vpkm)"), wave.column(table, "v(dsrcm)"), floor)
+        errors, vx_low = {}, []
+        for index, start in enumerate(starts, 1):
+            vpk = wave.column(table, f"v(xs{index}.vpk)")
+            errors[start] = step_error(time, vpk, wave.column(table, f"v(dsrc{index})"), floor)
+            vx_low.append(lowest_vx(time, wave.column(table, f"v(xs{index}.xp.vx)")))
+        vpk, source = wave.column(table, "v(xd.vpk)"), wave.column(table, "v(dsrcd)")
+        droop_pct = droop(time, vpk, source, floor)
+        rest_error, vx_rest = rest_figures(time, vpk, wave.column(table, "v(xd.xp.vx)"), source)
         leakage, bleed = hold_currents(time, wave.column(table, CHARGE_ID), wave.column(table, BLEED_ID))
     except wave.WaveError as error:
         wave.fail(str(error))
-    _, tops = step_stimulus()
-    _, tops_median = step_stimulus(median_tops)
+    start, error_pct, overshoot = worst(errors)
     wave.report("error_pct", error_pct)
+    wave.report("worst_start", start)
+    wave.report("overshoot_mv", 1000 * overshoot)
     wave.report("droop_pct", droop_pct)
-    wave.report("overshoot_mv", overshoot_mv)
-    wave.report("top_symbols", tops)
-    wave.report("error_median_pct", error_median_pct)
-    wave.report("overshoot_median_mv", overshoot_median_mv)
-    wave.report("top_symbols_median", tops_median)
     wave.report("rest_error_mv", 1000 * rest_error)
     wave.report("vx_v", vx_rest)
-    wave.report("vx_low_v", vx_low)
+    wave.report("vx_low_v", min(vx_low))
     wave.report("hold_leakage_na", 1e9 * leakage)
     wave.report("bleed_na", 1e9 * bleed)
 

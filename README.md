@@ -63,8 +63,10 @@ corner.
 | trim window product (plan, not a row) | 1.65 | 1.552 | ss and ff | extracted core | met, thin (6 %) |
 | threshold error | 5 % of span | 4.69 % | ff, 250 mV | extracted core, schematic detector and buffer | met, thin (6 %) |
 | threshold error with mismatch | 5 % of span | 2.81 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
-| peak 100 ns after a step | 2 % of span | 1.78 % | ss worst | schematic | met |
-| peak droop over 32 symbols | 2 % of span | 1.89 % | ff worst | schematic | met, thin (6 %) |
+| peak from 100 to 200 ns after a step, running PRBS7 stream, worst of four pattern starts | 2 % of span | 2.94 % at tt, 2.26 % at ss | tt worst | schematic | not met, pending |
+| the same at the supply and temperature crossings (project rows) | 2 % of span | 5.42 % | ff, 1.62 V, -40 C worst | schematic | not met, pending |
+| peak droop over 32 symbols after a single top in the stream | 2 % of span | 1.96 % | ff worst | schematic | met, thin (2 %) |
+| the same at the supply and temperature crossings (project rows) | 2 % of span | 1.92 % | ff, 1.98 V, -40 C worst | schematic | met, thin (4 %) |
 | buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
 | peak loop phase margin | 45 deg | 48.6 deg | ff worst | schematic | met, thin (8 %) |
 | VPK at rest against the input peak (project row) | 5 mV | 3.54 mV | tt worst | schematic | met |
@@ -83,10 +85,12 @@ corner.
 | model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
 The core-alone configuration ends `SIGNOFF PASS core` and the slicer configuration
-`SIGNOFF OPEN surslice`: every row of the specification is met at the three locked corners, and
-every failure stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The open items are the
-peak detector at ff with 1.62 V and 85 C, where it finds no DC point and the threshold row misses
-(5.32 % of span), the step at ff with resistors and capacitors high, the comparators' decision
+`SIGNOFF OPEN surslice`: every failure stands in `signoff/pending`, and every row of the
+specification is met at the three locked corners except the peak after the step, which misses
+at tt and ss in a running stream. Only SIGNOFF PASS is signed off. The open items are that step
+row and its crossings, the peak detector at ff with 1.62 V and 85 C, where it finds no DC point
+and the threshold row misses (5.32 % of span), the step at the crossings with resistors and
+capacitors at the other extreme, the comparators' decision
 time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
 window, the charge device's sweep and the CPU time of a CI run (193 CPU minutes against 180).
 
