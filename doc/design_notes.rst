@@ -2285,7 +2285,8 @@ attempt 6, which ran in the testbench itself.
      - 1.72 / 1.83 / 1.24 %, droop at ff 2.00 %, but VX rests at 1.515 V at ff against 1.614 V
        and VPK 23 mV below the peak there; I_Q would rise by about 8 % at tt (NC's 9.85 uA
        against 9.1 uA a unit, not measured in the power testbench), more than the 33 uW that the
-       power row has left
+       power row has left. The OTA's tail on NC as well gave 2.00 / 2.43 / 7.90 %, and the tail
+       alone on NC 1.96 / 3.83 / 7.91 %
 
 Every change that helps the single top at ss makes the detector overshoot at tt or undershoot
 at ff, because I_Q spreads from 147 uA at ss to 363 uA at ff and the OTA's low gain leaves the
