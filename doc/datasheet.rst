@@ -254,8 +254,11 @@ model         the real-number model in Icarus, with parameters from block runs a
 
 Every figure in sections 4.2 and 4.3 comes from the CI run at b6d904f on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
-with ``make gds``. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
-because the project rows at ff with 1.62 V find no DC point and stand in ``signoff/pending``. The sign-off
+with ``make gds``, except the peak detector's step, droop and overshoot, which come from the CI run
+at 5502c86 with the testbench of section 5.1. That run gave the same figures as the run at b6d904f
+in every other row. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
+because the step row misses and the project rows at ff with 1.62 V find no DC point, and both
+stand in ``signoff/pending``. The sign-off
 prints "on the schematic" for every transistor row of ``surslice.toml``, because that
 configuration also holds schematic blocks. The netlists of those runs carry the extraction of the
 core.
@@ -412,7 +415,8 @@ row has 33 uW (2.2 %) left.
 
 Every curve in this section is drawn from the CI run at b6d904f by
 ``python3 doc/plots.py build/signoff/surslice --label "CI run at b6d904f"``, which writes the PNGs
-into ``doc/``. The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
+into ``doc/``, except the peak detector's, which comes from the CI run at 5502c86 (``python3
+doc/plots.py build/signoff/surslice peak acquisition --label "CI run at 5502c86"``). The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
 ``signoff sim`` can be drawn as well. It needs matplotlib.
 
 5.1 Peak detector
@@ -429,7 +433,7 @@ row at the clock edges of the left panel.
 
 .. figure:: peak.png
 
-   Peak droop and step, schematic, CI run at b6d904f.
+   Peak droop and step, schematic, CI run at 5502c86.
 
 5.2 Thresholds
 --------------
@@ -712,8 +716,9 @@ review_trim_factors               corner spread 1.320 (LO, 250 mV)    the produc
                                   against 1.14
 review_peak_hold                  94.7 uA at ss and 13.6 nA at ff     no length of lvt charge device meets both
                                   against 200 uA and 4 nA             ends of the plan's sweep
-ci_cpu_time                       193 CPU minutes against 180         the whole-circuit testbenches on the
-                                                                      extracted core
+ci_cpu_time                       232 CPU minutes against 180 at      the whole-circuit testbenches on the
+                                  5502c86; 193 before the peak        extracted core, and the peak testbench
+                                  testbench's crossings               at the crossings
 ================================  ==================================  ============================================
 
 The stretch rows printed as missed are listed in section 4.3. The attempts on the open comparator

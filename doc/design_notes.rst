@@ -997,6 +997,14 @@ Every testbench but the new one took 19 to 36 % less time than at 67106b9 on the
 so the load of the machine again moved the figure by a third. The 180 CPU minutes are still not
 met, and ``ci_cpu_time`` stays in ``signoff/pending``.
 
+The peak testbench of section 14 runs five copies of the front end through 620 ns, at the three
+corners, the ten supply and temperature crossings that its rows name and ff at 1.62 V. One whole
+``.ci/run`` on a clean clone with an empty HOME at 5502c86 took 232 CPU minutes (13773 s user,
+119 s system) and 39.8 minutes of wall time on 8 cores, with the same figures as the runs before
+in every other row. Its 14 peak runs took 54 to 75 s each, 15.7 CPU minutes in all, against
+about 1.5 for the four runs of the earlier testbench. The time step is capped at 100 ps, which
+moved no figure by more than 0.02 % of span against 50 ps.
+
 8 Controller implementation
 ===========================
 
@@ -2123,8 +2131,8 @@ Four copies step to 500 mV at the starts that the stimulus picks by rule (the mo
 tops), and each is judged from 100 ns to 200 ns after the step. The fifth sees a single top
 symbol one symbol after the pattern's longest run of tops, followed by 32 symbols without a top,
 and its droop is read at the clock edges. On the circuit of this revision (``signoff sim
-signoff/surslice.toml peak --corner tt,ss,ff``, schematic) it gives the figures below, in % of
-span. The crossings are those of the rows ``peak_step_crossed`` and ``peak_step_crossed_ff``, and
+signoff/surslice.toml peak --corner tt,ss,ff``, schematic, and the same in the CI run at
+5502c86) it gives the figures below, in % of span. The crossings are those of the rows ``peak_step_crossed`` and ``peak_step_crossed_ff``, and
 ff with 1.62 V and 85 C finds no DC point, as before (section 12.2).
 
 .. list-table::

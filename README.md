@@ -45,8 +45,9 @@ implementation, the drawn core and the open items.
 The table below gives the state of every row. The figures come from the CI run at b6d904f on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
-detector, buffer, bias, switches, clock buffer and output gate are schematics with estimated wire
-loads. The model is real-number SystemVerilog whose parameters come from block runs at the same
+detector's step and droop come from the CI run at 5502c86, whose other rows gave the same
+figures. The peak detector, buffer, bias, switches, clock buffer and output gate are schematics
+with estimated wire loads. The model is real-number SystemVerilog whose parameters come from block runs at the same
 corner.
 
 | Row | Limit | Result | Where | View | Status |
@@ -92,7 +93,8 @@ row and its crossings, the peak detector at ff with 1.62 V and 85 C, where it fi
 and the threshold row misses (5.32 % of span), the step at the crossings with resistors and
 capacitors at the other extreme, the comparators' decision
 time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
-window, the charge device's sweep and the CPU time of a CI run (193 CPU minutes against 180).
+window, the charge device's sweep and the CPU time of a CI run (232 CPU minutes against 180 at
+5502c86, 193 before the peak testbench's crossings were added).
 
 The offset after trim is read in two testbenches. The `offset` testbench gives each comparator
 its own DIN source through 200 ohm, drives CAL and the codes from ideal sources in the same binary
