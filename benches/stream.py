@@ -18,43 +18,33 @@ SYMBOLS = 600
 SEED = 0x1FF
 
 
-def prbs9(count, seed=SEED):
-    """PRBS9 (x^9 + x^5 + 1), one bit a symbol."""
-    state = seed & 0x1FF
+def lfsr(count, order, tap, seed):
+    """Fibonacci LFSR x^order + x^tap + 1, one bit a symbol, taken from the top stage."""
+    mask = (1 << order) - 1
+    state = seed & mask
     if state == 0:
-        raise ValueError("PRBS9 seed must not be zero")
+        raise ValueError(f"PRBS{order} seed must not be zero")
     bits = []
     for _ in range(count):
-        feedback = ((state >> 8) ^ (state >> 4)) & 1
-        bits.append(state >> 8 & 1)
-        state = ((state << 1) | feedback) & 0x1FF
+        feedback = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        bits.append(state >> (order - 1) & 1)
+        state = ((state << 1) | feedback) & mask
     return bits
 
 
 def prbs7(count, seed=0x7F):
-    """PRBS7 (x^7 + x^6 + 1), one bit a symbol; the pattern repeats every 127 bits."""
-    state = seed & 0x7F
-    if state == 0:
-        raise ValueError("PRBS7 seed must not be zero")
-    bits = []
-    for _ in range(count):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(state >> 6 & 1)
-        state = ((state << 1) | feedback) & 0x7F
-    return bits
+    """PRBS7 (x^7 + x^6 + 1); the pattern repeats every 127 bits."""
+    return lfsr(count, 7, 6, seed)
+
+
+def prbs9(count, seed=SEED):
+    """PRBS9 (x^9 + x^5 + 1)."""
+    return lfsr(count, 9, 5, seed)
 
 
 def prbs15(count, seed=0x7FFF):
-    """PRBS15 (x^15 + x^14 + 1), one bit a symbol; the pattern repeats every 32767 bits."""
-    state = seed & 0x7FFF
-    if state == 0:
-        raise ValueError("PRBS15 seed must not be zero")
-    bits = []
-    for _ in range(count):
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        bits.append(state >> 14 & 1)
-        state = ((state << 1) | feedback) & 0x7FFF
-    return bits
+    """PRBS15 (x^15 + x^14 + 1); the pattern repeats every 32767 bits."""
+    return lfsr(count, 15, 14, seed)
 
 
 def precode(bits, start=0):

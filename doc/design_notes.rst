@@ -2294,7 +2294,10 @@ attempt 6, which ran in the testbench itself.
        and VPK 23 mV below the peak there; I_Q would rise by about 8 % at tt (NC's 9.85 uA
        against 9.1 uA a unit, not measured in the power testbench), more than the 33 uW that the
        power row has left. The OTA's tail on NC as well gave 2.00 / 2.43 / 7.90 %, and the tail
-       alone on NC 1.96 / 3.83 / 7.91 %
+       alone on NC 1.96 / 3.83 / 7.91 %. With the VX replica's sink on NC too and its resistor
+       19 um long, VPK rests +12.7 / +1.8 / +45.1 mV from the peak (step 2.77 / 2.38 / 2.78 %),
+       and with 15 dump units and a 50 um resistor +6.8 / +6.2 / -16.4 mV (step 2.11 / 1.56 /
+       1.22 %)
 
 Every change that helps the single top at ss makes the detector overshoot at tt or undershoot
 at ff, because I_Q spreads from 147 uA at ss to 363 uA at ff and the OTA's low gain leaves the
