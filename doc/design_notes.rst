@@ -2306,7 +2306,10 @@ end of acquisition to the loop's transient. NC, whose current falls from ss to f
 trial. It moves the charge current off the NB reference that the plan gives it, so it needs a
 design review, and the VX replica, the rest error and the power must be set again with it. An
 OTA output that does not rest at the rail in hold, or more OTA gain, is the other path, and is
-also a change to the plan's detector. The circuit is unchanged, and the rows
+also a change to the plan's detector. The NC proposal was reviewed before any build (*surslice
+design review record*, section 10). The review found that the VX replica must take an NC unit at
+the dump device's density while VA's drop stays on NB, with a wider dump device, and that the
+peak loop's margin at ss and the buffer's offset must be checked again. The circuit is unchanged, and the rows
 ``peak_step``, ``peak_step_crossed`` and ``peak_step_crossed_ff`` stand in ``signoff/pending``.
 The droop rows are met, with 2 % of margin at ff.
 

@@ -553,3 +553,72 @@ clock-to-output delay at ss, the added CLKL load (5 to 7 ps), metastability at 2
 on the gate's output and the power (about 13 uW at tt). It did not check the earliest change of
 the output gate at ff with a large overdrive, which ``decision_hold`` now measures, nor the
 resistor and capacitor corners.
+
+10 Findings on a proposal for the detector's charge current
+===========================================================
+
+The step row misses in a running stream (*surslice design notes*, section 14), and the trial
+that came closest takes I_Q's unit from NC instead of NB, whose spreads run the other way, with
+the buffer's input pair at 96/1 um and the VX replica left on NB. That proposal was reviewed
+against the specification and the plan alone, with scratch decks of the kit's devices (a 20/1 um
+source unit, the dump device, a steering cell fitted to the trial's VX shift, and the buffer pair
+with 150 mismatch samples at tt). NB and NC themselves were not simulated, the 85 C points scale
+them by the mobility's temperature law, and both loop margins are estimates. The proposal is
+not built, and the tests below are to be built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - With the replica on NB, VX follows the NC/NB ratio. At ff, 85 C and 1.62 V it falls from
+       1.475 to 1.416 V in hold, which leaves 19 to 26 mV across the charge device at a 1.30 V
+       top and halves the charge current. At ss it rises to 1.523 V and squeezes the I_Q source
+       (214 against 320 uA).
+     - high
+     - The replica takes an NC unit at the dump's current density, VA's drop stays on NB, and the
+       dump device is widened into weak inversion. In the cell VX then holds 1.475 V and 174 to
+       185 uA reach the top, and the hold leakage at ff returns to 4.2 nA.
+     - ``peak.vx_v`` and ``peak.vx_low_v`` held to 1.45 to 1.50 V at every corner and at the
+       1.62 V crossings, with I_Q and the hold leakage printed.
+   * - W2
+     - The weakest charge current moves to the hot 1.62 V crossings, 108 uA at ss and 85 C (197
+       uA before), where R_Z·C_H is 1.32 times nominal.
+     - high
+     - The fix of W1.
+     - ``peak_step_crossed`` and a rest row at ss and tt with 1.62 V and 85 C.
+   * - W3
+     - The 96/1 pair raises the buffer's offset from 0.79 to 0.97 mV (sigma) and its
+       transconductance by 29 to 37 %, which costs an estimated 7 to 9 degrees, and still leaves
+       7 to 9 mV of lift.
+     - medium
+     - The buffer's offset budget is set again, and the Miller capacitor scaled to about 0.7 pF.
+     - ``buffer_loop`` at ss, and ``thresholds_mismatch`` at 250 mV.
+   * - W4
+     - At ss the charge current at the top about doubles while the OTA's mirror pole stays,
+       so the peak loop's margin may fall to 30 to 40 degrees (estimate).
+     - medium
+     - The charge current is capped near 150 uA, or the OTA's second pole raised.
+     - ``peak_loop.phase_margin_deg`` at full I_Q at ss and at ss, 85 C and 1.62 V.
+   * - W5
+     - At ss about 266 uA flow while charging but 195 to 215 uA reach C_H, because the charge
+       device tops out near V_SG = 0.8 V and the dump takes the rest.
+     - low
+     - The charge current is printed rather than the unit count.
+     - The charge device's current while charging, printed by the peak testbench.
+   * - W6
+     - The trial's figures come from trial decks without the input switches, so margins of a few
+       tenths of a percent do not carry over.
+     - low
+     - The proposal is judged on ``peak.error_pct`` of the peak testbench at every corner and
+       crossing.
+     - ``peak_step``, ``peak_step_crossed`` and ``peak_step_crossed_ff``.
+
+The review found no fault in NC's loading (about 17 fF of gate, microvolts of disturbance from a
+0.3 V step on VX) or in the power at tt (236 against 237 uA). It notes that I_Q will follow any
+later retuning of NC.
