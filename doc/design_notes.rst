@@ -2210,7 +2210,8 @@ benches/crossings.toml peak --corner ss_rc_low,ff_rc_high --samples 0``, schemat
 of the peak), where the first testbench read a pass and 3.69 %. With 1.62 V and 85 C ss_rc_low
 reads 3.88 %, and ff_rc_high finds no DC point. The droop there is at most 1.81 %.
 
-A scan of every one of the pattern's 254 starts at tt (trial copies without the input switches)
+A scan of every one of the pattern's 254 starts at tt (schematic trial copies without the input
+switches)
 gave at most 2.97 %, at the starts whose first top comes 13 to 20 symbols after the step, which
 the latest-first-top rule reaches. At tt the input switches moved no figure by more than 0.09 %,
 and a time step of 50 ps instead of 100 ps none by more than 0.02 %. Over eight contexts of the
@@ -2219,8 +2220,8 @@ which the droop copy's rule picks.
 
 14.2 Causes
 -----------
-Each cause was separated in trial runs of the same stimulus on copies of the detector and buffer
-without the input switches, at starts 0, 8, 31, 36 and 141, one factor changed at a time.
+Each cause was separated in trial runs of the same stimulus on schematic copies of the detector
+and buffer without the input switches, at starts 0, 8, 31, 36 and 141, one factor changed at a time.
 
 - The buffer's input pair. The 24/4 pair carries the whole tail current while VTOP slews after
   VPK, and half of it once VTOP has caught up, so its source rises by about 60 to 90 mV over

@@ -88,13 +88,10 @@ def peak_traces(table):
     droop = [((moment - start) * 1e9, 100 * (held - value) / (lead_peak - floor))
              for moment, value in zip(time, vpk) if start <= moment <= stop]
 
-    copies = range(1, len(peak.step_starts(peak.pattern())) + 1)
-    errors = {index: peak.step_error(time, wave.column(table, f"v(xs{index}.vpk)"),
-                                     wave.column(table, f"v(dsrc{index})"), floor)
-              for index in copies}
-    index = peak.worst(errors)[0]
-    vpk = wave.column(table, f"v(xs{index}.vpk)")
-    source = wave.column(table, f"v(dsrc{index})")
+    start = peak.worst(peak.step_errors(table, time, floor))[0]
+    name, node = next((name, node) for name, node, copy in peak.step_copies() if copy == start)
+    vpk = wave.column(table, f"v({name}.vpk)")
+    source = wave.column(table, f"v({node})")
     new_peak = max(value for moment, value in zip(time, source) if moment >= event)
     after = [((moment - event) * 1e9, 100 * (value - new_peak) / (new_peak - floor))
              for moment, value in zip(time, vpk) if moment >= event]
@@ -242,17 +239,18 @@ def acquisition_plot(run, out, label, corner="ss"):
     table = wave.read_table(os.path.join(bench_folder(run, "peak", corner), "peak.txt"))
     time = [moment * 1e9 for moment in wave.column(table, "time")]
     levels = peak.pattern()
-    top = peak.event_time() * 1e9 + 4 * peak.first_top(levels, peak.step_starts(levels)[1])
+    name, _, start = peak.step_copies()[1]
+    top = peak.event_time() * 1e9 + 4 * peak.first_top(levels, start)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                           gridspec_kw={"height_ratios": [3, 2]})
-    upper.plot(time, wave.column(table, "v(xs2.din)"), lw=0.8, color="0.55", label="DIN")
-    upper.plot(time, wave.column(table, "v(xs2.vch)"), lw=0.8, label="VCH")
-    upper.plot(time, wave.column(table, "v(xs2.vpk)"), lw=1.3, label="VPK")
+    upper.plot(time, wave.column(table, f"v({name}.din)"), lw=0.8, color="0.55", label="DIN")
+    upper.plot(time, wave.column(table, f"v({name}.vch)"), lw=0.8, label="VCH")
+    upper.plot(time, wave.column(table, f"v({name}.vpk)"), lw=1.3, label="VPK")
     upper.set_ylabel("V")
     upper.set_ylim(0.95, 1.35)
     upper.legend(loc="lower right", ncol=3, fontsize=8)
-    lower.plot(time, wave.column(table, "v(xs2.xp.out)"), lw=1.1, label="OTA output")
-    lower.plot(time, wave.column(table, "v(xs2.xp.vx)"), lw=1.1, label="VX")
+    lower.plot(time, wave.column(table, f"v({name}.xp.out)"), lw=1.1, label="OTA output")
+    lower.plot(time, wave.column(table, f"v({name}.xp.vx)"), lw=1.1, label="VX")
     lower.set_ylabel("V")
     lower.set_xlabel("time after the top symbol starts (ns)")
     lower.legend(loc="lower right", ncol=2, fontsize=8)

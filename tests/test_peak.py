@@ -55,9 +55,10 @@ def test_step_starts_of_the_reversed_pattern():
     assert peak.step_starts(rules_pattern()[::-1]) == [165, 23, 47]
 
 
-def test_step_starts_need_a_top():
+@pytest.mark.parametrize("rule", [peak.step_starts, peak.droop_start])
+def test_starts_need_a_top(rule):
     with pytest.raises(ValueError):
-        peak.step_starts([1, 0] * 30)
+        rule([1, 0] * 30)
 
 
 def test_step_starts_of_the_pattern():
@@ -98,11 +99,6 @@ def test_droop_start_follows_the_longest_run_of_tops():
     assert peak.window(levels[::-1], 41, peak.RUN)[-4:] == [2, 2, 2, 1]
 
 
-def test_droop_start_needs_a_top():
-    with pytest.raises(ValueError):
-        peak.droop_start([0, 1] * 30)
-
-
 def test_droop_symbols_hold_a_single_top():
     levels = peak.pattern()
     symbols = peak.droop_symbols(levels)
@@ -131,8 +127,8 @@ def test_committed_include_is_current():
 
 def test_deck_carries_every_copy_of_the_include():
     deck = open(os.path.join(ROOT, "benches", "peak.sp")).read()
-    for index in range(1, len(peak.step_starts(peak.pattern())) + 1):
-        assert f"XS{index}   VDD DSRC{index} " in deck
+    for name, node, _ in peak.step_copies():
+        assert f"{name.upper()}   VDD {node.upper()} " in deck
     assert "XD    VDD DSRCD " in deck
 
 

@@ -41,7 +41,6 @@ SWING_BEFORE = 0.25
 SWING_AFTER = 0.5
 DC_POINT = 0.05
 
-DROOP_COPY = "xd"
 CHARGE_ID = "@m.xd.xp.xmch.msky130_fd_pr__pfet_01v8_lvt[id]"
 BLEED_ID = "@m.xd.xp.xmbl.msky130_fd_pr__nfet_01v8[id]"
 
@@ -132,10 +131,14 @@ def droop_symbols(levels):
     """(level, swing) of the droop copy: lead, RUN symbols, one top, DROOP without one, then the pattern."""
     start = droop_start(levels)
     before = window(levels, start, RUN)
-    rest = LEAD + RUN + AFTER - (LEAD + RUN + 1 + DROOP)
-    after = window(levels, start + RUN, rest)
+    after = window(levels, start + RUN, AFTER - 1 - DROOP)
     levels_after = [TOP] + droop_levels(DROOP) + after
     return [(TOP, SWING_BEFORE)] * LEAD + [(level, SWING_BEFORE) for level in before + levels_after]
+
+
+def step_copies():
+    """(instance, DIN source node, pattern start) of each step copy, as benches/peak.sp names them."""
+    return [(f"xs{index}", f"dsrc{index}", start) for index, start in enumerate(step_starts(pattern()), 1)]
 
 
 def event_time():
@@ -174,9 +177,9 @@ def include_text():
     text = "\n".join(lines) + "\n"
     text += f"* droop copy: pattern start {droop_start(levels)}\n"
     text += pwl_text("VDIND", "DSRCD", pwl_points(droop_symbols(levels)))
-    for index, start in enumerate(step_starts(levels), 1):
-        text += f"* step copy {index}: pattern start {start}, tops in the window {top_count(levels, start)}\n"
-        text += pwl_text(f"VDIN{index}", f"DSRC{index}", pwl_points(step_symbols(levels, start)))
+    for name, node, start in step_copies():
+        text += f"* step copy {name[2:]}: pattern start {start}, tops in the window {top_count(levels, start)}\n"
+        text += pwl_text(f"VDIN{name[2:]}", node.upper(), pwl_points(step_symbols(levels, start)))
     return text
 
 
@@ -255,6 +258,12 @@ def lowest_vx(time, vx):
     return min(values)
 
 
+def step_errors(table, time, floor):
+    """{pattern start: (error %, overshoot V)} of every step copy in a table."""
+    return {start: step_error(time, wave.column(table, f"v({name}.vpk)"), wave.column(table, f"v({node})"), floor)
+            for name, node, start in step_copies()}
+
+
 def worst(errors):
     """(start, error %, overshoot V) of the largest error, from {start: (error %, overshoot V)}."""
     if not errors:
@@ -270,16 +279,12 @@ def main():
     if sys.argv[1:]:
         wave.fail(f"unknown argument {' '.join(sys.argv[1:])}")
 
-    starts = step_starts(pattern())
     try:
         table = wave.read_table(os.path.join(wave.run_dir(), "peak.txt"))
         time = wave.column(table, "time")
         floor = wave.value_at(time, wave.column(table, "v(fsrc)"), 0.0)
-        errors, vx_low = {}, []
-        for index, start in enumerate(starts, 1):
-            vpk = wave.column(table, f"v(xs{index}.vpk)")
-            errors[start] = step_error(time, vpk, wave.column(table, f"v(dsrc{index})"), floor)
-            vx_low.append(lowest_vx(time, wave.column(table, f"v(xs{index}.xp.vx)")))
+        errors = step_errors(table, time, floor)
+        vx_low = min(lowest_vx(time, wave.column(table, f"v({name}.xp.vx)")) for name, _, _ in step_copies())
         vpk, source = wave.column(table, "v(xd.vpk)"), wave.column(table, "v(dsrcd)")
         droop_pct = droop(time, vpk, source, floor)
         rest_error, vx_rest = rest_figures(time, vpk, wave.column(table, "v(xd.xp.vx)"), source)
@@ -293,7 +298,7 @@ def main():
     wave.report("droop_pct", droop_pct)
     wave.report("rest_error_mv", 1000 * rest_error)
     wave.report("vx_v", vx_rest)
-    wave.report("vx_low_v", min(vx_low))
+    wave.report("vx_low_v", vx_low)
     wave.report("hold_leakage_na", 1e9 * leakage)
     wave.report("bleed_na", 1e9 * bleed)
 
