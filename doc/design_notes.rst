@@ -2130,9 +2130,10 @@ Four copies step to 500 mV at the starts that the stimulus picks by rule (the mo
 25 symbols after the step, the fewest, the latest first top and the longest opening run of
 tops), and each is judged from 100 ns to 200 ns after the step. The fifth sees a single top
 symbol one symbol after the pattern's longest run of tops, followed by 32 symbols without a top,
-and its droop is read at the clock edges. On the circuit of this revision (``signoff sim
-signoff/surslice.toml peak --corner tt,ss,ff``, schematic, and the same in the CI run at
-5502c86) it gives the figures below, in % of span. The crossings are those of the rows ``peak_step_crossed`` and ``peak_step_crossed_ff``, and
+and its droop is read at the clock edges. On the circuit as it stood at 5502c86, with the OTA
+pair at 17/0.8 (``signoff sim signoff/surslice.toml peak --corner tt,ss,ff``, schematic, and the
+same in the CI run at 5502c86), it gave the figures below, in % of span; section 14.5 gives those
+of the present circuit, with a second droop copy. The crossings are those of the rows ``peak_step_crossed`` and ``peak_step_crossed_ff``, and
 ff with 1.62 V and 85 C finds no DC point, as before (section 12.2).
 
 .. list-table::
@@ -2236,11 +2237,10 @@ and buffer without the input switches, at starts 0, 8, 31, 36 and 141, one facto
   whose gain is about 6, does not bring the charge device on within a symbol. In the first
   testbench the buffer's lift made up for about 5 mV of this shortfall.
 - Droop. With an ideal follower in place of the buffer, VPK falls by about 3 mV within the
-  symbol after a top, and by 1.2 mV more while DIN is at the floor rather than the middle. This
-  is the size of the charge that XM2's gate returns when the OTA's tail falls as XM2 takes the
-  whole tail current (an estimate, not separated further). The bleed takes 2 to 2.4 mV over the
-  32 symbols. The buffer's input capacitance holds VPK against both, so a smaller
-  buffer pair raises the droop (1.70 to 1.92 % at tt with a 24/1 pair).
+  symbol after a top, and by 1.2 mV more while DIN is at the floor rather than the middle. The
+  bleed takes 2 to 2.4 mV over the 32 symbols. The buffer's input capacitance holds VPK against
+  both, so a smaller buffer pair raises the droop (1.70 to 1.92 % at tt with a 24/1 pair).
+  Section 14.5 separates the fall within the symbol by measurement.
 
 14.3 Attempts
 -------------
@@ -2312,7 +2312,8 @@ design review record*, section 10). The review found that the VX replica must ta
 the dump device's density while VA's drop stays on NB, with a wider dump device, and that the
 peak loop's margin at ss and the buffer's offset must be checked again. The circuit is unchanged, and the rows
 ``peak_step``, ``peak_step_crossed`` and ``peak_step_crossed_ff`` stand in ``signoff/pending``.
-The droop rows are met, with 2 % of margin at ff.
+The OTA pair was later made smaller for the droop (section 14.5), which moved the step figures
+as given there.
 
 14.4 Design failures of the testbench
 -------------------------------------
@@ -2322,3 +2323,173 @@ The droop rows are met, with 2 % of margin at ff.
 - The rows at the crossings first listed every corner with every supply and temperature. The
   row at ff with 1.62 V and 85 C is ``peak_step_lv``, which finds no DC point, so the crossed
   rows leave it out and ff's crossings at -40 C have rows of their own.
+- The droop copy placed its single top one symbol after the pattern's longest run of tops, so
+  that VPK would stand at its highest. The middle symbol between them costs VPK about 1.2 mV,
+  and the single top gives back only 0.7 mV of it, so the copy started its reading about 0.5 mV
+  low and read 1.96 % at ff where 32 symbols straight after the run read 2.17 %. A second droop
+  copy now follows the run's last top directly, and the droop figure is the larger of the two
+  (section 14.5).
+
+14.5 Droop after a run of tops
+------------------------------
+**Fault.** With the 32 symbols without a top following the last top of the pattern's longest run
+(7 tops) directly, the droop read 2.17 % of span at ff and 2.05 % at ff with 1.98 V and -40 C,
+against 2 % (``signoff sim signoff/surslice.toml peak --corner tt,ss,ff``, schematic, on the
+circuit with the 17/0.8 OTA pair; 1.70 % at tt, 1.31 % at ss, at most 1.76 % at the other
+crossings).
+
+**Causes.** The run copy at ff was traced at every clock edge (trial copies of the testbench,
+schematic). VPK stands at its highest at the run's last top and falls 1.95 mV within the next
+symbol, as DIN leaves the top; from there it falls by the bleed and moves with DIN's level,
+lowest at the floor. The OTA's tail sits 40 mV lower with DIN at the middle than at the top and
+62 mV lower with DIN at the floor, because XM2 then carries the whole tail current, and the
+output OUT rises 0.19 to 0.23 V towards the rail. Separated one at a time at ff:
+
+- XM2's gate charge on the tail's move. An ideal capacitor of 81 fF driven by the inverse of the
+  tail's voltage, added to VCH (XM2's gate), brought the run copy from 2.17 to 0.68 %. This is
+  the largest share.
+- The bleed. 12 instead of 16 nA (sink 18.7 um long) brought it to 2.00 %, about 0.7 % of span
+  for the whole bleed at ff, where it carries 18.7 nA.
+- OUT's rise through the charge device's gate-drain capacitance lifts VCH and works against the
+  tail. OUT rises 0.54 V at ss, 0.33 V at tt and only 0.19 V at ff, where OUT sits close to the
+  rail during a top, which is why the fall within the symbol is 1.22 mV at ss, 1.83 mV at tt and
+  1.95 mV at ff. Lowering VX at ff (clamp devices twice and four times as wide, VX 1.565 and
+  1.510 V) left the droop at 2.18 % and moved the rest error at ff to -14 and -24 mV.
+
+**Attempts.** Trial copies of the testbench at tt, ss and ff (schematic), giving step / run-copy
+droop in % of span:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figure at tt, ss, ff
+   * - 1
+     - bleed
+     - bleed 12 nA (sink 18.7 um long)
+     - step 2.93 / 2.21 / 1.32, droop 1.56 / 1.19 / 2.00; rest error at tt 4.94 mV
+       (``peak_rest``, 5 mV); a longer sink is outside the model's bins
+   * - 2
+     - OUT's rise at ff
+     - a capacitor from OUT to VCH, 10 and 20 fF
+     - with 10 fF droop 0.59 / -0.34 / 1.31, but VPK overshoots 23 / 13 / 21 mV (step 4.65 /
+       2.55 / 3.84), because OUT swings about 1 V during an acquisition
+   * - 3
+     - XM2's gate charge
+     - a narrower pair, 12/0.8
+     - droop 1.37 / 1.09 / 1.73, but step 1.95 / 2.83 / 3.29, short at start 141 at ss and ff
+       with the pair's lower gm
+   * - 4
+     - XM2's gate charge
+     - the pair 14/0.66, the same W/L as 17/0.8 on 0.68 of the area (15/0.7 and 12/0.56 also
+       run)
+     - step 2.58 / 2.30 / 0.90, droop 1.31 / 1.02 / 1.69, but at ff with resistors and capacitors
+       high the step read 4.92 % against 4.19 % (listed in ``signoff/pending``), over a tenth
+       worse, so the attempt alone was left out (15/0.7: 4.66 %, ff droop 1.82 %; 12/0.56: ff
+       droop 1.50 %)
+   * - 5
+     - XM2's gate charge, and the end of a single top at ff with R and C high
+     - attempt 4 with the zero resistor 1.9 um long instead of 2 um
+     - step 2.84 / 2.04 / 1.20, droop 1.31 / 1.02 / 1.69; kept
+
+Other trials: a hold capacitor of 1.15 and 1.3 pF (droop at ff 1.94 and 1.75 %, but the step at
+ss 3.66 to 6.21 %, short), a wider pair at shorter length, 27/0.5 and 34/0.4 (VPK overshoots 29
+and 32 mV at ff), a tail of 13 units instead of 17 (overshoot 27 mV at tt), the bleed at 14 nA
+with pairs of 16/0.75 and 15/0.7 (ff droop 1.91 and 1.74 %, step at ff with R and C high 4.48
+and 4.70 %), and attempt 4 with the zero resistor 1.8 and 1.6 um long (step at tt 3.12 and
+3.74 %).
+
+**Change.** Attempt 5 is kept. At the same W/L the pair keeps the OTA's gm, so the rest error
+(within 0.1 mV at tt, ss and ff) and the step's worst starts stay, while the gate charge that XM2
+moves with the tail scales with the gate area. At ff with resistors and capacitors high the
+worst start's single top ends the acquisition short of the new peak. There the smaller pair
+turned the charge device off sooner: VCH, which rose about 7 mV past DIN's top with the 17/0.8
+pair, stopped at it, and VPK held about 3 mV lower. The zero resistor 1.9 um long lets the charge
+current fall off a little later, and the peak loop's margin at ff went from 48.6 to 49.3 deg
+(``signoff sim signoff/surslice.toml peak_loop --corner tt,ss,ff``). The pair's offset rises by
+the square root of the area ratio, about 1.21 times; the detector's error with mismatch at tt
+reads -4.11 to 3.59 mV over 8 samples (``detector``, against -4.44 mV worst before), and the
+stretch row ``peak_offset_shift`` reads 6.42 mV at ff (5.98 mV before, missed either way).
+
+**Figures.** ``signoff sim signoff/surslice.toml peak --corner tt,ss,ff``, schematic, before and
+after the change (run copy / single-top copy for the droop, in % of span):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, before
+     - Step, after
+     - Droop, before
+     - Droop, after
+   * - tt
+     - 2.94
+     - 2.84
+     - 1.70 / 1.59
+     - 1.31 / 1.21
+   * - ss
+     - 2.26
+     - 2.04
+     - 1.31 / 1.24
+     - 1.02 / 0.96
+   * - ff
+     - 1.54
+     - 1.20
+     - 2.17 / 1.96
+     - 1.69 / 1.49
+   * - tt, 1.62 V, -40 C
+     - 2.72
+     - 2.73
+     - 1.57 / 1.50
+     - 1.25 / 1.18
+   * - tt, 1.98 V, -40 C
+     - 2.08
+     - 2.10
+     - 1.65 / 1.56
+     - 1.30 / 1.21
+   * - tt, 1.62 V, 85 C
+     - 3.79
+     - 3.65
+     - 1.65 / 1.56
+     - 1.28 / 1.19
+   * - tt, 1.98 V, 85 C
+     - 1.36
+     - 1.38
+     - 1.76 / 1.63
+     - 1.33 / 1.20
+   * - ss, 1.98 V, -40 C
+     - 1.22
+     - 1.23
+     - 1.36 / 1.30
+     - 1.06 / 0.99
+   * - ss, 1.62 V, 85 C
+     - 3.91
+     - 3.66
+     - 1.39 / 1.32
+     - 1.05 / 0.98
+   * - ss, 1.98 V, 85 C
+     - 3.24
+     - 3.17
+     - 1.45 / 1.36
+     - 1.07 / 0.98
+   * - ff, 1.62 V, -40 C
+     - 5.42
+     - 5.27
+     - 1.95 / 1.85
+     - 1.57 / 1.47
+   * - ff, 1.98 V, -40 C
+     - 2.92
+     - 2.95
+     - 2.05 / 1.92
+     - 1.63 / 1.51
+
+The droop holds below 2 % in both copies at every corner and crossing with at least 15 % of
+margin (1.69 % at ff). ff with 1.62 V and 85 C still finds no DC point. No step figure worsened by
+more than 1.5 %.
+
+At the crossings with resistors and capacitors at the other extreme (``signoff sim
+benches/crossings.toml peak --corner ss_rc_low,ff_rc_high``, schematic) the step reads 4.39 % at
+ff_rc_high (4.19 % before, start 141, VPK short) and 2.97 % at ss_rc_low (2.94 % before), 3.78 %
+at ss_rc_low with 1.62 V and 85 C (3.88 % before), and the droop at most 1.63 %.

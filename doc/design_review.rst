@@ -182,7 +182,7 @@ was changed for each, and no limit was eased.
      - The acquisition budget is taken at ss on the real node: a small OTA output node slewing at
        about 2 V/ns, I_Q/C_H about 0.2 V/ns, settling to 6 mV.
      - ``peak.error_pct`` at every corner and crossing, worst of four starts in a running PRBS7
-       stream from 100 to 200 ns. Not met, 2.94 % at tt (design notes section 14); pending.
+       stream from 100 to 200 ns. Not met, 2.58 % at tt (design notes section 14); pending.
    * - R9
      - No fixed gate voltage places VX between 1.45 and 1.50 V over the corners, because the dump
        device's gate-source voltage spreads from 0.38 to 0.75 V.
@@ -198,7 +198,8 @@ was changed for each, and no limit was eased.
      - The charge device's length holds its hold leakage below a quarter of the bleed there,
        measured on the device.
      - VPK at rest against the input peak (``peak.rest_error_mv``, stretch row ``peak_rest``), the
-       charge device's current in hold (``peak.hold_leakage_na``) and the droop at ff and at the
+       charge device's current in hold (``peak.hold_leakage_na``) and the droop, after a single
+       top and straight after the longest run of tops (design notes section 14.5), at ff and at the
        ff 1.62 V crossing, where the peak bench finds no DC point (listed in the design notes).
    * - R11
      - With a smaller hold capacitor the loop's best margin, atan sqrt(r) less atan 1/sqrt(r),

@@ -70,9 +70,10 @@ def read_figures(path):
 def peak_traces(table):
     """Droop and step error of VPK in % of span, each as [(ns after its event, %)].
 
-    The droop counts down from VPK at the single top's clock edge over the 32
-    symbols after it. The step error is VPK less the new input peak, signed,
-    for the step copy with the largest judged error.
+    The droop counts down from VPK at the top's clock edge over the 32 symbols
+    after it, for the droop copy with the larger droop figure. The step error
+    is VPK less the new input peak, signed, for the step copy with the largest
+    judged error.
     """
     time = wave.column(table, "time")
     floor = wave.value_at(time, wave.column(table, "v(fsrc)"), 0.0)
@@ -80,8 +81,11 @@ def peak_traces(table):
     if time[-1] < peak.record_end() - peak.SYMBOL:
         raise wave.WaveError(f"record ends before {peak.record_end() * 1e9:.0f} ns")
 
-    vpk = wave.column(table, "v(xd.vpk)")
-    lead_peak = peak.check_dc_point(time, vpk, wave.column(table, "v(dsrcd)"))
+    droops = peak.droop_figures(table, time, floor)
+    name, node = next((name, node) for name, node, _ in peak.droop_copies()
+                      if droops[name] == max(droops.values()))
+    vpk = wave.column(table, f"v({name}.vpk)")
+    lead_peak = peak.check_dc_point(time, vpk, wave.column(table, f"v({node})"))
     start = event + peak.CLOCK
     stop = start + peak.DROOP * peak.SYMBOL
     held = wave.value_at(time, vpk, start)

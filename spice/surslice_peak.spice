@@ -5,8 +5,8 @@
 
 * OTA
 XMT   TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   m=17 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 17 bias units, 170 uA for the output slew
-XM1   OUT  DIN  TAIL VSS sky130_fd_pr__nfet_01v8     w=17   l=0.8      ad=4.93  as=4.93  pd=34.58  ps=34.58  $ gm for OTA gain, gate area of the 14/1 pair
-XM2   MD   VFB  TAIL VSS sky130_fd_pr__nfet_01v8     w=17   l=0.8      ad=4.93  as=4.93  pd=34.58  ps=34.58  $ matches XM1
+XM1   OUT  DIN  TAIL VSS sky130_fd_pr__nfet_01v8     w=14   l=0.66     ad=4.06  as=4.06  pd=28.58  ps=28.58  $ W/L 21 for the OTA's gm, small area for a small gate charge
+XM2   MD   VFB  TAIL VSS sky130_fd_pr__nfet_01v8     w=14   l=0.66     ad=4.06  as=4.06  pd=28.58  ps=28.58  $ matches XM1; its gate charge kicks VFB as the tail moves
 XM3   MD   MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=70   l=0.35     ad=20.3  as=20.3  pd=140.58 ps=140.58 $ VSG tracks the charge device's turn-on
 XM4   OUT  MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=78   l=0.35     ad=22.62 as=22.62 pd=156.58 ps=156.58 $ 1.114 of XM3, centres the rest error
 
@@ -15,7 +15,10 @@ XM4   OUT  MD   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=78   l=0.35     ad=22.62 
 * that level at every corner, and the 11 % extra width of XM4 takes out the
 * offset that XM4's lower V_SD leaves. The OTA's gain is low, so the mirror
 * ratio and the input gm move the rest error and the end of acquisition
-* together, and the step rows hold them in place.
+* together, and the step rows hold them in place. When DIN leaves a top, XM2
+* takes the whole tail current and the tail falls 40 to 60 mV; XM2's gate
+* charge then pulls VFB and VPK down, the larger part of the droop at ff. The
+* pair's W/L of 21 sets its gm, and its small area keeps that charge small.
 
 * steered charge current
 XMQN  PQ   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1        ad=0.58  as=0.58  pd=4.58   ps=4.58   $ one bias unit
@@ -37,7 +40,7 @@ XMK1  VK   VK   VSS  VSS sky130_fd_pr__nfet_01v8     w=16   l=1        ad=4.64  
 XMK2  VK   VK   VA   VA  sky130_fd_pr__pfet_01v8     w=32   l=1        ad=9.28  as=9.28  pd=64.58  ps=64.58  $ clamp, off at ss, VX 1.62 V at ff
 
 * hold
-XRZ   VCH  VPK  VSS      sky130_fd_pr__res_high_po   w=1.8  l=2                                                $ loop zero, about 0.85 kohm
+XRZ   VCH  VPK  VSS      sky130_fd_pr__res_high_po   w=1.8  l=1.9                                              $ loop zero, about 0.8 kohm; 1.9 um keeps the single top's charge with the small pair
 XCH   VPK  VSS           sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                               $ 1 pF hold
 XMBL  VPK  NBL  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=14       ad=0.15  as=0.15  pd=1.6    ps=1.6    $ 1/112 of the NBL diode, 16 nA
 .ends surslice_peak

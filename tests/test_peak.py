@@ -55,7 +55,7 @@ def test_step_starts_of_the_reversed_pattern():
     assert peak.step_starts(rules_pattern()[::-1]) == [165, 23, 47]
 
 
-@pytest.mark.parametrize("rule", [peak.step_starts, peak.droop_start])
+@pytest.mark.parametrize("rule", [peak.step_starts, peak.droop_start, peak.run_droop_start])
 def test_starts_need_a_top(rule):
     with pytest.raises(ValueError):
         rule([1, 0] * 30)
@@ -99,15 +99,49 @@ def test_droop_start_follows_the_longest_run_of_tops():
     assert peak.window(levels[::-1], 41, peak.RUN)[-4:] == [2, 2, 2, 1]
 
 
+def test_run_droop_start_ends_before_the_longest_runs_last_top():
+    levels = [1] * 50
+    for index in (10, 11, 12, 30):
+        levels[index] = 2
+    assert peak.run_droop_start(levels) == 12
+    assert peak.window(levels, 12, peak.RUN)[-3:] == [1, 2, 2]
+    assert peak.run_droop_start(levels[::-1]) == 39
+    assert peak.window(levels[::-1], 39, peak.RUN)[-3:] == [1, 2, 2]
+
+
+def test_longest_run_end_takes_the_first_of_equal_runs():
+    levels = [1] * 50
+    for index in (10, 11, 30, 31):
+        levels[index] = 2
+    assert peak.longest_run_end(levels) == 11
+    assert peak.longest_run_end(levels[::-1]) == 19
+
+
 def test_droop_symbols_hold_a_single_top():
     levels = peak.pattern()
-    symbols = peak.droop_symbols(levels)
+    symbols = peak.droop_symbols(levels, peak.droop_start(levels))
     event = peak.LEAD + peak.RUN
     assert len(symbols) == peak.LEAD + peak.RUN + peak.AFTER
     assert all(swing == peak.SWING_BEFORE for _, swing in symbols)
     assert symbols[event - 1][0] != peak.TOP
     assert symbols[event][0] == peak.TOP
     assert all(level != peak.TOP for level, _ in symbols[event + 1:event + 1 + peak.DROOP])
+
+
+def test_run_droop_symbols_follow_the_whole_run():
+    levels = peak.pattern()
+    symbols = peak.droop_symbols(levels, peak.run_droop_start(levels))
+    event = peak.LEAD + peak.RUN
+    assert len(symbols) == peak.LEAD + peak.RUN + peak.AFTER
+    assert [level for level, _ in symbols[event - 6:event + 1]] == [peak.TOP] * 7
+    assert symbols[event - 7][0] != peak.TOP
+    assert all(level != peak.TOP for level, _ in symbols[event + 1:event + 1 + peak.DROOP])
+
+
+def test_droop_copies_of_the_pattern():
+    assert [(name, node) for name, node, _ in peak.droop_copies()] == [("xd", "dsrcd"), ("xr", "dsrcr")]
+    levels = peak.pattern()
+    assert peak.droop_copies()[0][2] == peak.droop_start(levels) == peak.run_droop_start(levels) + 2
 
 
 def test_pwl_edges_start_at_symbol_boundaries():
@@ -129,7 +163,8 @@ def test_deck_carries_every_copy_of_the_include():
     deck = open(os.path.join(ROOT, "benches", "peak.sp")).read()
     for name, node, _ in peak.step_copies():
         assert f"{name.upper()}   VDD {node.upper()} " in deck
-    assert "XD    VDD DSRCD " in deck
+    for name, node, _ in peak.droop_copies():
+        assert f"{name.upper()}    VDD {node.upper()} " in deck
 
 
 # ===========================================================================
@@ -319,11 +354,13 @@ def test_worst_of_no_copy_fails():
 # ===========================================================================
 # script
 # ===========================================================================
-def write_run(folder, drop_column=None, worst_copy=2):
+def write_run(folder, drop_column=None, worst_copy=2, run_drop=0.003):
     time, droop_vpk, droop_source = droop_record(drop=0.002)
+    _, run_vpk, run_source = droop_record(drop=run_drop)
     _, step_vpk, step_source = step_record(settled=1.302)
     _, bad_vpk, _ = step_record(settled=1.29)
     columns = {"time": time, "v(fsrc)": [0.8] * len(time), "v(xd.vpk)": droop_vpk, "v(dsrcd)": droop_source,
+               "v(xr.vpk)": run_vpk, "v(dsrcr)": run_source,
                "v(xd.xp.vx)": [1.45] * len(time), peak.CHARGE_ID: [2e-9] * len(time),
                peak.BLEED_ID: [16e-9] * len(time)}
     for index in range(1, 5):
@@ -352,7 +389,9 @@ def test_script_reads_a_table(tmp_path):
     assert float(values["error_pct"]) == pytest.approx(2.0, rel=1e-4)
     assert int(float(values["worst_start"])) == peak.step_starts(peak.pattern())[1]
     assert float(values["overshoot_mv"]) == pytest.approx(2.0, rel=1e-3)
-    assert float(values["droop_pct"]) == pytest.approx(0.8, rel=1e-4)
+    assert float(values["droop_pct"]) == pytest.approx(1.2, rel=1e-4)
+    assert float(values["droop_single_pct"]) == pytest.approx(0.8, rel=1e-4)
+    assert float(values["droop_run_pct"]) == pytest.approx(1.2, rel=1e-4)
     assert float(values["rest_error_mv"]) == pytest.approx(0.0, abs=1e-6)
     assert float(values["vx_v"]) == pytest.approx(1.45)
     assert float(values["vx_low_v"]) == pytest.approx(1.36)
@@ -366,7 +405,15 @@ def test_script_names_the_worst_copy(tmp_path):
     assert int(float(values["worst_start"])) == peak.step_starts(peak.pattern())[3]
 
 
-@pytest.mark.parametrize("column", ["v(xs3.vpk)", "v(xd.vpk)", "v(dsrc1)", peak.BLEED_ID])
+def test_script_takes_the_larger_droop_in_either_order(tmp_path):
+    write_run(tmp_path, run_drop=0.001)
+    values = dict(line.split(" = ") for line in run_script(tmp_path).stdout.splitlines())
+    assert float(values["droop_pct"]) == pytest.approx(0.8, rel=1e-4)
+    assert float(values["droop_run_pct"]) == pytest.approx(0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("column", ["v(xs3.vpk)", "v(xd.vpk)", "v(xr.vpk)", "v(dsrcr)", "v(dsrc1)",
+                                    peak.BLEED_ID])
 def test_script_fails_without_a_column(tmp_path, column):
     write_run(tmp_path, drop_column=column)
     result = run_script(tmp_path)

@@ -49,13 +49,13 @@ def test_missing_figure_file_fails(tmp_path):
 # ===========================================================================
 # peak traces
 # ===========================================================================
-def peak_table(end=None, worst=3):
-    """Droop copy falling 5 mV over its 32 symbols; step copy `worst` ends 10 mV short, the others 2 mV."""
+def peak_table(end=None, worst=3, run_drop=0.003):
+    """Droop copies falling 5 mV (xd) and run_drop (xr) over their 32 symbols; step copy `worst` ends 10 mV short, the others 2 mV."""
     event = peak.event_time()
     start = event + peak.CLOCK
     stop = start + peak.DROOP * peak.SYMBOL
     end = end or peak.record_end()
-    table = {"time": [], "v(fsrc)": [], "v(xd.vpk)": [], "v(dsrcd)": []}
+    table = {"time": [], "v(fsrc)": [], "v(xd.vpk)": [], "v(dsrcd)": [], "v(xr.vpk)": [], "v(dsrcr)": []}
     for index in range(1, 5):
         table[f"v(xs{index}.vpk)"] = []
         table[f"v(dsrc{index})"] = []
@@ -65,8 +65,10 @@ def peak_table(end=None, worst=3):
         table["v(fsrc)"].append(0.8)
         top = moment < peak.LEAD * peak.SYMBOL or event <= moment < event + peak.SYMBOL
         table["v(dsrcd)"].append(1.05 if top else 0.925)
+        table["v(dsrcr)"].append(1.05 if top else 0.925)
         fall = min(1.0, max(0.0, (moment - start) / (stop - start)))
         table["v(xd.vpk)"].append(1.05 - 0.005 * fall)
+        table["v(xr.vpk)"].append(1.05 - run_drop * fall)
         for index in range(1, 5):
             table[f"v(dsrc{index})"].append(1.30 if moment >= event else 1.05)
             short = 0.010 if index == worst else 0.002
@@ -83,6 +85,11 @@ def test_peak_traces_of_a_known_droop_and_step():
     assert after[-1][1] == pytest.approx(-2.0, rel=1e-3)
 
 
+def test_peak_traces_take_the_larger_droop_in_either_copy():
+    assert plots.peak_traces(peak_table(run_drop=0.003))[0][-1][1] == pytest.approx(2.0, rel=1e-3)
+    assert plots.peak_traces(peak_table(run_drop=0.0075))[0][-1][1] == pytest.approx(3.0, rel=1e-3)
+
+
 def test_peak_traces_take_the_worst_copy_in_either_place():
     assert plots.peak_traces(peak_table(worst=1))[1][-1][1] == pytest.approx(-2.0, rel=1e-3)
     assert plots.peak_traces(peak_table(worst=4))[1][-1][1] == pytest.approx(-2.0, rel=1e-3)
@@ -93,9 +100,10 @@ def test_peak_record_short_of_the_window_fails():
         plots.peak_traces(peak_table(end=peak.event_time() + 100e-9))
 
 
-def test_peak_table_without_vpk_fails():
+@pytest.mark.parametrize("column", ["v(xd.vpk)", "v(xr.vpk)"])
+def test_peak_table_without_vpk_fails(column):
     table = peak_table()
-    del table["v(xd.vpk)"]
+    del table[column]
     with pytest.raises(wave.WaveError):
         plots.peak_traces(table)
 
