@@ -166,13 +166,13 @@ at 250 Mb/s, at every corner. The controller drives each code bit and its comple
 the array, without a decoder.
 
 The figure below shows calibration and the first probe symbols of the ``thresholds`` testbench at
-tt with 250 mV swing, from the CI run at b6d904f (extracted core, schematic front end, controller in
+tt with 250 mV swing, from the CI run at 9404543 (extracted core, schematic front end, controller in
 d_cosim). RST_N rises at 500 ns, DONE rises 94.6 ns later at the 24th edge, and the probe symbols
 then step across each tap.
 
 .. figure:: calibration.png
 
-   Calibration and the first probes, tt, 250 mV swing, CI run at b6d904f. Drawn by
+   Calibration and the first probes, tt, 250 mV swing, CI run at 9404543. Drawn by
    ``python3 doc/plots.py build/signoff/surslice calibration``.
 
 3.3 Data mode
@@ -199,7 +199,7 @@ The held peak rises at once with the input, but falls only at the bleed's rate o
 and the thresholds are off by more than the 5 % of span of the specification's row meanwhile.
 The ``swing_fall`` testbench (``make fall``, outside CI) steps a settled 500 mV stream down to
 250 mV at a symbol edge and times the taps of the schematic detector, buffer and ladder over
-40 us. Its figures from a run of ``make fall`` at 46ad80d (schematic) are listed below. The recovery is the
+40 us. Its figures from a run of ``make fall`` at 9404543 (schematic) are listed below. The recovery is the
 time after the fall until both taps stay within 5 % of span of their ideal values. The open time
 is the time until V75 stays below the new top level and V25 below the new middle level, before
 which some symbols are decided wrongly whatever the offsets. The settled error is the larger tap
@@ -208,14 +208,14 @@ error over the last microsecond of the record.
 ======  ===============  ================  ==================  ====================
 Corner  Recovery         Open              Settled error       VTOP at the fall
 ======  ===============  ================  ==================  ====================
-tt      18.8 us          13.5 us           -2.2 % of span      1.309 V
-ss      19.1 us          13.7 us           -2.2 % of span      1.302 V
-ff      not reached      9.7 us            -5.9 % of span      1.298 V
+tt      18.6 us          13.5 us           -2.0 % of span      1.309 V
+ss      19.0 us          13.7 us           -2.0 % of span      1.303 V
+ff      not reached      9.6 us            -5.7 % of span      1.297 V
 ======  ===============  ================  ==================  ====================
 
 Approached from above, the held peak settles below the input's top, because the OTA must see a
 few millivolts of error before a single top symbol turns the charge device on. At ff that error
-is about 18 mV, and the taps stay 5.9 % of span low after the fall, outside the 5 % of the
+is about 17 mV, and the taps stay 5.7 % of span low after the fall, outside the 5 % of the
 specification's threshold row, which is judged on a stream whose swing does not change. A link
 that can lose half its swing must allow about 20 us before the data are used again, and at ff
 the thresholds keep this error until the swing rises again. Reset does not discharge the hold
@@ -254,9 +254,9 @@ model         the real-number model in Icarus, with parameters from block runs a
 
 Every figure in sections 4.2 and 4.3 comes from the CI run at b6d904f on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
-with ``make gds``, except the peak detector's step, droop and overshoot, which come from the CI run
-at 5502c86 with the testbench of section 5.1. That run gave the same figures as the run at b6d904f
-in every other row. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
+with ``make gds``, except the peak detector's rows, the thresholds, the model thresholds, the
+controller residual and the tap dip, which come from the CI run at 9404543. That run gave the same
+figures as the run at b6d904f in every other row. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
 because the step row misses and the project rows at ff with 1.62 V find no DC point, and both
 stand in ``signoff/pending``. The sign-off
 prints "on the schematic" for every transistor row of ``surslice.toml``, because that
@@ -282,14 +282,14 @@ Offset before trim, 10 samples          offset_untrimmed      printed      12.4 
 Trim reach on either side               trim_range            ≥ 45 mV      45.6 mV     ss               extracted  met
 Largest trim step                       trim_step             near 4 mV    4.78 mV     ff               extracted  printed
 Comparator noise, .noise estimate       comparator_noise      printed      327 uV      ff               schematic  printed
-Threshold error                         thresholds            ≤ 5 %        4.69 %      ff, 250 mV       extracted  met
-Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.81 %      tt, sample 5     extracted  met
-Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        2.94 %      tt               schematic  pending
-Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.96 %      ff               schematic  met
+Threshold error                         thresholds            ≤ 5 %        4.06 %      ff, 250 mV       extracted  met
+Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.19 %      tt, sample 3     extracted  met
+Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        2.84 %      tt               schematic  pending
+Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.69 %      ff               schematic  met
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
-Peak loop phase margin                  peak_stability        ≥ 45 deg     48.6 deg    ff               schematic  met
+Peak loop phase margin                  peak_stability        ≥ 45 deg     49.3 deg    ff               schematic  met
 Bias start-up to within 5 %, NB and NC  bias_startup          ≤ 10 us      2.13 us     ss               schematic  met
-Model thresholds against transistors    model_thresholds      ≤ 5 mV       4.69 mV     tt, HI           model      met
+Model thresholds against transistors    model_thresholds      ≤ 5 mV       4.68 mV     tt, LO           model      met
 Controller bench failures               logic_bench           0            0           logic            RTL        met
 Controller outputs unknown after reset  logic_reset           0            0           logic            RTL        met
 Controller routing and DRC violations   flow_violations       0            0           slow, fast       routed     met
@@ -306,10 +306,11 @@ offset before trim ranges from 3.1 to 12.4 mV over the ten samples, the largest 
 errors at 500 mV swing are 0. The same run printed a supply power of 1.02 mW at ss and 2.16 mW at
 ff at 500 mV swing, which the specification does not judge. The controller's standard cells are
 not counted in the power, and their clock stops at DONE. Several margins are thin: the power
-(2.2 %), the trim reach (1.3 %), the threshold error at ff with 250 mV swing (6 %, one probe step
-of 0.625 % from the limit), the model's thresholds (6 %), and the peak detector's droop at ff (2 %)
-and loop margin at ff (8 %). The peak rows are read in a running PRBS7 stream, the step from 100
-to 200 ns after it at four starts of the pattern and the droop after a single top (section 5.1).
+(2.2 %), the trim reach (1.3 %), the model's thresholds (6 %) and the peak detector's loop margin
+at ff (9.5 %). The peak rows are read in a running PRBS7 stream, the step from 100 to 200 ns after
+it at four starts of the pattern, and the droop over the 32 symbols after a single top and after
+the last top of the pattern's longest run of tops, the larger of the two (section 5.1). The droop
+keeps 15 % of margin at ff.
 
 The trim reach and the trimmed offset hold together because the tails are fed from NC. The
 window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
@@ -335,14 +336,14 @@ NC servo phase margin                   nc_stability           ≥ 45 deg     89
 Offset after trim, top level's wiring   offset_slicer          ≤ 3 mV       2.27 mV     ff, sample 2       extracted  met
 CLK pin to DOUT                         dout_delay             ≤ 1.0 ns     0.540 ns    ss, 250 mV         extracted  met
 Earliest output gate change             decision_hold          ≥ 0.3 ns     0.954 ns    ff, 500 mV         extracted  met
-VPK at rest against the input peak      peak_rest              ±5 mV        3.54 mV     tt                 schematic  met
+VPK at rest against the input peak      peak_rest              ±5 mV        3.60 mV     tt                 schematic  met
 Peak step at ff with 1.62 V             peak_step_lv           ≤ 2 %        none        ff, 1.62 V         schematic  pending
 Peak droop at ff with 1.62 V            peak_droop_lv          ≤ 2 %        none        ff, 1.62 V         schematic  pending
 VPK at rest at ff with 1.62 V           peak_rest_lv           ±5 mV        none        ff, 1.62 V         schematic  pending
-Peak step, tt and ss crossings          peak_step_crossed      ≤ 2 %        3.91 %      ss, 1.62 V, 85 C   schematic  pending
-Peak step, ff at -40 C                  peak_step_crossed_ff   ≤ 2 %        5.42 %      ff, 1.62 V, -40 C  schematic  pending
-Peak droop, tt and ss crossings         peak_droop_crossed     ≤ 2 %        1.63 %      tt, 1.98 V, 85 C   schematic  met
-Peak droop, ff at -40 C                 peak_droop_crossed_ff  ≤ 2 %        1.92 %      ff, 1.98 V, -40 C  schematic  met
+Peak step, tt and ss crossings          peak_step_crossed      ≤ 2 %        3.66 %      ss, 1.62 V, 85 C   schematic  pending
+Peak step, ff at -40 C                  peak_step_crossed_ff   ≤ 2 %        5.27 %      ff, 1.62 V, -40 C  schematic  pending
+Peak droop, tt and ss crossings         peak_droop_crossed     ≤ 2 %        1.33 %      tt, 1.98 V, 85 C   schematic  met
+Peak droop, ff at -40 C                 peak_droop_crossed_ff  ≤ 2 %        1.63 %      ff, 1.98 V, -40 C  schematic  met
 Trim reach, HI at V75, 250 mV           trim_range_hi_250      ≥ 45 mV      48.3 mV     ss                 extracted  met
 Trim reach, HI at V75, 500 mV           trim_range_hi_500      ≥ 45 mV      62.3 mV     ss                 extracted  met
 Trim reach, LO at V25, 250 mV           trim_range_lo_250      ≥ 45 mV      45.6 mV     ss                 extracted  met
@@ -351,23 +352,23 @@ Largest step, HI at V75, 250 mV         trim_step_hi_250       ≤ 5.2 mV     4.
 Largest step, HI at V75, 500 mV         trim_step_hi_500       ≤ 5.2 mV     4.68 mV     tt                 extracted  met
 Largest step, LO at V25, 250 mV         trim_step_lo_250       ≤ 5.2 mV     4.50 mV     ff                 extracted  met
 Largest step, LO at V25, 500 mV         trim_step_lo_500       ≤ 5.2 mV     4.78 mV     ff                 extracted  met
-Threshold against the tap after trim    controller_residual    ≤ 3 mV       2.58 mV     tt, sample 5       extracted  met
-Tap dip at the decisions                tap_dip                ≤ 1 mV       6.82 mV     ff, 500 mV         extracted  missed
+Threshold against the tap after trim    controller_residual    ≤ 3 mV       2.48 mV     tt, sample 5       extracted  met
+Tap dip at the decisions                tap_dip                ≤ 1 mV       6.87 mV     ff, 500 mV         extracted  missed
 Shortest CLK pin to DOUT                dout_min_delay         ≥ 0.2 ns     0.232 ns    ff, 500 mV         extracted  met
 Comparators' decision time              decision_delay         ≤ 1.0 ns     2.00 ns     ss, 250 mV         extracted  missed
 Tail source headroom, LO at V25         tail_headroom          ≥ 50 mV      -101 mV     ss                 schematic  missed
-Peak overshoot after the step           peak_overshoot         ≤ 5 mV       14.9 mV     tt                 schematic  missed
+Peak overshoot after the step           peak_overshoot         ≤ 5 mV       14.4 mV     tt                 schematic  missed
 Peak loop margin at the bleed           peak_margin_bleed      ≥ 45 deg     89.0 deg    ss                 schematic  met
-Peak loop margin at 10 % of I_Q         peak_margin_limit      ≥ 45 deg     48.6 deg    ff                 schematic  met
+Peak loop margin at 10 % of I_Q         peak_margin_limit      ≥ 45 deg     49.3 deg    ff                 schematic  met
 VX at rest                              peak_vx                ≥ 1.45 V     1.483 V     ss                 schematic  met
 Charge device current in hold           peak_hold_leakage      ≤ 4 nA       0.23 nA     ff                 schematic  met
 Charge device at V_SG = 0.8 V           charge_on              ≥ 200 uA     94.7 uA     ss                 schematic  missed
 Charge device at V_SG = -0.15 V         charge_off             ≤ 4 nA       13.6 nA     ff                 schematic  missed
-Peak OTA input headroom                 peak_headroom          ≥ 50 mV      423 mV      ss                 schematic  met
+Peak OTA input headroom                 peak_headroom          ≥ 50 mV      432 mV      ss                 schematic  met
 Buffer input headroom                   buffer_headroom        ≥ 50 mV      133 mV      ss                 schematic  met
-Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift      ≤ 1 mV       5.98 mV     ff                 schematic  missed
+Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift      ≤ 1 mV       6.42 mV     ff                 schematic  missed
 Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift    ≤ 1 mV       0.30 mV     ss                 schematic  met
-VTOP less input peak, 8 samples         detector_mismatch      ±9 mV        -4.44 mV    tt, sample 5       schematic  met
+VTOP less input peak, 8 samples         detector_mismatch      ±9 mV        -4.11 mV    tt, sample 5       schematic  met
 ======================================  =====================  ===========  ==========  =================  =========  ===========
 
 The offset in the top level's wiring (``offset_slicer``) is read after the controller's own search,
@@ -415,8 +416,9 @@ row has 33 uW (2.2 %) left.
 
 Every curve in this section is drawn from the CI run at b6d904f by
 ``python3 doc/plots.py build/signoff/surslice --label "CI run at b6d904f"``, which writes the PNGs
-into ``doc/``, except the peak detector's, which comes from the CI run at 5502c86 (``python3
-doc/plots.py build/signoff/surslice peak acquisition --label "CI run at 5502c86"``). The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
+into ``doc/``, except the peak detector's and the threshold probes, which come from the CI run at
+9404543 (``python3 doc/plots.py build/signoff/surslice peak acquisition probes calibration --label
+"CI run at 9404543"``; the calibration plot of section 3.2 as well). The script takes any folder that holds ``spec/BENCH/CORNER``, so a single run of
 ``signoff sim`` can be drawn as well. It needs matplotlib.
 
 5.1 Peak detector
@@ -424,8 +426,10 @@ doc/plots.py build/signoff/surslice peak acquisition --label "CI run at 5502c86"
 
 The figure below shows the ``peak`` testbench at tt, ss and ff on the schematic. Every copy of the
 front end in the testbench runs a precoded PRBS7 stream at 250 mV swing for 100 symbols before
-its event. The left panel is the droop over the 32 symbols without a top that follow a single top
-symbol, counted from that symbol's clock edge. The right panel is VPK against the new input peak
+its event. The left panel is the droop over the 32 symbols without a top that follow a top
+symbol, counted from that symbol's clock edge, for the one of two droop copies whose droop is
+larger: a single top one symbol after the pattern's longest run of tops, or the last top of that
+run itself. The right panel is VPK against the new input peak
 after the swing steps from 250 to 500 mV, for the one of four pattern starts whose error from
 100 to 200 ns after the step is largest. The dashed lines are the limits of ``peak_droop`` and
 ``peak_step``. The step row is judged over the last 100 ns of the right panel, and the droop
@@ -433,7 +437,7 @@ row at the clock edges of the left panel.
 
 .. figure:: peak.png
 
-   Peak droop and step, schematic, CI run at 5502c86.
+   Peak droop and step, schematic, CI run at 9404543.
 
 5.2 Thresholds
 --------------
@@ -447,7 +451,7 @@ threshold, halfway between the highest 0 and the lowest 1. The dashed lines are 
 
 .. figure:: probes.png
 
-   Decisions against input level around each tap, extracted core, CI run at b6d904f.
+   Decisions against input level around each tap, extracted core, CI run at 9404543.
 
 5.3 Offsets and trim
 --------------------
@@ -621,7 +625,7 @@ notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn
 segment ending on V75) gives measured ratios of 0.857 and 0.286 and 25 mV there, in the CI run at
 b6d904f.
 
-The figures of the model testbench in the CI run at b6d904f are listed in the following table. The
+The figures of the model testbench in the CI run at 9404543 are listed in the following table. The
 transistor thresholds come from the extracted core with the schematic detector and buffer. CI
 measures them at tt alone, where the specification compares the model with them. The ss and ff
 comparisons come from one run of ``signoff sim signoff/surslice.toml model --corner ss,ff
@@ -630,7 +634,7 @@ comparisons come from one run of ``signoff sim signoff/surslice.toml model --cor
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 Corner  Transistors HI   Model HI         Transistors LO   Model LO         Error        Codes  PRBS15 errors
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
-tt      985.16 mV        980.48 mV        863.28 mV        858.60 mV        4.69 mV      17/17  0 and 0
+tt      985.16 mV        982.03 mV        863.28 mV        858.60 mV        4.68 mV      17/17  0 and 0
 ss      985.16 mV        985.16 mV        863.28 mV        860.16 mV        3.11 mV      15/15  0 and 0
 ff      975.79 mV        971.10 mV        860.16 mV        858.60 mV        4.69 mV      17/16  0 and 0
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
@@ -638,8 +642,8 @@ ff      975.79 mV        971.10 mV        860.16 mV        858.60 mV        4.69
 The thresholds are at 250 mV swing, where the ideal taps lie at 987.5 mV and 862.5 mV. The error
 is the larger of the two comparators. The codes are the model's search codes, which equal those
 of the block runs' own search. The PRBS15 errors are counted over 32767 symbols after calibration
-at 250 and at 500 mV of swing. The model reads low or equal at every corner, by 4.69 mV at tt
-(6 % of margin to the 5 mV of the row) and at ff. The model takes each comparator's residual
+at 250 and at 500 mV of swing. The model reads low or equal at every corner, by 4.68 mV at tt
+(6 % of margin to the 5 mV of the row) and 4.69 mV at ff. The model takes each comparator's residual
 from the offset testbench's blocks, whose comparators have a DIN source each and are
 over-cancelled there (section 10, ``review_source_kick``), and the held peak's offset from its
 own runs, which sits lower than the slicer's for a cause not found (*surslice design notes*,
@@ -679,8 +683,8 @@ corners every row of the specification is met except the peak after the step, wh
 tt and ss in a running stream. At ff transistors with 1.62 V and 85 C, a crossing that the
 specification's conditions allow, the peak detector finds no DC point and the threshold row
 misses. The crossed-corner figures come from single runs named in the *surslice
-design notes*, sections 5, 12 and 14. The other figures come from the CI run at b6d904f unless the
-design notes name another run.
+design notes*, sections 5, 12 and 14. The peak rows' figures come from the CI run at 9404543, and
+the other figures from the CI run at b6d904f unless the design notes name another run.
 
 ================================  ==================================  ============================================
 Item                              Best figure                         Reason
@@ -689,17 +693,17 @@ peak_step_lv, peak_droop_lv,      no DC point, VPK rests at 1.116 V   the charge
 peak_rest_lv (project rows, ff    against a 1.050 V peak              with its gate about 0.13 V above VX, which
 at 1.62 V)                                                            sits 0.17 V below VDD, so the OTA's output
                                                                       mirror rests in triode
-peak_step (specification row)     2.94 % of span at tt, 2.26 % at     the buffer's input pair lifts VPK by 10 to
+peak_step (specification row)     2.84 % of span at tt, 2.04 % at     the buffer's input pair lifts VPK by 10 to
                                   ss, from 100 to 200 ns after the    15 mV after acquisition, and at ss a single
-                                  step                                top leaves VPK about 25 mV short
-peak_step_crossed,                3.91 % (ss, 1.62 V, 85 C), 5.42 %   the causes of peak_step
+                                  step                                top leaves VPK about 20 mV short
+peak_step_crossed,                3.66 % (ss, 1.62 V, 85 C), 5.27 %   the causes of peak_step
 peak_step_crossed_ff (project     (ff, 1.62 V, -40 C)
 rows)
 crossing_thresholds_ff_lv         5.32 % of span at 250 mV swing      the same rest at ff with 1.62 V
                                   against 5 %
-crossing_peak_ff_rc_high          4.19 % of span after the step       R_Z C_H is 1.67 times its value at ff
+crossing_peak_ff_rc_high          4.39 % of span after the step       R_Z C_H is 1.67 times its value at ff
                                   against 2 %
-crossing_peak_ss_rc_low           2.94 % of span after the step       the buffer's input pair, as in peak_step
+crossing_peak_ss_rc_low           2.97 % of span after the step       the buffer's input pair, as in peak_step
 review_decision_time              2.00 ns at ss against the           the tail runs in triode at V25 and the
                                   1.0 ns asked of the comparators;    integration of about 100 fF a node takes
                                   1.46 ns in the best trial           0.6 to 0.9 ns; DOUT itself meets 1.0 ns
@@ -716,8 +720,8 @@ review_trim_factors               corner spread 1.320 (LO, 250 mV)    the produc
                                   against 1.14
 review_peak_hold                  94.7 uA at ss and 13.6 nA at ff     no length of lvt charge device meets both
                                   against 200 uA and 4 nA             ends of the plan's sweep
-ci_cpu_time                       232 CPU minutes against 180 at      the whole-circuit testbenches on the
-                                  5502c86; 193 before the peak        extracted core, and the peak testbench
+ci_cpu_time                       222 CPU minutes against 180 at      the whole-circuit testbenches on the
+                                  9404543; 193 before the peak        extracted core, and the peak testbench
                                   testbench's crossings               at the crossings
 ================================  ==================================  ============================================
 

@@ -262,7 +262,7 @@ The plot below shows the OTA output and VPK of the ss run around the single top 
 comes 13 symbols after the step at pattern start 141, from the ``peak`` bench of the CI run
 named in the datasheet, section 5 (schematic, drawn by ``python3 doc/plots.py
 build/signoff/surslice acquisition``). The OTA output slews at about 0.7 V/ns, not the planned
-2 V/ns, and VPK ends the symbol about 25 mV short of the peak (section 14).
+2 V/ns, and VPK ends the symbol about 20 mV short of the peak (section 14).
 
 .. image:: peak_ss.png
 
@@ -1004,6 +1004,10 @@ corners, the ten supply and temperature crossings that its rows name and ff at 1
 in every other row. Its 14 peak runs took 54 to 75 s each, 15.7 CPU minutes in all, against
 about 1.5 for the four runs of the earlier testbench. The time step is capped at 100 ps, which
 moved no figure by more than 0.02 % of span against 50 ps.
+
+With the sixth copy of section 14.5 the 14 peak runs of the CI run at 9404543 took 79 to 98 s
+each by the run folders' file times, 20.6 minutes in all, and the whole ``.ci/run`` took 222 CPU
+minutes (13226 s user, 112 s system) and 38.7 minutes of wall time on 8 cores.
 
 8 Controller implementation
 ===========================
@@ -2313,7 +2317,9 @@ the dump device's density while VA's drop stays on NB, with a wider dump device,
 peak loop's margin at ss and the buffer's offset must be checked again. The circuit is unchanged, and the rows
 ``peak_step``, ``peak_step_crossed`` and ``peak_step_crossed_ff`` stand in ``signoff/pending``.
 The OTA pair was later made smaller for the droop (section 14.5), which moved the step figures
-as given there.
+as given there. The droop rows are met: in the CI run at 9404543 the larger of the two droop copies
+reads 1.31, 1.02 and 1.69 % of span at tt, ss and ff, and at most 1.63 % at the crossings (ff with
+1.98 V and -40 C).
 
 14.4 Design failures of the testbench
 -------------------------------------

@@ -45,8 +45,8 @@ implementation, the drawn core and the open items.
 The table below gives the state of every row. The figures come from the CI run at b6d904f on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
-detector's step and droop come from the CI run at 5502c86, whose other rows gave the same
-figures. The peak detector, buffer, bias, switches, clock buffer and output gate are schematics
+detector's rows, the thresholds and the model thresholds come from the CI run at 9404543, whose
+other rows gave the same figures. The peak detector, buffer, bias, switches, clock buffer and output gate are schematics
 with estimated wire loads. The model is real-number SystemVerilog whose parameters come from block runs at the same
 corner.
 
@@ -62,15 +62,15 @@ corner.
 | trim reach | 45 mV | 45.6 mV | ss | extracted core | met, thin (1.3 %) |
 | trim step, largest of all 31 steps | near 4 mV | 4.60 to 4.78 mV | ss to ff | extracted core | printed |
 | trim window product (plan, not a row) | 1.65 | 1.552 | ss and ff | extracted core | met, thin (6 %) |
-| threshold error | 5 % of span | 4.69 % | ff, 250 mV | extracted core, schematic detector and buffer | met, thin (6 %) |
-| threshold error with mismatch | 5 % of span | 2.81 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
-| peak from 100 to 200 ns after a step, running PRBS7 stream, worst of four pattern starts | 2 % of span | 2.94 % at tt, 2.26 % at ss | tt worst | schematic | not met, pending |
-| the same at the supply and temperature crossings (project rows) | 2 % of span | 5.42 % | ff, 1.62 V, -40 C worst | schematic | not met, pending |
-| peak droop over 32 symbols after a single top in the stream | 2 % of span | 1.96 % | ff worst | schematic | met, thin (2 %) |
-| the same at the supply and temperature crossings (project rows) | 2 % of span | 1.92 % | ff, 1.98 V, -40 C worst | schematic | met, thin (4 %) |
+| threshold error | 5 % of span | 4.06 % | ff, 250 mV | extracted core, schematic detector and buffer | met |
+| threshold error with mismatch | 5 % of span | 2.19 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
+| peak from 100 to 200 ns after a step, running PRBS7 stream, worst of four pattern starts | 2 % of span | 2.84 % at tt, 2.04 % at ss | tt worst | schematic | not met, pending |
+| the same at the supply and temperature crossings (project rows) | 2 % of span | 5.27 % | ff, 1.62 V, -40 C worst | schematic | not met, pending |
+| peak droop over 32 symbols in the stream, the larger of two copies: after a single top, and after the last top of the longest run of tops | 2 % of span | 1.69 % | ff worst | schematic | met |
+| the same at the supply and temperature crossings (project rows) | 2 % of span | 1.63 % | ff, 1.98 V, -40 C worst | schematic | met |
 | buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
-| peak loop phase margin | 45 deg | 48.6 deg | ff worst | schematic | met, thin (8 %) |
-| VPK at rest against the input peak (project row) | 5 mV | 3.54 mV | tt worst | schematic | met |
+| peak loop phase margin | 45 deg | 49.3 deg | ff worst | schematic | met, thin (9.5 %) |
+| VPK at rest against the input peak (project row) | 5 mV | 3.60 mV | tt worst | schematic | met |
 | peak rows at ff with 1.62 V and 85 C (project rows) | 2 %, 2 %, 5 mV | no DC point | ff, 1.62 V | schematic | not met, pending |
 | bias start-up, NB and NC | 10 us | 2.13 us | ss worst | schematic | met |
 | NC servo phase margin (project row) | 45 deg | 89.4 deg | ff worst | schematic | met |
@@ -81,7 +81,7 @@ corner.
 | CLK pin to DOUT (project row) | 1.0 ns | 0.26 to 0.54 ns | ss worst | extracted core, schematic front end | met |
 | comparators' decision time (stretch) | 1.0 ns | 1.32 to 2.00 ns | ss worst | extracted core, schematic front end | not met |
 | DIN source shift, 1 ohm against 200 ohm, one comparator a source (printed) | 1 mV | -0.4 to -3.1 mV | ss worst | extracted core | not met |
-| model thresholds against transistors | 5 mV | 4.69 mV | tt | model against extracted core | met, thin (6 %) |
+| model thresholds against transistors | 5 mV | 4.68 mV | tt | model against extracted core | met, thin (6 %) |
 | controller flow violations and slack | 0, 0 ns | 0, 0.020 ns setup, 0.074 ns hold | slow and fast, 5 % derate | routed controller | met |
 | model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
@@ -93,8 +93,8 @@ row and its crossings, the peak detector at ff with 1.62 V and 85 C, where it fi
 and the threshold row misses (5.32 % of span), the step at the crossings with resistors and
 capacitors at the other extreme, the comparators' decision
 time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
-window, the charge device's sweep and the CPU time of a CI run (232 CPU minutes against 180 at
-5502c86, 193 before the peak testbench's crossings were added).
+window, the charge device's sweep and the CPU time of a CI run (222 CPU minutes against 180 at
+9404543, 193 before the peak testbench's crossings were added).
 
 The offset after trim is read in two testbenches. The `offset` testbench gives each comparator
 its own DIN source through 200 ohm, drives CAL and the codes from ideal sources in the same binary
