@@ -320,7 +320,7 @@ Its factors are given in section 5.3.
 4.3 Project rows
 ----------------
 
-The project adds the rows in the following table. The first fifteen gate, and the rest are stretch
+The project adds the rows in the following table. The first sixteen gate, and the rest are stretch
 rows, which gate nothing and are printed as met or missed. The peak rows at the supply and
 temperature crossings hold the specification's step and droop at 1.62 and 1.98 V with -40 and
 85 C. The rows at ff with 1.62 V and 85 C find no DC point, and they and the crossed step rows
@@ -342,6 +342,7 @@ Peak droop at ff with 1.62 V            peak_droop_lv          ≤ 2 %        no
 VPK at rest at ff with 1.62 V           peak_rest_lv           ±5 mV        none        ff, 1.62 V         schematic  pending
 Peak step, tt and ss crossings          peak_step_crossed      ≤ 2 %        3.66 %      ss, 1.62 V, 85 C   schematic  pending
 Peak step, ff at -40 C                  peak_step_crossed_ff   ≤ 2 %        5.27 %      ff, 1.62 V, -40 C  schematic  pending
+Peak droop after a run of tops          peak_droop_run         ≤ 2 %        1.69 %      ff                 schematic  met
 Peak droop, tt and ss crossings         peak_droop_crossed     ≤ 2 %        1.33 %      tt, 1.98 V, 85 C   schematic  met
 Peak droop, ff at -40 C                 peak_droop_crossed_ff  ≤ 2 %        1.63 %      ff, 1.98 V, -40 C  schematic  met
 Trim reach, HI at V75, 250 mV           trim_range_hi_250      ≥ 45 mV      48.3 mV     ss                 extracted  met
