@@ -42,5 +42,5 @@ XMK2  VK   VK   VA   VA  sky130_fd_pr__pfet_01v8     w=32   l=1        ad=9.28  
 * hold
 XRZ   VCH  VPK  VSS      sky130_fd_pr__res_high_po   w=1.8  l=1.9                                              $ loop zero, about 0.8 kohm; 1.9 um keeps the single top's charge with the small pair
 XCH   VPK  VSS           sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                               $ 1 pF hold
-XMBL  VPK  NBL  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=14       ad=0.15  as=0.15  pd=1.6    ps=1.6    $ 1/112 of the NBL diode, 16 nA
+XMBL  VPK  NBL  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=12.5     ad=0.15  as=0.15  pd=1.6    ps=1.6    $ 1/100 of the NBL diode, 17 nA at tt, under the droop row's 39 nA/pF
 .ends surslice_peak
