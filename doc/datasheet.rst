@@ -199,7 +199,7 @@ The held peak rises at once with the input, but falls only at the bleed's rate o
 and the thresholds are off by more than the 5 % of span of the specification's row meanwhile.
 The ``swing_fall`` testbench (``make fall``, outside CI) steps a settled 500 mV stream down to
 250 mV at a symbol edge and times the taps of the schematic detector, buffer and ladder over
-40 us. Its figures from a run of ``make fall`` at 9404543 (schematic) are listed below. The recovery is the
+40 us. Its figures from a run of ``make fall`` at 2767dc7 (schematic) are listed below. The recovery is the
 time after the fall until both taps stay within 5 % of span of their ideal values. The open time
 is the time until V75 stays below the new top level and V25 below the new middle level, before
 which some symbols are decided wrongly whatever the offsets. The settled error is the larger tap
@@ -208,14 +208,14 @@ error over the last microsecond of the record.
 ======  ===============  ================  ==================  ====================
 Corner  Recovery         Open              Settled error       VTOP at the fall
 ======  ===============  ================  ==================  ====================
-tt      18.6 us          13.5 us           -2.0 % of span      1.309 V
-ss      19.0 us          13.7 us           -2.0 % of span      1.303 V
-ff      not reached      9.6 us            -5.7 % of span      1.297 V
+tt      16.7 us          12.1 us           -2.2 % of span      1.308 V
+ss      17.4 us          12.5 us           -2.1 % of span      1.302 V
+ff      not reached      8.6 us            -6.0 % of span      1.297 V
 ======  ===============  ================  ==================  ====================
 
 Approached from above, the held peak settles below the input's top, because the OTA must see a
 few millivolts of error before a single top symbol turns the charge device on. At ff that error
-is about 17 mV, and the taps stay 5.7 % of span low after the fall, outside the 5 % of the
+is about 18 mV, and the taps stay 6.0 % of span low after the fall, outside the 5 % of the
 specification's threshold row, which is judged on a stream whose swing does not change. A link
 that can lose half its swing must allow about 20 us before the data are used again, and at ff
 the thresholds keep this error until the swing rises again. Reset does not discharge the hold
@@ -254,9 +254,12 @@ model         the real-number model in Icarus, with parameters from block runs a
 
 Every figure in sections 4.2 and 4.3 comes from the CI run at b6d904f on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
-with ``make gds``, except the peak detector's rows, the thresholds, the model thresholds, the
-controller residual and the tap dip, which come from the CI run at 9404543. That run gave the same
-figures as the run at b6d904f in every other row. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
+with ``make gds``, except the peak detector's rows, which come from ``signoff sim`` runs of the
+peak, peak_loop, input_range and detector testbenches at 2767dc7 (schematic), and the thresholds,
+the model thresholds, the controller residual and the tap dip, which come from the CI run at
+9404543. That CI run holds the circuit before the bleed was set to 1/100 of the NBL diode at
+2767dc7; those four rows were not rerun on 2767dc7. It gave the same figures as the run at b6d904f
+in every other row. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
 because the step row misses and the project rows at ff with 1.62 V find no DC point, and both
 stand in ``signoff/pending``. The sign-off
 prints "on the schematic" for every transistor row of ``surslice.toml``, because that
@@ -285,7 +288,7 @@ Comparator noise, .noise estimate       comparator_noise      printed      327 u
 Threshold error                         thresholds            ≤ 5 %        4.06 %      ff, 250 mV       extracted  met
 Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.19 %      tt, sample 3     extracted  met
 Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        2.84 %      tt               schematic  pending
-Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.69 %      ff               schematic  met
+Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.78 %      ff               schematic  met
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
 Peak loop phase margin                  peak_stability        ≥ 45 deg     49.3 deg    ff               schematic  met
 Bias start-up to within 5 %, NB and NC  bias_startup          ≤ 10 us      2.13 us     ss               schematic  met
@@ -310,7 +313,7 @@ not counted in the power, and their clock stops at DONE. Several margins are thi
 at ff (9.5 %). The peak rows are read in a running PRBS7 stream, the step from 100 to 200 ns after
 it at four starts of the pattern, and the droop over the 32 symbols after a single top and after
 the last top of the pattern's longest run of tops, the larger of the two (section 5.1). The droop
-keeps 15 % of margin at ff.
+keeps 11 % of margin at ff.
 
 The trim reach and the trimmed offset hold together because the tails are fed from NC. The
 window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
@@ -336,15 +339,15 @@ NC servo phase margin                   nc_stability           ≥ 45 deg     89
 Offset after trim, top level's wiring   offset_slicer          ≤ 3 mV       2.27 mV     ff, sample 2       extracted  met
 CLK pin to DOUT                         dout_delay             ≤ 1.0 ns     0.540 ns    ss, 250 mV         extracted  met
 Earliest output gate change             decision_hold          ≥ 0.3 ns     0.954 ns    ff, 500 mV         extracted  met
-VPK at rest against the input peak      peak_rest              ±5 mV        3.60 mV     tt                 schematic  met
+VPK at rest against the input peak      peak_rest              ±5 mV        -4.11 mV    ff                 schematic  met
 Peak step at ff with 1.62 V             peak_step_lv           ≤ 2 %        none        ff, 1.62 V         schematic  pending
 Peak droop at ff with 1.62 V            peak_droop_lv          ≤ 2 %        none        ff, 1.62 V         schematic  pending
 VPK at rest at ff with 1.62 V           peak_rest_lv           ±5 mV        none        ff, 1.62 V         schematic  pending
-Peak step, tt and ss crossings          peak_step_crossed      ≤ 2 %        3.66 %      ss, 1.62 V, 85 C   schematic  pending
-Peak step, ff at -40 C                  peak_step_crossed_ff   ≤ 2 %        5.27 %      ff, 1.62 V, -40 C  schematic  pending
-Peak droop after a run of tops          peak_droop_run         ≤ 2 %        1.69 %      ff                 schematic  met
-Peak droop, tt and ss crossings         peak_droop_crossed     ≤ 2 %        1.33 %      tt, 1.98 V, 85 C   schematic  met
-Peak droop, ff at -40 C                 peak_droop_crossed_ff  ≤ 2 %        1.63 %      ff, 1.98 V, -40 C  schematic  met
+Peak step, tt and ss crossings          peak_step_crossed      ≤ 2 %        3.67 %      tt, 1.62 V, 85 C   schematic  pending
+Peak step, ff at -40 C                  peak_step_crossed_ff   ≤ 2 %        5.26 %      ff, 1.62 V, -40 C  schematic  pending
+Peak droop after a run of tops          peak_droop_run         ≤ 2 %        1.78 %      ff                 schematic  met
+Peak droop, tt and ss crossings         peak_droop_crossed     ≤ 2 %        1.39 %      tt, 1.98 V, 85 C   schematic  met
+Peak droop, ff at -40 C                 peak_droop_crossed_ff  ≤ 2 %        1.73 %      ff, 1.98 V, -40 C  schematic  met
 Trim reach, HI at V75, 250 mV           trim_range_hi_250      ≥ 45 mV      48.3 mV     ss                 extracted  met
 Trim reach, HI at V75, 500 mV           trim_range_hi_500      ≥ 45 mV      62.3 mV     ss                 extracted  met
 Trim reach, LO at V25, 250 mV           trim_range_lo_250      ≥ 45 mV      45.6 mV     ss                 extracted  met
@@ -362,14 +365,14 @@ Peak overshoot after the step           peak_overshoot         ≤ 5 mV       14
 Peak loop margin at the bleed           peak_margin_bleed      ≥ 45 deg     89.0 deg    ss                 schematic  met
 Peak loop margin at 10 % of I_Q         peak_margin_limit      ≥ 45 deg     49.3 deg    ff                 schematic  met
 VX at rest                              peak_vx                ≥ 1.45 V     1.483 V     ss                 schematic  met
-Charge device current in hold           peak_hold_leakage      ≤ 4 nA       0.23 nA     ff                 schematic  met
+Charge device current in hold           peak_hold_leakage      ≤ 4 nA       0.24 nA     ff                 schematic  met
 Charge device at V_SG = 0.8 V           charge_on              ≥ 200 uA     94.7 uA     ss                 schematic  missed
 Charge device at V_SG = -0.15 V         charge_off             ≤ 4 nA       13.6 nA     ff                 schematic  missed
-Peak OTA input headroom                 peak_headroom          ≥ 50 mV      432 mV      ss                 schematic  met
+Peak OTA input headroom                 peak_headroom          ≥ 50 mV      433 mV      ss                 schematic  met
 Buffer input headroom                   buffer_headroom        ≥ 50 mV      133 mV      ss                 schematic  met
-Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift      ≤ 1 mV       6.42 mV     ff                 schematic  missed
+Peak OTA offset shift, 0.80 to 1.35 V   peak_offset_shift      ≤ 1 mV       6.22 mV     ff                 schematic  missed
 Buffer offset shift, 0.80 to 1.35 V     buffer_offset_shift    ≤ 1 mV       0.30 mV     ss                 schematic  met
-VTOP less input peak, 8 samples         detector_mismatch      ±9 mV        -4.11 mV    tt, sample 5       schematic  met
+VTOP less input peak, 8 samples         detector_mismatch      ±9 mV        -4.91 mV    tt, sample 5       schematic  met
 ======================================  =====================  ===========  ==========  =================  =========  ===========
 
 The offset in the top level's wiring (``offset_slicer``) is read after the controller's own search,
@@ -694,17 +697,17 @@ peak_step_lv, peak_droop_lv,      no DC point, VPK rests at 1.116 V   the charge
 peak_rest_lv (project rows, ff    against a 1.050 V peak              with its gate about 0.13 V above VX, which
 at 1.62 V)                                                            sits 0.17 V below VDD, so the OTA's output
                                                                       mirror rests in triode
-peak_step (specification row)     2.84 % of span at tt, 2.04 % at     the buffer's input pair lifts VPK by 10 to
+peak_step (specification row)     2.84 % of span at tt, 2.06 % at     the buffer's input pair lifts VPK by 10 to
                                   ss, from 100 to 200 ns after the    15 mV after acquisition, and at ss a single
                                   step                                top leaves VPK about 20 mV short
-peak_step_crossed,                3.66 % (ss, 1.62 V, 85 C), 5.27 %   the causes of peak_step
+peak_step_crossed,                3.67 % (tt, 1.62 V, 85 C), 5.26 %   the causes of peak_step
 peak_step_crossed_ff (project     (ff, 1.62 V, -40 C)
 rows)
 crossing_thresholds_ff_lv         5.32 % of span at 250 mV swing      the same rest at ff with 1.62 V
                                   against 5 %
-crossing_peak_ff_rc_high          4.39 % of span after the step       R_Z C_H is 1.67 times its value at ff
+crossing_peak_ff_rc_high          4.36 % of span after the step       R_Z C_H is 1.67 times its value at ff
                                   against 2 %
-crossing_peak_ss_rc_low           2.97 % of span after the step       the buffer's input pair, as in peak_step
+crossing_peak_ss_rc_low           2.96 % of span after the step       the buffer's input pair, as in peak_step
 review_decision_time              2.00 ns at ss against the           the tail runs in triode at V25 and the
                                   1.0 ns asked of the comparators;    integration of about 100 fF a node takes
                                   1.46 ns in the best trial           0.6 to 0.9 ns; DOUT itself meets 1.0 ns

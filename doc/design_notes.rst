@@ -2317,9 +2317,9 @@ the dump device's density while VA's drop stays on NB, with a wider dump device,
 peak loop's margin at ss and the buffer's offset must be checked again. The circuit is unchanged, and the rows
 ``peak_step``, ``peak_step_crossed`` and ``peak_step_crossed_ff`` stand in ``signoff/pending``.
 The OTA pair was later made smaller for the droop (section 14.5), which moved the step figures
-as given there. The droop rows are met: in the CI run at 9404543 the larger of the two droop copies
-reads 1.31, 1.02 and 1.69 % of span at tt, ss and ff, and at most 1.63 % at the crossings (ff with
-1.98 V and -40 C).
+as given there. The droop rows are met: at 2767dc7 (``signoff sim``, schematic) the larger of the
+two droop copies reads 1.38, 1.07 and 1.78 % of span at tt, ss and ff, and at most 1.73 % at the
+crossings (ff with 1.98 V and -40 C).
 
 14.4 Design failures of the testbench
 -------------------------------------
@@ -2398,29 +2398,40 @@ droop in % of span:
    * - 5
      - XM2's gate charge, and the end of a single top at ff with R and C high
      - attempt 4 with the zero resistor 1.9 um long instead of 2 um
-     - step 2.84 / 2.04 / 1.20, droop 1.31 / 1.02 / 1.69; kept
+     - step 2.84 / 2.04 / 1.20, droop 1.31 / 1.02 / 1.69, step at ff with R and C high 4.39 %;
+       but at ff with 1.62 V and 85 C the thresholds testbench read 5.94 % of span against the
+       5.32 % listed in ``signoff/pending``, one probe step higher, so it was left out (the same
+       with 15/0.7, 5.315 % with 16/0.75, whose droop at ff is 1.99 %)
+   * - 6
+     - as 5, and the taps at ff with 1.62 V and 85 C
+     - attempt 5 with the bleed at 1/100 of the NBL diode instead of 1/112 (sink 12.5 um long)
+     - step 2.84 / 2.06 / 1.26, droop 1.38 / 1.07 / 1.78, thresholds at ff with 1.62 V and 85 C
+       5.315 %; kept
 
 Other trials: a hold capacitor of 1.15 and 1.3 pF (droop at ff 1.94 and 1.75 %, but the step at
 ss 3.66 to 6.21 %, short), a wider pair at shorter length, 27/0.5 and 34/0.4 (VPK overshoots 29
 and 32 mV at ff), a tail of 13 units instead of 17 (overshoot 27 mV at tt), the bleed at 14 nA
 with pairs of 16/0.75 and 15/0.7 (ff droop 1.91 and 1.74 %, step at ff with R and C high 4.48
-and 4.70 %), and attempt 4 with the zero resistor 1.8 and 1.6 um long (step at tt 3.12 and
-3.74 %).
+and 4.70 %), attempt 4 with the zero resistor 1.8 and 1.6 um long (step at tt 3.12 and
+3.74 %), and attempt 5 with the bleed sink 11.5 um long (droop at ff 1.86 %, rest error at ff
+-4.97 mV).
 
-**Change.** Attempt 5 is kept. At the same W/L the pair keeps the OTA's gm, so the rest error
-(within 0.1 mV at tt, ss and ff) and the step's worst starts stay, while the gate charge that XM2
-moves with the tail scales with the gate area. At ff with resistors and capacitors high the
-worst start's single top ends the acquisition short of the new peak. There the smaller pair
-turned the charge device off sooner: VCH, which rose about 7 mV past DIN's top with the 17/0.8
-pair, stopped at it, and VPK held about 3 mV lower. The zero resistor 1.9 um long lets the charge
-current fall off a little later, and the peak loop's margin at ff went from 48.6 to 49.3 deg
-(``signoff sim signoff/surslice.toml peak_loop --corner tt,ss,ff``). The pair's offset rises by
-the square root of the area ratio, about 1.21 times; the detector's error with mismatch at tt
-reads -4.11 to 3.59 mV over 8 samples (``detector``, against -4.44 mV worst before), and the
-stretch row ``peak_offset_shift`` reads 6.42 mV at ff (5.98 mV before, missed either way).
+**Change.** Attempt 6 is kept. At the same W/L the pair keeps the OTA's gm, so the step's worst
+starts stay, while the gate charge that XM2 moves with the tail scales with the gate area. At ff
+with resistors and capacitors high the worst start's single top ends the acquisition short of
+the new peak. There the smaller pair turned the charge device off sooner: VCH, which rose about
+7 mV past DIN's top with the 17/0.8 pair, stopped at it, and VPK held about 3 mV lower. The zero
+resistor 1.9 um long lets the charge current fall off a little later. At ff with 1.62 V and 85 C,
+where the charge device leaks more than the bleed and the detector finds no DC point, the
+smaller gate charge also let VPK ride higher in the stream: V75 sat 0.5 mV higher at the end of
+calibration (7.53 against 8.06 mV above its ideal value), enough to move comparator HI's
+threshold over one probe of the thresholds testbench. The bleed at 1/100 of the NBL diode
+(17.3 nA at tt, 20.9 nA at ff) brings it back to 5.315 %, costs about 0.09 % of span of droop at
+ff, and moves the rest error by -0.5 mV at tt and -1.2 mV at ff. The pair's offset rises by the
+square root of the area ratio, about 1.21 times.
 
-**Figures.** ``signoff sim signoff/surslice.toml peak --corner tt,ss,ff``, schematic, before and
-after the change (run copy / single-top copy for the droop, in % of span):
+**Figures.** ``signoff sim signoff/surslice.toml peak --corner tt,ss,ff``, schematic, before the
+change and at 2767dc7 (run copy / single-top copy for the droop, in % of span):
 
 .. list-table::
    :header-rows: 1
@@ -2434,68 +2445,75 @@ after the change (run copy / single-top copy for the droop, in % of span):
      - 2.94
      - 2.84
      - 1.70 / 1.59
-     - 1.31 / 1.21
+     - 1.38 / 1.27
    * - ss
      - 2.26
-     - 2.04
+     - 2.06
      - 1.31 / 1.24
-     - 1.02 / 0.96
+     - 1.07 / 1.01
    * - ff
      - 1.54
-     - 1.20
+     - 1.26
      - 2.17 / 1.96
-     - 1.69 / 1.49
+     - 1.78 / 1.58
    * - tt, 1.62 V, -40 C
      - 2.72
-     - 2.73
+     - 2.72
      - 1.57 / 1.50
-     - 1.25 / 1.18
+     - 1.31 / 1.25
    * - tt, 1.98 V, -40 C
      - 2.08
-     - 2.10
+     - 2.09
      - 1.65 / 1.56
-     - 1.30 / 1.21
+     - 1.36 / 1.29
    * - tt, 1.62 V, 85 C
      - 3.79
-     - 3.65
+     - 3.67
      - 1.65 / 1.56
-     - 1.28 / 1.19
+     - 1.34 / 1.25
    * - tt, 1.98 V, 85 C
      - 1.36
-     - 1.38
+     - 1.36
      - 1.76 / 1.63
-     - 1.33 / 1.20
+     - 1.39 / 1.26
    * - ss, 1.98 V, -40 C
      - 1.22
-     - 1.23
+     - 1.22
      - 1.36 / 1.30
-     - 1.06 / 0.99
+     - 1.11 / 1.05
    * - ss, 1.62 V, 85 C
      - 3.91
-     - 3.66
+     - 3.67
      - 1.39 / 1.32
-     - 1.05 / 0.98
+     - 1.10 / 1.03
    * - ss, 1.98 V, 85 C
      - 3.24
-     - 3.17
+     - 3.18
      - 1.45 / 1.36
-     - 1.07 / 0.98
+     - 1.11 / 1.03
    * - ff, 1.62 V, -40 C
      - 5.42
-     - 5.27
+     - 5.26
      - 1.95 / 1.85
-     - 1.57 / 1.47
+     - 1.66 / 1.57
    * - ff, 1.98 V, -40 C
      - 2.92
-     - 2.95
+     - 2.94
      - 2.05 / 1.92
-     - 1.63 / 1.51
+     - 1.73 / 1.62
 
-The droop holds below 2 % in both copies at every corner and crossing with at least 15 % of
-margin (1.69 % at ff). ff with 1.62 V and 85 C still finds no DC point. No step figure worsened by
-more than 1.5 %.
+The droop holds below 2 % in both copies at every corner and crossing, with 11 % of margin at ff
+(1.78 %), the least. ff with 1.62 V and 85 C still finds no DC point. No step figure worsened by
+more than 0.6 %. The rest error reads 3.07, 0.68 and -4.11 mV at tt, ss and ff (``peak_rest``,
+5 mV; 18 % of margin at ff). At 2767dc7 (``signoff sim``, schematic) the peak loop's margin at ff
+reads 49.3 deg (48.6 before) and at the bleed 89.0 deg at ss, the detector's error with mismatch
+at tt -4.91 to 2.78 mV over 8 samples (-4.44 mV worst before, against 9 mV), and the stretch row
+``peak_offset_shift`` 6.22 mV at ff (5.98 mV before, missed either way).
 
 At the crossings with resistors and capacitors at the other extreme (``signoff sim
-benches/crossings.toml peak --corner ss_rc_low,ff_rc_high``, schematic) the step reads 4.39 % at
-ff_rc_high (4.19 % before, start 141, VPK short) and 2.97 % at ss_rc_low (2.94 % before), 3.78 %
-at ss_rc_low with 1.62 V and 85 C (3.88 % before), and the droop at most 1.63 %.
+benches/crossings.toml peak --corner ss_rc_low,ff_rc_high`` at 2767dc7, schematic) the step reads
+4.36 % at ff_rc_high (4.19 % before, start 141, VPK short) and 2.96 % at ss_rc_low (2.94 %
+before), 3.79 % at ss_rc_low with 1.62 V and 85 C (3.88 % before), and the droop at most 1.72 %.
+The thresholds testbench at ff with 1.62 V and 85 C (``signoff sim benches/crossings.toml
+thresholds --corner ff_lv --samples 0``, extracted core) reads 5.315 % of span at 250 mV swing
+and 4.06 % at 500 mV, as before.

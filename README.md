@@ -45,8 +45,10 @@ implementation, the drawn core and the open items.
 The table below gives the state of every row. The figures come from the CI run at b6d904f on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
-detector's rows, the thresholds and the model thresholds come from the CI run at 9404543, whose
-other rows gave the same figures. The peak detector, buffer, bias, switches, clock buffer and output gate are schematics
+detector's rows come from `signoff sim` runs at 2767dc7 (schematic); the thresholds and the model
+thresholds come from the CI run at 9404543, on the circuit before the bleed change of 2767dc7, and
+were not rerun on it. The CI run at 9404543 gave the same figures as the run at b6d904f in the
+other rows. The peak detector, buffer, bias, switches, clock buffer and output gate are schematics
 with estimated wire loads. The model is real-number SystemVerilog whose parameters come from block runs at the same
 corner.
 
@@ -64,13 +66,13 @@ corner.
 | trim window product (plan, not a row) | 1.65 | 1.552 | ss and ff | extracted core | met, thin (6 %) |
 | threshold error | 5 % of span | 4.06 % | ff, 250 mV | extracted core, schematic detector and buffer | met |
 | threshold error with mismatch | 5 % of span | 2.19 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
-| peak from 100 to 200 ns after a step, running PRBS7 stream, worst of four pattern starts | 2 % of span | 2.84 % at tt, 2.04 % at ss | tt worst | schematic | not met, pending |
-| the same at the supply and temperature crossings (project rows) | 2 % of span | 5.27 % | ff, 1.62 V, -40 C worst | schematic | not met, pending |
-| peak droop over 32 symbols in the stream, the larger of two copies: after a single top, and after the last top of the longest run of tops | 2 % of span | 1.69 % | ff worst | schematic | met |
-| the same at the supply and temperature crossings (project rows) | 2 % of span | 1.63 % | ff, 1.98 V, -40 C worst | schematic | met |
+| peak from 100 to 200 ns after a step, running PRBS7 stream, worst of four pattern starts | 2 % of span | 2.84 % at tt, 2.06 % at ss | tt worst | schematic | not met, pending |
+| the same at the supply and temperature crossings (project rows) | 2 % of span | 5.26 % | ff, 1.62 V, -40 C worst | schematic | not met, pending |
+| peak droop over 32 symbols in the stream, the larger of two copies: after a single top, and after the last top of the longest run of tops | 2 % of span | 1.78 % | ff worst | schematic | met (11 % margin) |
+| the same at the supply and temperature crossings (project rows) | 2 % of span | 1.73 % | ff, 1.98 V, -40 C worst | schematic | met |
 | buffer phase margin | 45 deg | 69.6 deg | ff worst | schematic | met |
 | peak loop phase margin | 45 deg | 49.3 deg | ff worst | schematic | met, thin (9.5 %) |
-| VPK at rest against the input peak (project row) | 5 mV | 3.60 mV | tt worst | schematic | met |
+| VPK at rest against the input peak (project row) | 5 mV | -4.11 mV | ff worst | schematic | met |
 | peak rows at ff with 1.62 V and 85 C (project rows) | 2 %, 2 %, 5 mV | no DC point | ff, 1.62 V | schematic | not met, pending |
 | bias start-up, NB and NC | 10 us | 2.13 us | ss worst | schematic | met |
 | NC servo phase margin (project row) | 45 deg | 89.4 deg | ff worst | schematic | met |
