@@ -39,7 +39,7 @@ The peak detector holds the top level of the stream on a 1 pF capacitor. Its OTA
 with the held peak and steers one bias-fed current (I_Q) between a PMOS charge device and a dump
 device, so the full current charges the hold capacitor as soon as the input rises above the held
 peak. A bleed
-of about 16 nA lets the held level follow a falling swing. A two-stage Miller buffer copies the
+of about 17 nA at tt lets the held level follow a falling swing. A two-stage Miller buffer copies the
 peak onto VTOP, the top of a res_high_po ladder of 80 kohm whose bottom is VFLOOR. The taps V75 and
 V25 lie at 75 % and 25 % of the span between the floor and the peak, and each carries 4.68 pF
 against the comparators' kickback.
@@ -195,7 +195,7 @@ calibration's decisions until DONE rises.
 ----------------------
 
 The held peak rises at once with the input, but falls only at the bleed's rate of about
-16 mV/us. When the swing falls after calibration, the taps stay too high until VPK has decayed,
+17 mV/us. When the swing falls after calibration, the taps stay too high until VPK has decayed,
 and the thresholds are off by more than the 5 % of span of the specification's row meanwhile.
 The ``swing_fall`` testbench (``make fall``, outside CI) steps a settled 500 mV stream down to
 250 mV at a symbol edge and times the taps of the schematic detector, buffer and ladder over
@@ -379,7 +379,7 @@ The offset in the top level's wiring (``offset_slicer``) is read after the contr
 with the clock running, over three fixed-seed samples at each corner at 250 mV swing and with DIN
 from 200 ohm and from 1 ohm (section 5.3). The threshold against the tap (``controller_residual``)
 includes the 1.56 mV probe step at 250 mV swing and the tap's dip in data mode. The charge device's current in hold flows into the
-hold node, at most 0.23 nA at ff, against the 16 nA bleed. The causes of the missed rows are
+hold node, at most 0.24 nA at ff (``signoff sim`` at 2767dc7), against the 21 nA bleed there. The causes of the missed rows are
 recorded in the *surslice design notes*, sections 6, 10.4, 11 and 12. The
 tail headroom row reads the comparator alone on its schematic, with the core's wiring estimated.
 

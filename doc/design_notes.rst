@@ -42,8 +42,8 @@ which gave 2.9 mV.
 1.6 Droop at ff
 ---------------
 Droop reached 2.03 % at ff from the kick of DIN's falling edge through the OTA input capacitance,
-on top of a 32 nA bleed. The bleed sink is w = 0.5 um, l = 14 um (16 nA at tt, 19 nA at ff), which
-gives 1.82 %.
+on top of a 32 nA bleed. The bleed sink was made w = 0.5 um, l = 14 um (16 nA at tt, 19 nA at ff), which
+gave 1.82 %; section 14.5 later set it to 12.5 um (17 nA at tt, 21 nA at ff).
 
 1.7 Buffer margin at ff
 -----------------------
