@@ -254,12 +254,10 @@ model         the real-number model in Icarus, with parameters from block runs a
 
 Every figure in sections 4.2 and 4.3 comes from the CI run at b6d904f on a clean clone, which ran
 ``signoff run signoff/core.toml`` and ``signoff run signoff/surslice.toml`` after drawing the core
-with ``make gds``, except the peak detector's rows, which come from ``signoff sim`` runs of the
-peak, peak_loop, input_range and detector testbenches at 2767dc7 (schematic), and the thresholds,
-the model thresholds, the controller residual and the tap dip, which come from the CI run at
-9404543. That CI run holds the circuit before the bleed was set to 1/100 of the NBL diode at
-2767dc7; those four rows were not rerun on 2767dc7. It gave the same figures as the run at b6d904f
-in every other row. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
+with ``make gds``, except the rows that hold the peak detector or its taps (the peak rows, the
+thresholds, the model thresholds, the controller residual, the tap dip, the CLK pin to DOUT and the
+earliest output gate change), which come from the CI run at fc3854c. That run gave the same figures
+as the run at b6d904f in every other row. The core's configuration ended SIGNOFF PASS and the slicer's SIGNOFF OPEN,
 because the step row misses and the project rows at ff with 1.62 V find no DC point, and both
 stand in ``signoff/pending``. The sign-off
 prints "on the schematic" for every transistor row of ``surslice.toml``, because that
@@ -285,14 +283,14 @@ Offset before trim, 10 samples          offset_untrimmed      printed      12.4 
 Trim reach on either side               trim_range            ≥ 45 mV      45.6 mV     ss               extracted  met
 Largest trim step                       trim_step             near 4 mV    4.78 mV     ff               extracted  printed
 Comparator noise, .noise estimate       comparator_noise      printed      327 uV      ff               schematic  printed
-Threshold error                         thresholds            ≤ 5 %        4.06 %      ff, 250 mV       extracted  met
-Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.19 %      tt, sample 3     extracted  met
+Threshold error                         thresholds            ≤ 5 %        4.69 %      ff, 250 mV       extracted  met
+Threshold error, 8 samples, 250 mV      thresholds_mismatch   ≤ 5 %        2.81 %      tt, sample 5     extracted  met
 Peak 100 ns after a 250 to 500 mV step  peak_step             ≤ 2 %        2.84 %      tt               schematic  pending
 Peak droop over 32 symbols              peak_droop            ≤ 2 %        1.78 %      ff               schematic  met
 Buffer phase margin                     buffer_stability      ≥ 45 deg     69.6 deg    ff               schematic  met
 Peak loop phase margin                  peak_stability        ≥ 45 deg     49.3 deg    ff               schematic  met
 Bias start-up to within 5 %, NB and NC  bias_startup          ≤ 10 us      2.13 us     ss               schematic  met
-Model thresholds against transistors    model_thresholds      ≤ 5 mV       4.68 mV     tt, LO           model      met
+Model thresholds against transistors    model_thresholds      ≤ 5 mV       4.69 mV     tt, HI           model      met
 Controller bench failures               logic_bench           0            0           logic            RTL        met
 Controller outputs unknown after reset  logic_reset           0            0           logic            RTL        met
 Controller routing and DRC violations   flow_violations       0            0           slow, fast       routed     met
@@ -309,8 +307,9 @@ offset before trim ranges from 3.1 to 12.4 mV over the ten samples, the largest 
 errors at 500 mV swing are 0. The same run printed a supply power of 1.02 mW at ss and 2.16 mW at
 ff at 500 mV swing, which the specification does not judge. The controller's standard cells are
 not counted in the power, and their clock stops at DONE. Several margins are thin: the power
-(2.2 %), the trim reach (1.3 %), the model's thresholds (6 %) and the peak detector's loop margin
-at ff (9.5 %). The peak rows are read in a running PRBS7 stream, the step from 100 to 200 ns after
+(2.2 %), the trim reach (1.3 %), the threshold error at ff with 250 mV swing (6 %, one probe step
+of 0.625 % from the limit), the model's thresholds (6 %) and the peak detector's loop margin at ff
+(9.5 %). The peak rows are read in a running PRBS7 stream, the step from 100 to 200 ns after
 it at four starts of the pattern, and the droop over the 32 symbols after a single top and after
 the last top of the pattern's longest run of tops, the larger of the two (section 5.1). The droop
 keeps 11 % of margin at ff.
@@ -337,8 +336,8 @@ Gate-level bench failures               flow_gate_bench        0            0 of
 Gate-level outputs unknown after reset  flow_gate_reset        0            0           logic              routed     met
 NC servo phase margin                   nc_stability           ≥ 45 deg     89.4 deg    ff                 schematic  met
 Offset after trim, top level's wiring   offset_slicer          ≤ 3 mV       2.27 mV     ff, sample 2       extracted  met
-CLK pin to DOUT                         dout_delay             ≤ 1.0 ns     0.540 ns    ss, 250 mV         extracted  met
-Earliest output gate change             decision_hold          ≥ 0.3 ns     0.954 ns    ff, 500 mV         extracted  met
+CLK pin to DOUT                         dout_delay             ≤ 1.0 ns     0.539 ns    ss, 500 mV         extracted  met
+Earliest output gate change             decision_hold          ≥ 0.3 ns     0.953 ns    ff, 500 mV         extracted  met
 VPK at rest against the input peak      peak_rest              ±5 mV        -4.11 mV    ff                 schematic  met
 Peak step at ff with 1.62 V             peak_step_lv           ≤ 2 %        none        ff, 1.62 V         schematic  pending
 Peak droop at ff with 1.62 V            peak_droop_lv          ≤ 2 %        none        ff, 1.62 V         schematic  pending
@@ -356,8 +355,8 @@ Largest step, HI at V75, 250 mV         trim_step_hi_250       ≤ 5.2 mV     4.
 Largest step, HI at V75, 500 mV         trim_step_hi_500       ≤ 5.2 mV     4.68 mV     tt                 extracted  met
 Largest step, LO at V25, 250 mV         trim_step_lo_250       ≤ 5.2 mV     4.50 mV     ff                 extracted  met
 Largest step, LO at V25, 500 mV         trim_step_lo_500       ≤ 5.2 mV     4.78 mV     ff                 extracted  met
-Threshold against the tap after trim    controller_residual    ≤ 3 mV       2.48 mV     tt, sample 5       extracted  met
-Tap dip at the decisions                tap_dip                ≤ 1 mV       6.87 mV     ff, 500 mV         extracted  missed
+Threshold against the tap after trim    controller_residual    ≤ 3 mV       3.07 mV     tt, sample 1       extracted  missed
+Tap dip at the decisions                tap_dip                ≤ 1 mV       7.12 mV     ff, 500 mV         extracted  missed
 Shortest CLK pin to DOUT                dout_min_delay         ≥ 0.2 ns     0.232 ns    ff, 500 mV         extracted  met
 Comparators' decision time              decision_delay         ≤ 1.0 ns     2.00 ns     ss, 250 mV         extracted  missed
 Tail source headroom, LO at V25         tail_headroom          ≥ 50 mV      -101 mV     ss                 schematic  missed
@@ -379,7 +378,7 @@ The offset in the top level's wiring (``offset_slicer``) is read after the contr
 with the clock running, over three fixed-seed samples at each corner at 250 mV swing and with DIN
 from 200 ohm and from 1 ohm (section 5.3). The threshold against the tap (``controller_residual``)
 includes the 1.56 mV probe step at 250 mV swing and the tap's dip in data mode. The charge device's current in hold flows into the
-hold node, at most 0.24 nA at ff (``signoff sim`` at 2767dc7), against the 21 nA bleed there. The causes of the missed rows are
+hold node, at most 0.24 nA at ff, against the 21 nA bleed there. The causes of the missed rows are
 recorded in the *surslice design notes*, sections 6, 10.4, 11 and 12. The
 tail headroom row reads the comparator alone on its schematic, with the core's wiring estimated.
 
@@ -629,7 +628,7 @@ notes*, section 9. The model holds the ladder's design ratios, so a ladder drawn
 segment ending on V75) gives measured ratios of 0.857 and 0.286 and 25 mV there, in the CI run at
 b6d904f.
 
-The figures of the model testbench in the CI run at 9404543 are listed in the following table. The
+The figures of the model testbench in the CI run at fc3854c are listed in the following table. The
 transistor thresholds come from the extracted core with the schematic detector and buffer. CI
 measures them at tt alone, where the specification compares the model with them. The ss and ff
 comparisons come from one run of ``signoff sim signoff/surslice.toml model --corner ss,ff
@@ -638,7 +637,7 @@ comparisons come from one run of ``signoff sim signoff/surslice.toml model --cor
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
 Corner  Transistors HI   Model HI         Transistors LO   Model LO         Error        Codes  PRBS15 errors
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
-tt      985.16 mV        982.03 mV        863.28 mV        858.60 mV        4.68 mV      17/17  0 and 0
+tt      985.16 mV        980.48 mV        863.28 mV        858.60 mV        4.69 mV      17/17  0 and 0
 ss      985.16 mV        985.16 mV        863.28 mV        860.16 mV        3.11 mV      15/15  0 and 0
 ff      975.79 mV        971.10 mV        860.16 mV        858.60 mV        4.69 mV      17/16  0 and 0
 ======  ===============  ===============  ===============  ===============  ===========  =====  ==============
@@ -646,8 +645,8 @@ ff      975.79 mV        971.10 mV        860.16 mV        858.60 mV        4.69
 The thresholds are at 250 mV swing, where the ideal taps lie at 987.5 mV and 862.5 mV. The error
 is the larger of the two comparators. The codes are the model's search codes, which equal those
 of the block runs' own search. The PRBS15 errors are counted over 32767 symbols after calibration
-at 250 and at 500 mV of swing. The model reads low or equal at every corner, by 4.68 mV at tt
-(6 % of margin to the 5 mV of the row) and 4.69 mV at ff. The model takes each comparator's residual
+at 250 and at 500 mV of swing. The model reads low or equal at every corner, by 4.69 mV at tt
+(6 % of margin to the 5 mV of the row) and at ff. The model takes each comparator's residual
 from the offset testbench's blocks, whose comparators have a DIN source each and are
 over-cancelled there (section 10, ``review_source_kick``), and the held peak's offset from its
 own runs, which sits lower than the slicer's for a cause not found (*surslice design notes*,
@@ -687,7 +686,7 @@ corners every row of the specification is met except the peak after the step, wh
 tt and ss in a running stream. At ff transistors with 1.62 V and 85 C, a crossing that the
 specification's conditions allow, the peak detector finds no DC point and the threshold row
 misses. The crossed-corner figures come from single runs named in the *surslice
-design notes*, sections 5, 12 and 14. The peak rows' figures come from the CI run at 9404543, and
+design notes*, sections 5, 12 and 14. The peak rows' figures come from the CI run at fc3854c, and
 the other figures from the CI run at b6d904f unless the design notes name another run.
 
 ================================  ==================================  ============================================
@@ -724,9 +723,10 @@ review_trim_factors               corner spread 1.320 (LO, 250 mV)    the produc
                                   against 1.14
 review_peak_hold                  94.7 uA at ss and 13.6 nA at ff     no length of lvt charge device meets both
                                   against 200 uA and 4 nA             ends of the plan's sweep
-ci_cpu_time                       222 CPU minutes against 180 at      the whole-circuit testbenches on the
-                                  9404543; 193 before the peak        extracted core, and the peak testbench
-                                  testbench's crossings               at the crossings
+ci_cpu_time                       190.5 CPU minutes at fc3854c and    the whole-circuit testbenches on the
+                                  222 at 9404543 against 180; 193     extracted core, and the peak testbench
+                                  before the peak testbench's         at the crossings
+                                  crossings
 ================================  ==================================  ============================================
 
 The stretch rows printed as missed are listed in section 4.3. The attempts on the open comparator

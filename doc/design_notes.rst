@@ -1007,7 +1007,9 @@ moved no figure by more than 0.02 % of span against 50 ps.
 
 With the sixth copy of section 14.5 the 14 peak runs of the CI run at 9404543 took 79 to 98 s
 each by the run folders' file times, 20.6 minutes in all, and the whole ``.ci/run`` took 222 CPU
-minutes (13226 s user, 112 s system) and 38.7 minutes of wall time on 8 cores.
+minutes (13226 s user, 112 s system) and 38.7 minutes of wall time on 8 cores. The run at
+fc3854c, with the bleed at 1/100 of the NBL diode, took 190.5 CPU minutes (11330 s user, 101 s
+system) and 42 minutes of wall time, with another CI run sharing the machine at its start.
 
 8 Controller implementation
 ===========================
@@ -2517,3 +2519,9 @@ before), 3.79 % at ss_rc_low with 1.62 V and 85 C (3.88 % before), and the droop
 The thresholds testbench at ff with 1.62 V and 85 C (``signoff sim benches/crossings.toml
 thresholds --corner ff_lv --samples 0``, extracted core) reads 5.315 % of span at 250 mV swing
 and 4.06 % at 500 mV, as before.
+
+The CI run at fc3854c on a clean clone read the whole-circuit rows on this circuit: thresholds
+4.69 % of span at ff with 250 mV swing (4.06 % at 9404543), 2.81 % with mismatch, the model's
+thresholds 4.69 mV, and the stretch row ``controller_residual`` 3.07 mV (tt, sample 1, against
+3 mV), missed, where the run at 9404543 read 2.48 mV. That residual includes the 1.56 mV probe
+step, and it was not taken apart further.

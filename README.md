@@ -45,10 +45,8 @@ implementation, the drawn core and the open items.
 The table below gives the state of every row. The figures come from the CI run at b6d904f on a
 clean clone (`signoff run signoff/core.toml` and `signoff run signoff/surslice.toml`), with the core
 drawn by `make gds` and simulated from its extraction in every bench that holds it. The peak
-detector's rows come from `signoff sim` runs at 2767dc7 (schematic); the thresholds and the model
-thresholds come from the CI run at 9404543, on the circuit before the bleed change of 2767dc7, and
-were not rerun on it. The CI run at 9404543 gave the same figures as the run at b6d904f in the
-other rows. The peak detector, buffer, bias, switches, clock buffer and output gate are schematics
+detector's rows, the thresholds and the model thresholds come from the CI run at fc3854c, whose
+other rows gave the same figures. The peak detector, buffer, bias, switches, clock buffer and output gate are schematics
 with estimated wire loads. The model is real-number SystemVerilog whose parameters come from block runs at the same
 corner.
 
@@ -64,8 +62,8 @@ corner.
 | trim reach | 45 mV | 45.6 mV | ss | extracted core | met, thin (1.3 %) |
 | trim step, largest of all 31 steps | near 4 mV | 4.60 to 4.78 mV | ss to ff | extracted core | printed |
 | trim window product (plan, not a row) | 1.65 | 1.552 | ss and ff | extracted core | met, thin (6 %) |
-| threshold error | 5 % of span | 4.06 % | ff, 250 mV | extracted core, schematic detector and buffer | met |
-| threshold error with mismatch | 5 % of span | 2.19 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
+| threshold error | 5 % of span | 4.69 % | ff, 250 mV | extracted core, schematic detector and buffer | met, thin (6 %) |
+| threshold error with mismatch | 5 % of span | 2.81 % | tt, 8 samples | extracted core, schematic detector and buffer | met |
 | peak from 100 to 200 ns after a step, running PRBS7 stream, worst of four pattern starts | 2 % of span | 2.84 % at tt, 2.06 % at ss | tt worst | schematic | not met, pending |
 | the same at the supply and temperature crossings (project rows) | 2 % of span | 5.26 % | ff, 1.62 V, -40 C worst | schematic | not met, pending |
 | peak droop over 32 symbols in the stream, the larger of two copies: after a single top, and after the last top of the longest run of tops | 2 % of span | 1.78 % | ff worst | schematic | met (11 % margin) |
@@ -83,7 +81,7 @@ corner.
 | CLK pin to DOUT (project row) | 1.0 ns | 0.26 to 0.54 ns | ss worst | extracted core, schematic front end | met |
 | comparators' decision time (stretch) | 1.0 ns | 1.32 to 2.00 ns | ss worst | extracted core, schematic front end | not met |
 | DIN source shift, 1 ohm against 200 ohm, one comparator a source (printed) | 1 mV | -0.4 to -3.1 mV | ss worst | extracted core | not met |
-| model thresholds against transistors | 5 mV | 4.68 mV | tt | model against extracted core | met, thin (6 %) |
+| model thresholds against transistors | 5 mV | 4.69 mV | tt | model against extracted core | met, thin (6 %) |
 | controller flow violations and slack | 0, 0 ns | 0, 0.020 ns setup, 0.074 ns hold | slow and fast, 5 % derate | routed controller | met |
 | model errors on PRBS15 (stretch) | 0 | 0 at 250 and 500 mV | tt, ss, ff | model | met |
 
@@ -95,8 +93,8 @@ row and its crossings, the peak detector at ff with 1.62 V and 85 C, where it fi
 and the threshold row misses (5.32 % of span), the step at the crossings with resistors and
 capacitors at the other extreme, the comparators' decision
 time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
-window, the charge device's sweep and the CPU time of a CI run (222 CPU minutes against 180 at
-9404543, 193 before the peak testbench's crossings were added).
+window, the charge device's sweep and the CPU time of a CI run (191 to 222 CPU minutes against 180
+at fc3854c and 9404543, 193 before the peak testbench's crossings were added).
 
 The offset after trim is read in two testbenches. The `offset` testbench gives each comparator
 its own DIN source through 200 ohm, drives CAL and the codes from ideal sources in the same binary
