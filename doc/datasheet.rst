@@ -280,7 +280,7 @@ Supply power, 500 mV swing              power                 ≤ 1.5 mW     1.4
 Offset after trim, 10 samples           offset_trimmed        ≤ 3 mV       2.02 mV     tt, sample 6     extracted  met
 Offset after trim, core alone           offset_trimmed        ≤ 3 mV       2.22 mV     ff, sample 2     core       met
 Offset before trim, 10 samples          offset_untrimmed      printed      12.4 mV     tt, sample 1     extracted  printed
-Trim reach on either side               trim_range            ≥ 45 mV      45.6 mV     ss               extracted  met
+Trim reach on either side               trim_range            ≥ 45 mV      44.4 mV     ss, LO, 250 mV   extracted  not met
 Largest trim step                       trim_step             near 4 mV    4.78 mV     ff               extracted  printed
 Comparator noise, .noise estimate       comparator_noise      printed      327 uV      ff               schematic  printed
 Threshold error                         thresholds            ≤ 5 %        4.69 %      ff, 250 mV       extracted  met
@@ -307,14 +307,18 @@ offset before trim ranges from 3.1 to 12.4 mV over the ten samples, the largest 
 errors at 500 mV swing are 0. The same run printed a supply power of 1.02 mW at ss and 2.16 mW at
 ff at 500 mV swing, which the specification does not judge. The controller's standard cells are
 not counted in the power, and their clock stops at DONE. Several margins are thin: the power
-(2.2 %), the trim reach (1.3 %), the threshold error at ff with 250 mV swing (6 %, one probe step
+(2.2 %), the threshold error at ff with 250 mV swing (6 %, one probe step
 of 0.625 % from the limit), the model's thresholds (6 %) and the peak detector's loop margin at ff
 (9.5 %). The peak rows are read in a running PRBS7 stream, the step from 100 to 200 ns after
 it at four starts of the pattern, and the droop over the 32 symbols after a single top and after
 the last top of the pattern's longest run of tops, the larger of the two (section 5.1). The droop
 keeps 11 % of margin at ff.
 
-The trim reach and the trimmed offset hold together because the tails are fed from NC. The
+The trimmed offset holds in the top level's wiring, but the reach of comparator LO toward code 31
+at ss with 250 mV swing fails there (section 10). The reach row is read in the top level's wiring
+by the ``trim_reach`` testbench (project row ``trim_reach_slicer``, section 4.3); the offset
+testbench, whose comparators have a DIN source each and decide from a full precharge, gives
+45.6 mV there. The
 window's product, the largest step at ff and the higher tap over the mean step at ss and the lower
 tap, is 1.552 against the 1.65 that both rows allow (1.99 to 2.20 with the constant-gm reference).
 Its factors are given in section 5.3.
@@ -322,7 +326,7 @@ Its factors are given in section 5.3.
 4.3 Project rows
 ----------------
 
-The project adds the rows in the following table. The first sixteen gate, and the rest are stretch
+The project adds the rows in the following table. The first seventeen gate, and the rest are stretch
 rows, which gate nothing and are printed as met or missed. The peak rows at the supply and
 temperature crossings hold the specification's step and droop at 1.62 and 1.98 V with -40 and
 85 C. The rows at ff with 1.62 V and 85 C find no DC point, and they and the crossed step rows
@@ -336,6 +340,7 @@ Gate-level bench failures               flow_gate_bench        0            0 of
 Gate-level outputs unknown after reset  flow_gate_reset        0            0           logic              routed     met
 NC servo phase margin                   nc_stability           ≥ 45 deg     89.4 deg    ff                 schematic  met
 Offset after trim, top level's wiring   offset_slicer          ≤ 3 mV       2.27 mV     ff, sample 2       extracted  met
+Trim reach, top level's wiring          trim_reach_slicer      ≥ 45 mV      44.4 mV     ss, LO, 250 mV     extracted  pending
 CLK pin to DOUT                         dout_delay             ≤ 1.0 ns     0.539 ns    ss, 500 mV         extracted  met
 Earliest output gate change             decision_hold          ≥ 0.3 ns     0.953 ns    ff, 500 mV         extracted  met
 VPK at rest against the input peak      peak_rest              ±5 mV        -4.11 mV    ff                 schematic  met
@@ -349,7 +354,7 @@ Peak droop, tt and ss crossings         peak_droop_crossed     ≤ 2 %        1.
 Peak droop, ff at -40 C                 peak_droop_crossed_ff  ≤ 2 %        1.73 %      ff, 1.98 V, -40 C  schematic  met
 Trim reach, HI at V75, 250 mV           trim_range_hi_250      ≥ 45 mV      48.3 mV     ss                 extracted  met
 Trim reach, HI at V75, 500 mV           trim_range_hi_500      ≥ 45 mV      62.3 mV     ss                 extracted  met
-Trim reach, LO at V25, 250 mV           trim_range_lo_250      ≥ 45 mV      45.6 mV     ss                 extracted  met
+Trim reach, LO at V25, 250 mV           trim_range_lo_250      ≥ 45 mV      44.4 mV     ss, wiring         extracted  not met
 Trim reach, LO at V25, 500 mV           trim_range_lo_500      ≥ 45 mV      51.3 mV     ss                 extracted  met
 Largest step, HI at V75, 250 mV         trim_step_hi_250       ≤ 5.2 mV     4.17 mV     tt                 extracted  met
 Largest step, HI at V75, 500 mV         trim_step_hi_500       ≤ 5.2 mV     4.68 mV     tt                 extracted  met
@@ -381,6 +386,12 @@ includes the 1.56 mV probe step at 250 mV swing and the tap's dip in data mode. 
 hold node, at most 0.24 nA at ff, against the 21 nA bleed there. The causes of the missed rows are
 recorded in the *surslice design notes*, sections 6, 10.4, 11 and 12. The
 tail headroom row reads the comparator alone on its schematic, with the core's wiring estimated.
+The trim reach in the top level's wiring (``trim_reach_slicer``) comes from ``signoff sim
+signoff/surslice.toml trim_reach --corner tt,ss,ff`` runs on the circuit of fc3854c (extracted core, schematic front
+end, nominal devices); it reads 50.93 mV at ss with 500 mV swing and at least 56.02 mV at tt and
+ff. The stretch row ``trim_range_lo_250`` is printed as met by the sign-off, from the offset
+testbench's 45.6 mV; the table gives that comparator's reach in the top level's wiring instead,
+which is not met.
 
 4.4 Power by block
 ------------------
@@ -683,10 +694,11 @@ the 1.33 ns symbol.
 
 Every item in ``signoff/pending`` is listed below with its best figure. At the three locked
 corners every row of the specification is met except the peak after the step, which misses at
-tt and ss in a running stream. At ff transistors with 1.62 V and 85 C, a crossing that the
+tt and ss in a running stream, and the trim reach, which comparator LO misses at ss with 250 mV
+swing in the top level's wiring. At ff transistors with 1.62 V and 85 C, a crossing that the
 specification's conditions allow, the peak detector finds no DC point and the threshold row
 misses. The crossed-corner figures come from single runs named in the *surslice
-design notes*, sections 5, 12 and 14. The peak rows' figures come from the CI run at fc3854c, and
+design notes*, sections 5, 12, 14 and 15. The peak rows' figures come from the CI run at fc3854c, and
 the other figures from the CI run at b6d904f unless the design notes name another run.
 
 ================================  ==================================  ============================================
@@ -710,6 +722,11 @@ crossing_peak_ss_rc_low           2.96 % of span after the step       the buffer
 review_decision_time              2.00 ns at ss against the           the tail runs in triode at V25 and the
                                   1.0 ns asked of the comparators;    integration of about 100 fF a node takes
                                   1.46 ns in the best trial           0.6 to 0.9 ns; DOUT itself meets 1.0 ns
+trim_reach_slicer (project row;   44.43 mV toward code 31, LO, ss,    the kick cancellation moves LO's trip about
+trim_range in the top level's     250 mV swing, against 45 mV; HI     11 mV toward the floor, where LO's tail
+wiring)                           45.20 mV, thin; four attempts on    runs in triode; less cancellation breaks
+                                  the input switch reached 45.06 mV   offset_slicer (3.21 mV)
+                                  at most
 review_source_kick                -0.4 to -3.1 mV against 1 mV with   the cancellation on INP is sized for both
                                   one comparator a source; 0.10 to    comparators on one DIN node, so one
                                   1.35 mV on one DIN node (250 mV)    comparator alone on a source is

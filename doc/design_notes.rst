@@ -2525,3 +2525,155 @@ The CI run at fc3854c on a clean clone read the whole-circuit rows on this circu
 thresholds 4.69 mV, and the stretch row ``controller_residual`` 3.07 mV (tt, sample 1, against
 3 mV), missed, where the run at 9404543 read 2.48 mV. That residual includes the 1.56 mV probe
 step, and it was not taken apart further.
+
+15 Trim reach in the top level's wiring (not met)
+=================================================
+
+15.1 The fault
+--------------
+The ``trim_range`` rows are read by the offset testbench, which gives each comparator a DIN source
+of its own and takes each decision from a full precharge. There comparator LO at ss with 250 mV
+swing reaches 45.6 mV toward code 31. In the top level's wiring the reach is shorter. The
+``trim_reach`` testbench (``benches/trim_reach.py``, project row ``trim_reach_slicer``) runs the
+top level's own lines without the peak detector: bias, buffer, both input switches with their
+kick cancellation, core, clock buffer, output gate and wire loads, VPK from a DC source on a 1 pF
+cap_mim_m3_1, CLK at 250 MHz through a kit clkbuf_4, running throughout, DIN from 200 ohm on one
+node for both comparators, and CAL and every code bit and its complement from a
+sky130_fd_sc_hd__buf_1. Both comparators are held at codes 15, 16, 0 and 31 in turn. At each code
+each comparator in turn is probed one symbol at a level: a rising staircase of 2 mV steps from
+8 mV below the expected trip, then a rising staircase of 0.25 mV steps from 2 mV below the last
+coarse level with decision 0. Each trip is read against the tap at the decisions, and the reach
+is the trip's move from zero trim, midway between codes 15 and 16, to code 0 and to code 31.
+
+On the present circuit (``signoff sim signoff/surslice.toml trim_reach``, extracted core,
+schematic front end, nominal devices) the reach is short at ss with 250 mV swing only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, ss, 250 mV
+     - Code 0
+     - Code 15
+     - Code 16
+     - Code 31
+     - Toward code 0
+     - Toward code 31
+   * - LO (mV against V25)
+     - +45.51
+     - -1.65
+     - -5.04
+     - -47.78
+     - 48.85
+     - **44.43**
+   * - HI (mV against V75)
+     - +48.36
+     - -2.74
+     - -5.67
+     - -49.41
+     - 52.56
+     - 45.20
+
+At ss with 500 mV swing the smallest reach is 50.93 mV (LO toward code 31), at tt 56.02 and
+61.79 mV and at ff 58.15 and 65.65 mV (250 and 500 mV swing).
+
+Comparator HI remembers its decisions at code 31 at ss. In trial readings of the same deck its
+trip there read -45.2 to -45.9 mV after a run of decisions 0 that began within a few symbols
+of the trip, and -48.9 to -49.4 mV when the fine staircase started 2 mV or more below it, so
+HI's 45.20 mV is thin and depends on the reading. LO's reach toward code 31 read 44.40 to
+44.78 mV over the same trials. In trial decks with one-symbol probes of the two comparators
+alternating on DIN, HI's trip at code 31 moved by up to 4 mV with LO's decision in the symbol
+before.
+
+15.2 Causes
+-----------
+Each factor below was changed on a copy of the circuit with the others held, and read by the same
+testbench at ss with 250 mV swing (nominal devices, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input switch of comparator LO
+     - Zero trim (mV)
+     - Toward code 0
+     - Toward code 31
+   * - As built: lvt MOS capacitor 2/0.5 um, MIM capacitor 1.0 x 1.0 um
+     - -3.34
+     - 48.85
+     - 44.43
+   * - Without the MOS and the MIM capacitor (both switches)
+     - +7.64
+     - 48.35
+     - 45.67
+   * - MOS capacitor 1/0.5 um, MIM 1.22 x 1.22 um (attempt 1)
+     - -3.84
+     - 48.84
+     - 44.69
+   * - MOS capacitor 0.42/0.5 um, MIM 1.34 x 1.34 um (attempt 2)
+     - -4.71
+     - 49.22
+     - 44.32
+   * - MOS capacitor 1/0.5 um, MIM 0.71 x 0.71 um, about half the charge (attempt 3)
+     - +0.52
+     - 48.23
+     - 44.80
+   * - MOS capacitor 0.7/0.5 um, MIM 0.6 x 0.6 um, about a third (attempt 4)
+     - +1.78
+     - 48.21
+     - 45.06
+
+The cancellation as a whole costs LO 1.24 mV of reach toward code 31, as the cancellation moves
+its trip down by about 11 mV toward the floor. The share of the MOS capacitor does not set it:
+with the same charge returned, MOS widths of 2, 1 and 0.42 um give 44.43, 44.69 and 44.32 mV,
+within the 0.4 mV over which LO's reading moved in the trials of section 15.1, so the loss is not the MOS capacitor's input-level
+dependence. The reach follows the returned charge, about 0.1 mV of reach for each millivolt that
+the zero trim moves. At 500 mV swing, where V25 lies 62.5 mV higher, LO reaches 50.93 mV with
+the same devices, and the tail source of LO already runs in triode at V25 at ss
+(``review_tail_headroom``), so the low input level at ss is the cause that the cancellation adds
+to.
+
+15.3 Attempts
+-------------
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cause addressed
+     - Change
+     - Figures
+   * - 1
+     - the MOS capacitor's charge follows the input level
+     - LO: MOS 1/0.5 um, MIM 1.22 x 1.22 um (the same charge at zero trim)
+     - reach 44.69 mV (LO), not met; left out
+   * - 2
+     - the same
+     - LO: MOS 0.42/0.5 um (HI's), MIM 1.34 x 1.34 um
+     - reach 44.32 mV (LO), not met; left out
+   * - 3
+     - the returned charge lowers LO's trip toward the floor
+     - LO: MOS 1/0.5 um, MIM 0.71 x 0.71 um, about half the charge
+     - reach 44.80 mV, not met; ``offset_slicer`` at ss 2.68 mV over three samples; left out
+   * - 4
+     - the same
+     - LO: MOS 0.7/0.5 um, MIM 0.6 x 0.6 um, about a third of the charge
+     - reach 45.06 mV (0.1 % of margin); ``offset_slicer`` 3.21 mV at ss (HI, sample 2,
+       200 ohm, against 3 mV), because LO's larger kick on the shared DIN node moves HI; at ff
+       sample 3 the reading found no staircase start; left out
+
+No change of the input switch keeps both rows, so the switch stays as built and the reach stays
+in ``signoff/pending`` as ``surslice:spec:trim_reach_slicer`` with 44.43 mV. The change that the
+causes point to lies in the core: tail headroom for LO at V25 at ss (design notes section 10.4,
+a tail of w = 10 um, l = 1 um units reached 66 mV of headroom in a trial), or a longer trim unit
+for LO, which moves ``offset_trimmed`` with the step. Neither was tried in this round, because
+each redraws the core and reopens the trimmed offset.
+
+15.4 Design failures of the testbench
+-------------------------------------
+- The first cut alternated one-symbol probes of the two comparators with a bisection before the
+  staircase. HI's trip at code 15 then read above its trip at code 16, because HI's decisions
+  before each probe followed the bisection. The trip is now read on rising staircases only, each
+  comparator in turn.
+- The fine staircase first began 0.5 mV below the last coarse level with decision 0, one or two
+  symbols after a decision 1, and HI's trip at code 31 at ss read 3 mV lower when the staircase
+  had to start again. It now begins 2 mV below.
+- At tt and ff the reach toward code 0 exceeds 60 mV, above the first coarse staircase, and the
+  run stopped. A coarse staircase that ends without a decision 1 is now continued from its top.

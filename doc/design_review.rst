@@ -474,6 +474,12 @@ whose test is not met or not built stands in ``signoff/pending``.
      - ``make power`` (``benches/power.py``) gives the power of each block at tt, restated in
        the datasheet; ``slicer.power_mw`` at tt; the CPU time of one whole ``.ci/run`` and of
        each testbench in design notes section 7.
+   * - R15.1
+     - The kick cancellation moves LO's trip toward the floor at ss and costs 1.24 mV of trim reach
+       in the top level's wiring.
+     - medium
+     - Not fixed: less cancellation breaks ``offset_slicer``.
+     - Project row ``trim_reach_slicer``; pending.
 
 9 Findings on revision 5
 ========================

@@ -59,7 +59,7 @@ corner.
 | offset after trim, top level's wiring (project row, clock running, DIN from 200 and 1 ohm) | 3 mV | 2.27 mV | tt, ss, ff, 3 samples each, 250 mV | extracted core, schematic switches and buffer, controller on buf_1 | met |
 | offset after trim, core alone | 3 mV | 2.22 mV | tt, ss, ff, 10 samples each | extracted core | met |
 | offset before trim | printed | 3.1 to 12.4 mV | tt, 10 samples | extracted core | printed |
-| trim reach | 45 mV | 45.6 mV | ss | extracted core | met, thin (1.3 %) |
+| trim reach, top level's wiring (one DIN node from 200 ohm, clock running, codes on buf_1) | 45 mV | 44.4 mV | ss, comparator LO, 250 mV | extracted core, schematic front end | not met, pending |
 | trim step, largest of all 31 steps | near 4 mV | 4.60 to 4.78 mV | ss to ff | extracted core | printed |
 | trim window product (plan, not a row) | 1.65 | 1.552 | ss and ff | extracted core | met, thin (6 %) |
 | threshold error | 5 % of span | 4.69 % | ff, 250 mV | extracted core, schematic detector and buffer | met, thin (6 %) |
@@ -88,8 +88,10 @@ corner.
 The core-alone configuration ends `SIGNOFF PASS core` and the slicer configuration
 `SIGNOFF OPEN surslice`: every failure stands in `signoff/pending`, and every row of the
 specification is met at the three locked corners except the peak after the step, which misses
-at tt and ss in a running stream. Only SIGNOFF PASS is signed off. The open items are that step
-row and its crossings, the peak detector at ff with 1.62 V and 85 C, where it finds no DC point
+at tt and ss in a running stream, and the trim reach, which comparator LO misses at ss with 250 mV
+swing in the top level's wiring (44.4 mV against 45 mV; the offset testbench, with a DIN source
+for each comparator, reads 45.6 mV). Only SIGNOFF PASS is signed off. The open items are that step
+row and its crossings, the trim reach in the top level's wiring, the peak detector at ff with 1.62 V and 85 C, where it finds no DC point
 and the threshold row misses (5.32 % of span), the step at the crossings with resistors and
 capacitors at the other extreme, the comparators' decision
 time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
@@ -103,7 +105,10 @@ wiring without the peak detector: both comparators on one DIN node, CLK through 
 the controller in d_cosim with each output on a sky130_fd_sc_hd__buf_1. After the controller's
 search the clock keeps running at 250 MHz; each trip point is read on a rising staircase of
 0.5 mV steps, three clock periods a step, with DIN from 200 ohm and then from 1 ohm, less the
-tap's voltage at the decisions (datasheet, section 5.3).
+tap's voltage at the decisions (datasheet, section 5.3). The `trim_reach` testbench runs the same
+wiring with CAL and the codes held by buf_1 cells at 15, 16, 0 and 31, and reads each comparator's
+trip in turn on rising staircases of one-symbol probes, the last of 0.25 mV steps, to give the
+trim reach on both sides of zero trim (design notes, section 15).
 
 DOUT is retimed by a flip-flop, so it carries the decision of one clock edge from 0.26 to 0.54 ns
 after the next. The comparator tails are fed from their own reference NC, whose current is 1.61
