@@ -99,6 +99,26 @@ def driven_controller(text):
     return text + "\n* output cells\n" + "\n".join(cells) + "\n"
 
 
+# the slicer, its loads and the solver settings, shared with the trim_reach testbench
+STAGES = """* slicer
+XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
++ code_hi4 code_hi3 code_hi2 code_hi1 code_hi0 coden_hi4 coden_hi3 coden_hi2 coden_hi1 coden_hi0
++ code_lo4 code_lo3 code_lo2 code_lo1 code_lo0 coden_lo4 coden_lo3 coden_lo2 coden_lo1 coden_lo0 vpk surslice_nopeak
+
+* next stages
+XLDOUT dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
+XLQHI  q_hi 0 0 vdd vdd q_hi_n sky130_fd_sc_hd__inv_1
+XLQLO  q_lo 0 0 vdd vdd q_lo_n sky130_fd_sc_hd__inv_1
+"""
+
+SETTINGS = """* reltol 1e-3 with KLU halves the run against 1e-4; at tt every offset
+* moved by less than 3 uV, and a 20 ps step cap moved none by more.
+.options reltol=1e-3 klu
+
+* The NC servo's operating point otherwise takes gmin stepping.
+.nodeset v(xdut.xbias.sr)=0.13 v(xdut.xbias.vb)=0.75 v(xdut.xbias.pn)=0.6 v(xdut.xbias.gr)=0.8 v(xdut.xbias.fx)=0.75
+"""
+
 DECK = """* surslice trimmed offset in the top level's wiring
 .include {header}
 .include {netlist}
@@ -122,24 +142,9 @@ VRST  rst_n   0 pwl(0 {{vdd}} 200p {{vdd}} 300p 0 {release} 0 {release_end} {{vd
 VDIN  din_src 0 dc {middle}
 RDIN  din_src din {ohms}
 
-* slicer
-XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
-+ code_hi4 code_hi3 code_hi2 code_hi1 code_hi0 coden_hi4 coden_hi3 coden_hi2 coden_hi1 coden_hi0
-+ code_lo4 code_lo3 code_lo2 code_lo1 code_lo0 coden_lo4 coden_lo3 coden_lo2 coden_lo1 coden_lo0 vpk surslice_nopeak
-
-* next stages
-XLDOUT dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
-XLQHI  q_hi 0 0 vdd vdd q_hi_n sky130_fd_sc_hd__inv_1
-XLQLO  q_lo 0 0 vdd vdd q_lo_n sky130_fd_sc_hd__inv_1
-
-* reltol 1e-3 with KLU halves the run against 1e-4; at tt every offset
-* moved by less than 3 uV, and a 20 ps step cap moved none by more.
-.options reltol=1e-3 klu
-
-* The NC servo's operating point otherwise takes gmin stepping.
-.nodeset v(xdut.xbias.sr)=0.13 v(xdut.xbias.vb)=0.75 v(xdut.xbias.pn)=0.6 v(xdut.xbias.gr)=0.8 v(xdut.xbias.fx)=0.75
-.end
 """
+
+DECK += STAGES + "\n" + SETTINGS + ".end\n"
 
 SAVED = ("v(clk) v(q_hi) v(q_lo) v(done) v(xdut.v75) v(xdut.v25) "
          "v(th4) v(th3) v(th2) v(th1) v(th0) v(tl4) v(tl3) v(tl2) v(tl1) v(tl0)")

@@ -40,7 +40,7 @@ READ_BEFORE_EDGE = 0.5e-9
 SETTLE_SYMBOLS = 2
 
 # trip point: a coarse rising staircase of 2 mV steps from 8 mV below the
-# expected trip, then a fine one of 0.25 mV steps from 0.5 mV below the last
+# expected trip, then a fine one of 0.25 mV steps from 2 mV below the last
 # coarse level with decision 0
 STEP_GUESS = 3.1e-3
 HALF_WIDTH = 8e-3
@@ -81,21 +81,9 @@ RDIN  din_src din {ohms}
 * output would have; the bench sets the cells' inputs
 {drivers}
 
-* slicer
-XDUT vdd 0 din vfloor clk dout clkl cal q_hi q_lo
-+ code_hi4 code_hi3 code_hi2 code_hi1 code_hi0 coden_hi4 coden_hi3 coden_hi2 coden_hi1 coden_hi0
-+ code_lo4 code_lo3 code_lo2 code_lo1 code_lo0 coden_lo4 coden_lo3 coden_lo2 coden_lo1 coden_lo0 vpk surslice_nopeak
-
-* next stages
-XLDOUT dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
-XLQHI  q_hi 0 0 vdd vdd q_hi_n sky130_fd_sc_hd__inv_1
-XLQLO  q_lo 0 0 vdd vdd q_lo_n sky130_fd_sc_hd__inv_1
-
-* as in the slicer_offset testbench
-.options reltol=1e-3 klu
-.nodeset v(xdut.xbias.sr)=0.13 v(xdut.xbias.vb)=0.75 v(xdut.xbias.pn)=0.6 v(xdut.xbias.gr)=0.8 v(xdut.xbias.fx)=0.75
-.end
 """
+
+DECK += slicer_offset.STAGES + "\n" + slicer_offset.SETTINGS + ".end\n"
 
 
 def pin_levels(codes):

@@ -386,9 +386,8 @@ includes the 1.56 mV probe step at 250 mV swing and the tap's dip in data mode. 
 hold node, at most 0.24 nA at ff, against the 21 nA bleed there. The causes of the missed rows are
 recorded in the *surslice design notes*, sections 6, 10.4, 11 and 12. The
 tail headroom row reads the comparator alone on its schematic, with the core's wiring estimated.
-The trim reach in the top level's wiring (``trim_reach_slicer``) comes from ``signoff sim
-signoff/surslice.toml trim_reach --corner tt,ss,ff`` runs on the circuit of fc3854c (extracted core, schematic front
-end, nominal devices); it reads 50.93 mV at ss with 500 mV swing and at least 56.02 mV at tt and
+The trim reach in the top level's wiring (``trim_reach_slicer``) comes from the CI run at 5d58e4f
+(extracted core, schematic front end, nominal devices); it reads 50.93 mV at ss with 500 mV swing and at least 56.02 mV at tt and
 ff. The stretch row ``trim_range_lo_250`` is printed as met by the sign-off, from the offset
 testbench's 45.6 mV; the table gives that comparator's reach in the top level's wiring instead,
 which is not met.
@@ -740,10 +739,10 @@ review_trim_factors               corner spread 1.320 (LO, 250 mV)    the produc
                                   against 1.14
 review_peak_hold                  94.7 uA at ss and 13.6 nA at ff     no length of lvt charge device meets both
                                   against 200 uA and 4 nA             ends of the plan's sweep
-ci_cpu_time                       190.5 CPU minutes at fc3854c and    the whole-circuit testbenches on the
-                                  222 at 9404543 against 180; 193     extracted core, and the peak testbench
-                                  before the peak testbench's         at the crossings
-                                  crossings
+ci_cpu_time                       263 CPU minutes at 5d58e4f, 190.5   the whole-circuit testbenches on the
+                                  at fc3854c, against 180; 193        extracted core, the peak testbench at
+                                  before the peak testbench's         the crossings and the trim_reach
+                                  crossings                           testbench
 ================================  ==================================  ============================================
 
 The stretch rows printed as missed are listed in section 4.3. The attempts on the open comparator

@@ -1010,6 +1010,10 @@ each by the run folders' file times, 20.6 minutes in all, and the whole ``.ci/ru
 minutes (13226 s user, 112 s system) and 38.7 minutes of wall time on 8 cores. The run at
 fc3854c, with the bleed at 1/100 of the NBL diode, took 190.5 CPU minutes (11330 s user, 101 s
 system) and 42 minutes of wall time, with another CI run sharing the machine at its start.
+The run at 5d58e4f added the ``trim_reach`` testbench of section 15, whose six runs took 4.0 to
+4.5 minutes each by the run folders' file times, and took 263 CPU minutes (15654 s user, 139 s
+system) and 44.6 minutes of wall time on 8 cores, with the same figures as the run at fc3854c in
+every other row that was compared (offset_slicer, thresholds, power, dout_delay, peak rows).
 
 8 Controller implementation
 ===========================
@@ -2545,8 +2549,8 @@ each comparator in turn is probed one symbol at a level: a rising staircase of 2
 coarse level with decision 0. Each trip is read against the tap at the decisions, and the reach
 is the trip's move from zero trim, midway between codes 15 and 16, to code 0 and to code 31.
 
-On the present circuit (``signoff sim signoff/surslice.toml trim_reach``, extracted core,
-schematic front end, nominal devices) the reach is short at ss with 250 mV swing only:
+On the present circuit (``signoff sim signoff/surslice.toml trim_reach`` and the CI run at
+5d58e4f, with the same figures; extracted core, schematic front end, nominal devices) the reach is short at ss with 250 mV swing only:
 
 .. list-table::
    :header-rows: 1

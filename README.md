@@ -95,8 +95,8 @@ row and its crossings, the trim reach in the top level's wiring, the peak detect
 and the threshold row misses (5.32 % of span), the step at the crossings with resistors and
 capacitors at the other extreme, the comparators' decision
 time, tail headroom and DIN source shift with one comparator a source, three factors of the trim
-window, the charge device's sweep and the CPU time of a CI run (191 to 222 CPU minutes against 180
-at fc3854c and 9404543, 193 before the peak testbench's crossings were added).
+window, the charge device's sweep and the CPU time of a CI run (263 CPU minutes against 180 at
+5d58e4f with the trim_reach testbench, 191 at fc3854c, 193 before the peak testbench's crossings were added).
 
 The offset after trim is read in two testbenches. The `offset` testbench gives each comparator
 its own DIN source through 200 ohm, drives CAL and the codes from ideal sources in the same binary
